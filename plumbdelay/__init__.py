@@ -1,0 +1,2 @@
+# plumbdelay
+__version__ = "0.1.0"

@@ -1,0 +1,6 @@
+# Command entry
+import sys
+
+from plumbdelay.cli import main
+
+sys.exit(main())

@@ -1,0 +1,32 @@
+# Stage dispatch
+import argparse
+import importlib
+import sys
+
+STAGES = {
+    "kit": ("plumbdelay.kit_stage", "corner table, thresholds, grids, areas and topology"),
+    "fit": ("plumbdelay.devices", "n-th power law fits from DC sweeps"),
+    "caps": ("plumbdelay.caps", "capacitances by charge over swing"),
+    "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
+    "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
+    "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
+    "liberty": ("plumbdelay.liberty", "Liberty files per cell and corner, and the merge"),
+    "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
+    "report": ("plumbdelay.report", "short report of errors"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python -m plumbdelay")
+    parser.add_argument("stage", choices=sorted(STAGES), help="stage to run")
+    parser.add_argument("rest", nargs=argparse.REMAINDER)
+    if not argv or argv[0] in ("-h", "--help"):
+        parser.print_help()
+        print("\nstages:")
+        for name, (_, text) in STAGES.items():
+            print(f"  {name:13s} {text}")
+        return 0 if argv else 2
+    args = parser.parse_args(argv)
+    module = importlib.import_module(STAGES[args.stage][0])
+    return module.main(args.rest) or 0
