@@ -1,0 +1,40 @@
+# Error bounds
+import tomllib
+from dataclasses import dataclass
+
+from plumbdelay.kit import SPEC
+
+# Split the arc bound between the model and interpolation between grid points
+MODEL_SHARE = 0.7
+INTERPOLATION_SHARE = 0.3
+
+
+@dataclass(frozen=True)
+class Bound:
+    pct: float
+    ps: float
+
+    def allowed(self, reference_s):
+        """Allowed absolute error in seconds at a reference value in seconds."""
+        return max(self.pct / 100 * abs(reference_s), self.ps * 1e-12)
+
+    def misses(self, value_s, reference_s):
+        return abs(value_s - reference_s) > self.allowed(reference_s) * (1 + 1e-9)
+
+    def __str__(self):
+        return f"{self.pct:g} % or {self.ps:g} ps"
+
+
+def arc_bound(spec=SPEC):
+    limits = tomllib.loads(spec.read_text())["limits"]
+    return Bound(float(limits["arc_error_pct"]), float(limits["arc_error_ps"]))
+
+
+def acceptance_bound(spec=SPEC):
+    arc = arc_bound(spec)
+    return Bound(round(arc.pct * MODEL_SHARE, 6), round(arc.ps * MODEL_SHARE, 6))
+
+
+def interpolation_bound(spec=SPEC):
+    arc = arc_bound(spec)
+    return Bound(round(arc.pct * INTERPOLATION_SHARE, 6), round(arc.ps * INTERPOLATION_SHARE, 6))
