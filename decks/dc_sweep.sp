@@ -1,0 +1,20 @@
+* plumbdelay device sweep: drain current over VGS and VDS, every device size of the cells
+.lib cornerMOSlv.lib {section}
+.temp {temp}
+.options gmin=1e-15
+
+* sweep sources, shared by every device; pMOS nodes follow them in magnitude
+vgs gn 0 0
+vds dn 0 0
+egp gp 0 gn 0 -1
+edp dp 0 dn 0 -1
+
+{devices}
+
+.control
+dc vds 0 {vdd} {step} vgs 0 {vdd} {step}
+wrdata {table} {vectors}
+let points = length(v(dn))
+echo "RESULT points $&points"
+.endc
+.end
