@@ -15,7 +15,12 @@ BUILD = ROOT / "build"
 STEP = 0.01
 CELLS = ("sg13g2_inv_2",)
 PARAMETERS = ("B", "n", "vth", "K", "m", "lam")
+SMOOTH_PARAMETERS = PARAMETERS + ("slope", "dibl")
 REGIONS = ("cutoff", "linear", "saturation")
+FORMS = ("hard", "smooth")
+
+# Weight of the local targets near the switching threshold against the full-range current
+LOCAL_WEIGHT = 0.3
 
 
 class FitError(RuntimeError):
@@ -56,6 +61,32 @@ class Law:
 
     def as_dict(self):
         return {name: getattr(self, name) for name in PARAMETERS}
+
+
+@dataclass
+class SmoothLaw(Law):
+    """n-th power law with a softplus threshold of width slope and a threshold lowered by dibl * VDS."""
+    slope: float = 0.05
+    dibl: float = 0.0
+
+    def overdrive(self, vgs, vds=0.0):
+        return self.slope * np.logaddexp(0.0, (vgs - self.vth + self.dibl * vds) / self.slope)
+
+    def saturation_voltage(self, vgs, vds=0.0):
+        return self.K * self.overdrive(vgs, vds) ** self.m
+
+    def saturation_current(self, vgs, vds=0.0):
+        return self.B * self.overdrive(vgs, vds) ** self.n
+
+    def current(self, vgs, vds):
+        overdrive = self.overdrive(vgs, vds)
+        idsat = self.B * overdrive ** self.n
+        vdsat = np.maximum(self.K * overdrive ** self.m, 1e-12)
+        ratio = np.clip(vds / vdsat, 0.0, 1.0)
+        return idsat * ratio * (2.0 - ratio) * (1.0 + self.lam * vds)
+
+    def as_dict(self):
+        return {name: getattr(self, name) for name in SMOOTH_PARAMETERS}
 
 
 def hard_current(vgs, vds, B, n, vth, K, m, lam):
@@ -146,6 +177,46 @@ def fit_hard(vgs, vds, current, vdd):
     return Law(**{name: float(values[name]) for name in PARAMETERS})
 
 
+def local_window(vgs, vds, vth, vdd):
+    """Sweep points near the switching threshold, where slow inputs and small loads are decided."""
+    grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
+    return ((grid_vgs >= vth - 0.1) & (grid_vgs <= vdd / 2 + 0.2)
+            & (grid_vds >= 0.2 * vdd) & (grid_vds <= 0.8 * vdd))
+
+
+def fit_smooth(vgs, vds, current, vdd, start):
+    """Smooth-threshold law with DIBL, held to the full current and to the local current and conductance."""
+    grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
+    full = current.max()
+    conductance = np.gradient(current, vds, axis=1)
+    local = local_window(vgs, vds, start.vth, vdd)
+    if not local.any():
+        raise FitError("no sweep point in the local window")
+    params = lmfit.Parameters()
+    params.add("B", value=start.B, min=1e-9)
+    params.add("n", value=min(max(start.n, 0.6), 2.9), min=0.5, max=3.0)
+    params.add("vth", value=start.vth, min=0.0, max=0.8 * vdd)
+    params.add("K", value=min(max(start.K, 0.02), 4.9), min=0.01, max=5.0)
+    params.add("m", value=min(max(start.m, 0.11), 1.9), min=0.1, max=2.0)
+    params.add("lam", value=min(start.lam, 2.9), min=0.0, max=3.0)
+    params.add("slope", value=0.04, min=0.01, max=0.2)
+    params.add("dibl", value=0.05, min=0.0, max=0.3)
+
+    def residual(p):
+        law = SmoothLaw(**p.valuesdict())
+        model = law.current(grid_vgs, grid_vds)
+        slope = np.gradient(model, vds, axis=1)
+        return np.concatenate([
+            ((model - current) / full).ravel(),
+            LOCAL_WEIGHT * ((model - current) / np.maximum(current, 1e-3 * full))[local],
+            LOCAL_WEIGHT * ((slope - conductance) / np.maximum(conductance, 1e-4 * full))[local]])
+
+    result = lmfit.minimize(residual, params, method="least_squares")
+    if not result.success:
+        raise FitError(f"smooth fit did not converge: {result.message}")
+    return SmoothLaw(**{k: float(v) for k, v in result.params.valuesdict().items()})
+
+
 def _guess(vgs, current, vdd):
     saturated = current[:, -1]
     on = saturated > 0.01 * saturated.max()
@@ -180,19 +251,23 @@ def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
     rows = []
     for size in sizes:
         vgs, vds, current = sweeps[size.label]
-        law = fit_hard(vgs, vds, current, corner.vdd)
-        report = residual_report(law, vgs, vds, current)
-        row = {"device": size.label, "kind": size.kind, "w_um": size.w * 1e6, "l_um": size.l * 1e6, "ng": size.ng}
-        row.update(law.as_dict())
-        row["i_full_ua"] = float(current.max() * 1e6)
-        for region, (rms, worst, count) in report.items():
-            row[f"{region}_rms_pct"] = rms
-            row[f"{region}_worst_pct"] = worst
-            row[f"{region}_points"] = count
-        rows.append(row)
-        print(f"fit {corner.name} {size.label}: " + ", ".join(f"{k}={row[k]:.4g}" for k in PARAMETERS)
-              + " | " + ", ".join(f"{r} rms {report[r][0]:.2f} % worst {report[r][1]:.2f} %" for r in REGIONS),
-              flush=True)
+        hard = fit_hard(vgs, vds, current, corner.vdd)
+        smooth = fit_smooth(vgs, vds, current, corner.vdd, hard)
+        for form, law in (("hard", hard), ("smooth", smooth)):
+            report = residual_report(law, vgs, vds, current)
+            row = {"device": size.label, "form": form, "kind": size.kind, "w_um": size.w * 1e6,
+                   "l_um": size.l * 1e6, "ng": size.ng}
+            row.update({name: getattr(law, name, 0.0) for name in SMOOTH_PARAMETERS})
+            row["i_full_ua"] = float(current.max() * 1e6)
+            for region, (rms, worst, count) in report.items():
+                row[f"{region}_rms_pct"] = rms
+                row[f"{region}_worst_pct"] = worst
+                row[f"{region}_points"] = count
+            rows.append(row)
+            print(f"fit {corner.name} {size.label} {form}: "
+                  + ", ".join(f"{k}={row[k]:.4g}" for k in SMOOTH_PARAMETERS[:len(law.as_dict())])
+                  + " | " + ", ".join(f"{r} rms {report[r][0]:.2f} % worst {report[r][1]:.2f} %" for r in REGIONS),
+                  flush=True)
     out = build / "fit" / corner.name / "devices.csv"
     write_devices(out, rows)
     np.savez_compressed(build / "fit" / corner.name / "sweeps.npz",
@@ -211,20 +286,25 @@ def write_devices(path, rows):
         writer.writerows(rows)
 
 
-def load_laws(corner, build=BUILD):
-    """Fitted laws by device label; a missing or garbled file raises an error naming it."""
+def load_laws(corner, build=BUILD, form="hard"):
+    """Fitted laws of one form by device label; a missing or garbled file raises an error naming it."""
     path = Path(build) / "fit" / corner / "devices.csv"
     if not path.exists():
         raise FitError(f"fit file {path} not found; run python -m plumbdelay fit --corner {corner}")
     laws = {}
     with path.open() as handle:
         for number, row in enumerate(csv.DictReader(handle), 2):
+            if row.get("form", "hard") != form:
+                continue
             try:
-                laws[row["device"]] = Law(**{name: float(row[name]) for name in PARAMETERS})
+                if form == "smooth":
+                    laws[row["device"]] = SmoothLaw(**{name: float(row[name]) for name in SMOOTH_PARAMETERS})
+                else:
+                    laws[row["device"]] = Law(**{name: float(row[name]) for name in PARAMETERS})
             except (KeyError, TypeError, ValueError) as error:
                 raise FitError(f"{path}:{number}: garbled fit row ({error})") from None
     if not laws:
-        raise FitError(f"fit file {path} holds no device")
+        raise FitError(f"fit file {path} holds no device of the {form} form")
     return laws
 
 

@@ -69,7 +69,10 @@ class Header:
     @property
     def cap_unit(self):
         value, unit = self.attributes["capacitive_load_unit"]
-        return float(value) * _prefix(unit.strip('"').lower().rstrip("f"), "capacitive_load_unit")
+        unit = str(unit).strip('"').lower()
+        if not unit.endswith("f"):
+            raise KitError(f"capacitive_load_unit {unit!r} not understood")
+        return float(value) * _prefix(unit[:-1], "capacitive_load_unit")
 
 
 HEADER_KEYS = (
@@ -138,8 +141,8 @@ class Kit:
             section = f"mos_{row['process']}"
             if section not in sections:
                 raise KitError(f"corner {row['name']}: section {section} not in {self.corner_lib}")
-            found[row["name"]] = Corner(row["name"], row["process"], section, float(row["vdd"]),
-                                        float(row["temp"]), self._kit_liberty(row["vdd"], row["temp"]))
+            found[row["name"]] = Corner(row["name"], row["process"], section, float(row["vdd"]), float(row["temp"]),
+                                        self._kit_liberty(row["process"], row["vdd"], row["temp"]))
         return found
 
     def corner(self, name):
@@ -148,11 +151,16 @@ class Kit:
             raise KitError(f"unknown corner {name!r}; the specification {self.spec.name} has {', '.join(corners)}")
         return corners[name]
 
-    def _kit_liberty(self, vdd, temp):
+    # the kit ships typical, slow and fast libraries only, so a skewed corner has no reference
+    LIBERTY_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+    def _kit_liberty(self, process, vdd, temp):
+        if process not in self.LIBERTY_PROCESS:
+            return None
         volts = f"{vdd:.2f}".replace(".", "p")
         degrees = f"m{-int(temp)}" if temp < 0 else f"{int(temp)}"
-        hits = sorted(self.liberty_dir.glob(f"sg13g2_stdcell_*_{volts}V_{degrees}C.lib"))
-        return hits[0] if hits else None
+        path = self.liberty_dir / f"sg13g2_stdcell_{self.LIBERTY_PROCESS[process]}_{volts}V_{degrees}C.lib"
+        return path if path.exists() else None
 
     # Liberty header and index grids
     def liberty(self, corner):

@@ -71,6 +71,8 @@ def results(stdout, deck, keys=None):
         if not line.startswith("RESULT "):
             continue
         words = line.split()[1:]
+        if len(words) < 2:
+            raise SpiceError(f"{deck}: result line without a value {line.strip()!r}")
         try:
             rows.append([words[0]] + [float(w) for w in words[1:]])
         except ValueError:
@@ -106,7 +108,8 @@ def read_wrdata(path, columns):
 
 
 # cache key over the deck and every file it reads
-INCLUDE = re.compile(r"^\s*\.(lib|include|inc)\s+['\"]?([^\s'\"]+)['\"]?", re.I | re.M)
+# a .lib line names a file only when a section follows it; a bare .LIB opens a section
+INCLUDE = re.compile(r"^[ \t]*\.(lib(?=[ \t]+\S+[ \t]+\S)|include|inc)[ \t]+['\"]?([^\s'\"]+)['\"]?", re.I | re.M)
 OSDI = re.compile(r"^\s*osdi\s+['\"]?([^\s'\"]+)", re.I | re.M)
 
 
@@ -155,9 +158,11 @@ def ngspice_version():
 def cache_key(kit, text, here):
     digest = hashlib.sha256()
     digest.update(text.encode())
-    for path in dependencies(kit, text, here):
-        digest.update(str(path.name).encode())
-        digest.update(_file_digest(str(path), path.stat().st_mtime_ns, path.stat().st_size).encode())
+    files = sorted((path.name, _file_digest(str(path), path.stat().st_mtime_ns, path.stat().st_size))
+                   for path in dependencies(kit, text, here))
+    for name, content in files:
+        digest.update(name.encode())
+        digest.update(content.encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 

@@ -1,0 +1,75 @@
+# plumbdelay
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CORNERS ?= tt
+CELLS ?= sg13g2_inv_2
+VARIANTS := spice formula
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
+
+.PHONY: all venv stages fit caps characterise formula libs report check test signoff grids clean
+
+all: libs report
+
+# project environment
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(STAMP)
+
+# stages, in the order the data flows
+fit: $(STAMP)
+	for corner in $(CORNERS); do $(PY) -m plumbdelay fit --corner $$corner $(CELL_ARGS) || exit 1; done
+
+caps: $(STAMP)
+	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
+
+characterise: $(STAMP)
+	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
+
+formula: fit caps characterise
+	for corner in $(CORNERS); do $(PY) -m plumbdelay formula --corner $$corner $(CELL_ARGS) || exit 1; done
+
+# one Liberty file per cell and corner, then one merged library per variant and corner
+libs: formula
+	for corner in $(CORNERS); do \
+	  for variant in $(VARIANTS); do \
+	    $(PY) -m plumbdelay liberty write --variant $$variant --corner $$corner $(CELL_ARGS) || exit 1; \
+	    $(PY) -m plumbdelay liberty header --variant $$variant --corner $$corner || exit 1; \
+	    $(PY) -m plumbdelay liberty merge --variant $$variant --corner $$corner || exit 1; \
+	  done; \
+	done
+
+report: libs
+	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)
+
+# tests and sign-off run after every stage, and the first failure stops the target
+test: $(STAMP)
+	$(VENV)/bin/pytest -q
+
+signoff: libs
+	@status=0; \
+	signoff run signoff/plumbdelay.toml -D variant=formula || status=1; \
+	signoff run signoff/plumbdelay.toml -D variant=spice || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+
+# probe centres of every grid cell and commit the refined index (never run in CI)
+grids: $(STAMP)
+	for corner in $(CORNERS); do $(PY) -m plumbdelay grids --corner $$corner $(CELL_ARGS) || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+* Inverter whose pull-down device has no width
+.subckt case_inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
