@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all venv stages fit caps characterise formula libs report check test signoff grids clean
+.PHONY: all venv fit caps characterise libs report check test signoff grids clean
 
 all: libs report
 
@@ -36,11 +36,8 @@ caps: $(STAMP)
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
 
-formula: fit caps characterise
-	for corner in $(CORNERS); do $(PY) -m plumbdelay formula --corner $$corner $(CELL_ARGS) || exit 1; done
-
 # one Liberty file per cell and corner, then one merged library per variant and corner
-libs: formula
+libs: fit caps characterise
 	for corner in $(CORNERS); do \
 	  for variant in $(VARIANTS); do \
 	    $(PY) -m plumbdelay liberty write --variant $$variant --corner $$corner $(CELL_ARGS) || exit 1; \

@@ -1,0 +1,147 @@
+# Cell models of the two variants
+import csv
+import itertools
+from pathlib import Path
+
+from plumbdelay import bounds, characterise, formula, grids, liberty
+from plumbdelay import caps as capsmod
+from plumbdelay.kit import ROOT
+from plumbdelay.liberty import Table
+
+BUILD = ROOT / "build"
+FORM = "extended"
+LEFT_OUT_COLUMNS = ("variant", "corner", "cell", "arc", "table", "slew_ns", "load_pf",
+                    "formula_ns", "spice_ns", "error_pct", "error_ps")
+
+
+class VariantError(RuntimeError):
+    pass
+
+
+# tables from the direct runs
+def spice_tables(rows, arc):
+    """The four tables of one arc from the characterisation rows."""
+    picked = [r for r in rows if r["pin"] == arc.pin and r["output"] == arc.output and r["when"] == arc.when]
+    if not picked:
+        raise VariantError(f"{arc.cell} {arc.label}: no characterisation rows")
+    slews = sorted({r["slew_ns"] for r in picked})
+    loads = sorted({r["load_pf"] for r in picked})
+    values = {}
+    for r in picked:
+        values[(r["output_edge"], r["slew_ns"], r["load_pf"])] = (r["delay_ns"], r["transition_ns"])
+    tables = {}
+    for edge in ("rise", "fall"):
+        try:
+            delay = [[values[(edge, s, c)][0] for c in loads] for s in slews]
+            transition = [[values[(edge, s, c)][1] for c in loads] for s in slews]
+        except KeyError as missing:
+            raise VariantError(f"{arc.cell} {arc.label}: no {edge} value at {missing}") from None
+        tables[f"cell_{edge}"] = Table(tuple(slews), tuple(loads), delay)
+        tables[f"{edge}_transition"] = Table(tuple(slews), tuple(loads), transition)
+    return tables
+
+
+# tables from the closed form
+class FormulaArc:
+    def __init__(self, kit, corner, cell, arc, form=FORM, build=BUILD):
+        if arc.sense != "negative_unate":
+            raise VariantError(f"{cell} {arc.label}: the formula covers single inverting stages only")
+        self.header = kit.header(corner)
+        self.stages = formula.inverter_stages(kit, corner, cell, Path(build), form)
+        self.form = form
+        self.arc = arc
+
+    def point(self, slew, load):
+        """Delay and transition of both output edges at one point, in ns."""
+        header, values = self.header, {}
+        for input_edge, output_edge in zip(("rise", "fall"), self.arc.edges):
+            result = formula.evaluate(self.stages[input_edge], load * header.cap_unit, slew * header.time_unit,
+                                      formula.shares(header, input_edge), form=self.form)
+            values[f"cell_{output_edge}"] = result.delay / header.time_unit
+            values[f"{output_edge}_transition"] = result.slew / header.time_unit
+        return values
+
+    def tables(self, slews, loads):
+        grid = {(s, c): self.point(s, c) for s, c in itertools.product(slews, loads)}
+        return {name: Table(tuple(slews), tuple(loads), [[grid[(s, c)][name] for c in loads] for s in slews])
+                for name in liberty.TABLES}
+
+    def refined(self, slews, loads, log=None):
+        """Index refined on the formula's own curvature; costs no simulation."""
+        def evaluate(points):
+            return {self.arc.label: {p: self.point(*p) for p in points}}
+        result = grids.refine(slews, loads, evaluate, bounds.interpolation_bound(), self.header.time_unit,
+                              log=log or (lambda text: None))
+        return result.slews, result.loads
+
+
+# cell models
+def cell_model(kit, corner, cell, arc_tables, senses):
+    subckt = kit.subckt(cell)
+    caps = capsmod.load(corner.name, cell)
+    pins = []
+    for pin in subckt.inputs():
+        pins.append({"name": pin, "direction": "input",
+                     "capacitance": caps["cin"] / kit.header(corner).cap_unit,
+                     "rise_capacitance": caps["cin_rise"] / kit.header(corner).cap_unit,
+                     "fall_capacitance": caps["cin_fall"] / kit.header(corner).cap_unit})
+    for output in subckt.outputs():
+        timing = [{"related_pin": arc.pin, "timing_sense": senses[arc], "timing_type": "combinational",
+                   "when": arc.when, "tables": tables}
+                  for arc, tables in arc_tables.items() if arc.output == output]
+        pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
+                     "timing": timing})
+    return {"name": cell, "area": kit.area(cell), "pins": pins}
+
+
+def write(kit, corner, cells, variant, build=BUILD, log=print):
+    """Write one Liberty file per cell; a formula cell that misses the acceptance is left out."""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    folder = liberty.library_dir(build, variant, corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.lib"):
+        stale.unlink()
+    acceptance, left_out, written = [], [], []
+    for cell in cells:
+        rows = characterise.load(corner.name, cell)
+        arcs = characterise.arcs(kit, cell)
+        senses = {arc: arc.sense for arc in arcs}
+        measured = {arc: spice_tables(rows, arc) for arc in arcs}
+        if variant == "spice":
+            chosen = measured
+        else:
+            chosen, verdicts = {}, {}
+            for arc in arcs:
+                model = FormulaArc(kit, corner, cell, arc, build=build)
+                grid = measured[arc]["cell_rise"]
+                slews, loads = model.refined(grid.index_1, grid.index_2)
+                chosen[arc] = model.tables(slews, loads)
+                verdicts[arc.label] = liberty.accept(chosen[arc], measured[arc])
+            acceptance += liberty.acceptance_rows(cell, verdicts)
+            verdict = liberty.accept_cell(verdicts)
+            if not verdict.ok:
+                miss = verdict.worst
+                left_out.append({"variant": variant, "corner": corner.name, "cell": cell, "arc": verdict.worst_arc,
+                                 "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
+                                 "formula_ns": miss.formula, "spice_ns": miss.spice,
+                                 "error_pct": round(miss.error_pct, 2), "error_ps": round(miss.error_ps, 2)})
+                log(f"liberty {variant} {corner.name}: {cell} left out, worst {miss.table} "
+                    f"{miss.error_pct:+.1f} % ({miss.error_ps:+.1f} ps) at {miss.slew:g} ns, {miss.load:g} pF")
+                continue
+        path = folder / f"{cell}.lib"
+        liberty.write_cell(path, cell_model(kit, corner, cell, chosen, senses), variant, corner)
+        written.append(cell)
+        log(f"liberty {variant} {corner.name}: wrote {path}")
+    report = Path(build) / "report"
+    if variant == "formula":
+        liberty.write_acceptance(report / f"acceptance_{variant}_{corner.name}.csv", acceptance)
+    _write_rows(report / f"left_out_{variant}_{corner.name}.csv", LEFT_OUT_COLUMNS, left_out)
+    return written, left_out
+
+
+def _write_rows(path, columns, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        writer.writerows(rows)

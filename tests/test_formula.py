@@ -1,0 +1,136 @@
+# Closed form
+import math
+from dataclasses import replace
+
+import pytest
+
+from plumbdelay import caps, characterise, devices, formula
+from plumbdelay.kit import Kit
+
+CELL = "sg13g2_inv_2"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Fit and caps of inv_2 at tt in a folder of the test's own."""
+    build = tmp_path_factory.mktemp("build")
+    kit = Kit()
+    print("fitting and measuring sg13g2_inv_2 at tt", flush=True)
+    devices.fit_corner(kit, "tt", (CELL,), build)
+    caps.caps_corner(kit, "tt", (CELL,), build)
+    return kit, build
+
+
+def stages(built, form):
+    kit, build = built
+    return formula.inverter_stages(kit, kit.corner("tt"), CELL, build, form)
+
+
+def test_step_input_into_large_load_matches_hand_value(built):
+    # a step into 0.6 pF: the output falls at I_D0 from V_DD plus the coupling step,
+    # so the 50 % delay is C_L' V_DD / (2 I_D0) + C_GD V_DD / I_D0
+    kit, _ = built
+    header = kit.header("tt")
+    load = 0.6e-12
+    for edge, device in (("rise", "nmos"), ("fall", "pmos")):
+        stage = stages(built, "published")[edge]
+        i_d0 = stage.switching.saturation_current(stage.vdd)
+        cl = load + stage.cgd + stage.co
+        hand = cl * stage.vdd / (2 * i_d0) + stage.cgd * stage.vdd / i_d0
+        result = formula.evaluate(stage, load, 1e-15, formula.shares(header, edge))
+        print(f"{edge} input ({device} switching): formula {result.delay * 1e12:.2f} ps, hand {hand * 1e12:.2f} ps")
+        assert result.delay == pytest.approx(hand, rel=0.002)
+        assert result.regions[1] == "B"
+
+
+def test_edges_use_their_own_switching_device(built):
+    rise, fall = stages(built, "published")["rise"], stages(built, "published")["fall"]
+    assert rise.switching.B != fall.switching.B
+    kit, _ = built
+    header = kit.header("tt")
+    delay_rise = formula.evaluate(rise, 0.3e-12, 1e-15, formula.shares(header, "rise")).delay
+    delay_fall = formula.evaluate(fall, 0.3e-12, 1e-15, formula.shares(header, "fall")).delay
+    ratio = delay_fall / delay_rise
+    expected = (rise.switching.saturation_current(rise.vdd) / fall.switching.saturation_current(fall.vdd)
+                * (0.3e-12 + fall.cgd + fall.co) / (0.3e-12 + rise.cgd + rise.co))
+    assert ratio == pytest.approx(expected, rel=0.02)
+    assert abs(ratio - 1) > 0.1
+
+
+def test_short_circuit_energy_is_the_triangle_charge(built):
+    stage = stages(built, "published")["rise"]
+    model = formula.Inverter(stage, 1e-15, 4e-9)
+    assert model.i_smax > 0
+    hand = stage.vdd * 0.5 * model.i_smax * (model.t_off - model.t_on)
+    assert model.p_sfall == pytest.approx(hand, rel=1e-9)
+    dropped = formula.Inverter(stage, 1e-15, 4e-9, short_circuit=False)
+    assert dropped.p_sfall == 0.0
+    assert dropped.crossing(0.6).time < model.crossing(0.6).time
+
+
+def test_regions_follow_slew_and_load(built):
+    kit, _ = built
+    header = kit.header("tt")
+    stage = stages(built, "published")["rise"]
+    shares = formula.shares(header, "rise")
+    assert formula.evaluate(stage, 0.6e-12, 18.6e-12, shares).regions[1] == "B"
+    assert formula.evaluate(stage, 1e-15, 2.5074e-9, shares).regions[1] == "A"
+    assert formula.evaluate(stage, 0.6e-12, 18.6e-12, shares).regions[2] == "C"
+
+
+def test_shares_put_falling_output_thresholds_in_order(built):
+    kit, _ = built
+    header = kit.header("tt")
+    falling, rising = formula.shares(header, "rise"), formula.shares(header, "fall")
+    assert falling["first"] == pytest.approx(0.8) and falling["second"] == pytest.approx(0.2)
+    assert rising["first"] == pytest.approx(0.8) and rising["second"] == pytest.approx(0.2)
+    assert falling["delay_out"] == pytest.approx(0.5) and rising["delay_in"] == pytest.approx(0.5)
+
+
+def test_extended_form_keeps_output_conductance(built):
+    # with lambda the current at V_DS = V_DD is larger, so a large load discharges sooner
+    kit, _ = built
+    header = kit.header("tt")
+    stage = stages(built, "extended")["rise"]
+    flat = replace(stage, switching=replace(stage.switching, lam=0.0))
+    shares = formula.shares(header, "rise")
+    kept = formula.evaluate(stage, 0.6e-12, 18.6e-12, shares, form="extended").delay
+    dropped = formula.evaluate(flat, 0.6e-12, 18.6e-12, shares, form="extended").delay
+    assert kept < dropped * 0.97
+
+
+def test_missing_fit_file_fails(tmp_path):
+    kit = Kit()
+    with pytest.raises(devices.FitError, match="devices.csv"):
+        formula.inverter_stages(kit, kit.corner("tt"), CELL, tmp_path)
+
+
+def test_missing_caps_file_fails(tmp_path):
+    kit = Kit()
+    devices.fit_corner(kit, "tt", (CELL,), tmp_path)
+    with pytest.raises(caps.CapsError, match="sg13g2_inv_2.csv"):
+        formula.inverter_stages(kit, kit.corner("tt"), CELL, tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the published region A keeps the switching device "
+                                       "saturated where it is linear before the ramp ends (second plan review, "
+                                       "case 4); slew short by about 4.6 %")
+def test_published_slew_with_device_linear_before_ramp_end(built):
+    # falling output at 1.263 ns and 46.8 fF reaches 20 % before t_T with V_IN near 0.93 V,
+    # where the nMOS saturation voltage is above 0.24 V
+    kit, _ = built
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    arc = characterise.arcs(kit, CELL)[0]
+    measured = characterise.simulate(kit, corner, arc, [(1.263, 0.0468)], workers=1)
+    spice = measured[(1.263, 0.0468)]["fall_transition"]
+    stage = stages(built, "published")["rise"]
+    model = formula.Inverter(stage, 0.0468e-12, 1.263e-9 / header.slew_span("rise"))
+    low = model.crossing(0.2 * stage.vdd)
+    vin = stage.vdd * low.time / model.ramp
+    assert low.region == "A" and low.time < model.ramp
+    assert stage.switching.saturation_voltage(vin) > 0.2 * stage.vdd
+    result = formula.evaluate(stage, 0.0468e-12, 1.263e-9, formula.shares(header, "rise"))
+    error = (result.slew / header.time_unit - spice) / spice
+    print(f"published slew {result.slew * 1e12:.1f} ps, ngspice {spice * 1e3:.1f} ps, error {error * 100:+.1f} %")
+    assert abs(error) <= 0.035
