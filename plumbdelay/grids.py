@@ -1,0 +1,222 @@
+# Refined index grids
+import argparse
+import itertools
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from plumbdelay import bounds, characterise, spice
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import ROOT, Grid, Kit, KitError
+from plumbdelay.tables import bilinear
+
+GRIDS = ROOT / "grids"
+CAP_PER_AXIS = 3
+GENERATOR = "# Written by `python -m plumbdelay grids` (make grids). Run it again rather than editing this file."
+
+
+class GridError(RuntimeError):
+    pass
+
+
+# Committed grid lookup
+def grid_path(cell, corner, folder=None):
+    return Path(folder or GRIDS) / corner / f"{cell}.toml"
+
+
+def _index(values, path, name):
+    if not isinstance(values, list) or len(values) < 2:
+        raise GridError(f"{path}: {name} must be a list of at least two numbers")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values):
+        raise GridError(f"{path}: {name} holds a value that is not a positive number")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise GridError(f"{path}: {name} is not strictly increasing")
+    return tuple(float(v) for v in values)
+
+
+def grid_for(kit, cell, corner, pin, folder=None):
+    """The committed refined grid of a pin if grids/ holds one, else the kit's own grid."""
+    corner = getattr(corner, "name", corner)
+    kit_grid = kit.grid(cell, corner, pin)
+    path = grid_path(cell, corner, folder)
+    if not path.exists():
+        return kit_grid
+    try:
+        document = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise GridError(f"{path}: not readable as TOML: {error}") from None
+    if document.get("cell") != cell or document.get("corner") != corner:
+        raise GridError(f"{path}: names cell {document.get('cell')!r} at {document.get('corner')!r}, "
+                        f"not {cell} at {corner}")
+    pins = document.get("pin", {})
+    if not isinstance(pins, dict):
+        raise GridError(f"{path}: pin is not a table of pins")
+    entry = pins.get(pin)
+    if entry is None:
+        return kit_grid
+    if not isinstance(entry, dict):
+        raise GridError(f"{path}: pin {pin} is not a table")
+    slews = _index(entry.get("index_1"), path, f"pin.{pin}.index_1")
+    loads = _index(entry.get("index_2"), path, f"pin.{pin}.index_2")
+    return Grid(slews, loads, kit_grid.template)
+
+
+# Interpolation misses
+@dataclass(frozen=True)
+class Miss:
+    share: float  # miss over the allowed error
+    table: str
+    arc: str
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+
+    @property
+    def error(self):
+        return self.interpolated - self.simulated
+
+
+def _midpoint(lower, upper):
+    return float(f"{(lower + upper) / 2:.6g}")
+
+
+def centres(slews, loads):
+    return [(_midpoint(s0, s1), _midpoint(c0, c1), i, j)
+            for i, (s0, s1) in enumerate(zip(slews, slews[1:]))
+            for j, (c0, c1) in enumerate(zip(loads, loads[1:]))]
+
+
+def misses(bound, unit, slews, loads, values):
+    """Misses of bilinear interpolation at every cell centre, worst first.
+
+    values maps an arc name to {(slew, load): {table: value}} covering the grid and its centres.
+    """
+    found = []
+    for arc, points in values.items():
+        tables = sorted(next(iter(points.values())))
+        for slew, load, i, j in centres(slews, loads):
+            for table in tables:
+                corner_values = [[points[(s, c)][table] for c in loads[j:j + 2]] for s in slews[i:i + 2]]
+                interpolated = bilinear(slews[i:i + 2], loads[j:j + 2], corner_values, slew, load)
+                simulated = points[(slew, load)][table]
+                share = abs(interpolated - simulated) * unit / bound.allowed(simulated * unit)
+                found.append((Miss(share, table, arc, slew, load, simulated, interpolated), i, j))
+    found.sort(key=lambda item: (-item[0].share, item[0].table, item[0].arc, item[1], item[2]))
+    return found
+
+
+def splits(bound, unit, slews, loads, found, added, cap=CAP_PER_AXIS):
+    """Slew and load midpoints of the worst cell that misses, on the axes still under the cap.
+
+    One cell is split per round, so the next round judges the halves before another point is spent.
+    """
+    for miss, i, j in found:
+        if not bound.misses(miss.interpolated * unit, miss.simulated * unit):
+            continue
+        return tuple([_midpoint(index[k], index[k + 1])] if added[axis] < cap else []
+                     for axis, (index, k) in enumerate(((slews, i), (loads, j))))
+    return ([], [])
+
+
+@dataclass
+class Refinement:
+    slews: tuple
+    loads: tuple
+    added: tuple = field(default_factory=lambda: ([], []))
+    worst: Miss | None = None
+    rounds: int = 0
+    probes: int = 0
+
+
+def refine(slews, loads, simulate, bound, unit=1e-9, cap=CAP_PER_AXIS, log=print):
+    """Split grid cells whose centre misses bilinear interpolation until none does or the cap is reached.
+
+    simulate(points) returns {arc: {(slew, load): {table: value}}} for a list of points.
+    """
+    result = Refinement(tuple(slews), tuple(loads))
+    while True:
+        result.rounds += 1
+        probes = centres(result.slews, result.loads)
+        points = list(itertools.product(result.slews, result.loads)) + [(s, c) for s, c, _, _ in probes]
+        found = misses(bound, unit, result.slews, result.loads, simulate(points))
+        result.worst = found[0][0]
+        result.probes = len(probes)
+        new = splits(bound, unit, result.slews, result.loads, found,
+                     (len(result.added[0]), len(result.added[1])), cap)
+        log(f"round {result.rounds}: {len(probes)} centres, worst miss {result.worst.share:.2f} of the bound "
+            f"({result.worst.table} at {result.worst.slew:g} ns, {result.worst.load:g} pF), "
+            f"adding {len(new[0])} slews and {len(new[1])} loads")
+        if not new[0] and not new[1]:
+            return result
+        for axis in (0, 1):
+            result.added[axis].extend(new[axis])
+        result.slews = tuple(sorted(result.slews + tuple(new[0])))
+        result.loads = tuple(sorted(result.loads + tuple(new[1])))
+
+
+# Grid files
+def _list(values):
+    return "[" + ", ".join(repr(float(v)) for v in values) + "]"
+
+
+def write(path, cell, corner, bound, refined):
+    lines = [GENERATOR, "", f'cell = "{cell}"', f'corner = "{corner}"', f'bound = "{bound}"']
+    for pin, result in refined.items():
+        worst = result.worst
+        lines += ["", f"[pin.{pin}]",
+                  f"index_1 = {_list(result.slews)}",
+                  f"index_2 = {_list(result.loads)}",
+                  f"added_1 = {_list(sorted(result.added[0]))}",
+                  f"added_2 = {_list(sorted(result.added[1]))}",
+                  f"rounds = {result.rounds}",
+                  f"centres = {result.probes}",
+                  "", f"[pin.{pin}.worst]",
+                  f'table = "{worst.table}"',
+                  f'arc = "{worst.arc}"',
+                  f"slew_ns = {worst.slew!r}",
+                  f"load_pf = {worst.load!r}",
+                  f"simulated_ns = {worst.simulated:.6g}",
+                  f"interpolated_ns = {worst.interpolated:.6g}",
+                  f"miss_ps = {worst.error * 1e3:.4g}",
+                  f"miss_pct = {100 * worst.error / worst.simulated:.4g}",
+                  f"share_of_bound = {worst.share:.3g}"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def refine_cell(kit, corner, cell, workers=None, log=print):
+    """Refine every pin of a cell from the kit grid and write grids/CORNER/CELL.toml."""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    unit = kit.header(corner).time_unit
+    bound = bounds.interpolation_bound()
+    by_pin = {}
+    for arc in characterise.arcs(kit, cell):
+        by_pin.setdefault(arc.pin, []).append(arc)
+    refined = {}
+    for pin, pin_arcs in by_pin.items():
+        def simulate(points):
+            return {arc.label: characterise.simulate(kit, corner, arc, points, workers, log) for arc in pin_arcs}
+        grid = kit.grid(cell, corner.name, pin)
+        log(f"grids {cell} {pin} {corner.name}: kit grid {len(grid.slews)} x {len(grid.loads)}, bound {bound}")
+        refined[pin] = refine(grid.slews, grid.loads, simulate, bound, unit, log=log)
+    return write(grid_path(cell, corner.name), cell, corner.name, bound, refined)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plumbdelay grids")
+    parser.add_argument("--corner", action="append", help="corner; may repeat (default tt)")
+    parser.add_argument("--cell", action="append", help="cell; may repeat (default sg13g2_inv_2)")
+    parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    args = parser.parse_args(argv)
+    try:
+        kit = Kit()
+        for corner in args.corner or ["tt"]:
+            for cell in args.cell or ["sg13g2_inv_2"]:
+                print(f"wrote {refine_cell(kit, corner, cell, args.jobs)}")
+    except (GridError, characterise.CharError, KitError, NetlistError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
