@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-CORNERS ?= tt
+CORNERS ?= tt ss ff
 CELLS ?= sg13g2_inv_2
 VARIANTS := spice formula
 

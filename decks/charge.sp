@@ -20,6 +20,7 @@ vouth outh 0 pwl({output_wave})
 {instance_high}
 
 .control
+set num_threads = 1
 tran {step} {stop}
 {measures}
 .endc

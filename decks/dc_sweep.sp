@@ -12,6 +12,7 @@ edp dp 0 dn 0 -1
 {devices}
 
 .control
+set num_threads = 1
 dc vds 0 {vdd} {step} vgs 0 {vdd} {step}
 wrdata {table} {vectors}
 let points = length(v(dn))

@@ -16,6 +16,11 @@ RAMP_LONG = 20e-12
 INPUT_RAMP = 50e-12
 SETTLE = 1e-9
 
+# A step or stop time that divides the waveform's segments evenly can make ngspice 45 abort with
+# "timestep too small" or loop, so both are kept off round multiples
+STEP = 0.927051e-13
+STOP_OFFSET = 0.618034
+
 
 class CapsError(RuntimeError):
     pass
@@ -68,7 +73,8 @@ def deck(kit, corner, cell):
                       instance_free=_instance(subckt, "free", "inf", "outf"),
                       instance_low=_instance(subckt, "low", "inl", "outl"),
                       instance_high=_instance(subckt, "high", "inh", "outh"),
-                      step="1e-13", stop=f"{stop:.6g}", measures="\n".join(measures))
+                      step=f"{STEP:.6g}", stop=f"{stop + STOP_OFFSET * STEP:.9g}",
+                      measures="\n".join(measures))
     return text, names
 
 

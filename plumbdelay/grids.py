@@ -12,7 +12,9 @@ from plumbdelay.kit import ROOT, Grid, Kit, KitError
 from plumbdelay.tables import bilinear
 
 GRIDS = ROOT / "grids"
-CAP_PER_AXIS = 3
+# Three points per axis left inv_2's delay 3.3 to 4 times the interpolation bound between points
+# at every corner, because it bends sharply below 47 fF at slow slews; ten bring all three under it
+CAP_PER_AXIS = 10
 GENERATOR = "# Written by `python -m plumbdelay grids` (make grids). Run it again rather than editing this file."
 
 
@@ -107,15 +109,40 @@ def misses(bound, unit, slews, loads, values):
     return found
 
 
-def splits(bound, unit, slews, loads, found, added, cap=CAP_PER_AXIS):
+def edge_points(slews, loads, i, j):
+    """Midpoints of the four edges of cell (i, j): two along the slew axis, two along the load axis."""
+    slew, load = _midpoint(slews[i], slews[i + 1]), _midpoint(loads[j], loads[j + 1])
+    return [(slew, loads[j]), (slew, loads[j + 1])], [(slews[i], load), (slews[i + 1], load)]
+
+
+def axis_shares(bound, unit, slews, loads, miss, i, j, values):
+    """Worst one-dimensional interpolation miss along each axis of a cell, as a share of the bound."""
+    along_slew, along_load = edge_points(slews, loads, i, j)
+    points = values[miss.arc]
+    shares = []
+    for edges, ends in ((along_slew, lambda p: [(slews[i], p[1]), (slews[i + 1], p[1])]),
+                        (along_load, lambda p: [(p[0], loads[j]), (p[0], loads[j + 1])])):
+        worst = 0.0
+        for point in edges:
+            simulated = points[point][miss.table]
+            linear = 0.5 * sum(points[end][miss.table] for end in ends(point))
+            worst = max(worst, abs(linear - simulated) * unit / bound.allowed(simulated * unit))
+        shares.append(worst)
+    return shares
+
+
+def splits(bound, unit, slews, loads, found, added, cap=CAP_PER_AXIS, shares=None):
     """Slew and load midpoints of the worst cell that misses, on the axes still under the cap.
 
     One cell is split per round, so the next round judges the halves before another point is spent.
+    Given the one-dimensional misses along each axis, only an axis that carries at least half of
+    the larger one is split, so points go where the table bends.
     """
     for miss, i, j in found:
         if not bound.misses(miss.interpolated * unit, miss.simulated * unit):
             continue
-        return tuple([_midpoint(index[k], index[k + 1])] if added[axis] < cap else []
+        bent = [True, True] if shares is None else [share >= 0.5 * max(shares) for share in shares]
+        return tuple([_midpoint(index[k], index[k + 1])] if added[axis] < cap and bent[axis] else []
                      for axis, (index, k) in enumerate(((slews, i), (loads, j))))
     return ([], [])
 
@@ -140,11 +167,19 @@ def refine(slews, loads, simulate, bound, unit=1e-9, cap=CAP_PER_AXIS, log=print
         result.rounds += 1
         probes = centres(result.slews, result.loads)
         points = list(itertools.product(result.slews, result.loads)) + [(s, c) for s, c, _, _ in probes]
-        found = misses(bound, unit, result.slews, result.loads, simulate(points))
+        values = simulate(points)
+        found = misses(bound, unit, result.slews, result.loads, values)
         result.worst = found[0][0]
         result.probes = len(probes)
+        shares = None
+        miss, i, j = found[0]
+        if bound.misses(miss.interpolated * unit, miss.simulated * unit):
+            along_slew, along_load = edge_points(result.slews, result.loads, i, j)
+            edges = simulate(along_slew + along_load)
+            merged = {arc: {**values[arc], **edges.get(arc, {})} for arc in values}
+            shares = axis_shares(bound, unit, result.slews, result.loads, miss, i, j, merged)
         new = splits(bound, unit, result.slews, result.loads, found,
-                     (len(result.added[0]), len(result.added[1])), cap)
+                     (len(result.added[0]), len(result.added[1])), cap, shares)
         log(f"round {result.rounds}: {len(probes)} centres, worst miss {result.worst.share:.2f} of the bound "
             f"({result.worst.table} at {result.worst.slew:g} ns, {result.worst.load:g} pF), "
             f"adding {len(new[0])} slews and {len(new[1])} loads")

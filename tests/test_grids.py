@@ -68,10 +68,13 @@ def test_worst_cell_is_split_first(worse):
     assert new == ([grids._midpoint(WIDE[i], WIDE[i + 1])], [grids._midpoint(LOADS_WIDE[j], LOADS_WIDE[j + 1])])
 
 
-@pytest.mark.parametrize("added, expected", [((2, 2), ([2.4], [0.24])), ((3, 2), ([], [0.24])),
-                                             ((2, 3), ([2.4], [])), ((3, 3), ([], []))])
-def test_three_points_per_axis_at_most(added, expected):
-    print(f"grids: {added} points added so far")
+CAP = grids.CAP_PER_AXIS
+
+
+@pytest.mark.parametrize("added, expected", [((CAP - 1, CAP - 1), ([2.4], [0.24])), ((CAP, CAP - 1), ([], [0.24])),
+                                             ((CAP - 1, CAP), ([2.4], [])), ((CAP, CAP), ([], []))])
+def test_points_per_axis_stop_at_the_cap(added, expected):
+    print(f"grids: {added} points added so far, cap {CAP}")
     excess = {(k, k): 0.02 * (k + 1) for k in range(5)}
     found = grids.misses(BOUND, UNIT, WIDE, LOADS_WIDE, grid_values(WIDE, LOADS_WIDE, excess))
     assert grids.splits(BOUND, UNIT, WIDE, LOADS_WIDE, found, added) == expected
@@ -83,14 +86,39 @@ def curved(points):
 
 
 def test_refine_stops_at_the_cap_and_reports_the_worst_centre():
-    print("grids: refining a curved table")
-    result = grids.refine((0.1, 1.0, 2.0), (0.01, 0.5), curved, BOUND, UNIT, log=print)
-    assert len(result.added[0]) == 3 and len(result.added[1]) == 3 and result.rounds == 4
-    assert len(result.slews) == 6 and len(result.loads) == 5
+    print("grids: refining a table curved in slew")
+    result = grids.refine((0.1, 1.0, 2.0), (0.01, 0.5), curved, BOUND, UNIT, cap=3, log=print)
+    assert len(result.added[0]) == 3 and result.added[1] == []
+    assert len(result.slews) == 6 and len(result.loads) == 2
     assert result.worst.share == pytest.approx(max(m.share for m, _, _ in grids.misses(
         BOUND, UNIT, result.slews, result.loads, curved(
             list(itertools.product(result.slews, result.loads))
             + [(s, c) for s, c, _, _ in grids.centres(result.slews, result.loads)]))))
+
+
+def bent(slew_weight, load_weight):
+    return lambda points: {"A to Y": {(s, c): {"cell_fall": 0.02 + slew_weight * s * s + load_weight * c * c}
+                                      for s, c in points}}
+
+
+@pytest.mark.parametrize("weights, axis", [((0.3, 0.01), 0), ((0.01, 3.0), 1)])
+def test_refine_splits_the_axis_that_bends(weights, axis):
+    print(f"grids: table bent along axis {axis}")
+    result = grids.refine((0.1, 1.0, 2.0), (0.01, 0.5), bent(*weights), BOUND, UNIT, cap=2, log=print)
+    assert len(result.added[axis]) == 2
+    assert result.added[1 - axis] == []
+
+
+def test_axis_shares_rank_both_orders():
+    slews, loads = (0.1, 1.0), (0.01, 0.5)
+    for weights, larger in (((0.3, 0.01), 0), ((0.01, 3.0), 1)):
+        along_slew, along_load = grids.edge_points(slews, loads, 0, 0)
+        points = list(itertools.product(slews, loads)) + along_slew + along_load + \
+            [(s, c) for s, c, _, _ in grids.centres(slews, loads)]
+        values = bent(*weights)(points)
+        miss = grids.misses(BOUND, UNIT, slews, loads, values)[0][0]
+        shares = grids.axis_shares(BOUND, UNIT, slews, loads, miss, 0, 0, values)
+        assert shares[larger] > shares[1 - larger]
 
 
 def test_refine_adds_nothing_to_a_plane():
