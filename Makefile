@@ -53,7 +53,8 @@ report: libs
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
 
-signoff: libs
+# runs on the libraries already built; check builds them first
+signoff:
 	@status=0; \
 	signoff run signoff/plumbdelay.toml -D variant=formula || status=1; \
 	signoff run signoff/plumbdelay.toml -D variant=spice || status=1; \

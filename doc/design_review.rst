@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviews that had only the requirements and the
-plan, and a second reading of the plan and the specification added four cases (rows 13 to 16).
+Before design work the plan went to a design review whose readers had only the requirements and
+the plan, and a second reading of the plan and the specification added four cases (rows 13 to 16).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Exists" says whether that test or run is in the repository now. Open rows
 also stand in ``signoff/pending``.
@@ -55,7 +55,10 @@ also stand in ``signoff/pending``.
        shows more between them.
      - high
      - Interpolation gets 0.3 of the arc bound (refinement rule) and the formula 0.7 of it
-       (acceptance). Formula tables are refined on their own curvature.
+       (acceptance). Formula tables are refined on their own curvature. The plan's cap of 3
+       added points per axis left inv_2 3.3 to 4 times over the interpolation share at every
+       corner, so the cap is 10 and each round splits only the axis along which the worst cell
+       bends.
      - ``tests/test_grids.py``, ``tests/test_liberty.py``, signoff arcs between points
      - yes
    * - 6

@@ -107,7 +107,10 @@ def _floats(text):
 
 class Kit:
     def __init__(self, pdk_root=None, name=KIT_NAME, spec=SPEC):
-        pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set; it names the folder that holds the kit")
+        pdk_root = Path(pdk_root)
         self.name = name
         self.root = pdk_root / name
         self.spec = Path(spec)

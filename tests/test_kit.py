@@ -255,3 +255,9 @@ def test_stage_reports_missing_kit(tmp_path, capsys, monkeypatch):
     assert kit_stage.main(["--build", str(tmp_path)]) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and str(tmp_path / "pdk" / "ihp-sg13g2") in lines[0]
+
+
+def test_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()

@@ -66,5 +66,33 @@ edited.
 
 ## Results
 
-The figures below come from the run named with them. See `doc/` for the method and the project's
-design review table.
+The figures below come from `make` and `make signoff` at commit 6922e52 (2026-12-20, corners tt,
+ss and ff, cell sg13g2_inv_2). `build/report/` holds the full tables of your own run.
+
+The spice variant is written at every corner. signoff's arcs check re-simulated all 27 of its
+sampled points within 5 % or 2 ps, and its reference check put the median error against the kit's
+tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff), against the 25 % bound for plain netlists. The
+committed grids gained 8 to 10 slews and loads each, most of them below 47 fF, where the delay
+bends at slow slews. The largest interpolation miss left between grid points is 0.98 to 0.99 of
+the 1.5 % or 0.6 ps share.
+
+The closed form against the direct runs over every point of the refined grid:
+
+| Corner | Form | Delay median (%) | Delay worst (%) | Slew median (%) | Slew worst (%) |
+|---|---|---|---|---|---|
+| tt | as published | 24.9 to 34.3 | +598 | 16.7 to 18.3 | -79 |
+| tt | extended | 2.8 to 2.9 | +21.1 | 4.0 to 4.1 | -14.5 |
+| ss | as published | 26.7 to 33.7 | +232 | 20.7 to 21.9 | -61 |
+| ss | extended | 1.8 | +17.6 | 2.3 to 2.6 | -14.0 |
+| ff | as published | 28.1 to 36.5 | +2338 | 17.5 to 19.7 | -91 |
+| ff | extended | 4.9 to 5.2 | +30.1 | 5.2 to 6.8 | -16.3 |
+
+Each range spans the two output edges. Every worst point lies at the slowest slew (2.5074 ns) and
+the smallest loads, where the output follows the transfer curve and the method's short-circuit
+and output-conductance terms decide the result. The inverter's median delay error as published
+sits well above the reference's stated 8 %, which is compared here and never used as a pass mark.
+
+sg13g2_inv_2 is left out of the formula library at every corner, because the extended form misses
+the 3.5 % or 1.4 ps acceptance at the slow-slew, small-load points. The formula library therefore
+holds no cell, signoff's logic and arcs checks judge nothing, and those items stand open in
+`signoff/pending` with that reason.
