@@ -1,7 +1,7 @@
 # Closed-form inverter delay
 import argparse
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq

@@ -79,12 +79,11 @@ class FormulaArc:
 def cell_model(kit, corner, cell, arc_tables, senses):
     subckt = kit.subckt(cell)
     caps = capsmod.load(corner.name, cell)
+    unit = kit.header(corner).cap_unit
     pins = []
     for pin in subckt.inputs():
-        pins.append({"name": pin, "direction": "input",
-                     "capacitance": caps["cin"] / kit.header(corner).cap_unit,
-                     "rise_capacitance": caps["cin_rise"] / kit.header(corner).cap_unit,
-                     "fall_capacitance": caps["cin_fall"] / kit.header(corner).cap_unit})
+        pins.append({"name": pin, "direction": "input", "capacitance": caps["cin"] / unit,
+                     "rise_capacitance": caps["cin_rise"] / unit, "fall_capacitance": caps["cin_fall"] / unit})
     for output in subckt.outputs():
         timing = [{"related_pin": arc.pin, "timing_sense": senses[arc], "timing_type": "combinational",
                    "when": arc.when, "tables": tables}

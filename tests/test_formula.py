@@ -1,5 +1,4 @@
 # Closed form
-import math
 from dataclasses import replace
 
 import pytest
