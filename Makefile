@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all venv fit caps characterise libs report check test signoff grids clean
+.PHONY: all venv fit caps characterise calibrate libs config report check test signoff grids clean
 
 all: libs report
 
@@ -36,8 +36,11 @@ caps: $(STAMP)
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
 
+calibrate: fit caps characterise
+	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
+
 # one Liberty file per cell and corner, then one merged library per variant and corner
-libs: fit caps characterise
+libs: calibrate
 	for corner in $(CORNERS); do \
 	  for variant in $(VARIANTS); do \
 	    $(PY) -m plumbdelay liberty write --variant $$variant --corner $$corner $(CELL_ARGS) || exit 1; \
@@ -45,6 +48,7 @@ libs: fit caps characterise
 	    $(PY) -m plumbdelay liberty merge --variant $$variant --corner $$corner || exit 1; \
 	  done; \
 	done
+	$(PY) -m plumbdelay config
 
 report: libs
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)

@@ -9,13 +9,22 @@ vds dn 0 0
 egp gp 0 gn 0 -1
 edp dp 0 dn 0 -1
 
+* supply and input of the output pairs' own inverters
+vtvdd tvdd 0 {vdd}
+vtin tin 0 0
+
 {devices}
 
 .control
 set num_threads = 1
-dc vds 0 {vdd} {step} vgs 0 {vdd} {step}
+
+* VDS runs past both rails, so the laws hold where the output overshoots
+dc vds {low} {high} {step} vgs 0 {vdd} {step}
 wrdata {table} {vectors}
 let points = length(v(dn))
 echo "RESULT points $&points"
+
+* transfer curves of the output pairs
+{curves}
 .endc
 .end

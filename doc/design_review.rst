@@ -2,10 +2,11 @@ Design review
 =============
 
 Before design work the plan went to a design review whose readers had only the requirements and
-the plan, and a second reading of the plan and the specification added four cases (rows 13 to 16).
-Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. "Exists" says whether that test or run is in the repository now. Open rows
-also stand in ``signoff/pending``.
+the plan (rows 1 to 12). After the first slice the capacitance, solver, left-out corner and budget
+sections changed and went to a second review of the same kind (rows 13 to 17). A reading of the
+plan and the specification added four cases (rows 18 to 21). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. "Exists" says
+whether that test or run is in the repository now. Open rows also stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,39 +106,84 @@ also stand in ``signoff/pending``.
      - a hand check at inv_2, 18.6 ps, 1 fF
      - no (not built)
    * - 13
+     - The spice variant's budget does not close. 18 arc states at three corners on refined grids
+       are about 14,000 points, and at 0.4 s a point that is 86 to 98 core-minutes, 50 to 60
+       minutes on 2 cores before anything else.
+     - high
+     - A budget of 0.15 s a point on average. The step cap, 2 ps at every point now, is to be tied
+       to the ramp and the expected output transition and proven against runs at ramp/400 and
+       0.5 ps within 0.3 %. If the mean stays above 0.15 s, the plan goes back to review before
+       step 4 lands.
+     - a step 4 benchmark on 2 CPUs, and ``.ci/run`` pinned with ``taskset -c 0,1``
+     - no (step 4 not built)
+   * - 14
+     - A corner whose accepted cells are inv_2 and buf_8 alone keeps a library that cannot map the
+       small design, so the mapping and the timed-path gate fail.
+     - high
+     - A corner is written only when its accepted cells map the small design, decided by running
+       the mapping. The rule comes with the mapping. Until then the formula library holds
+       sg13g2_inv_2 alone at each corner, from which ABC builds no AND or OR, and that stands in
+       ``signoff/pending`` under the timed paths.
+     - mapping tests with {inv_2}, {buf_8} and {inv_2, buf_8}
+     - no (mapping not built)
+   * - 15
+     - A table of a stage node over its own stage's input and output leaves out the driven stage,
+       so buf_8's net1 is off by about 18 times C_GD2 near the output stage's switching point.
+     - medium
+     - Two-port matrices per stage (C_OO, C_OI, C_IO, C_II), chains integrated as coupled nodes.
+       The exactness claim holds for single-stage cells until a run shows more.
+     - buf_8 against ngspice at 1 fF and the largest load
+     - two-port planes of inv_2: yes; chains: no
+   * - 16
+     - The capacitance planes were not budgeted (about 560,000 AC analyses on a 25 mV grid).
+     - medium
+     - A 50 mV grid split to 25 mV where an entry changes by more than 2 %, stages shared by
+       states tabulated once, and a budget of 2 core-minutes. One AC run now covers a whole row of
+       the plane (a copy of the stage per input level). The 2 % rule splits nearly every interval
+       of inv_2's plane, so its grid is close to 25 mV everywhere.
+     - the caps stage's timing, printed per corner
+     - inv_2: yes (about 42 core-seconds for three corners, charge over swing included)
+   * - 17
+     - A V_M bound of 0.5 mV, which is also the sweep step, costs 1.9 of the 2 ps of the solver gate
+       at ss, 2.5 ns and 1 fF.
+     - medium
+     - V_M is interpolated on a 0.5 mV sweep and held within 0.1 mV (0.4 ps at ss). The pair fit
+       also holds the peak gain within 3 % and the input level over the output swing.
+     - ``tests/test_devices.py`` (both bounds just inside and just past, both ways)
+     - yes
+   * - 18
      - A formula library with no accepted cell makes signoff's logic and arcs checks judge
        nothing. If exactly those items stand in ``signoff/pending``, CI passes with no usable
        method model at a locked corner.
      - high
-     - Open. sg13g2_inv_2 misses the acceptance at tt (see ``signoff/pending``), so the formula
-       library is empty and the rows stand with that reason. The fix is a formula that passes
-       (better fit, charge tables, calibration), after which the rows must go.
-     - ``signoff run`` of the formula variant
-     - yes (open)
-   * - 14
+     - Fixed. Those checks never stand in ``signoff/pending``. A corner with no accepted cell is
+       left out by dropping its lib from ``signoff/formula.toml``, which ``make`` writes from the
+       acceptance, and stands in the list as the corner's own row. sg13g2_inv_2 is now accepted at
+       tt, ss and ff.
+     - ``signoff run`` of the formula variant, ``tests/test_config.py``
+     - yes
+   * - 19
      - ``make check`` ran only pytest and signoff, so the solver, timed-path and regression
        gates would never run in CI.
      - high
-     - ``make check`` now runs every stage first and stops on the first failure. The solver,
+     - ``make check`` now runs every stage first and stops on the first failure. The solver gate,
        timing and regression stages are not built and stand in ``signoff/pending``.
      - ``Makefile`` (``check: all``)
      - yes
-   * - 15
+   * - 20
      - Capacitances from rail-state charge curves miss the device states near V_M that decide
        the slow-input, small-load points.
      - high
-     - Not built. With ngspice's own DC currents and the rail-state capacitances, integrating the
-       node equation still left sg13g2_inv_2 at tt, 2.5 ns, 1 fF 5.4 % slow in delay and 4.8 %
-       short in slew (falling input), so the charge table over V_IN and V_O is needed for the
-       solver gate.
-     - the solver gate at the 1 fF column
-     - no (listed)
-   * - 16
+     - Fixed for inv_2. The caps stage tabulates the two-port matrix over V_IN and V_O, past the
+       rails. With ngspice's DC current table and these planes the node equation reproduces
+       ngspice within 0.01 % at 0.641 ns and 12.5 fF at tt.
+     - ``tests/test_formula.py`` (reference integration with the DC table against ngspice)
+     - yes
+   * - 21
      - No published region covers a switching device that turns linear before the ramp ends,
        so the slew thresholds use region A's saturated current there.
      - high
-     - Open for the published form, which is kept as published. The extended form linearises
-       both currents about the delay threshold, so it shares the weakness at the slew
-       thresholds.
-     - ``tests/test_formula.py`` listed miss at the falling input, 641 ps, 78 fF
+     - Open for the form as published, which is kept as published. The extended form integrates
+       the node equation over the ramp with the full currents, so it has no such case.
+     - ``tests/test_formula.py`` listed miss at the falling output, 1.263 ns, 46.8 fF
      - yes (open)

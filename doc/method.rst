@@ -21,7 +21,7 @@ switching device and the pMOS the turning-off device. The output node obeys
 
 with :math:`V_{IN} = V_{DD}\,t/t_T` for :math:`0 \le t \le t_T`. :math:`C_{GD}` is the
 gate-to-drain coupling between input and output and :math:`C_O` the output node's own
-capacitance, both measured by charge over swing (see Capacitances). A falling input is the same
+capacitance, both taken from the capacitance planes (see Capacitances). A falling input is the same
 problem with the devices exchanged and the output measured from the rail it leaves, so one
 model serves both edges.
 
@@ -44,11 +44,32 @@ Each device follows the n-th power law of Sakurai and Newton as the reference us
    I_D = I_{D0}\,(2 - V_{DS}/V_{D0})\,(V_{DS}/V_{D0})\,(1 + \lambda V_{DS}) \;\; (V_{DS} < V_{D0})
 
 The parameters are fitted per device and corner to a two-dimensional ngspice DC sweep
-(``python -m plumbdelay fit``). Residuals are reported per region relative to the full
-current. A second form replaces the overdrive by a softplus of width ``slope`` and lowers the
-threshold by ``dibl`` times :math:`V_{DS}`. It is held to the full current and, near the
-switching threshold, to the local current and the output conductance. The published form uses
-the hard law and the extended form the smooth one.
+(``python -m plumbdelay fit``) with :math:`V_{GS}` from 0 to :math:`V_{DD}` and
+:math:`V_{DS}` from -0.3 V to :math:`V_{DD}` + 0.3 V on a 10 mV grid. This hard-threshold law
+is fitted over the forward quadrant up to :math:`V_{DD}` and serves the form as published.
+
+The extended form uses a smooth law fitted to the same sweep over its whole range. It keeps the
+parameters above and changes three things:
+
+* The overdrive is a softplus of width ``slope``, and the threshold is lowered by ``dibl``
+  times :math:`V_{DS}`.
+* The parabola between the linear and the saturation region is replaced by
+  :math:`f(x) = 2x / (1 + (2x)^k)^{1/k}` of :math:`x = V_{DS}/V_{D0}`, which has the same slope
+  at the origin and tends to 1 as sharply as the fitted ``knee`` :math:`k` sets.
+* A negative :math:`V_{DS}` swaps drain and source, so the device conducts backwards with the
+  gate taken from the other terminal, :math:`I_D(V_{GS}, -V) = -I_D(V_{GS} + V, V)`. The body
+  effect of that swap is neglected. The output passes a rail in fast transients, so this region
+  is visited.
+
+The smooth law of the two devices at a cell output is fitted as a pair. Besides each device's
+current over the full sweep, and its local current, output conductance and transconductance
+near the switching threshold, the pair is held to the DC transfer curve of the inverter they
+form, swept in ngspice in 0.5 mV steps. V_M is found by interpolating that curve and must come
+within 0.1 mV, the peak gain within 3 %, and the input level at 19 output levels between 5 and
+95 % of :math:`V_{DD}` is held to a fraction of a millivolt. At slow inputs and small loads the
+output follows this curve, and 1 mV of input costs 3.5 ps at tt (3.9 ps at ss), so a fit held
+to the current alone misses those points. Residuals are reported per region (cut-off, linear,
+saturation and reverse) relative to the full current, and the V_M and gain errors per pair.
 
 Form as published
 -----------------
@@ -111,35 +132,89 @@ Extended form
 
 The fitted :math:`\lambda` of the SG13G2 low-voltage devices is about 0.4 to 0.5 per volt for
 the hard law, so approximation 1 does not hold and the published form has no finite
-transfer-curve gain. The extended form keeps the output voltage in both device currents. In
-region A each current is linearised in :math:`V_O` about the output delay threshold, so the
-node equation becomes linear in :math:`V_O`,
+transfer-curve gain. The extended form therefore keeps the output voltage in both currents and
+the capacitances as they are. During the ramp (region A) it integrates the node equation
 
 .. math::
 
-   C_L' \frac{dV_O}{dt} = f(t) - g(t)\,V_O ,
+   (C_L + C_{OO}(V_{IN}, V_O)) \frac{dV_O}{dt} = I_P(V_{IN}, V_O) - I_N(V_{IN}, V_O)
+   - C_{OI}(V_{IN}, V_O) \frac{dV_{IN}}{dt}
 
-and is solved by its integrating factor on a fixed grid of 400 points over the ramp. The
-turning-off device's current is taken from its law at the same linearisation instead of the
-triangle. The output is held at the rail until the net current turns towards the other rail.
-After the ramp the crossing time is
+with both devices' smooth laws and the capacitance planes below. The integration uses second
+order backward differences on 1000 steps of the ramp, shared by every point of a table, and
+stays within 0.1 ps of an adaptive ``solve_ivp`` (Radau) run of the same equation. After the
+ramp the input is still, so the time from :math:`V_{TT}` to a level :math:`V` is
 
 .. math::
 
-   t(V) = t_T + C_L' \int_V^{V_{TT}} \frac{dV'}{I_N(V_{DD}, V')}
+   t(V) = t_T + \int_V^{V_{TT}} \frac{C_L + C_{OO}(V_{DD}, V')}{I_N(V_{DD}, V') - I_P(0, V')}\,dV'
 
-which covers regions B and C with the output conductance kept. The remaining approximations
-are the linearisation about one output level during the ramp and constant capacitances.
+which covers regions B and C with the output conductance kept. The remaining approximations are
+the smooth law itself (its fit to the DC currents) and quasi-static charges.
 
 Capacitances
 ------------
 
-``python -m plumbdelay caps`` measures each one-input cell in ngspice by charge over swing.
-The input pin capacitance is the input source's charge over a full input swing with the output
-free, for the rising and the falling input, and their mean. :math:`C_{GD}` is the charge drawn
-by the input source, held at either rail, while the output is swung rail to rail by a source,
-averaged over both input levels. The output source's charge in the same runs contains the
-current of the conducting device, which grows with the ramp time while the stored charge does
-not, so two output ramps (10 ps and 20 ps) separate the two. :math:`C_O` is the stored charge
-over the swing less :math:`C_{GD}`, taken with the input high for the falling output and low
-for the rising one.
+``python -m plumbdelay caps`` measures the two-port capacitance matrix of the stage over the
+plane of its input and output voltages:
+
+.. math::
+
+   C_{OO} = \frac{\partial Q_O}{\partial V_O}, \quad C_{OI} = \frac{\partial Q_O}{\partial V_{IN}},
+   \quad C_{IO} = \frac{\partial Q_I}{\partial V_O}, \quad C_{II} = \frac{\partial Q_I}{\partial V_{IN}}
+
+MOSFET transcapacitances are not reciprocal, so :math:`C_{IO}` is measured and never taken as
+:math:`C_{OI}`. The plane runs over :math:`V_{IN}` from 0 to :math:`V_{DD}` and :math:`V_O`
+from -0.3 V to :math:`V_{DD}` + 0.3 V, on a 50 mV grid split to 25 mV where an entry changes by
+more than 2 % between neighbours. One looping ngspice session per corner holds a copy of the
+stage for every input level and runs AC analyses at 1, 1.5 and 2 MHz with the input driven in
+quadrature with the output. The change of the port currents between the frequencies gives the
+four entries. The same session sweeps the stage's DC output current on a 5 mV grid over the
+same plane, which the reference integration can use in place of the fitted laws.
+
+Integrating :math:`C_{OO}` over a rail-to-rail output swing at a fixed input, and
+:math:`C_{IO}` likewise, gives the charge-over-swing values that a transient measures. The caps
+stage measures those too and fails when the two differ by more than 2 %. At tt, ss and ff the
+largest difference was 0.94 % (:math:`C_{OO}` at the high input level, ff).
+
+The form as published needs two constants. :math:`C_{GD} = -C_{OI}` and
+:math:`C_O = C_{OO} + C_{OI}` are averaged along the fast-input path of the arc: the input
+swings rail to rail with the output at its starting rail, then the output swings with the input
+at its final rail.
+
+The input pin capacitance written to Liberty is the input source's charge over a full input
+swing with the output free, for the rising and the falling input, and their mean.
+
+Calibration
+-----------
+
+The formula variant evaluates the extended form with four effective parameters per arc, input
+edge and corner. Each has a physical range, and a calibration that ends within a thousandth of
+the range of an edge has failed, which leaves the cell out of the formula library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Acts on
+     - Range
+   * - drive
+     - :math:`B` of the switching device
+     - 0.7 to 1.4
+   * - shift
+     - :math:`V_{TH}` of the switching device
+     - -0.1 to 0.1 V
+   * - capacitance
+     - :math:`C_{OO}` and :math:`C_{OI}`
+     - 0.7 to 1.4
+   * - conductance
+     - :math:`\lambda` and ``dibl`` of the switching device
+     - 0.7 to 1.4
+
+They are fitted by least squares to ngspice at nine training points, three slews by three
+loads, each a third of the way into the first, middle and last interval of the committed index
+grid, so no training point is a grid point or a cell centre. Each training error is divided by
+its allowed error (3.5 % or 1.4 ps), and a weak pull towards the nominal values keeps a
+parameter that the points do not decide where it is. The report gives the form as published,
+the extended form and the calibrated one side by side, so the calibration never hides the
+method's own error.

@@ -1,10 +1,19 @@
-# Capacitances by charge over swing
+# Stage capacitances and current
 import argparse
 import csv
+import math
+import sys
+import time
+import zipfile
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from plumbdelay import spice
-from plumbdelay.kit import ROOT, Kit
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import ROOT, Kit, KitError
+from plumbdelay.tables import Plane
 
 BUILD = ROOT / "build"
 CELLS = ("sg13g2_inv_2",)
@@ -111,8 +120,357 @@ def capacitances(values, vdd):
     return caps
 
 
+# Planes over the input and output voltage
+PLANE_STEP = 0.05
+CURRENT_STEP = 0.005
+SPLIT_CHANGE = 0.02
+BEND_LIMIT = 1e-3
+
+# The capacitances come from the change of the port currents between the lowest and highest
+# frequency. A real part that grows with frequency leaks into that change (0.4 % at 1 to 2 GHz
+# for inv_2), so low frequencies are used and the deck prints 16 digits to keep the change resolved.
+FREQUENCIES = (1e6, 1.5e6, 2e6)
+ENTRIES = ("coo", "coi", "cio", "cii")
+PLANE_COLUMNS = ("vin_v", "vout_v") + tuple(f"{name}_ff" for name in ENTRIES)
+
+# The output overshoots the rails in fast transients, so every plane runs this far past them
+OVERSHOOT = 0.3
+
+# The plane and the charge over swing agree within 0.95 % at tt, ss and ff for inv_2, so 2 % is
+# kept. A factor of 2 or a swapped sign is off by 50 % or more.
+SWING_LIMIT_PCT = 2.0
+
+
+@dataclass(frozen=True)
+class StagePlane:
+    vdd: float
+    coo: Plane
+    coi: Plane
+    cio: Plane
+    cii: Plane
+
+
+def output_range(vdd):
+    return -OVERSHOOT, vdd + OVERSHOOT
+
+
+def axis(low, high, step):
+    """Equal steps of at most step that end exactly on low and high."""
+    count = max(1, math.ceil((high - low) / step - 1e-9))
+    values = np.round(low + (high - low) * np.arange(count + 1) / count, 12)
+    values[0], values[-1] = low, high
+    return values
+
+
+def split_points(axis_in, axis_out, tables, change=SPLIT_CHANGE):
+    """Midpoints of the intervals of either axis over which some table changes by more than change.
+
+    tables holds 2-D arrays over (axis_in, axis_out), and a change is relative to the larger
+    magnitude of the two neighbours.
+    """
+    stack = np.asarray(tables, dtype=float)
+    midpoints = []
+    for dimension, values in ((1, np.asarray(axis_in, dtype=float)), (2, np.asarray(axis_out, dtype=float))):
+        lower = np.take(stack, np.arange(values.size - 1), axis=dimension)
+        upper = np.take(stack, np.arange(1, values.size), axis=dimension)
+        steep = np.abs(upper - lower) > change * np.maximum(np.abs(lower), np.abs(upper))
+        split = steep.any(axis=tuple(a for a in range(3) if a != dimension))
+        midpoints.append(np.round(0.5 * (values[:-1] + values[1:])[split], 12))
+    return tuple(midpoints)
+
+
+# plane sessions
+def _compose(values):
+    return " ".join(f"({v:.12g})" if v < 0 else f"{v:.12g}" for v in values)
+
+
+def sweep_layout(vdd, copies):
+    """Input offsets of the copies in the current sweep, their places on the 5 mV axis, the number
+    of levels each copy sweeps, and the axis itself."""
+    levels = axis(0.0, vdd, CURRENT_STEP)
+    span = max(2, math.ceil(levels.size / copies))
+    starts = np.minimum(np.arange(copies) * span, levels.size - span)
+    return levels[starts], starts, span, levels
+
+
+def plane_deck(kit, corner, cell, axis_in, axis_out, sweep=False, rows="rows.dat", table="current.dat"):
+    subckt = kit.subckt(cell)
+    low, high = output_range(corner.vdd)
+    offsets, _, span, levels = sweep_layout(corner.vdd, axis_in.size)
+    step_in = levels[1] - levels[0]
+    step_out = (high - low) / (axis(low, high, CURRENT_STEP).size - 1)
+    stages = []
+    for k, level in enumerate(axis_in):
+        stages += [f"vin{k} in{k} i dc {level:.12g}", f"vout{k} out{k} o dc 0",
+                   _instance(subckt, str(k), f"in{k}", f"out{k}")]
+    copies = range(axis_in.size)
+    return spice.fill(spice.template("cap_plane.sp"), section=corner.section, temp=corner.temp, vdd=corner.vdd,
+                      stages="\n".join(stages), copies=axis_in.size, out_axis=_compose(axis_out),
+                      sweep_levels=_compose(offsets), frequency_count=len(FREQUENCIES),
+                      frequency_low=f"{FREQUENCIES[0]:g}", frequency_high=f"{FREQUENCIES[-1]:g}", rows=rows,
+                      ports=" ".join(f"i(vout{k}) i(vin{k})" for k in copies),
+                      sweep=int(sweep), table=table, out_low=f"{low:.12g}", out_high=f"{high:.12g}",
+                      sweep_out_step=f"{step_out:.12g}", sweep_span=f"{(span - 1) * step_in:.12g}",
+                      sweep_in_step=f"{step_in:.12g}", currents=" ".join(f"i(vout{k})" for k in copies))
+
+
+def _read_rows(path, deck, runs, copies):
+    """Port currents of the AC runs, a line per frequency holding (frequency, real, imaginary) per port."""
+    if not path.exists():
+        raise CapsError(f"{deck}: row table {path} not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != runs or any(len(words) != 6 * copies for words in lines):
+        raise CapsError(f"{path}: {len(lines)} lines, expected {runs} of {6 * copies} columns ({deck})")
+    try:
+        data = np.array(lines, dtype=float).reshape(runs, 2 * copies, 3)
+    except ValueError:
+        raise CapsError(f"{path}: non-numeric entry ({deck})") from None
+    frequencies = np.resize(FREQUENCIES, runs)[:, None]
+    if np.any(np.abs(data[:, :, 0] - frequencies) > 1e-6 * frequencies):
+        raise CapsError(f"{path}: lines are not at {', '.join(f'{f:g}' for f in FREQUENCIES)} Hz in turn ({deck})")
+    return data[:, :, 1] + 1j * data[:, :, 2]
+
+
+def _run_plane(kit, corner, cell, run_dir, name, axis_in, axis_out, sweep):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    rows = Path(name).stem + ".rows.dat"
+    # remove the tables of an earlier run, because the deck appends to its row table
+    for stale in (rows, "current.dat") if sweep else (rows,):
+        (run_dir / stale).unlink(missing_ok=True)
+    text = plane_deck(kit, corner, cell, axis_in, axis_out, sweep, rows=rows)
+    started = time.perf_counter()
+    stdout = spice.run(kit, text, run_dir, name)
+    seconds = time.perf_counter() - started
+    deck = run_dir / name
+
+    # check the rows against the grid they were asked for
+    levels = [row for row in spice.results(stdout, deck) if row[0] == "row"]
+    echoed = np.array([row[2] for row in levels])
+    if len(levels) != axis_out.size or [int(row[1]) for row in levels] != list(range(axis_out.size)) \
+            or np.any(np.abs(echoed - axis_out) > 1e-5 * np.abs(axis_out) + 1e-9):
+        raise CapsError(f"{deck}: {len(levels)} rows of output levels do not match the {axis_out.size} asked for")
+
+    # The change of a source current with omega is -j C for the output drive and C for the input
+    # drive, which is in quadrature. Each copy's output port comes first.
+    currents = _read_rows(run_dir / rows, deck, len(FREQUENCIES) * axis_out.size, axis_in.size)
+    low, middle, high = (currents[k::len(FREQUENCIES)] for k in range(len(FREQUENCIES)))
+    slope = (high - low) / (2 * math.pi * (FREQUENCIES[-1] - FREQUENCIES[0]))
+
+    # The currents must lie on a line over frequency, as they do for quasi-static devices
+    bend = np.abs(middle - 0.5 * (low + high)) / np.abs(high - low)
+    if bend.max() > BEND_LIMIT:
+        raise CapsError(f"{deck}: port currents depart from a line over frequency by {bend.max():.2g} of "
+                        f"their change, more than {BEND_LIMIT:g}")
+    output, input_ = slope.T[0::2], slope.T[1::2]
+    tables = np.stack([-output.imag, output.real, -input_.imag, input_.real])
+    return tables, stdout, seconds
+
+
+def _read_current(run_dir, stdout, corner, copies):
+    deck = run_dir / "cap_plane.sp"
+    low, high = output_range(corner.vdd)
+    axis_out = axis(low, high, CURRENT_STEP)
+    _, starts, span, axis_in = sweep_layout(corner.vdd, copies)
+    count = [row[1] for row in spice.results(stdout, deck, ["points"]) if row[0] == "points"][0]
+    data = spice.read_wrdata(run_dir / "current.dat", copies + 1)
+    if data.shape[0] != span * axis_out.size or count != data.shape[0]:
+        raise CapsError(f"{deck}: current sweep has {data.shape[0]} rows, expected {span * axis_out.size}")
+
+    # The inner sweep is the output, the outer one the shared input offset
+    swept_out, offset = data[:, 0].reshape(span, -1), data[:, 1].reshape(span, -1)
+    step_in = axis_in[1] - axis_in[0]
+    if np.abs(swept_out - axis_out).max() > 1e-6 or np.abs(offset - step_in * np.arange(span)[:, None]).max() > 1e-6:
+        raise CapsError(f"{deck}: current sweep is off the {CURRENT_STEP * 1e3:g} mV grid")
+
+    # each copy fills its own run of input levels, overlapping the last
+    current = np.full((axis_in.size, axis_out.size), np.nan)
+    for k, start in enumerate(starts):
+        current[start:start + span] = data[:, 2 * k + 3].reshape(span, -1)
+    return Plane(axis_in, axis_out, current, name="current")
+
+
+def measure_plane(kit, corner, cell, run_dir):
+    """Capacitance plane, DC current plane and the ngspice seconds of one stage."""
+    run_dir = Path(run_dir)
+    low, high = output_range(corner.vdd)
+    axis_in, axis_out = axis(0.0, corner.vdd, PLANE_STEP), axis(low, high, PLANE_STEP)
+
+    # coarse grid and current sweep
+    tables, stdout, seconds = _run_plane(kit, corner, cell, run_dir, "cap_plane.sp", axis_in, axis_out, sweep=True)
+    current = _read_current(run_dir, stdout, corner, axis_in.size)
+
+    # The steep intervals are split in a second session. It measures the whole refined grid,
+    # because every copy of a row is solved in any case.
+    new_in, new_out = split_points(axis_in, axis_out, tables)
+    if new_in.size or new_out.size:
+        axis_in, axis_out = np.union1d(axis_in, new_in), np.union1d(axis_out, new_out)
+        tables, _, extra = _run_plane(kit, corner, cell, run_dir, "cap_plane_split.sp", axis_in, axis_out,
+                                      sweep=False)
+        seconds += extra
+
+    plane = StagePlane(corner.vdd, *(Plane(axis_in, axis_out, table, name=name)
+                                     for name, table in zip(ENTRIES, tables)))
+    return plane, current, seconds
+
+
+# plane files
+def plane_path(build, corner, cell):
+    return Path(build) / "cap" / corner / f"{cell}.plane.csv"
+
+
+def current_path(build, corner, cell):
+    return Path(build) / "cap" / corner / f"{cell}.current.npz"
+
+
+def write_plane(path, plane):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(PLANE_COLUMNS)
+        for i, vin in enumerate(plane.coo.axis_1):
+            for j, vout in enumerate(plane.coo.axis_2):
+                writer.writerow([f"{vin:.10g}", f"{vout:.10g}"]
+                                + [f"{getattr(plane, name).values[i, j] * 1e15:.6g}" for name in ENTRIES])
+
+
+def write_current(path, current):
+    np.savez(path, vin_v=current.axis_1, vout_v=current.axis_2, current_a=current.values)
+
+
+def _supply(corner, vdd):
+    return Kit().corner(corner).vdd if vdd is None else float(vdd)
+
+
+def _check_range(path, table, vdd):
+    low, high = output_range(vdd)
+    if not table.covers(0.0, vdd, low, high):
+        raise CapsError(f"{path}: V_IN runs {table.axis_1[0]:g} to {table.axis_1[-1]:g} V and V_O "
+                        f"{table.axis_2[0]:g} to {table.axis_2[-1]:g} V, the stage needs 0 to {vdd:g} V "
+                        f"and {low:g} to {high:g} V")
+
+
+def load_plane(corner, cell, build=BUILD, vdd=None):
+    """Capacitance plane in farads over (V_IN, V_O); a missing, garbled or short file raises an error naming it."""
+    path = plane_path(build, corner, cell)
+    if not path.exists():
+        raise CapsError(f"plane file {path} not found; run python -m plumbdelay caps --corner {corner}")
+    vdd = _supply(corner, vdd)
+
+    # read every point once
+    points = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in PLANE_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise CapsError(f"{path}: no column {', '.join(missing)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                key = (float(row["vin_v"]), float(row["vout_v"]))
+                values = [float(row[f"{name}_ff"]) * 1e-15 for name in ENTRIES]
+            except (TypeError, ValueError) as error:
+                raise CapsError(f"{path}:{number}: garbled row ({error})") from None
+            if key in points:
+                raise CapsError(f"{path}:{number}: point ({key[0]:g}, {key[1]:g}) V is given twice")
+            points[key] = values
+
+    # the points must fill the grid of their axes
+    axis_in, axis_out = sorted({key[0] for key in points}), sorted({key[1] for key in points})
+    if not points or len(points) != len(axis_in) * len(axis_out):
+        raise CapsError(f"{path}: {len(points)} points do not fill the {len(axis_in)} by {len(axis_out)} grid "
+                        f"of their axes")
+    values = np.array([[points[vin, vout] for vout in axis_out] for vin in axis_in])
+    try:
+        tables = [Plane(axis_in, axis_out, values[:, :, k], name=f"{path} {name}") for k, name in enumerate(ENTRIES)]
+    except ValueError as error:
+        raise CapsError(str(error)) from None
+    _check_range(path, tables[0], vdd)
+    return StagePlane(vdd, *tables)
+
+
+def load_current(corner, cell, build=BUILD, vdd=None):
+    """DC current into the output in amperes over (V_IN, V_O), positive when it charges the output."""
+    path = current_path(build, corner, cell)
+    if not path.exists():
+        raise CapsError(f"current file {path} not found; run python -m plumbdelay caps --corner {corner}")
+    vdd = _supply(corner, vdd)
+    try:
+        with np.load(path) as data:
+            arrays = [data[key] for key in ("vin_v", "vout_v", "current_a")]
+    except KeyError as error:
+        raise CapsError(f"{path}: no array {error}") from None
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise CapsError(f"{path}: not readable ({error})") from None
+    try:
+        table = Plane(*arrays, name=str(path))
+    except ValueError as error:
+        raise CapsError(str(error)) from None
+    _check_range(path, table, vdd)
+    return table
+
+
+# averages along lines of the plane
+def _mean(table, low, high, vin=None, vout=None):
+    """Mean along a line of fixed vin or fixed vout, exact for the bilinear lookup because every node is a sample."""
+    nodes = table.axis_2 if vin is not None else table.axis_1
+    x = np.union1d([low, high], nodes[(nodes > low) & (nodes < high)])
+    y = table(vin, x) if vin is not None else table(x, vout)
+    return float(np.trapezoid(y, x) / (high - low))
+
+
+def trajectory_constants(plane, input_edge):
+    """C_GD and C_O in farads, averaged along the fast-input path of an arc.
+
+    The input swings rail to rail with the output at the rail it starts from, then the output
+    swings with the input at its final rail. Both segments are VDD long and weigh the same.
+    """
+    if input_edge not in ("rise", "fall"):
+        raise CapsError(f"input edge {input_edge!r} is neither rise nor fall")
+    vdd = plane.vdd
+    rail = vdd if input_edge == "rise" else 0.0
+
+    def path_mean(table):
+        return 0.5 * (_mean(table, 0.0, vdd, vout=rail) + _mean(table, 0.0, vdd, vin=rail))
+
+    coupling = path_mean(plane.coi)
+    return -coupling, path_mean(plane.coo) + coupling
+
+
+SWINGS = (("cout_rise_in_low", "coo", "low", 1), ("cout_fall_in_low", "coo", "low", 1),
+          ("cout_rise_in_high", "coo", "high", 1), ("cout_fall_in_high", "coo", "high", 1),
+          ("cgd_in_low", "cio", "low", -1), ("cgd_in_high", "cio", "high", -1))
+
+
+def swing_checks(plane, charges, vdd):
+    """Rows (quantity, from_plane_ff, from_swing_ff, difference_pct) with the plane averaged over the
+    output swing from 0 to vdd at each input rail."""
+    rows = []
+    for quantity, entry, level, sign in SWINGS:
+        vin = 0.0 if level == "low" else vdd
+        from_plane = sign * _mean(getattr(plane, entry), 0.0, vdd, vin=vin)
+        from_swing = charges[quantity]
+        rows.append((quantity, from_plane * 1e15, from_swing * 1e15, 100 * (from_plane - from_swing) / from_swing))
+    return rows
+
+
+def check_swing(rows, limit=SWING_LIMIT_PCT):
+    for quantity, from_plane, from_swing, difference in rows:
+        if not abs(difference) <= limit:
+            raise CapsError(f"{quantity} is {from_plane:.4g} fF from the plane and {from_swing:.4g} fF by charge "
+                            f"over swing, {difference:+.1f} % against a limit of {limit:g} %")
+
+
+def write_checks(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["quantity", "from_plane_ff", "from_swing_ff", "difference_pct"])
+        for quantity, from_plane, from_swing, difference in rows:
+            writer.writerow([quantity, f"{from_plane:.6g}", f"{from_swing:.6g}", f"{difference:.3f}"])
+
+
+# stage
 def caps_corner(kit, corner_name, cells=CELLS, build=BUILD):
     corner = kit.corner(corner_name)
+    build = Path(build)
     for cell in cells:
         run_dir = build / "run" / "caps" / corner.name / cell
         caps = capacitances(charges(kit, corner, cell, run_dir), corner.vdd)
@@ -125,6 +483,29 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD):
                 writer.writerow([name, f"{value * 1e15:.6g}"])
         print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in caps.items()),
               flush=True)
+
+        # measure the planes and hold them against the swing
+        plane, current, seconds = measure_plane(kit, corner, cell, run_dir)
+        ranges = ", ".join(f"{name} {getattr(plane, name).values.min() * 1e15:.3f} to "
+                           f"{getattr(plane, name).values.max() * 1e15:.3f} fF" for name in ENTRIES)
+        print(f"caps {corner.name} {cell}: plane of {plane.coo.values.size} points "
+              f"({plane.coo.axis_1.size} by {plane.coo.axis_2.size}), {ranges}, ngspice {seconds:.2f} s", flush=True)
+        rows = swing_checks(plane, caps, corner.vdd)
+        write_checks(build / "report" / f"caps_check_{corner.name}_{cell}.csv", rows)
+        for quantity, from_plane, from_swing, difference in rows:
+            print(f"caps {corner.name} {cell}: {quantity} plane {from_plane:.4f} fF, swing {from_swing:.4f} fF, "
+                  f"{difference:+.2f} %", flush=True)
+
+        # Remove the files of an earlier run when the check fails, so that no later stage reads a
+        # plane that disagrees with the pin capacitances
+        try:
+            check_swing(rows)
+        except CapsError as error:
+            plane_path(build, corner.name, cell).unlink(missing_ok=True)
+            current_path(build, corner.name, cell).unlink(missing_ok=True)
+            raise CapsError(f"{corner.name} {cell}: {error}") from None
+        write_plane(plane_path(build, corner.name, cell), plane)
+        write_current(current_path(build, corner.name, cell), current)
 
 
 def load(corner, cell, build=BUILD):
@@ -149,8 +530,13 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay caps")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
+    parser.add_argument("--build", type=Path, default=BUILD)
     args = parser.parse_args(argv)
-    kit = Kit()
-    for corner in args.corner or ["tt"]:
-        caps_corner(kit, corner, tuple(args.cell or CELLS))
+    try:
+        kit = Kit()
+        for corner in args.corner or ["tt"]:
+            caps_corner(kit, corner, tuple(args.cell or CELLS), args.build)
+    except (CapsError, KitError, NetlistError, spice.SpiceError) as error:
+        print(f"caps: {error}", file=sys.stderr)
+        return 1
     return 0

@@ -332,8 +332,11 @@ def chunks(points, count):
     return [points[n::count] for n in range(count)]
 
 
-def simulate(kit, corner, arc, points, workers=None, log=print):
-    """Table values in ns per (slew, load) point, from the cache or from new ngspice runs."""
+def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
+    """Table values in ns per (slew, load) point, from the cache or from new ngspice runs.
+
+    counts, where given, receives the number of points run and taken from the cache.
+    """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
     points = sorted(set((float(s), float(c)) for s, c in points))
@@ -376,6 +379,8 @@ def simulate(kit, corner, arc, points, workers=None, log=print):
             if failure is not None:
                 raise failure
 
+    if counts is not None:
+        counts.update(run=len(missing), cached=len(points) - len(missing))
     log(f"characterise {arc.cell} {arc.label} {corner.name}: {len(missing)} points run, "
         f"{len(points) - len(missing)} cached, {time.monotonic() - started:.1f} s")
     return values

@@ -6,11 +6,12 @@ import sys
 STAGES = {
     "kit": ("plumbdelay.kit_stage", "corner table, thresholds, grids, areas and topology"),
     "fit": ("plumbdelay.devices", "n-th power law fits from DC sweeps"),
-    "caps": ("plumbdelay.caps", "capacitances by charge over swing"),
+    "caps": ("plumbdelay.caps", "charge over swing and the two-port capacitance planes"),
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
     "liberty": ("plumbdelay.liberty", "Liberty files per cell and corner, and the merge"),
+    "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),
 }

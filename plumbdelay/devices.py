@@ -1,26 +1,41 @@
 # Device fit
 import argparse
 import csv
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import lmfit
 import numpy as np
+from scipy.optimize import brentq
 
 from plumbdelay import spice
-from plumbdelay.kit import ROOT, Kit
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
 STEP = 0.01
+CURVE_STEP = 0.0005
+OVERSHOOT = 0.3
 CELLS = ("sg13g2_inv_2",)
 PARAMETERS = ("B", "n", "vth", "K", "m", "lam")
-SMOOTH_PARAMETERS = PARAMETERS + ("slope", "dibl")
-REGIONS = ("cutoff", "linear", "saturation")
+SMOOTH_PARAMETERS = PARAMETERS + ("slope", "dibl", "knee")
+REGIONS = ("cutoff", "linear", "saturation", "reverse")
 FORMS = ("hard", "smooth")
 
 # Weight of the local targets near the switching threshold against the full-range current
 LOCAL_WEIGHT = 0.3
+
+# Transfer-curve targets of an output pair: V_M, the peak gain and the input level at 19 output
+# levels. The curve's shape over the output swing sets the slew at slow inputs and small loads,
+# where 1 mV of input costs about 3.5 ps, so it is held to a fraction of a millivolt.
+VM_BOUND = 0.1e-3
+GAIN_BOUND = 0.03
+VM_TOLERANCE = 0.05e-3
+GAIN_TOLERANCE = 0.01
+CURVE_TOLERANCE = 0.2e-3
+CURVE_LEVELS = np.linspace(0.05, 0.95, 19)
 
 
 class FitError(RuntimeError):
@@ -40,9 +55,23 @@ class Size:
         return f"{self.kind}_w{round(self.w * 1e9)}_l{round(self.l * 1e9)}_ng{self.ng}"
 
 
+@dataclass(frozen=True)
+class Pair:
+    nmos: Size
+    pmos: Size
+
+    @property
+    def label(self):
+        return f"{self.nmos.label}+{self.pmos.label}"
+
+
 @dataclass
 class Law:
-    """Hard-threshold n-th power law; currents in A, voltages in V, magnitudes for the pMOS."""
+    """Hard-threshold n-th power law; currents in A, voltages in V, magnitudes for the pMOS.
+
+    A negative VDS swaps drain and source, so the device conducts in reverse with the gate
+    measured from the other terminal. The body effect of that swap is left out.
+    """
     B: float
     n: float
     vth: float
@@ -50,27 +79,8 @@ class Law:
     m: float
     lam: float
 
-    def saturation_voltage(self, vgs):
-        return self.K * np.maximum(vgs - self.vth, 0.0) ** self.m
-
-    def saturation_current(self, vgs):
-        return self.B * np.maximum(vgs - self.vth, 0.0) ** self.n
-
-    def current(self, vgs, vds):
-        return hard_current(vgs, vds, self.B, self.n, self.vth, self.K, self.m, self.lam)
-
-    def as_dict(self):
-        return {name: getattr(self, name) for name in PARAMETERS}
-
-
-@dataclass
-class SmoothLaw(Law):
-    """n-th power law with a softplus threshold of width slope and a threshold lowered by dibl * VDS."""
-    slope: float = 0.05
-    dibl: float = 0.0
-
     def overdrive(self, vgs, vds=0.0):
-        return self.slope * np.logaddexp(0.0, (vgs - self.vth + self.dibl * vds) / self.slope)
+        return np.maximum(np.asarray(vgs) - self.vth, 0.0)
 
     def saturation_voltage(self, vgs, vds=0.0):
         return self.K * self.overdrive(vgs, vds) ** self.m
@@ -78,31 +88,54 @@ class SmoothLaw(Law):
     def saturation_current(self, vgs, vds=0.0):
         return self.B * self.overdrive(vgs, vds) ** self.n
 
-    def current(self, vgs, vds):
+    def shape(self, ratio):
+        ratio = np.clip(ratio, 0.0, 1.0)
+        return ratio * (2.0 - ratio)
+
+    def forward(self, vgs, vds):
         overdrive = self.overdrive(vgs, vds)
-        idsat = self.B * overdrive ** self.n
         vdsat = np.maximum(self.K * overdrive ** self.m, 1e-12)
-        ratio = np.clip(vds / vdsat, 0.0, 1.0)
-        return idsat * ratio * (2.0 - ratio) * (1.0 + self.lam * vds)
+        return self.B * overdrive ** self.n * self.shape(vds / vdsat) * (1.0 + self.lam * vds)
+
+    def current(self, vgs, vds):
+        vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
+        reverse = vds < 0
+        return np.where(reverse, -1.0, 1.0) * self.forward(np.where(reverse, vgs - vds, vgs), np.abs(vds))
+
+    def as_dict(self):
+        return {name: getattr(self, name) for name in PARAMETERS}
+
+
+@dataclass
+class SmoothLaw(Law):
+    """n-th power law with a softplus threshold of width slope, a threshold lowered by dibl * VDS
+    and a smooth knee between the linear and the saturation region (sharper for a larger knee)."""
+    slope: float = 0.05
+    dibl: float = 0.0
+    knee: float = 2.0
+
+    def overdrive(self, vgs, vds=0.0):
+        return self.slope * np.logaddexp(0.0, (np.asarray(vgs) - self.vth + self.dibl * vds) / self.slope)
+
+    def shape(self, ratio):
+        doubled = 2.0 * np.maximum(ratio, 0.0)
+        return doubled / (1.0 + doubled ** self.knee) ** (1.0 / self.knee)
 
     def as_dict(self):
         return {name: getattr(self, name) for name in SMOOTH_PARAMETERS}
 
 
 def hard_current(vgs, vds, B, n, vth, K, m, lam):
-    overdrive = np.maximum(vgs - vth, 0.0)
-    idsat = B * overdrive ** n
-    vdsat = np.maximum(K * overdrive ** m, 1e-12)
-    ratio = np.clip(vds / vdsat, 0.0, 1.0)
-    return idsat * ratio * (2.0 - ratio) * (1.0 + lam * vds)
+    return Law(B, n, vth, K, m, lam).current(vgs, vds)
 
 
 def regions(law, vgs, vds):
     vdsat = law.saturation_voltage(vgs)
-    return np.where(vgs <= law.vth, "cutoff", np.where(vds < vdsat, "linear", "saturation"))
+    named = np.where(vgs <= law.vth, "cutoff", np.where(vds < vdsat, "linear", "saturation"))
+    return np.where(vds < 0, "reverse", named)
 
 
-# sizes and sweeps
+# sizes, pairs and sweeps
 def device_sizes(kit, cells=CELLS):
     sizes = {}
     for cell in cells:
@@ -112,52 +145,194 @@ def device_sizes(kit, cells=CELLS):
     return list(sizes.values())
 
 
-def sweep_deck(kit, corner, sizes, table):
-    lines, vectors = [], []
-    for index, size in enumerate(sizes):
+def output_pairs(kit, cells=CELLS):
+    """Every nMOS and pMOS size pair whose devices meet at a cell output."""
+    sizes = {size.label: size for size in device_sizes(kit, cells)}
+    pairs = {}
+    for cell in cells:
+        subckt = kit.subckt(cell)
+        for output in subckt.outputs():
+            found = {"nmos": [], "pmos": []}
+            for device in subckt.driving(output):
+                label = Size(device.kind, device.w, device.l, device.ng, ()).label
+                if sizes[label] not in found[device.kind]:
+                    found[device.kind].append(sizes[label])
+            for nmos in found["nmos"]:
+                for pmos in found["pmos"]:
+                    pairs.setdefault((nmos.label, pmos.label), Pair(nmos, pmos))
+    return list(pairs.values())
+
+
+def _axis(low, high, step):
+    return np.linspace(low, high, int(round((high - low) / step)) + 1)
+
+
+def sweep_deck(kit, corner, sizes, table, pairs=(), curves="curves.dat"):
+    lines, vectors, outputs = [], [], []
+    index = {size.label: number for number, size in enumerate(sizes)}
+    for number, size in enumerate(sizes):
         values = " ".join(f"{k}={v}" for k, v in size.params)
         if size.kind == "nmos":
-            lines.append(f"vm{index} dn d{index} 0")
-            lines.append(f"xm{index} d{index} gn 0 0 sg13_lv_nmos {values}")
+            lines.append(f"vm{number} dn d{number} 0")
+            lines.append(f"xm{number} d{number} gn 0 0 sg13_lv_nmos {values}")
         else:
-            lines.append(f"vm{index} d{index} dp 0")
-            lines.append(f"xm{index} d{index} gp 0 0 sg13_lv_pmos {values}")
-        vectors.append(f"i(vm{index})")
+            lines.append(f"vm{number} d{number} dp 0")
+            lines.append(f"xm{number} d{number} gp 0 0 sg13_lv_pmos {values}")
+        vectors.append(f"i(vm{number})")
+
+    # each output pair as an inverter of its own on one shared input
+    for number, pair in enumerate(pairs):
+        for size in (pair.nmos, pair.pmos):
+            values = " ".join(f"{k}={v}" for k, v in size.params)
+            if size.kind == "nmos":
+                lines.append(f"xn{number}_{index[size.label]} y{number} tin 0 0 sg13_lv_nmos {values}")
+            else:
+                lines.append(f"xp{number}_{index[size.label]} y{number} tin tvdd tvdd sg13_lv_pmos {values}")
+        outputs.append(f"v(y{number})")
+    if pairs:
+        curve_lines = [f"dc vtin 0 {corner.vdd} {CURVE_STEP}", f"wrdata {curves} {' '.join(outputs)}"]
+    else:
+        curve_lines = []
     return spice.fill(spice.template("dc_sweep.sp"), section=corner.section, temp=corner.temp,
-                      devices="\n".join(lines), vdd=corner.vdd, step=STEP, table=table,
-                      vectors=" ".join(vectors))
+                      devices="\n".join(lines), vdd=corner.vdd, low=-OVERSHOOT,
+                      high=round(corner.vdd + OVERSHOOT, 6), step=STEP, table=table,
+                      vectors=" ".join(vectors), curves="\n".join(curve_lines))
 
 
-def run_sweeps(kit, corner, sizes, run_dir):
-    """One ngspice session sweeps every size; returns {label: (vgs, vds, current)}."""
-    table = "sweep.dat"
-    deck = sweep_deck(kit, corner, sizes, table)
+def run_sweeps(kit, corner, sizes, pairs, run_dir):
+    """One ngspice session sweeps every size and every pair's transfer curve."""
+    table, curves = "sweep.dat", "curves.dat"
+    deck = sweep_deck(kit, corner, sizes, table, pairs, curves)
     stdout = spice.run(kit, deck, run_dir, "dc_sweep.sp")
     points = int(spice.results(stdout, run_dir / "dc_sweep.sp", ["points"])[0][1])
-    return read_sweeps(run_dir / table, sizes, corner.vdd, points)
+    sweeps = read_sweeps(run_dir / table, sizes, corner.vdd, points)
+    transfer = read_curves(run_dir / curves, pairs, corner.vdd) if pairs else {}
+    return sweeps, transfer
 
 
-def read_sweeps(path, sizes, vdd, points=None):
-    data = spice.read_wrdata(path, len(sizes))
-    count = int(round(vdd / STEP)) + 1
-    if data.shape[0] != count * count or (points is not None and points != data.shape[0]):
-        raise FitError(f"{path}: {data.shape[0]} rows, expected {count * count} (truncated sweep)")
-    vds = data[:count, 0]
-    vgs = np.linspace(0.0, vdd, count)
+def read_sweeps(path, sizes, vdd, points=None, overshoot=OVERSHOOT):
+    try:
+        data = spice.read_wrdata(path, len(sizes))
+    except spice.SpiceError as error:
+        raise FitError(str(error)) from None
+    vgs = _axis(0.0, vdd, STEP)
+    vds = _axis(-overshoot, vdd + overshoot, STEP)
+    if data.shape[0] != vgs.size * vds.size or (points is not None and points != data.shape[0]):
+        raise FitError(f"{path}: {data.shape[0]} rows, expected {vgs.size * vds.size} (truncated sweep)")
+    if not np.allclose(data[:vds.size, 0], vds, atol=1e-9):
+        raise FitError(f"{path}: the inner sweep does not run over VDS from {vds[0]:g} to {vds[-1]:g} V")
     sweeps = {}
     for index, size in enumerate(sizes):
-        current = data[:, 2 * index + 1].reshape(count, count)
-        sweeps[size.label] = (vgs, vds, np.abs(current))
+        current = data[:, 2 * index + 1].reshape(vgs.size, vds.size)
+
+        # orient so that the forward current is positive; the pMOS is swept in magnitudes
+        sweeps[size.label] = (vgs, vds, current * (1.0 if current[-1, -1] >= 0 else -1.0))
     return sweeps
 
 
+def read_curves(path, pairs, vdd):
+    try:
+        data = spice.read_wrdata(path, len(pairs))
+    except spice.SpiceError as error:
+        raise FitError(str(error)) from None
+    vin = _axis(0.0, vdd, CURVE_STEP)
+    if data.shape[0] != vin.size:
+        raise FitError(f"{path}: {data.shape[0]} rows, expected {vin.size} (truncated transfer curve)")
+    return {pair.label: (data[:, 0], data[:, 2 * number + 1]) for number, pair in enumerate(pairs)}
+
+
+# transfer curves
+def switching_threshold(vin, vout):
+    """V_M, where the curve crosses V_OUT = V_IN, by linear interpolation between sweep points."""
+    difference = np.asarray(vout) - np.asarray(vin)
+    crossing = np.nonzero((difference[:-1] > 0) & (difference[1:] <= 0))[0]
+    if crossing.size != 1:
+        raise FitError(f"transfer curve crosses V_OUT = V_IN {crossing.size} times, expected once")
+    k = crossing[0]
+    return float(vin[k] + (vin[k + 1] - vin[k]) * difference[k] / (difference[k] - difference[k + 1]))
+
+
+def peak_gain(vin, vout):
+    """Largest magnitude of the slope, from neighbouring sweep points."""
+    slope = np.diff(vout) / np.diff(vin)
+    return float(np.max(np.abs(slope)))
+
+
+def inputs_at_levels(vin, vout, levels):
+    """Input voltage at each output level of a falling curve."""
+    order = np.argsort(vout)
+    return np.interp(levels, np.asarray(vout)[order], np.asarray(vin)[order])
+
+
+@dataclass(frozen=True)
+class Curve:
+    vm: float
+    gain: float
+    inputs: np.ndarray  # at CURVE_LEVELS * VDD
+
+
+def measured_curve(vin, vout, vdd):
+    return Curve(switching_threshold(vin, vout), peak_gain(vin, vout),
+                 inputs_at_levels(vin, vout, CURVE_LEVELS * vdd))
+
+
+def model_curve(nmos, pmos, vdd):
+    """The same figures for the inverter of two laws, solved by bisection on the output node."""
+    def net(vin, vout):
+        return pmos.current(vdd - vin, vdd - vout) - nmos.current(vin, vout)
+
+    try:
+        vm = brentq(lambda v: net(v, v), 0.05 * vdd, 0.95 * vdd, xtol=1e-9)
+    except ValueError:
+        raise FitError("the two laws give no switching threshold inside the supply") from None
+
+    def outputs(vin):
+        low, high = np.full(vin.shape, -OVERSHOOT), np.full(vin.shape, vdd + OVERSHOOT)
+        for _ in range(48):
+            middle = 0.5 * (low + high)
+            up = net(vin, middle) > 0
+            low, high = np.where(up, middle, low), np.where(up, high, middle)
+        return 0.5 * (low + high)
+
+    def inputs(levels):
+        low, high = np.zeros(levels.shape), np.full(levels.shape, vdd)
+        for _ in range(48):
+            middle = 0.5 * (low + high)
+            up = net(middle, levels) > 0
+            low, high = np.where(up, middle, low), np.where(up, high, middle)
+        return 0.5 * (low + high)
+
+    # gain by the implicit slope of the net current on a fine span around V_M
+    vin = vm + np.linspace(-0.01, 0.01, 41)
+    vout = outputs(vin)
+    h = 1e-5
+    slope_in = (net(vin + h, vout) - net(vin - h, vout)) / (2 * h)
+    slope_out = (net(vin, vout + h) - net(vin, vout - h)) / (2 * h)
+    gain = float(np.max(np.abs(slope_in / slope_out)))
+    return Curve(vm, gain, inputs(CURVE_LEVELS * vdd))
+
+
+def curve_misses(model, measured):
+    """V_M error in V and gain error as a fraction; a bound is missed when strictly exceeded."""
+    vm_error = model.vm - measured.vm
+    gain_error = (model.gain - measured.gain) / measured.gain
+    return {"vm_error": vm_error, "gain_error": gain_error,
+            "vm_ok": abs(vm_error) <= VM_BOUND, "gain_ok": abs(gain_error) <= GAIN_BOUND}
+
+
 # fitting
-def fit_hard(vgs, vds, current, vdd):
+def _forward_window(vgs, vds, vdd):
     grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
-    full = current.max()
+    return grid_vgs, grid_vds, (grid_vds >= 0) & (grid_vds <= vdd + 1e-9)
+
+
+def fit_hard(vgs, vds, current, vdd):
+    """The law as the reference names it, fitted over the forward quadrant up to VDD."""
+    grid_vgs, grid_vds, window = _forward_window(vgs, vds, vdd)
+    full = np.max(np.abs(current)) if np.size(current) else 0.0
     if not np.isfinite(full) or full <= 0:
         raise FitError("sweep has no current")
-    guess = _guess(vgs, current, vdd)
+    guess = _guess(vgs, vds, current, vdd)
     params = lmfit.Parameters()
     params.add("B", value=guess["B"], min=1e-9)
     params.add("n", value=guess["n"], min=0.5, max=3.0)
@@ -168,7 +343,7 @@ def fit_hard(vgs, vds, current, vdd):
 
     def residual(p):
         v = p.valuesdict()
-        return ((hard_current(grid_vgs, grid_vds, **v) - current) / full).ravel()
+        return ((hard_current(grid_vgs[window], grid_vds[window], **v) - current[window]) / full)
 
     result = lmfit.minimize(residual, params, method="least_squares")
     if not result.success:
@@ -184,41 +359,99 @@ def local_window(vgs, vds, vth, vdd):
             & (grid_vds >= 0.2 * vdd) & (grid_vds <= 0.8 * vdd))
 
 
+class _Target:
+    """Residuals of one device against its sweep: full range, and the local current, conductance and
+    transconductance."""
+
+    def __init__(self, vgs, vds, current, vdd, vth):
+        self.grid_vgs, self.grid_vds = np.meshgrid(vgs, vds, indexing="ij")
+        self.vds = vds
+        self.current = current
+        self.full = float(np.max(np.abs(current)))
+        self.vgs = vgs
+        self.conductance = np.gradient(current, vds, axis=1)
+        self.transconductance = np.gradient(current, vgs, axis=0)
+        self.local = local_window(vgs, vds, vth, vdd)
+        if not self.local.any():
+            raise FitError("no sweep point in the local window")
+
+    def __call__(self, law):
+        model = law.current(self.grid_vgs, self.grid_vds)
+        slope = np.gradient(model, self.vds, axis=1)
+        gain = np.gradient(model, self.vgs, axis=0)
+        full = self.full
+        return np.concatenate([
+            ((model - self.current) / full).ravel(),
+            LOCAL_WEIGHT * ((model - self.current) / np.maximum(np.abs(self.current), 1e-3 * full))[self.local],
+            LOCAL_WEIGHT * ((slope - self.conductance)
+                            / np.maximum(np.abs(self.conductance), 1e-4 * full))[self.local],
+            LOCAL_WEIGHT * ((gain - self.transconductance)
+                            / np.maximum(np.abs(self.transconductance), 1e-3 * full))[self.local]])
+
+
+SMOOTH_BOUNDS = {"B": (1e-9, 1.0), "n": (0.5, 3.0), "vth": (0.0, None), "K": (0.01, 5.0), "m": (0.1, 2.0),
+                 "lam": (0.0, 3.0), "slope": (0.01, 0.2), "dibl": (0.0, 0.3), "knee": (0.5, 20.0)}
+
+
+def _smooth_parameters(params, prefix, start, vdd):
+    for name in SMOOTH_PARAMETERS:
+        low, high = SMOOTH_BOUNDS[name]
+        high = 0.8 * vdd if high is None else high
+        value = min(max(getattr(start, name), low * 1.001 if low else low), high * 0.999)
+        params.add(prefix + name, value=value, min=low, max=high)
+
+
+def _law(values, prefix):
+    return SmoothLaw(**{name: float(values[prefix + name]) for name in SMOOTH_PARAMETERS})
+
+
 def fit_smooth(vgs, vds, current, vdd, start):
-    """Smooth-threshold law with DIBL, held to the full current and to the local current and conductance."""
-    grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
-    full = current.max()
-    conductance = np.gradient(current, vds, axis=1)
-    local = local_window(vgs, vds, start.vth, vdd)
-    if not local.any():
-        raise FitError("no sweep point in the local window")
+    """Smooth law with DIBL and knee, held to the full current and to the local current and conductance."""
+    target = _Target(vgs, vds, current, vdd, start.vth)
     params = lmfit.Parameters()
-    params.add("B", value=start.B, min=1e-9)
-    params.add("n", value=min(max(start.n, 0.6), 2.9), min=0.5, max=3.0)
-    params.add("vth", value=start.vth, min=0.0, max=0.8 * vdd)
-    params.add("K", value=min(max(start.K, 0.02), 4.9), min=0.01, max=5.0)
-    params.add("m", value=min(max(start.m, 0.11), 1.9), min=0.1, max=2.0)
-    params.add("lam", value=min(start.lam, 2.9), min=0.0, max=3.0)
-    params.add("slope", value=0.04, min=0.01, max=0.2)
-    params.add("dibl", value=0.05, min=0.0, max=0.3)
+    first = start if isinstance(start, SmoothLaw) else SmoothLaw(
+        start.B, min(max(start.n, 0.6), 2.9), start.vth, start.K, start.m, min(start.lam, 2.9), 0.04, 0.05, 2.0)
+    _smooth_parameters(params, "", first, vdd)
+    result = lmfit.minimize(lambda p: target(_law(p.valuesdict(), "")), params, method="least_squares")
+    if not result.success:
+        raise FitError(f"smooth fit did not converge: {result.message}")
+    return _law(result.params.valuesdict(), "")
+
+
+def fit_pair(sweeps, pair, measured, vdd, start):
+    """Both laws of an output pair at once, also held to the pair's transfer curve."""
+    targets = {}
+    for kind, size in (("nmos", pair.nmos), ("pmos", pair.pmos)):
+        vgs, vds, current = sweeps[size.label]
+        targets[kind] = _Target(vgs, vds, current, vdd, start[kind].vth)
+    params = lmfit.Parameters()
+    for kind in ("nmos", "pmos"):
+        _smooth_parameters(params, kind + "_", start[kind], vdd)
+    levels = CURVE_LEVELS * vdd
 
     def residual(p):
-        law = SmoothLaw(**p.valuesdict())
-        model = law.current(grid_vgs, grid_vds)
-        slope = np.gradient(model, vds, axis=1)
+        values = p.valuesdict()
+        nmos, pmos = _law(values, "nmos_"), _law(values, "pmos_")
+        try:
+            model = model_curve(nmos, pmos, vdd)
+        except FitError:
+            model = Curve(0.0, 0.0, np.zeros(levels.shape))
         return np.concatenate([
-            ((model - current) / full).ravel(),
-            LOCAL_WEIGHT * ((model - current) / np.maximum(current, 1e-3 * full))[local],
-            LOCAL_WEIGHT * ((slope - conductance) / np.maximum(conductance, 1e-4 * full))[local]])
+            targets["nmos"](nmos), targets["pmos"](pmos),
+            [(model.vm - measured.vm) / VM_TOLERANCE,
+             (model.gain - measured.gain) / (GAIN_TOLERANCE * measured.gain)],
+            (model.inputs - measured.inputs) / CURVE_TOLERANCE])
 
     result = lmfit.minimize(residual, params, method="least_squares")
     if not result.success:
-        raise FitError(f"smooth fit did not converge: {result.message}")
-    return SmoothLaw(**{k: float(v) for k, v in result.params.valuesdict().items()})
+        raise FitError(f"{pair.label}: joint fit did not converge: {result.message}")
+    values = result.params.valuesdict()
+    return _law(values, "nmos_"), _law(values, "pmos_")
 
 
-def _guess(vgs, current, vdd):
-    saturated = current[:, -1]
+def _guess(vgs, vds, current, vdd):
+    column = int(np.argmin(np.abs(vds - vdd)))
+    saturated = current[:, column]
     on = saturated > 0.01 * saturated.max()
     vth = float(vgs[np.argmax(on)]) if on.any() else 0.3 * vdd
     top = saturated[-1]
@@ -228,7 +461,7 @@ def _guess(vgs, current, vdd):
 
 def residual_report(law, vgs, vds, current):
     grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
-    full = current.max()
+    full = np.max(np.abs(current))
     error = (law.current(grid_vgs, grid_vds) - current) / full * 100
     where = regions(law, grid_vgs, grid_vds)
     report = {}
@@ -244,40 +477,70 @@ def residual_report(law, vgs, vds, current):
 def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
     corner = kit.corner(corner_name)
     sizes = device_sizes(kit, cells)
-    run_dir = build / "run" / "fit" / corner.name
+    pairs = output_pairs(kit, cells)
+    run_dir = Path(build) / "run" / "fit" / corner.name
     started = time.time()
-    sweeps = run_sweeps(kit, corner, sizes, run_dir)
+    sweeps, transfer = run_sweeps(kit, corner, sizes, pairs, run_dir)
     seconds = time.time() - started
-    rows = []
+    vdd = corner.vdd
+
+    # each device alone, then each output pair together
+    hard, alone = {}, {}
     for size in sizes:
         vgs, vds, current = sweeps[size.label]
-        hard = fit_hard(vgs, vds, current, corner.vdd)
-        smooth = fit_smooth(vgs, vds, current, corner.vdd, hard)
-        for form, law in (("hard", hard), ("smooth", smooth)):
-            report = residual_report(law, vgs, vds, current)
-            row = {"device": size.label, "form": form, "kind": size.kind, "w_um": size.w * 1e6,
-                   "l_um": size.l * 1e6, "ng": size.ng}
-            row.update({name: getattr(law, name, 0.0) for name in SMOOTH_PARAMETERS})
-            row["i_full_ua"] = float(current.max() * 1e6)
-            for region, (rms, worst, count) in report.items():
-                row[f"{region}_rms_pct"] = rms
-                row[f"{region}_worst_pct"] = worst
-                row[f"{region}_points"] = count
-            rows.append(row)
-            print(f"fit {corner.name} {size.label} {form}: "
-                  + ", ".join(f"{k}={row[k]:.4g}" for k in SMOOTH_PARAMETERS[:len(law.as_dict())])
-                  + " | " + ", ".join(f"{r} rms {report[r][0]:.2f} % worst {report[r][1]:.2f} %" for r in REGIONS),
-                  flush=True)
-    out = build / "fit" / corner.name / "devices.csv"
-    write_devices(out, rows)
-    np.savez_compressed(build / "fit" / corner.name / "sweeps.npz",
-                        **{f"{label}__{part}": array for label, arrays in sweeps.items()
-                           for part, array in zip(("vgs", "vds", "current"), arrays)})
-    print(f"fit {corner.name}: {len(sizes)} devices, ngspice {seconds:.1f} s, wrote {out}", flush=True)
+        hard[size.label] = fit_hard(vgs, vds, current, vdd)
+        alone[size.label] = fit_smooth(vgs, vds, current, vdd, hard[size.label])
+    laws = [(size.label, "hard", "", hard[size.label]) for size in sizes]
+    laws += [(size.label, "smooth", "", alone[size.label]) for size in sizes]
+    curves = []
+    for pair in pairs:
+        measured = measured_curve(*transfer[pair.label], vdd)
+        start = {"nmos": alone[pair.nmos.label], "pmos": alone[pair.pmos.label]}
+        nmos, pmos = fit_pair(sweeps, pair, measured, vdd, start)
+        laws += [(pair.nmos.label, "smooth", pair.label, nmos), (pair.pmos.label, "smooth", pair.label, pmos)]
+        for form, (n_law, p_law) in (("hard", (hard[pair.nmos.label], hard[pair.pmos.label])),
+                                     ("smooth", (alone[pair.nmos.label], alone[pair.pmos.label])),
+                                     ("smooth pair", (nmos, pmos))):
+            model = model_curve(n_law, p_law, vdd)
+            misses = curve_misses(model, measured)
+            curves.append({"pair": pair.label, "form": form, "vm_spice_v": measured.vm, "vm_model_v": model.vm,
+                           "vm_error_mv": misses["vm_error"] * 1e3, "vm_ok": misses["vm_ok"],
+                           "gain_spice": measured.gain, "gain_model": model.gain,
+                           "gain_error_pct": misses["gain_error"] * 100, "gain_ok": misses["gain_ok"],
+                           "curve_worst_mv": float(np.max(np.abs(model.inputs - measured.inputs))) * 1e3})
+            print(f"fit {corner.name} {pair.label} {form}: V_M {model.vm:.5f} V against {measured.vm:.5f} V "
+                  f"({misses['vm_error'] * 1e3:+.3f} mV), peak gain {model.gain:.2f} against {measured.gain:.2f} "
+                  f"({misses['gain_error'] * 100:+.2f} %)", flush=True)
+
+    # residuals per region
+    rows = []
+    for label, form, pair, law in laws:
+        size = next(s for s in sizes if s.label == label)
+        vgs, vds, current = sweeps[label]
+        report = residual_report(law, vgs, vds, current)
+        row = {"device": label, "form": form, "pair": pair, "kind": size.kind, "w_um": size.w * 1e6,
+               "l_um": size.l * 1e6, "ng": size.ng}
+        row.update({name: getattr(law, name, 0.0) for name in SMOOTH_PARAMETERS})
+        row["i_full_ua"] = float(np.max(np.abs(current)) * 1e6)
+        for region, (rms, worst, count) in report.items():
+            row[f"{region}_rms_pct"] = rms
+            row[f"{region}_worst_pct"] = worst
+            row[f"{region}_points"] = count
+        rows.append(row)
+        print(f"fit {corner.name} {label} {form}{' in ' + pair if pair else ''}: "
+              + ", ".join(f"{k}={row[k]:.4g}" for k in law.as_dict())
+              + " | " + ", ".join(f"{r} rms {report[r][0]:.2f} % worst {report[r][1]:.2f} %" for r in REGIONS),
+              flush=True)
+    out = Path(build) / "fit" / corner.name / "devices.csv"
+    write_rows(out, rows)
+    if curves:
+        write_rows(out.with_name("pairs.csv"), curves)
+    print(f"fit {corner.name}: {len(sizes)} devices, {len(pairs)} output pairs, ngspice {seconds:.1f} s, "
+          f"wrote {out}", flush=True)
     return rows
 
 
-def write_devices(path, rows):
+def write_rows(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -286,15 +549,18 @@ def write_devices(path, rows):
         writer.writerows(rows)
 
 
-def load_laws(corner, build=BUILD, form="hard"):
-    """Fitted laws of one form by device label; a missing or garbled file raises an error naming it."""
+def load_laws(corner, build=BUILD, form="hard", pair=""):
+    """Fitted laws of one form by device label; a missing or garbled file raises an error naming it.
+
+    Smooth laws fitted with an output pair are asked for by the pair's label.
+    """
     path = Path(build) / "fit" / corner / "devices.csv"
     if not path.exists():
         raise FitError(f"fit file {path} not found; run python -m plumbdelay fit --corner {corner}")
     laws = {}
     with path.open() as handle:
         for number, row in enumerate(csv.DictReader(handle), 2):
-            if row.get("form", "hard") != form:
+            if row.get("form", "hard") != form or (row.get("pair") or "") != pair:
                 continue
             try:
                 if form == "smooth":
@@ -304,7 +570,8 @@ def load_laws(corner, build=BUILD, form="hard"):
             except (KeyError, TypeError, ValueError) as error:
                 raise FitError(f"{path}:{number}: garbled fit row ({error})") from None
     if not laws:
-        raise FitError(f"fit file {path} holds no device of the {form} form")
+        where = f" fitted with pair {pair}" if pair else ""
+        raise FitError(f"fit file {path} holds no device of the {form} form{where}")
     return laws
 
 
@@ -313,7 +580,11 @@ def main(argv):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     args = parser.parse_args(argv)
-    kit = Kit()
-    for corner in args.corner or ["tt"]:
-        fit_corner(kit, corner, tuple(args.cell or CELLS))
+    try:
+        kit = Kit()
+        for corner in args.corner or ["tt"]:
+            fit_corner(kit, corner, tuple(args.cell or CELLS))
+    except (FitError, KitError, NetlistError, spice.SpiceError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
     return 0

@@ -1,13 +1,13 @@
 # Closed-form inverter delay
 import argparse
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
 
 from plumbdelay import caps as capsmod
-from plumbdelay import devices
+from plumbdelay import devices, solver
 from plumbdelay.kit import Kit
 
 
@@ -117,19 +117,6 @@ class Inverter:
         return Crossing(t_sat + linear, "C")
 
 
-def evaluate(stage, load, slew, shares, short_circuit=True, form="published"):
-    """Delay and output slew for one edge; slew and results in s, load in F."""
-    ramp = slew * shares["derate"] / shares["span_in"]
-    model = FORMS[form](stage, load, ramp, short_circuit)
-    vdd = stage.vdd
-    first = model.crossing(shares["first"] * vdd)
-    second = model.crossing(shares["second"] * vdd)
-    middle = model.crossing(shares["delay_out"] * vdd)
-    delay = middle.time - shares["delay_in"] * ramp
-    out_slew = (second.time - first.time) / shares["derate"]
-    return Result(delay, out_slew, (first.region, middle.region, second.region), model.v_tt, model.p_sfall)
-
-
 def shares(header, input_edge):
     """Threshold shares for an inverting arc, as levels of the model's falling output."""
     output_edge = "fall" if input_edge == "rise" else "rise"
@@ -145,123 +132,152 @@ def shares(header, input_edge):
             "delay_out": delay_out, "first": first, "second": second}
 
 
+def evaluate(stage, load, slew, shares, short_circuit=True, form="published"):
+    """Delay and output slew for one edge; slew and results in s, load in F."""
+    if form == "extended":
+        return stage.evaluate([load], [slew], shares)[0]
+    ramp = slew * shares["derate"] / shares["span_in"]
+    model = Inverter(stage, load, ramp, short_circuit)
+    vdd = stage.vdd
+    first = model.crossing(shares["first"] * vdd)
+    second = model.crossing(shares["second"] * vdd)
+    middle = model.crossing(shares["delay_out"] * vdd)
+    delay = middle.time - shares["delay_in"] * ramp
+    out_slew = (second.time - first.time) / shares["derate"]
+    return Result(delay, out_slew, (first.region, middle.region, second.region), model.v_tt, model.p_sfall)
+
+
+# extended form
+@dataclass(frozen=True)
+class Calibration:
+    """Effective parameters of one arc and input edge; the nominal values leave the fit unchanged."""
+    drive: float = 1.0
+    shift: float = 0.0
+    capacitance: float = 1.0
+    conductance: float = 1.0
+
+    def switching(self, law):
+        return replace(law, B=law.B * self.drive, vth=law.vth + self.shift, lam=law.lam * self.conductance,
+                       dibl=law.dibl * self.conductance)
+
+
+class Scaled:
+    def __init__(self, plane, factor):
+        self.plane, self.factor = plane, factor
+
+    def __call__(self, vin, vout):
+        return self.factor * self.plane(vin, vout)
+
+
+class Extended:
+    """The method with the output-voltage terms kept, for one input edge of a one-stage inverting cell.
+
+    Region A is the node equation integrated over the ramp with both devices' full currents and the
+    two-port capacitance tables. After the ramp the input is still, so the time to any level is
+    the integral of (C_L + C_OO) dV / I, which covers regions B and C alike.
+    """
+
+    def __init__(self, vdd, nmos, pmos, plane, input_edge, calibration=Calibration()):
+        self.vdd = vdd
+        self.rising = input_edge == "rise"
+        self.calibration = calibration
+        if self.rising:
+            nmos = calibration.switching(nmos)
+        else:
+            pmos = calibration.switching(pmos)
+        self.nmos, self.pmos = nmos, pmos
+        self.node = solver.Node(vdd, solver.LawCurrent(nmos, pmos, vdd), Scaled(plane.coo, calibration.capacitance),
+                                Scaled(plane.coi, calibration.capacitance))
+
+    def levels(self, shares):
+        """Output levels in volts of the first slew threshold, the second and the delay threshold."""
+        def level(share):
+            return share * self.vdd if self.rising else (1.0 - share) * self.vdd
+        return level(shares["first"]), level(shares["second"]), level(shares["delay_out"])
+
+    def evaluate(self, loads, slews, shares):
+        """Results for many points of one edge; loads in F, slews in s."""
+        loads = np.asarray(loads, dtype=float)
+        ramps = np.asarray(slews, dtype=float) * shares["derate"] / shares["span_in"]
+        batch = solver.ramp_batch(self.node, loads, ramps, self.rising)
+        v_tt = batch.volts[-1]
+        saturation = float(self.switching_law.saturation_voltage(self.vdd))
+        times, regions = [], []
+        for level in self.levels(shares):
+            found = solver.ramp_crossings(batch, level, self.rising) * ramps
+            label = np.full(loads.size, "A", dtype=object)
+            rest = np.isnan(found)
+            if rest.any():
+                found[rest] = ramps[rest] + solver.settle_time(self.node, loads[rest], v_tt[rest], level, self.rising)
+                drop = self.vdd - level if not self.rising else level
+                label[rest] = "B" if drop >= saturation else "C"
+            times.append(found)
+            regions.append(label)
+        first, second, middle = times
+        delays = middle - shares["delay_in"] * ramps
+        out_slews = np.abs(second - first) / shares["derate"]
+        energy = self.vdd * batch.short_charge
+        return [Result(float(delays[k]), float(out_slews[k]), (regions[0][k], regions[2][k], regions[1][k]),
+                       float(v_tt[k]), float(energy[k])) for k in range(loads.size)]
+
+    @property
+    def switching_law(self):
+        return self.nmos if self.rising else self.pmos
+
+
 LAWS = {"published": "hard", "extended": "smooth"}
 
 
-def inverter_stages(kit, corner, cell, build=devices.BUILD, form="published"):
-    """The two edges of a one-stage inverting cell, from the fit and caps stages."""
-    laws = devices.load_laws(corner.name, build, LAWS[form])
-    caps = capsmod.load(corner.name, cell, build)
+def output_pair(kit, cell):
+    """The label of a one-stage cell's output pair, as the fit stage names it."""
+    pairs = devices.output_pairs(kit, (cell,))
+    if len(pairs) != 1:
+        raise FormulaError(f"{cell}: {len(pairs)} output pairs; the formula covers one-stage inverting cells")
+    return pairs[0]
+
+
+def inverter_stages(kit, corner, cell, build=devices.BUILD, form="published", calibrations=None):
+    """The two input edges of a one-stage inverting cell, from the fit and caps stages."""
+    pair = output_pair(kit, cell)
     subckt = kit.subckt(cell)
-    by_kind = {}
-    for device in subckt.devices:
-        label = devices.Size(device.kind, device.w, device.l, device.ng, ()).label
-        if label not in laws:
-            raise FormulaError(f"no fitted law for {label} of {cell} at {corner.name}")
-        if device.kind in by_kind:
-            raise FormulaError(f"{cell}: more than one {device.kind} device; not a single inverter")
-        by_kind[device.kind] = laws[label]
-    return {"rise": Stage(corner.vdd, by_kind["nmos"], by_kind["pmos"], caps["cgd"], caps["co_fall"]),
-            "fall": Stage(corner.vdd, by_kind["pmos"], by_kind["nmos"], caps["cgd"], caps["co_rise"])}
+    if len(subckt.devices) != 2:
+        raise FormulaError(f"{cell}: {len(subckt.devices)} devices; not a single inverter")
+    if form == "extended":
+        laws = devices.load_laws(corner.name, build, "smooth", pair.label)
+    else:
+        laws = devices.load_laws(corner.name, build, LAWS[form])
+    for size in (pair.nmos, pair.pmos):
+        if size.label not in laws:
+            raise FormulaError(f"no fitted law for {size.label} of {cell} at {corner.name}")
+    nmos, pmos = laws[pair.nmos.label], laws[pair.pmos.label]
+    plane = capsmod.load_plane(corner.name, cell, build, corner.vdd)
+    if form == "extended":
+        calibrations = calibrations or {}
+        return {edge: Extended(corner.vdd, nmos, pmos, plane, edge, calibrations.get(edge, Calibration()))
+                for edge in ("rise", "fall")}
+    constants = {edge: capsmod.trajectory_constants(plane, edge) for edge in ("rise", "fall")}
+    return {"rise": Stage(corner.vdd, nmos, pmos, *constants["rise"]),
+            "fall": Stage(corner.vdd, pmos, nmos, *constants["fall"])}
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay formula")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cell", default="sg13g2_inv_2")
+    parser.add_argument("--form", default="published", choices=sorted(FORMS))
     parser.add_argument("--slew", type=float, required=True, help="input slew, ns")
     parser.add_argument("--load", type=float, required=True, help="load, pF")
     args = parser.parse_args(argv)
     kit = Kit()
     corner = kit.corner(args.corner)
     header = kit.header(corner)
-    for edge, stage in inverter_stages(kit, corner, args.cell).items():
-        result = evaluate(stage, args.load * header.cap_unit, args.slew * header.time_unit, shares(header, edge))
-        print(f"{args.cell} {corner.name} input {edge}: delay {result.delay / header.time_unit:.5f} "
+    for edge, stage in inverter_stages(kit, corner, args.cell, form=args.form).items():
+        result = evaluate(stage, args.load * header.cap_unit, args.slew * header.time_unit, shares(header, edge),
+                          form=args.form)
+        print(f"{args.cell} {corner.name} {args.form} input {edge}: delay {result.delay / header.time_unit:.5f} "
               f"slew {result.slew / header.time_unit:.5f} regions {'/'.join(result.regions)} "
               f"V_TT {result.v_tt:.4f} V P_Sfall {result.p_sfall * 1e15:.3f} fJ")
     return 0
-
-
-class Extended:
-    """The method with the output-voltage terms kept, on the same falling-output convention.
-
-    Region A keeps both devices' dependence on V_O, linearised about the output delay threshold,
-    so the node equation is linear in V_O and is solved by its integrating factor. The turning-off
-    device's current comes from its law rather than a triangle. After the ramp the crossing time
-    is C_L' times the integral of dV / I_N(VDD, V), which covers regions B and C alike.
-    """
-
-    POINTS = 400
-    STEP = 1e-3
-
-    def __init__(self, stage, load, ramp, short_circuit=True, reference=None):
-        self.stage = stage
-        self.vdd = stage.vdd
-        self.ramp = ramp
-        self.cl = load + stage.cgd + stage.co
-        self.short_circuit = short_circuit
-        self.reference = self.vdd / 2 if reference is None else reference
-        n = stage.switching
-        self.v_d0 = float(min(n.saturation_voltage(self.vdd), self.vdd))
-        self._region_a()
-
-    def _linear(self, law, vgs, vds):
-        """Current and its slope in VDS at one drain voltage, for an array of gate voltages."""
-        current = law.current(vgs, vds)
-        slope = (law.current(vgs, vds + self.STEP) - law.current(vgs, vds - self.STEP)) / (2 * self.STEP)
-        return current, slope
-
-    # region A by the integrating factor on a fixed time grid
-    def _region_a(self):
-        n, p, vdd, ref = self.stage.switching, self.stage.turning_off, self.vdd, self.reference
-        times = np.linspace(0.0, self.ramp, self.POINTS)
-        vin = vdd * times / self.ramp
-        drive, drive_slope = self._linear(n, vin, ref)
-        if self.short_circuit:
-            fight, fight_slope = self._linear(p, vdd - vin, vdd - ref)
-        else:
-            fight, fight_slope = np.zeros_like(vin), np.zeros_like(vin)
-        coupling = self.stage.cgd * vdd / self.ramp
-        # C_L' dV/dt = forcing - rate * V, from I_N = drive + drive_slope (V - ref)
-        # and I_P = fight - fight_slope (V - ref)
-        forcing = (fight + fight_slope * ref - drive + drive_slope * ref + coupling) / self.cl
-        rate = (drive_slope + fight_slope) / self.cl
-        volts = np.empty_like(times)
-        volts[0] = vdd
-        for k in range(1, times.size):
-            step = times[k] - times[k - 1]
-            f = 0.5 * (forcing[k] + forcing[k - 1])
-            r = 0.5 * (rate[k] + rate[k - 1])
-            if r > 0:
-                settled = f / r
-                following = (volts[k - 1] - settled) * math.exp(-r * step) + settled
-            else:
-                following = volts[k - 1] + f * step
-            volts[k] = min(following, vdd)
-        self.times, self.volts = times, volts
-        self.v_tt = float(volts[-1])
-        short = fight - fight_slope * (volts - ref)
-        self.p_sfall = float(vdd * np.trapezoid(np.maximum(short, 0.0), times))
-
-    # regions B and C
-    def _after_ramp(self, start, level):
-        volts = np.linspace(level, start, 401)
-        current = self.stage.switching.current(self.vdd, volts)
-        if np.any(current <= 0):
-            raise FormulaError("switching device carries no current after the ramp")
-        return self.cl * float(np.trapezoid(1.0 / current, volts))
-
-    def crossing(self, level):
-        if self.v_tt <= level:
-            k = int(np.argmax(self.volts <= level))
-            if k == 0:
-                return Crossing(float(self.times[0]), "A")
-            t0, t1 = self.times[k - 1], self.times[k]
-            v0, v1 = self.volts[k - 1], self.volts[k]
-            return Crossing(float(t0 + (t1 - t0) * (v0 - level) / (v0 - v1)), "A")
-        region = "B" if level >= self.v_d0 else "C"
-        return Crossing(self.ramp + self._after_ramp(self.v_tt, level), region)
 
 
 FORMS = {"published": Inverter, "extended": Extended}

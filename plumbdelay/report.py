@@ -5,11 +5,12 @@ import statistics
 import sys
 from pathlib import Path
 
-from plumbdelay import characterise, devices, variants
+from plumbdelay import calibrate, caps, characterise, devices, formula, solver, variants
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
-FORMS = ("published", "extended")
+FORMS = variants.FORMS
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 COLUMNS = ("corner", "cell", "arc", "form", "table", "slew_ns", "load_pf", "formula_ns", "spice_ns", "error_pct")
 
 
@@ -17,14 +18,18 @@ class ReportError(RuntimeError):
     pass
 
 
-def formula_errors(kit, corner, cell, build=BUILD):
-    """Every grid point of every arc, both forms, against the direct runs."""
+def formula_errors(kit, corner, cell, build=BUILD, log=print):
+    """Every grid point of every arc against the direct runs, for each form that can be evaluated."""
     rows = characterise.load(corner.name, cell, Path(build) / "char")
     found = []
     for arc in characterise.arcs(kit, cell):
         measured = variants.spice_tables(rows, arc)
         for form in FORMS:
-            model = variants.FormulaArc(kit, corner, cell, arc, form, build)
+            try:
+                model = variants.FormulaArc(kit, corner, cell, arc, form, build)
+            except variants.CalibrationFailed as failure:
+                log(f"report {corner.name} {cell}: no calibrated form, {failure}")
+                continue
             grid = measured["cell_rise"]
             tables = model.tables(grid.index_1, grid.index_2)
             for name, table in measured.items():
@@ -43,7 +48,9 @@ def summary(rows):
     """Median and worst absolute error per form and table; the worst keeps its sign and point."""
     lines = []
     for form in FORMS:
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if not any(r["form"] == form for r in rows):
+            continue
+        for table in TABLE_NAMES:
             picked = [r for r in rows if r["form"] == form and r["table"] == table]
             if not picked:
                 raise ReportError(f"no rows for {form} {table}")
@@ -55,15 +62,76 @@ def summary(rows):
     return lines
 
 
-def fit_lines(corner, build=BUILD):
-    path = Path(build) / "fit" / corner / "devices.csv"
+def split(kit, corner, cell, rows, form, build=BUILD):
+    """At the worst point of each table, the miss split into the device law's share and the form's.
+
+    Both shares come from the reference integration of the node equation, once with ngspice's own
+    DC current table and once with the fitted laws, on the same capacitance plane. For the
+    calibrated form the form's share holds the calibration's change.
+    """
+    header = kit.header(corner)
+    plane = caps.load_plane(corner.name, cell, build, corner.vdd)
+    table_node = solver.Node(corner.vdd, caps.load_current(corner.name, cell, build, corner.vdd),
+                             plane.coo, plane.coi)
+    pair = formula.output_pair(kit, cell)
+    laws = devices.load_laws(corner.name, build, "smooth", pair.label)
+    law_node = solver.Node(corner.vdd, solver.LawCurrent(laws[pair.nmos.label], laws[pair.pmos.label], corner.vdd),
+                           plane.coo, plane.coi)
+    found = []
+    for table in TABLE_NAMES:
+        picked = [r for r in rows if r["form"] == form and r["table"] == table]
+        if not picked:
+            continue
+        worst = max(picked, key=lambda r: abs(r["error_pct"]))
+        output_edge = "rise" if "rise" in table else "fall"
+        arc = next(a for a in characterise.arcs(kit, cell) if a.label == worst["arc"])
+        input_edge = "rise" if arc.edges[0] == output_edge else "fall"
+        shares = formula.shares(header, input_edge)
+        ramp = worst["slew_ns"] * header.time_unit * shares["derate"] / shares["span_in"]
+        load = worst["load_pf"] * header.cap_unit
+        rising = input_edge == "rise"
+
+        def level(share):
+            return share * corner.vdd if rising else (1.0 - share) * corner.vdd
+        levels = [level(shares["first"]), level(shares["second"]), level(shares["delay_out"])]
+        values = {}
+        for name, node in (("table", table_node), ("law", law_node)):
+            times = solver.transient(node, load, ramp, rising, levels)
+            if table.startswith("cell_"):
+                values[name] = (times[levels[2]] - shares["delay_in"] * ramp) / header.time_unit
+            else:
+                values[name] = abs(times[levels[1]] - times[levels[0]]) / shares["derate"] / header.time_unit
+        spice_value = worst["spice_ns"]
+        found.append({"corner": corner.name, "cell": cell, "form": form, "table": table, "arc": worst["arc"],
+                      "slew_ns": worst["slew_ns"], "load_pf": worst["load_pf"], "spice_ns": spice_value,
+                      "solver_table_ns": round(values["table"], 6), "solver_law_ns": round(values["law"], 6),
+                      "formula_ns": worst["formula_ns"],
+                      "table_error_pct": round(100 * (values["table"] - spice_value) / spice_value, 3),
+                      "law_share_pct": round(100 * (values["law"] - values["table"]) / spice_value, 3),
+                      "form_share_pct": round(100 * (worst["formula_ns"] - values["law"]) / spice_value, 3),
+                      "error_pct": worst["error_pct"]})
+    return found
+
+
+def fit_lines(corner, build=BUILD, name="devices.csv"):
+    path = Path(build) / "fit" / corner / name
     if not path.exists():
         raise ReportError(f"fit file {path} not found")
     with path.open() as handle:
         return list(csv.DictReader(handle))
 
 
+def calibration_lines(corner, cell, build=BUILD):
+    path = Path(build) / "cal" / corner / f"{cell}.csv"
+    if not path.exists():
+        raise ReportError(f"calibration file {path} not found")
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
 def _write(path, rows):
+    if not rows:
+        raise ReportError(f"nothing to write to {path}")
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, list(rows[0]))
@@ -71,20 +139,40 @@ def _write(path, rows):
         writer.writerows(rows)
 
 
-def markdown(corner, cell, fits, lines):
+def markdown(corner, cell, fits, pairs, lines, splits, calibrations):
     text = [f"# {cell} at {corner}", "", "## Device fit residuals (percent of the full current)", "",
-            "| device | form | cut-off rms | cut-off worst | linear rms | linear worst | saturation rms | saturation worst |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| device | form | pair | " + " | ".join(f"{r} rms | {r} worst" for r in devices.REGIONS) + " |",
+            "|---|---|---|" + "---|---|" * len(devices.REGIONS)]
     for row in fits:
-        text.append(f"| {row['device']} | {row['form']} | " + " | ".join(
+        text.append(f"| {row['device']} | {row['form']} | {row['pair'] or '-'} | " + " | ".join(
             f"{float(row[f'{region}_{kind}_pct']):.2f}" for region in devices.REGIONS for kind in ("rms", "worst"))
             + " |")
+    text += ["", "## Transfer curves of the output pairs", "",
+             "| pair | form | V_M error (mV) | peak gain error (%) | worst curve error (mV) |", "|---|---|---|---|---|"]
+    for row in pairs:
+        text.append(f"| {row['pair']} | {row['form']} | {float(row['vm_error_mv']):+.3f} | "
+                    f"{float(row['gain_error_pct']):+.2f} | {float(row['curve_worst_mv']):.3f} |")
     text += ["", "## Closed form against the direct runs over the grid", "",
              "| form | table | points | median abs (%) | worst (%) | at slew (ns) | at load (pF) |",
              "|---|---|---|---|---|---|---|"]
     for line in lines:
         text.append(f"| {line['form']} | {line['table']} | {line['points']} | {line['median_abs_pct']} | "
                     f"{line['worst_pct']} | {line['worst_slew_ns']} | {line['worst_load_pf']} |")
+    text += ["", "## Worst points split into the law's share and the form's", "",
+             "| form | table | slew (ns) | load (pF) | solver with DC table (%) | law share (%) | form share (%) "
+             "| error (%) |", "|---|---|---|---|---|---|---|---|"]
+    for row in splits:
+        text.append(f"| {row['form']} | {row['table']} | {row['slew_ns']} | {row['load_pf']} | "
+                    f"{row['table_error_pct']:+.2f} | {row['law_share_pct']:+.2f} | {row['form_share_pct']:+.2f} | "
+                    f"{row['error_pct']:+.2f} |")
+    text += ["", "## Calibration", "",
+             "| arc | input | drive | shift (V) | capacitance | conductance | status | worst training error "
+             "before, after | ngspice points run |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in calibrations:
+        text.append(f"| {row['arc']} | {row['input_edge']} | {float(row['drive']):.4f} | {float(row['shift']):+.4f} | "
+                    f"{float(row['capacitance']):.4f} | {float(row['conductance']):.4f} | {row['status']} | "
+                    f"{row['worst_before']}, {row['worst_after']} | {row['simulated']} of {row['training_points']} "
+                    f"training points (grid {row['grid_points']}) |")
     return "\n".join(text) + "\n"
 
 
@@ -100,16 +188,22 @@ def main(argv=None):
         for corner_name in args.corner or ["tt"]:
             corner = kit.corner(corner_name)
             fits = fit_lines(corner.name, build)
+            pairs = fit_lines(corner.name, build, "pairs.csv")
             for cell in args.cell or ["sg13g2_inv_2"]:
                 rows = formula_errors(kit, corner, cell, build)
                 lines = summary(rows)
+                splits = []
+                for form in ("extended", "calibrated"):
+                    splits += split(kit, corner, cell, rows, form, build)
+                calibrations = calibration_lines(corner.name, cell, build)
                 _write(build / "report" / f"formula_{corner.name}_{cell}.csv", rows)
                 _write(build / "report" / f"formula_summary_{corner.name}_{cell}.csv", lines)
-                text = markdown(corner.name, cell, fits, lines)
+                _write(build / "report" / f"split_{corner.name}_{cell}.csv", splits)
+                text = markdown(corner.name, cell, fits, pairs, lines, splits, calibrations)
                 (build / "report" / f"summary_{corner.name}_{cell}.md").write_text(text)
                 print(text)
-    except (ReportError, KitError, characterise.CharError, variants.VariantError,
-            devices.FitError) as error:
+    except (ReportError, KitError, calibrate.CalibrationError, caps.CapsError, characterise.CharError,
+            devices.FitError, formula.FormulaError, solver.SolverError, variants.VariantError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,19 +3,28 @@ import csv
 import itertools
 from pathlib import Path
 
-from plumbdelay import bounds, characterise, formula, grids, liberty
+from plumbdelay import bounds, calibrate, characterise, formula, grids, liberty
 from plumbdelay import caps as capsmod
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
 
 BUILD = ROOT / "build"
-FORM = "extended"
-LEFT_OUT_COLUMNS = ("variant", "corner", "cell", "arc", "table", "slew_ns", "load_pf",
+FORM = "calibrated"
+FORMS = ("published", "extended", "calibrated")
+LEFT_OUT_COLUMNS = ("variant", "corner", "cell", "arc", "reason", "table", "slew_ns", "load_pf",
                     "formula_ns", "spice_ns", "error_pct", "error_ps")
 
 
 class VariantError(RuntimeError):
     pass
+
+
+class CalibrationFailed(VariantError):
+    """An arc whose calibration failed, which leaves its cell out of the formula library."""
+
+    def __init__(self, arc, text):
+        super().__init__(f"{arc}: {text}")
+        self.arc = arc
 
 
 # tables from the direct runs
@@ -43,33 +52,64 @@ def spice_tables(rows, arc):
 
 # tables from the closed form
 class FormulaArc:
+    """The closed form of one arc, as published, extended, or extended with the arc's calibration."""
+
     def __init__(self, kit, corner, cell, arc, form=FORM, build=BUILD):
         if arc.sense != "negative_unate":
             raise VariantError(f"{cell} {arc.label}: the formula covers single inverting stages only")
+        if form not in FORMS:
+            raise VariantError(f"form {form!r} not one of {', '.join(FORMS)}")
         self.header = kit.header(corner)
-        self.stages = formula.inverter_stages(kit, corner, cell, Path(build), form)
         self.form = form
         self.arc = arc
+        calibrations = None
+        if form == "calibrated":
+            found = calibrate.load(corner.name, cell, build)
+            calibrations = {}
+            for edge in ("rise", "fall"):
+                if (arc.label, edge) not in found:
+                    raise VariantError(f"{cell} {arc.label}: no calibration of the {edge} input at {corner.name}")
+                calibrations[edge], status = found[(arc.label, edge)]
+                if status != "ok":
+                    raise CalibrationFailed(arc.label, f"calibration of the {edge} input failed ({status})")
+        base = "published" if form == "published" else "extended"
+        self.stages = formula.inverter_stages(kit, corner, cell, Path(build), base, calibrations)
+        self.base = base
+        self.known = {}
+
+    def points(self, points):
+        """Delay and transition of both output edges at many (slew, load) points, in ns."""
+        header = self.header
+        points = [tuple(p) for p in points]
+        todo = [p for p in dict.fromkeys(points) if p not in self.known]
+        if todo:
+            values = {p: {} for p in todo}
+            loads = [c * header.cap_unit for _, c in todo]
+            slews = [s * header.time_unit for s, _ in todo]
+            for input_edge, output_edge in zip(("rise", "fall"), self.arc.edges):
+                stage, shares = self.stages[input_edge], formula.shares(header, input_edge)
+                if self.base == "extended":
+                    results = stage.evaluate(loads, slews, shares)
+                else:
+                    results = [formula.evaluate(stage, load, slew, shares) for load, slew in zip(loads, slews)]
+                for p, result in zip(todo, results):
+                    values[p][f"cell_{output_edge}"] = result.delay / header.time_unit
+                    values[p][f"{output_edge}_transition"] = result.slew / header.time_unit
+            self.known.update(values)
+        return {p: self.known[p] for p in points}
 
     def point(self, slew, load):
-        """Delay and transition of both output edges at one point, in ns."""
-        header, values = self.header, {}
-        for input_edge, output_edge in zip(("rise", "fall"), self.arc.edges):
-            result = formula.evaluate(self.stages[input_edge], load * header.cap_unit, slew * header.time_unit,
-                                      formula.shares(header, input_edge), form=self.form)
-            values[f"cell_{output_edge}"] = result.delay / header.time_unit
-            values[f"{output_edge}_transition"] = result.slew / header.time_unit
-        return values
+        return self.points([(slew, load)])[(slew, load)]
 
     def tables(self, slews, loads):
-        grid = {(s, c): self.point(s, c) for s, c in itertools.product(slews, loads)}
+        grid = self.points(list(itertools.product(slews, loads)))
         return {name: Table(tuple(slews), tuple(loads), [[grid[(s, c)][name] for c in loads] for s in slews])
                 for name in liberty.TABLES}
 
     def refined(self, slews, loads, log=None):
         """Index refined on the formula's own curvature; costs no simulation."""
         def evaluate(points):
-            return {self.arc.label: {p: self.point(*p) for p in points}}
+            return {self.arc.label: self.points(points)}
         result = grids.refine(slews, loads, evaluate, bounds.interpolation_bound(), self.header.time_unit,
                               log=log or (lambda text: None))
         return result.slews, result.loads
@@ -110,8 +150,16 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
             chosen = measured
         else:
             chosen, verdicts = {}, {}
+            try:
+                models = {arc: FormulaArc(kit, corner, cell, arc, build=build) for arc in arcs}
+            except CalibrationFailed as failure:
+                left_out.append({"variant": variant, "corner": corner.name, "cell": cell,
+                                 "arc": failure.arc, "reason": str(failure),
+                                 **{key: "" for key in LEFT_OUT_COLUMNS[5:]}})
+                log(f"liberty {variant} {corner.name}: {cell} left out, {failure}")
+                continue
             for arc in arcs:
-                model = FormulaArc(kit, corner, cell, arc, build=build)
+                model = models[arc]
                 grid = measured[arc]["cell_rise"]
                 slews, loads = model.refined(grid.index_1, grid.index_2)
                 chosen[arc] = model.tables(slews, loads)
@@ -121,7 +169,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
             if not verdict.ok:
                 miss = verdict.worst
                 left_out.append({"variant": variant, "corner": corner.name, "cell": cell, "arc": verdict.worst_arc,
-                                 "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
+                                 "reason": "misses the acceptance", "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
                                  "formula_ns": miss.formula, "spice_ns": miss.spice,
                                  "error_pct": round(miss.error_pct, 2), "error_ps": round(miss.error_ps, 2)})
                 log(f"liberty {variant} {corner.name}: {cell} left out, worst {miss.table} "

@@ -1,11 +1,13 @@
-# Capacitances by charge over swing
+# Stage capacitances and current
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from plumbdelay import caps
-from plumbdelay.caps import RAMP_LONG, RAMP_SHORT, CapsError
+from plumbdelay.caps import RAMP_LONG, RAMP_SHORT, SWING_LIMIT_PCT, CapsError, StagePlane
+from plumbdelay.tables import Plane
 
 VDD = 1.2
 FF = 1e-15
@@ -116,10 +118,17 @@ def test_load_garbled_file_fails(cases, tmp_path, name, problem):
         caps.load("tt", "sg13g2_inv_2", tmp_path)
 
 
-# one real run and a hand check
-def test_inverter_input_capacitance_against_process_figures(kit, tmp_path):
-    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), build=tmp_path)
-    measured = caps.load("tt", "sg13g2_inv_2", tmp_path)
+# one real run at tt, shared by the tests below
+@pytest.fixture(scope="module")
+def tt_build(kit, tmp_path_factory):
+    build = tmp_path_factory.mktemp("caps_tt")
+    print(f"caps stage at tt into {build}")
+    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), build=build)
+    return build
+
+
+def test_inverter_input_capacitance_against_process_figures(kit, tt_build):
+    measured = caps.load("tt", "sg13g2_inv_2", tt_build)
     for name in ("cin", "cgd", "co_rise", "co_fall"):
         assert measured[name] > 0, name
     assert measured["cgd"] < measured["cin"]
@@ -137,3 +146,286 @@ def test_inverter_input_capacitance_against_process_figures(kit, tmp_path):
     # whole oxide capacitance and the ratio sits below 1. A factor of 2 either way falls outside.
     assert hand == pytest.approx(8.47 * FF, rel=0.01)
     assert 0.6 < ratio < 1.1
+
+
+def test_plane_against_swing_at_tt(tt_build):
+    plane = caps.load_plane("tt", "sg13g2_inv_2", tt_build)
+    swing = caps.load("tt", "sg13g2_inv_2", tt_build)
+    print(f"plane at tt: {plane.coo.axis_1.size} by {plane.coo.axis_2.size} points")
+
+    # integrate C_OO over the output swing at each input rail
+    for vin, quantities in ((0.0, ("cout_rise_in_low", "cout_fall_in_low")),
+                            (plane.vdd, ("cout_rise_in_high", "cout_fall_in_high"))):
+        vout = np.linspace(0.0, plane.vdd, 2401)
+        integral = np.trapezoid(plane.coo(vin, vout), vout) / plane.vdd
+        for quantity in quantities:
+            print(f"  V_IN {vin:g} V: C_OO over the swing {integral / FF:.4f} fF, "
+                  f"{quantity} {swing[quantity] / FF:.4f} fF")
+            assert integral == pytest.approx(swing[quantity], rel=SWING_LIMIT_PCT / 100)
+
+    # the stage's own comparison, and the same with the plane doubled or its sign swapped
+    rows = caps.swing_checks(plane, swing, plane.vdd)
+    for row in rows:
+        print("  " + ", ".join(f"{value:.4f}" if isinstance(value, float) else value for value in row))
+    caps.check_swing(rows)
+    written = (tt_build / "report" / "caps_check_tt_sg13g2_inv_2.csv").read_text().splitlines()
+    assert written[0] == "quantity,from_plane_ff,from_swing_ff,difference_pct" and len(written) == 7
+    for factor in (2.0, 0.5, -1.0):
+        scaled = StagePlane(plane.vdd, *(Plane(table.axis_1, table.axis_2, factor * table.values)
+                                         for table in (plane.coo, plane.coi, plane.cio, plane.cii)))
+        with pytest.raises(CapsError, match="cout_rise_in_low is"):
+            caps.check_swing(caps.swing_checks(scaled, swing, plane.vdd))
+
+
+def test_current_sign_at_tt(tt_build):
+    current = caps.load_current("tt", "sg13g2_inv_2", tt_build)
+    print(f"current at tt: {current.axis_1.size} by {current.axis_2.size} points, "
+          f"{current(0.0, -0.3) * 1e3:.3f} mA at (0, -0.3) V, {current(1.2, 1.5) * 1e3:.3f} mA at (1.2, 1.5) V")
+    assert np.allclose(np.diff(current.axis_1), 0.005) and np.allclose(np.diff(current.axis_2), 0.005)
+
+    # the pMOS charges an output below ground, the nMOS discharges one above the supply
+    assert 0.3e-3 < current(0.0, -0.3) < 1e-3
+    assert -1e-3 < current(1.2, 1.5) < -0.3e-3
+
+
+# hand-made planes against hand-made swing values
+def hand_plane(vdd, coo, cio, coi=-2.0 * FF, cii=4.7 * FF):
+    """A plane whose rows at V_IN = 0 and VDD average coo[level] and cio[level] over the output swing.
+
+    Beyond the rails the entries are far off, so an integral that strays past them is caught.
+    """
+    vin = [0.0, 0.5 * vdd, vdd]
+    vout = [-0.3, 0.0, 0.5 * vdd, vdd, vdd + 0.3]
+    tilt = [30 * FF, -0.1 * FF, 0.0, 0.1 * FF, 30 * FF]
+
+    def table(row_low, row_high):
+        rows = [[row_low + t for t in tilt], [0.0] * 5, [row_high + t for t in tilt]]
+        return Plane(vin, vout, rows)
+    return StagePlane(vdd, table(coo["low"], coo["high"]), table(coi, coi),
+                      table(cio["low"], cio["high"]), table(cii, cii))
+
+
+def hand_swing(coo, cgd):
+    return {"cout_rise_in_low": coo["low"], "cout_fall_in_low": coo["low"],
+            "cout_rise_in_high": coo["high"], "cout_fall_in_high": coo["high"],
+            "cgd_in_low": cgd["low"], "cgd_in_high": cgd["high"]}
+
+
+@pytest.mark.parametrize("coo, cgd", [
+    ({"low": 2.6 * FF, "high": 2.4 * FF}, {"low": 1.9 * FF, "high": 1.7 * FF}),
+    ({"low": 2.4 * FF, "high": 2.6 * FF}, {"low": 1.7 * FF, "high": 1.9 * FF}),
+], ids=["low_larger", "high_larger"])
+def test_swing_checks_on_hand_planes(coo, cgd):
+    vdd = 1.2
+    swing = hand_swing(coo, cgd)
+    cio = {level: -value for level, value in cgd.items()}
+    swapped = {"low": "high", "high": "low"}
+    planes = {
+        "equal": hand_plane(vdd, coo, cio),
+        "doubled": hand_plane(vdd, {k: 2 * v for k, v in coo.items()}, {k: 2 * v for k, v in cio.items()}),
+        "sign swapped": hand_plane(vdd, {k: -v for k, v in coo.items()}, cgd),
+        "levels swapped": hand_plane(vdd, {k: coo[swapped[k]] for k in coo}, {k: cio[swapped[k]] for k in cio}),
+    }
+    for name, plane in planes.items():
+        rows = caps.swing_checks(plane, swing, vdd)
+        print(f"{name}: " + ", ".join(f"{row[0]} {row[3]:+.1f} %" for row in rows))
+        if name == "equal":
+            assert all(abs(row[3]) < 1e-9 for row in rows)
+            caps.check_swing(rows)
+        else:
+            with pytest.raises(CapsError, match=r"^(cout|cgd)_\w+ is .* against a limit of 2 %$"):
+                caps.check_swing(rows)
+            assert all(abs(row[3]) > 2 * SWING_LIMIT_PCT for row in rows)
+
+
+# the stage's own check, with the ngspice runs replaced by hand values
+def test_stage_fails_on_a_doubled_plane(monkeypatch, tmp_path, capsys):
+    case = {key: dict(value) for key, value in CASE.items()}
+    case["cout"].update({("fall", "l"): 2.6 * FF, ("rise", "h"): 3.1 * FF})
+    swing = caps.capacitances(hand_charges(**case), VDD)
+    coo = {"low": 2.6 * FF, "high": 3.1 * FF}
+    cio = {"low": -swing["cgd_in_low"], "high": -swing["cgd_in_high"]}
+    current = Plane([0.0, VDD], [-0.3, VDD + 0.3], np.zeros((2, 2)))
+    monkeypatch.setattr(caps, "charges", lambda kit, corner, cell, run_dir: hand_charges(**case))
+    plane_file = caps.plane_path(tmp_path, "tt", "sg13g2_inv_2")
+
+    print("stage with a plane equal to the swing values")
+    equal = hand_plane(VDD, coo, cio)
+    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir: (equal, current, 0.0))
+    assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 0
+    assert plane_file.exists() and caps.current_path(tmp_path, "tt", "sg13g2_inv_2").exists()
+
+    print("stage with the plane doubled")
+    doubled = hand_plane(VDD, {k: 2 * v for k, v in coo.items()}, {k: 2 * v for k, v in cio.items()})
+    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir: (doubled, current, 0.0))
+    capsys.readouterr()
+    assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert re.fullmatch(r"caps: tt sg13g2_inv_2: cout_rise_in_low is 5\.2 fF from the plane .* \+100\.0 % "
+                        r"against a limit of 2 %\n", error)
+    assert not plane_file.exists()
+
+
+# plane and current files
+def place_plane(cases, tmp_path, name):
+    path = tmp_path / "cap" / "tt" / "sg13g2_inv_2.plane.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(cases / "caps" / name, path)
+    return path
+
+
+def test_load_plane(cases, tmp_path):
+    place_plane(cases, tmp_path, "plane_good.csv")
+    print("plane file: 3 by 4 points over the full range, supply from the kit")
+    plane = caps.load_plane("tt", "sg13g2_inv_2", tmp_path)
+    assert plane.vdd == 1.2
+    assert list(plane.coo.axis_1) == [0.0, 0.6, 1.2] and list(plane.coo.axis_2) == [-0.3, 0.45, 1.2, 1.5]
+    assert plane.coo(0.6, 0.45) == pytest.approx(2.495 * FF, rel=1e-12)
+    assert plane.coi(1.2, 1.5) == pytest.approx(-2.16 * FF, rel=1e-12)
+    assert plane.cio(0.0, 1.2) == pytest.approx(-1.82 * FF, rel=1e-12)
+    assert plane.cii(0.6, -0.3) == pytest.approx(4.82 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("plane_to_vdd.csv", ": V_IN runs 0 to 1.2 V and V_O -0.3 to 1.2 V, the stage needs"),
+    ("plane_from_zero.csv", ": V_IN runs 0 to 1.2 V and V_O 0 to 1.5 V, the stage needs"),
+    ("plane_garbled.csv", ":7: garbled row"),
+    ("plane_no_cio.csv", ": no column cio_ff"),
+    ("plane_hole.csv", ": 11 points do not fill the 3 by 4 grid"),
+])
+def test_load_plane_bad_file_fails(cases, tmp_path, name, problem):
+    path = place_plane(cases, tmp_path, name)
+    print(f"plane file {name}: expect {problem!r}")
+    with pytest.raises(CapsError, match=re.escape(str(path) + problem)) as failure:
+        caps.load_plane("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+    assert "\n" not in str(failure.value)
+
+
+def test_load_plane_missing_file_fails(tmp_path):
+    print("plane file missing")
+    with pytest.raises(CapsError, match=re.escape(str(tmp_path / "cap" / "tt" / "sg13g2_inv_2.plane.csv"))):
+        caps.load_plane("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+
+
+def write_current(tmp_path, vin, vout, **arrays):
+    path = tmp_path / "cap" / "tt" / "sg13g2_inv_2.current.npz"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    values = np.outer(np.asarray(vin) - 0.6, np.ones(len(vout))) * 1e-3
+    np.savez(path, **({"vin_v": vin, "vout_v": vout, "current_a": values} | arrays))
+    return path
+
+
+def test_load_current(tmp_path):
+    print("current file: full range")
+    write_current(tmp_path, [0.0, 0.6, 1.2], [-0.3, 0.6, 1.5])
+    current = caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+    assert current(0.3, 0.0) == pytest.approx(-0.3e-3)
+
+
+@pytest.mark.parametrize("vin, vout, arrays, problem", [
+    ([0.0, 0.6, 1.2], [-0.3, 0.6, 1.2], {}, "V_O -0.3 to 1.2 V, the stage needs"),
+    ([0.0, 0.6, 1.2], [0.0, 0.6, 1.5], {}, "V_O 0 to 1.5 V, the stage needs"),
+    ([0.0, 0.6], [-0.3, 0.6, 1.5], {}, "V_IN runs 0 to 0.6 V"),
+    ([0.0, 0.6, 1.2], [-0.3, 0.6, 1.5], {"current_a": np.zeros((3, 2))}, "values are (3, 2)"),
+])
+def test_load_current_bad_file_fails(tmp_path, vin, vout, arrays, problem):
+    print(f"current file: expect {problem!r}")
+    path = write_current(tmp_path, vin, vout, **arrays)
+    with pytest.raises(CapsError, match=re.escape(str(path)) + ".*" + re.escape(problem)):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+
+
+def test_load_current_unreadable_fails(tmp_path):
+    print("current file: missing, then not an archive, then without the current")
+    path = tmp_path / "cap" / "tt" / "sg13g2_inv_2.current.npz"
+    with pytest.raises(CapsError, match=re.escape(f"current file {path} not found")):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+    path.parent.mkdir(parents=True)
+    path.write_text("vin_v,vout_v,current_a\n0,0,0\n")
+    with pytest.raises(CapsError, match=re.escape(f"{path}: not readable")):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+    np.savez(path, vin_v=[0.0, 1.2], vout_v=[-0.3, 1.5])
+    with pytest.raises(CapsError, match=re.escape(f"{path}: no array") + ".*current_a"):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+
+
+# splitting the coarse grid
+# second value of a pair that changes by the given part of the larger magnitude
+PAIRS = {"growing": lambda change: 1.0 / (1.0 - change), "shrinking": lambda change: 1.0 - change,
+         "negative": lambda change: -1.0 / (1.0 - change)}
+
+
+@pytest.mark.parametrize("direction", ["in", "out"])
+@pytest.mark.parametrize("pair", sorted(PAIRS))
+def test_split_rule(direction, pair):
+    axis = [0.0, 0.05, 0.1]
+    first = -1.0 if pair == "negative" else 1.0
+    for change, split in ((0.0201, True), (0.0199, False)):
+        second = PAIRS[pair](change)
+        row = np.array([first, second, second])
+        table = row[:, None] if direction == "in" else row[None, :]
+        axis_in, axis_out = (axis, [0.0]) if direction == "in" else ([0.0], axis)
+        new_in, new_out = caps.split_points(axis_in, axis_out, [np.ones_like(table), table])
+        label = "V_IN" if direction == "in" else "V_O"
+        print(f"split along {label}: {first:g} to {second:.5f} ({change:.2%}), "
+              f"new V_IN {new_in.tolist()}, new V_O {new_out.tolist()}")
+        assert list(new_in if direction == "in" else new_out) == ([0.025] if split else [])
+        assert list(new_out if direction == "in" else new_in) == []
+
+
+def test_axis_ends_on_the_range():
+    for low, high, step, count in ((0.0, 1.2, 0.05, 25), (0.0, 1.08, 0.05, 23), (-0.3, 1.62, 0.05, 40),
+                                   (-0.3, 1.5, 0.005, 361)):
+        values = caps.axis(low, high, step)
+        print(f"axis {low} to {high} in at most {step}: {values.size} values")
+        assert values.size == count and values[0] == low and values[-1] == high
+        assert np.diff(values).max() <= step + 1e-12
+
+
+def test_plane_deck_keeps_negative_levels_apart(kit):
+    corner = kit.corner("tt")
+    text = caps.plane_deck(kit, corner, "sg13g2_inv_2", caps.axis(0.0, 1.2, 0.6), caps.axis(-0.3, 1.5, 0.6))
+    line = next(line for line in text.splitlines() if line.startswith("compose out_axis"))
+    print(line)
+    assert line == "compose out_axis values (-0.3) 0.3 0.9 1.5"
+
+
+# constants along the switching trajectory
+def test_trajectory_constants_of_a_constant_plane():
+    def constant(value):
+        return Plane([0.0, 1.2], [-0.3, 1.5], np.full((2, 2), value))
+    plane = StagePlane(1.2, constant(2.5 * FF), constant(-2.1 * FF), constant(-1.8 * FF), constant(4.7 * FF))
+    for edge in ("rise", "fall"):
+        cgd, co = caps.trajectory_constants(plane, edge)
+        print(f"constant plane, {edge}: C_GD {cgd / FF:.6f} fF, C_O {co / FF:.6f} fF")
+        assert cgd == pytest.approx(2.1 * FF, rel=1e-12)
+        assert co == pytest.approx(0.4 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("along", ["vin", "vout"])
+@pytest.mark.parametrize("at_zero, at_vdd", [(-2.0 * FF, -2.4 * FF), (-2.4 * FF, -2.0 * FF)])
+def test_trajectory_constants_follow_the_edge(along, at_zero, at_vdd):
+    """C_OI runs linearly from at_zero to at_vdd along one axis, C_OO is constant.
+
+    A rising input spends half its path at V_O = VDD or V_IN = VDD, so it averages
+    (at_zero + 3 at_vdd) / 4, and a falling one (3 at_zero + at_vdd) / 4.
+    """
+    vdd = 1.2
+    vin, vout = [0.0, vdd], [-0.3, 0.0, vdd, vdd + 0.3]
+    slope = (at_vdd - at_zero) / vdd
+    if along == "vin":
+        coi = [[at_zero + slope * a] * 4 for a in vin]
+    else:
+        coi = [[at_zero + slope * b for b in vout] for _ in vin]
+    ones = np.ones((2, 4))
+    plane = StagePlane(vdd, Plane(vin, vout, 2.5 * FF * ones), Plane(vin, vout, coi),
+                       Plane(vin, vout, -1.8 * FF * ones), Plane(vin, vout, 4.7 * FF * ones))
+    rise, fall = caps.trajectory_constants(plane, "rise"), caps.trajectory_constants(plane, "fall")
+    print(f"C_OI along {along} from {at_zero / FF} to {at_vdd / FF} fF: rise C_GD {rise[0] / FF:.4f} fF, "
+          f"fall C_GD {fall[0] / FF:.4f} fF")
+    assert rise[0] == pytest.approx(-(at_zero + 3 * at_vdd) / 4, rel=1e-12)
+    assert fall[0] == pytest.approx(-(3 * at_zero + at_vdd) / 4, rel=1e-12)
+    assert rise[1] == pytest.approx(2.5 * FF - rise[0], rel=1e-12)
+    assert fall[1] == pytest.approx(2.5 * FF - fall[0], rel=1e-12)
+    assert (rise[0] > fall[0]) == (at_vdd < at_zero)

@@ -1,4 +1,5 @@
 # Device fit
+import csv
 import re
 import shutil
 
@@ -48,10 +49,13 @@ def test_fit_rejects_empty_or_garbled_sweep(current):
 
 # sweep tables
 def test_read_sweeps_orientation(cases):
-    vgs, vds, current = devices.read_sweeps(cases / "sweeps" / "grid6.dat", ONE_SIZE, 0.05)[ONE_SIZE[0].label]
+    print("sweep table: VDS inner, VGS outer, forward current positive")
+    vgs, vds, current = devices.read_sweeps(cases / "sweeps" / "grid6.dat", ONE_SIZE, 0.05,
+                                            overshoot=0.0)[ONE_SIZE[0].label]
     assert vgs == pytest.approx(np.linspace(0, 0.05, 6))
     assert vds == pytest.approx(np.linspace(0, 0.05, 6))
-    # VDS is the inner sweep, so row i holds VGS step i. The sign of the pMOS current is dropped.
+    # VDS is the inner sweep, so row i holds VGS step i. The case's currents are negative, as a
+    # pMOS gives them, and come out positive.
     assert current[2, 3] == pytest.approx(23e-6, rel=1e-9)
     assert current[3, 2] == pytest.approx(32e-6, rel=1e-9)
 
@@ -62,9 +66,26 @@ def test_read_sweeps_orientation(cases):
     ("grid6.dat", 0.05, 35),
 ])
 def test_read_sweeps_wrong_length_fails(cases, name, vdd, points):
+    print(f"sweep table: {name} at {vdd} V with {points} points must fail")
     path = cases / "sweeps" / name
     with pytest.raises(FitError, match=re.escape(str(path)) + ".*truncated sweep"):
-        devices.read_sweeps(path, ONE_SIZE, vdd, points)
+        devices.read_sweeps(path, ONE_SIZE, vdd, points, overshoot=0.0)
+
+
+def test_read_sweeps_without_overshoot_fails(cases):
+    print("sweep table: a sweep that stops at the rails is too short for the default range")
+    with pytest.raises(FitError, match="truncated sweep"):
+        devices.read_sweeps(cases / "sweeps" / "grid6.dat", ONE_SIZE, 0.05)
+
+
+@pytest.mark.parametrize("name, sizes, problem", [("empty.dat", 1, "empty"), ("non_numeric.dat", 2, "non-numeric"),
+                                                  ("short_row.dat", 2, "columns"), ("absent.dat", 1, "not found")])
+def test_read_sweeps_garbled_or_missing_fails(cases, name, sizes, problem):
+    print(f"sweep table: {name} must fail naming the file")
+    path = cases / "sweeps" / name
+    two = ONE_SIZE + [Size("pmos", 2.24e-6, 130e-9, 2, ())]
+    with pytest.raises(FitError, match=re.escape(str(path)) + ".*" + problem):
+        devices.read_sweeps(path, two[:sizes], 0.05, overshoot=0.0)
 
 
 # fit tables
@@ -94,6 +115,7 @@ LAW = Law(B=5e-4, n=1.5, vth=0.4, K=0.5, m=1.0, lam=0.3)
 
 
 @pytest.mark.parametrize("vgs, vds, region", [
+    (0.80, -0.01, "reverse"),
     (0.39, 0.6, "cutoff"),
     (0.40, 0.6, "cutoff"),
     (0.41, 0.0, "linear"),
@@ -109,14 +131,15 @@ def test_region_at_hand_picked_points(vgs, vds, region):
 
 def test_residual_report_per_region():
     grid = np.linspace(0.0, VDD, 25)
-    vgs, vds = np.meshgrid(grid, grid, indexing="ij")
+    drain = np.linspace(-0.3, VDD + 0.3, 37)
+    vgs, vds = np.meshgrid(grid, drain, indexing="ij")
     where = devices.regions(LAW, vgs, vds)
     exact = LAW.current(vgs, vds)
     scale = exact.max()
 
     # set a level and one odd point per region, of both signs, in fractions of the full current
-    levels = {"cutoff": (0.005, 0.015, (2, 20)), "linear": (-0.01, 0.03, (20, 3)),
-              "saturation": (0.02, -0.06, (15, 20))}
+    levels = {"cutoff": (0.005, 0.015, (2, 20)), "linear": (-0.01, 0.03, (20, 9)),
+              "saturation": (0.02, -0.06, (15, 20)), "reverse": (-0.004, 0.05, (22, 2))}
     error = np.zeros_like(exact)
     for region, (level, odd, point) in levels.items():
         assert where[point] == region
@@ -124,9 +147,9 @@ def test_residual_report_per_region():
         error[point] = odd
     current = exact - error * scale
 
-    report = devices.residual_report(LAW, grid, grid, current)
+    report = devices.residual_report(LAW, grid, drain, current)
     print(report)
-    full = current.max()
+    full = np.abs(current).max()
     for region, (level, odd, _) in levels.items():
         count = int(np.sum(where == region))
         level_pct, odd_pct = level * scale / full * 100, odd * scale / full * 100
@@ -145,8 +168,9 @@ def test_residual_report_needs_every_region():
 
 # one real fit
 def test_fit_inverter_at_typical(kit, tmp_path):
+    print("fitting sg13g2_inv_2's devices and output pair at tt", flush=True)
     rows = devices.fit_corner(kit, "tt", ("sg13g2_inv_2",), build=tmp_path)
-    hard = [row for row in rows if row.get("form", "hard") == "hard"]
+    hard = [row for row in rows if row["form"] == "hard"]
     assert [row["device"] for row in hard] == ["nmos_w1480_l130_ng2", "pmos_w2240_l130_ng2"]
     for row in hard:
         assert 1.0 < row["n"] < 2.5, row
@@ -154,3 +178,85 @@ def test_fit_inverter_at_typical(kit, tmp_path):
         assert row["lam"] > 0, row
     laws = devices.load_laws("tt", tmp_path)
     assert laws["pmos_w2240_l130_ng2"].n == pytest.approx(hard[1]["n"], rel=1e-12)
+
+    # the pair's own laws hold its transfer curve
+    pair = "nmos_w1480_l130_ng2+pmos_w2240_l130_ng2"
+    together = devices.load_laws("tt", tmp_path, "smooth", pair)
+    assert set(together) == {"nmos_w1480_l130_ng2", "pmos_w2240_l130_ng2"}
+    with (tmp_path / "fit" / "tt" / "pairs.csv").open() as handle:
+        curves = {row["form"]: row for row in csv.DictReader(handle)}
+    print({form: (row["vm_error_mv"], row["gain_error_pct"]) for form, row in curves.items()})
+    assert curves["smooth pair"]["vm_ok"] == "True" and curves["smooth pair"]["gain_ok"] == "True"
+    assert abs(float(curves["smooth pair"]["vm_error_mv"])) <= 0.1
+    other = "nmos_w1000_l130_ng1+pmos_w1000_l130_ng1"
+    with pytest.raises(FitError, match=re.escape(f"no device of the smooth form fitted with pair {other}")):
+        devices.load_laws("tt", tmp_path, "smooth", other)
+
+
+# the law past the rails
+SMOOTH = devices.SmoothLaw(B=8e-4, n=1.9, vth=0.45, K=0.6, m=0.8, lam=0.1, slope=0.06, dibl=0.04, knee=1.8)
+
+
+@pytest.mark.parametrize("law", [LAW, SMOOTH], ids=["hard", "smooth"])
+def test_reverse_current_is_the_forward_law_with_the_terminals_swapped(law):
+    print("law: a negative VDS conducts backwards with the gate taken from the other terminal")
+    for vgs, drop in ((1.2, 0.2), (0.7, 0.05), (0.3, 0.3)):
+        reverse = float(law.current(vgs, -drop))
+        forward = float(law.current(vgs + drop, drop))
+        assert reverse == pytest.approx(-forward, rel=1e-12)
+    assert float(law.current(1.2, -0.2)) < 0 < float(law.current(1.2, 0.2))
+
+
+def test_knee_starts_at_twice_the_ratio_and_saturates_at_one():
+    print("law: the smooth knee has slope 2 at the origin and tends to 1")
+    assert float(SMOOTH.shape(1e-6)) == pytest.approx(2e-6, rel=1e-6)
+    assert float(SMOOTH.shape(1e4)) == pytest.approx(1.0, rel=1e-4)
+    sharper = devices.SmoothLaw(**{**SMOOTH.as_dict(), "knee": 8.0})
+    assert float(sharper.shape(0.4)) > float(SMOOTH.shape(0.4))
+
+
+# transfer curves
+def test_switching_threshold_and_gain_of_a_straight_curve():
+    print("transfer curve: a piecewise straight curve with known V_M and slope")
+    vin = np.linspace(0.0, 1.2, 2401)
+    vout = np.clip(0.6 - 17.0 * (vin - 0.6123), 0.0, 1.2)
+    crossing = (0.6 + 17.0 * 0.6123) / 18.0
+    assert devices.switching_threshold(vin, vout) == pytest.approx(crossing, abs=1e-9)
+    assert devices.peak_gain(vin, vout) == pytest.approx(17.0, rel=1e-6)
+    levels = np.array([0.3, 0.9])
+    assert devices.inputs_at_levels(vin, vout, levels) == pytest.approx(0.6123 + (0.6 - levels) / 17.0, abs=1e-9)
+
+
+def test_curve_that_never_crosses_fails():
+    print("transfer curve: an output stuck low has no V_M")
+    vin = np.linspace(0.0, 1.2, 101)
+    with pytest.raises(FitError, match="crosses V_OUT = V_IN 0 times"):
+        devices.switching_threshold(vin, np.zeros(vin.shape))
+
+
+@pytest.mark.parametrize("vm_error, gain_error, vm_ok, gain_ok", [
+    (+0.099e-3, +0.029, True, True),
+    (-0.099e-3, -0.029, True, True),
+    (+0.101e-3, +0.031, False, False),
+    (-0.101e-3, -0.031, False, False),
+])
+def test_curve_bounds_just_inside_and_just_past(vm_error, gain_error, vm_ok, gain_ok):
+    print(f"transfer curve: V_M off by {vm_error * 1e3:+.3f} mV, gain by {gain_error * 100:+.1f} %")
+    measured = devices.Curve(0.6, 17.0, np.zeros(3))
+    model = devices.Curve(0.6 + vm_error, 17.0 * (1 + gain_error), np.zeros(3))
+    misses = devices.curve_misses(model, measured)
+    assert misses["vm_ok"] is vm_ok and misses["gain_ok"] is gain_ok
+    assert misses["vm_error"] == pytest.approx(vm_error, abs=1e-12)
+
+
+def test_model_curve_of_mirrored_laws_switches_at_half_supply():
+    print("transfer curve: equal nMOS and pMOS laws switch at VDD / 2; a stronger nMOS pulls V_M down")
+    symmetric = devices.model_curve(SMOOTH, SMOOTH, VDD)
+    assert symmetric.vm == pytest.approx(VDD / 2, abs=1e-7)
+    assert symmetric.inputs[9] == pytest.approx(VDD / 2, abs=1e-6)
+    stronger = devices.SmoothLaw(**{**SMOOTH.as_dict(), "B": 2 * SMOOTH.B})
+    low = devices.model_curve(stronger, SMOOTH, VDD)
+    high = devices.model_curve(SMOOTH, stronger, VDD)
+    assert low.vm < VDD / 2 - 0.01 and high.vm > VDD / 2 + 0.01
+    assert low.vm + high.vm == pytest.approx(VDD, abs=1e-6)
+    assert symmetric.gain > 5

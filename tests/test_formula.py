@@ -1,9 +1,7 @@
 # Closed form
-from dataclasses import replace
-
 import pytest
 
-from plumbdelay import caps, characterise, devices, formula
+from plumbdelay import caps, characterise, devices, formula, solver
 from plumbdelay.kit import Kit
 
 CELL = "sg13g2_inv_2"
@@ -87,15 +85,17 @@ def test_shares_put_falling_output_thresholds_in_order(built):
 
 
 def test_extended_form_keeps_output_conductance(built):
-    # with lambda the current at V_DS = V_DD is larger, so a large load discharges sooner
-    kit, _ = built
+    print("extended form: less output conductance leaves less current at V_DS = V_DD, so a large load "
+          "discharges later")
+    kit, build = built
     header = kit.header("tt")
-    stage = stages(built, "extended")["rise"]
-    flat = replace(stage, switching=replace(stage.switching, lam=0.0))
     shares = formula.shares(header, "rise")
-    kept = formula.evaluate(stage, 0.6e-12, 18.6e-12, shares, form="extended").delay
-    dropped = formula.evaluate(flat, 0.6e-12, 18.6e-12, shares, form="extended").delay
-    assert kept < dropped * 0.97
+    kept = stages(built, "extended")["rise"]
+    weaker = formula.inverter_stages(kit, kit.corner("tt"), CELL, build, "extended",
+                                     {"rise": formula.Calibration(conductance=0.7)})["rise"]
+    delays = [formula.evaluate(stage, 0.6e-12, 18.6e-12, shares, form="extended").delay for stage in (kept, weaker)]
+    print(f"delay {delays[0] * 1e12:.2f} ps with the fitted conductance, {delays[1] * 1e12:.2f} ps at 0.7 of it")
+    assert delays[0] < delays[1] * 0.995
 
 
 def test_missing_fit_file_fails(tmp_path):
@@ -107,13 +107,13 @@ def test_missing_fit_file_fails(tmp_path):
 def test_missing_caps_file_fails(tmp_path):
     kit = Kit()
     devices.fit_corner(kit, "tt", (CELL,), tmp_path)
-    with pytest.raises(caps.CapsError, match="sg13g2_inv_2.csv"):
+    with pytest.raises(caps.CapsError, match=r"sg13g2_inv_2\.plane\.csv"):
         formula.inverter_stages(kit, kit.corner("tt"), CELL, tmp_path)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the published region A keeps the switching device "
-                                       "saturated where it is linear before the ramp ends (second plan review, "
-                                       "case 4); slew short by about 4.6 %")
+                                       "saturated where it is linear before the ramp ends (design review row 21); "
+                                       "slew short by about 4.6 %")
 def test_published_slew_with_device_linear_before_ramp_end(built):
     # falling output at 1.263 ns and 46.8 fF reaches 20 % before t_T with V_IN near 0.93 V,
     # where the nMOS saturation voltage is above 0.24 V
@@ -133,3 +133,50 @@ def test_published_slew_with_device_linear_before_ramp_end(built):
     error = (result.slew / header.time_unit - spice) / spice
     print(f"published slew {result.slew * 1e12:.1f} ps, ngspice {spice * 1e3:.1f} ps, error {error * 100:+.1f} %")
     assert abs(error) <= 0.035
+
+
+def test_extended_form_against_the_reference_integration(built):
+    print("extended form: the batch integration against solve_ivp at the corners of the template")
+    kit, build = built
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    for edge, stage in stages(built, "extended").items():
+        shares = formula.shares(header, edge)
+        points = [(18.6e-12, 1e-15), (2.5074e-9, 1e-15), (2.5074e-9, 0.6e-12), (641e-12, 78e-15)]
+        results = stage.evaluate([c for _, c in points], [s for s, _ in points], shares)
+        levels = stage.levels(shares)
+        for (slew, load), result in zip(points, results):
+            ramp = slew * shares["derate"] / shares["span_in"]
+            times = solver.transient(stage.node, load, ramp, stage.rising, levels)
+            delay = times[levels[2]] - shares["delay_in"] * ramp
+            out_slew = abs(times[levels[1]] - times[levels[0]]) / shares["derate"]
+            print(f"{edge} input {slew * 1e12:.1f} ps {load * 1e15:.0f} fF: delay {result.delay * 1e12:.3f} "
+                  f"against {delay * 1e12:.3f} ps, slew {result.slew * 1e12:.3f} against {out_slew * 1e12:.3f} ps")
+            # the integrator's share of the 2 ps solver budget is 0.1 ps
+            assert abs(result.delay - delay) < 0.1e-12
+            assert abs(result.slew - out_slew) < 0.1e-12
+
+
+def test_reference_integration_with_the_dc_table_against_ngspice(built):
+    print("reference integration with ngspice's DC currents and the capacitance plane, against ngspice")
+    kit, build = built
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    plane = caps.load_plane("tt", CELL, build, corner.vdd)
+    node = solver.Node(corner.vdd, caps.load_current("tt", CELL, build, corner.vdd), plane.coo, plane.coi)
+    arc = characterise.arcs(kit, CELL)[0]
+    point = (0.6408, 0.01245)
+    measured = characterise.simulate(kit, corner, arc, [point], workers=1)[point]
+    for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
+        shares = formula.shares(header, input_edge)
+        ramp = point[0] * header.time_unit * shares["derate"] / shares["span_in"]
+        stage = stages(built, "extended")[input_edge]
+        levels = stage.levels(shares)
+        times = solver.transient(node, point[1] * header.cap_unit, ramp, input_edge == "rise", levels)
+        delay = (times[levels[2]] - shares["delay_in"] * ramp) / header.time_unit
+        slew = abs(times[levels[1]] - times[levels[0]]) / header.time_unit
+        spice_delay, spice_slew = measured[f"cell_{output_edge}"], measured[f"{output_edge}_transition"]
+        print(f"{input_edge} input: delay {delay:.5f} against {spice_delay:.5f} ns, "
+              f"slew {slew:.5f} against {spice_slew:.5f} ns")
+        assert delay == pytest.approx(spice_delay, rel=0.01)
+        assert slew == pytest.approx(spice_slew, rel=0.01)

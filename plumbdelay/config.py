@@ -1,0 +1,67 @@
+# Sign-off configuration of the formula variant
+import argparse
+import sys
+from pathlib import Path
+
+from plumbdelay import liberty
+from plumbdelay.kit import ROOT, Kit, KitError
+
+BUILD = ROOT / "build"
+CONFIG = ROOT / "signoff" / "formula.toml"
+FIRST_LINE = ("# Written by python -m plumbdelay config (make) from the corners at which the formula library "
+              "holds an accepted cell. Run it again rather than editing this file.")
+
+
+class ConfigError(RuntimeError):
+    pass
+
+
+def written_cells(build, corner):
+    folder = liberty.library_dir(build, "formula", corner)
+    return [path.stem for path in liberty.cell_files(folder, "formula", corner)]
+
+
+def config_text(cells_by_corner):
+    """The formula configuration: a lib for every corner with a cell, none for the others."""
+    lines = [FIRST_LINE]
+    for corner, cells in cells_by_corner.items():
+        lines.append("")
+        if not cells:
+            lines.append(f"# {corner}: no accepted cell, so the corner has no lib and stands in signoff/pending")
+            continue
+        lines += [f"# {corner}: {', '.join(sorted(cells))}", "[[corner]]", f'name = "{corner}"',
+                  f'lib = ["build/lib/formula/{corner}/plumbdelay_formula_{corner}.lib"]']
+    return "\n".join(lines) + "\n"
+
+
+def current_text(kit, build=BUILD):
+    return config_text({name: written_cells(build, name) for name in kit.corners()})
+
+
+def check(path, text):
+    """Raise unless the file at path holds exactly the text."""
+    path = Path(path)
+    if not path.exists():
+        raise ConfigError(f"{path} not found")
+    if path.read_text() != text:
+        raise ConfigError(f"{path} differs from the configuration that the build gives; "
+                          f"run python -m plumbdelay config and commit signoff/formula.toml")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plumbdelay config")
+    parser.add_argument("--check", metavar="FILE", help="compare FILE with the configuration instead of writing it")
+    parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        text = current_text(Kit(), Path(args.build))
+        if args.check:
+            check(args.check, text)
+            print(f"config: {args.check} matches the build")
+        else:
+            CONFIG.write_text(text)
+            print(f"config: wrote {CONFIG}")
+    except (ConfigError, KitError, liberty.LibertyError) as error:
+        print(f"config: {error}", file=sys.stderr)
+        return 1
+    return 0

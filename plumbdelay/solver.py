@@ -1,0 +1,237 @@
+# Node equation of one inverting stage
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+# Fixed steps of the batch integrator over the ramp. At 2.5 ns and 1 fF the output crosses in
+# about a twentieth of the ramp, and 1000 steps left its slew 0.04 ps from the reference
+# integration (inv_2 at tt), against 0.16 ps at 500 steps.
+RAMP_STEPS = 1000
+NEWTON_ITERATIONS = 8
+QUADRATURE_NODES = 64
+
+# Tolerances of the reference integration, far below the 0.1 ps that the integrator may spend
+REFERENCE_RTOL = 1e-8
+REFERENCE_ATOL = 1e-9
+REFERENCE_STEP_FRACTION = 200
+
+# Longest time after the ramp that the reference integration follows the output
+AFTER_RAMP = 100e-9
+
+
+class SolverError(RuntimeError):
+    pass
+
+
+class LawCurrent:
+    """Net current into the output from the fitted laws of the stage's nMOS and pMOS."""
+
+    def __init__(self, nmos, pmos, vdd):
+        self.nmos, self.pmos, self.vdd = nmos, pmos, vdd
+
+    def __call__(self, vin, vout):
+        return self.pmos.current(self.vdd - vin, self.vdd - vout) - self.nmos.current(vin, vout)
+
+    def turning_off(self, vin, vout, rising):
+        """Current of the device that the input edge turns off, in its own conducting sense."""
+        if rising:
+            return self.pmos.current(self.vdd - vin, self.vdd - vout)
+        return self.nmos.current(vin, vout)
+
+
+@dataclass(frozen=True)
+class Node:
+    """Output node of a stage: (C_L + C_OO) dV_O/dt = I(V_IN, V_O) - C_OI dV_IN/dt."""
+    vdd: float
+    current: object  # (vin, vout) -> A into the output
+    coo: object      # (vin, vout) -> F
+    coi: object      # (vin, vout) -> F
+
+    def slope(self, vin, vout, rate, load):
+        return (self.current(vin, vout) - self.coi(vin, vout) * rate) / (load + self.coo(vin, vout))
+
+    def start(self, vin):
+        """DC output for a static input, where the net current vanishes."""
+        low, high = -0.3, self.vdd + 0.3
+        net = lambda v: float(np.asarray(self.current(vin, v)))
+        if net(low) * net(high) > 0:
+            raise SolverError(f"no DC output level at V_IN = {vin:g} V")
+        return brentq(net, low, high, xtol=1e-12)
+
+
+def input_level(vdd, times, ramp, rising):
+    share = np.clip(np.asarray(times) / ramp, 0.0, 1.0)
+    return vdd * share if rising else vdd * (1.0 - share)
+
+
+# reference integration of one point
+def transient(node, load, ramp, rising, levels):
+    """Times (s) at which the output first crosses each level (V), by an implicit solve_ivp.
+
+    The output falls for a rising input and rises for a falling one. The step is held to a
+    fraction of the ramp while the input moves.
+    """
+    vdd = node.vdd
+    rate = vdd / ramp if rising else -vdd / ramp
+    direction = -1.0 if rising else 1.0
+    v0 = node.start(0.0 if rising else vdd)
+
+    def during(t, y):
+        return [float(node.slope(input_level(vdd, t, ramp, rising), y[0], rate, load))]
+
+    def after(t, y):
+        return [float(node.slope(vdd if rising else 0.0, y[0], 0.0, load))]
+
+    events = []
+    farthest = min(levels) if rising else max(levels)
+    for level in levels:
+        def crossed(t, y, level=level):
+            return y[0] - level
+        crossed.direction = direction
+        crossed.terminal = level == farthest
+        events.append(crossed)
+
+    first = solve_ivp(during, (0.0, ramp), [v0], method="Radau", rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL,
+                      max_step=ramp / REFERENCE_STEP_FRACTION, events=events)
+    if first.status < 0:
+        raise SolverError(f"ramp integration failed: {first.message}")
+    times = {level: float(hits[0]) for level, hits in zip(levels, first.t_events) if hits.size}
+
+    # follow the output after the ramp until it passes the last level
+    if len(times) < len(levels):
+        second = solve_ivp(after, (ramp, ramp + AFTER_RAMP), first.y[:, -1], method="Radau",
+                           rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL, events=events)
+        if second.status < 0:
+            raise SolverError(f"integration after the ramp failed: {second.message}")
+        for level, hits in zip(levels, second.t_events):
+            if level not in times and hits.size:
+                times[level] = float(hits[0])
+    missing = [level for level in levels if level not in times]
+    if missing:
+        raise SolverError(f"the output never crossed {', '.join(f'{v:.4g} V' for v in missing)}")
+    return times
+
+
+# batch integration over the ramp
+@dataclass
+class Ramp:
+    shares: np.ndarray   # time over the ramp, steps + 1
+    volts: np.ndarray    # output, (steps + 1, points)
+    slopes: np.ndarray   # dV/d(share), same shape
+    short_charge: np.ndarray | None  # charge through the turning-off device over the ramp, per point
+
+
+def ramp_batch(node, loads, ramps, rising, steps=RAMP_STEPS):
+    """Output of many points over the ramp, by second-order backward differences on a shared grid.
+
+    Time is counted in shares of each point's own ramp, so every point takes the same input
+    level at each step.
+    """
+    loads = np.asarray(loads, dtype=float)
+    ramps = np.asarray(ramps, dtype=float)
+    vdd = node.vdd
+    shares = np.linspace(0.0, 1.0, steps + 1)
+    step = 1.0 / steps
+    rate = (vdd if rising else -vdd) / ramps
+    vin = input_level(vdd, shares, 1.0, rising)
+
+    def slope(k, volts):
+        return ramps * node.slope(vin[k], volts, rate, loads)
+
+    # value and slope of the right-hand side from one call on both points
+    doubled_ramps, doubled_loads, doubled_rate = (np.concatenate([x, x]) for x in (ramps, loads, rate))
+
+    def slope_and_derivative(k, volts, delta=1e-6):
+        both = doubled_ramps * node.slope(vin[k], np.concatenate([volts, volts + delta]), doubled_rate,
+                                          doubled_loads)
+        return both[:loads.size], (both[loads.size:] - both[:loads.size]) / delta
+
+    volts = np.empty((steps + 1, loads.size))
+    slopes = np.empty_like(volts)
+    volts[0] = node.start(vin[0])
+    slopes[0] = slope(0, volts[0])
+    for k in range(1, steps + 1):
+        if k == 1:
+            known, factor = volts[0], step
+            guess = volts[0] + step * slopes[0]
+        else:
+            known = (4.0 * volts[k - 1] - volts[k - 2]) / 3.0
+            factor = 2.0 * step / 3.0
+            guess = 2.0 * volts[k - 1] - volts[k - 2]
+        value = guess
+        for _ in range(NEWTON_ITERATIONS):
+            f, derivative = slope_and_derivative(k, value)
+            change = (value - known - factor * f) / (1.0 - factor * derivative)
+            value = value - change
+            if np.max(np.abs(change)) < 1e-10:
+                break
+        volts[k] = value
+        slopes[k] = (value - known) / factor
+
+    short = None
+    if hasattr(node.current, "turning_off"):
+        current = node.current.turning_off(vin[:, None], volts, rising)
+        short = np.trapezoid(np.maximum(current, 0.0), shares, axis=0) * ramps
+    return Ramp(shares, volts, slopes, short)
+
+
+def ramp_crossings(ramp, level, rising):
+    """Share of the ramp at which each point's output first crosses a level, NaN where it does not.
+
+    Between steps the output is taken as the cubic through both ends and their slopes.
+    """
+    volts, slopes, shares = ramp.volts, ramp.slopes, ramp.shares
+    sign = -1.0 if rising else 1.0
+    beyond = sign * (volts - level) >= 0
+    found = np.full(volts.shape[1], np.nan)
+    reached = beyond.any(axis=0)
+    first = np.argmax(beyond, axis=0)
+    for point in np.nonzero(reached)[0]:
+        k = first[point]
+        if k == 0:
+            found[point] = 0.0
+            continue
+        h = shares[k] - shares[k - 1]
+        v0, v1 = volts[k - 1, point], volts[k, point]
+        d0, d1 = slopes[k - 1, point] * h, slopes[k, point] * h
+
+        # Hermite cubic on [0, 1], root by bisection (it changes sign on the interval)
+        def cubic(x):
+            return ((2 * x ** 3 - 3 * x ** 2 + 1) * v0 + (x ** 3 - 2 * x ** 2 + x) * d0
+                    + (-2 * x ** 3 + 3 * x ** 2) * v1 + (x ** 3 - x ** 2) * d1 - level)
+        low, high = 0.0, 1.0
+        if cubic(low) * cubic(high) > 0:
+            x = (v0 - level) / (v0 - v1)
+        else:
+            for _ in range(50):
+                middle = 0.5 * (low + high)
+                if cubic(low) * cubic(middle) <= 0:
+                    high = middle
+                else:
+                    low = middle
+            x = 0.5 * (low + high)
+        found[point] = shares[k - 1] + x * h
+    return found
+
+
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(QUADRATURE_NODES)
+
+
+def settle_time(node, loads, start, level, rising):
+    """Time after the ramp for the output to go from start to level with the input at its final rail.
+
+    With the input still, dt = (C_L + C_OO) dV / I, so the time is that integral.
+    """
+    vin = node.vdd if rising else 0.0
+    loads = np.asarray(loads, dtype=float)
+    start = np.asarray(start, dtype=float)
+    middle = 0.5 * (start + level)
+    half = 0.5 * (level - start)
+    volts = middle[:, None] + half[:, None] * _NODES[None, :]
+    current = node.current(vin, volts)
+    capacitance = loads[:, None] + node.coo(vin, volts)
+    if np.any(np.sign(current) != (-1.0 if rising else 1.0)):
+        raise SolverError("the output current does not drive the output towards its final rail")
+    return half * np.sum(_WEIGHTS[None, :] * capacitance / current, axis=1)

@@ -8,11 +8,12 @@ through the gate-to-drain capacitance and a three-region solution for the time t
 crosses a level. `doc/method.rst` writes the method out.
 
 Each cell is characterised twice. The spice variant holds direct ngspice runs of the kit's
-transistor netlist at every point of the index grid. The formula variant holds the closed form,
-evaluated from device laws and capacitances that the bench fits and measures in ngspice itself.
-Both are written with the same Liberty writer, and the difference between them is the method's
-error. No table value is taken from the kit's shipped Liberty, whose header, thresholds and index
-grids are read and matched.
+transistor netlist at every point of the index grid. The formula variant holds the method,
+evaluated from device laws and capacitance planes that the bench fits and measures in ngspice
+itself, with four effective parameters per arc calibrated at nine points off the grid. Both are
+written with the same Liberty writer, and the difference between them is the method's error. No
+table value is taken from the kit's shipped Liberty, whose header, thresholds and index grids are
+read and matched.
 
 ## Setting up and running
 
@@ -25,7 +26,7 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
 
 `.ci/run` installs the system packages it needs and calls `make check`. The Makefile takes
-`CORNERS` and `CELLS` (default `tt` and `sg13g2_inv_2`). `make grids` probes the centre of every
+`CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). `make grids` probes the centre of every
 grid cell and rewrites the committed grids in `grids/`. It is never part of CI.
 
 ## Stages
@@ -35,21 +36,27 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | Stage | Writes | What it does |
 |---|---|---|
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
-| `fit` | `build/fit/CORNER/devices.csv` | one ngspice DC session per corner, the hard-threshold and the smooth-threshold n-th power law per device, residuals per region |
-| `caps` | `build/cap/CORNER/CELL.csv` | input pin capacitance, C_GD and C_O by charge over swing |
+| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner, the hard-threshold law per device, the smooth law per output pair held to its transfer curve, residuals per region, V_M and gain errors |
+| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.plane.csv`, `CELL.current.npz` | pin capacitance by charge over swing, the two-port capacitance planes over V_IN and V_O and the stage's DC current plane, checked against charge over swing |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
+| `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
-| `report` | `build/report/` | fit residuals and the closed form's error against the direct runs, as published and extended |
-| `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648` |
+| `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell |
+| `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs, the split of the worst points into law and form, the calibration |
+| `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
 
-Sensitising states come from the netlist's conducting paths. The input ramp is straight, and its
+Sensitising states come from the netlist's conducting paths. The input is a straight ramp whose
 full swing is the table slew times `slew_derate_from_library` over the span of the slew
 thresholds. Delay and slew are measured at the header's thresholds.
 
-A formula cell is written only when every entry of its tables lies within 3.5 % or 1.4 ps of the
-direct run at the same grid point. These figures are 0.7 of the specification's arc bound (5 % or
-2 ps), which leaves 0.3 of it for interpolation between grid points. A cell that misses is left
-out and listed in `build/report/left_out_formula_CORNER.csv` with its worst point.
+The formula variant evaluates the extended form (the node equation over the ramp with the fitted
+laws and the capacitance planes, then the integral of C dV / I after it) with each arc's
+calibration. `doc/method.rst` gives the forms and what each neglects. A formula cell is written
+only when every entry of its tables lies within 3.5 % or 1.4 ps of the direct run at the same
+grid point. These figures are 0.7 of the specification's arc bound (5 % or 2 ps), which leaves
+0.3 of it for interpolation between grid points. A cell that misses, or whose calibration ends at
+a range edge, is left out and listed in `build/report/left_out_formula_CORNER.csv` with its worst
+point or reason.
 
 ## Sign-off
 
@@ -61,38 +68,44 @@ The last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means t
 that failed stands in `signoff/pending`, a row each with its reason, and no release is cut while
 that list holds a row.
 
+`make` writes `signoff/formula.toml` from the acceptance: a corner at which the formula library
+holds no accepted cell gets no lib and stands in `signoff/pending` as
+`plumbdelay-formula:liberty:CORNER/present`. CI fails when the committed file differs from the
+one that `make` writes, so commit it after a change that moves a cell in or out.
+
 `signoff/plumbdelay.limits.toml` is a locked copy of the specification's limits and must not be
 edited.
 
 ## Results
 
-The figures below come from `make` and `make signoff` at commit 6922e52 (2026-12-20, corners tt,
-ss and ff, cell sg13g2_inv_2). `build/report/` holds the full tables of your own run.
+The figures below come from `make` and `make signoff` on 2026-12-20 at the commit that added
+this table (corners tt, ss and ff, cell sg13g2_inv_2). `build/report/` holds the full tables of
+your own run.
 
-The spice variant is written at every corner. signoff's arcs check re-simulated all 27 of its
-sampled points within 5 % or 2 ps, and its reference check put the median error against the kit's
-tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff), against the 25 % bound for plain netlists. The
-committed grids gained 8 to 10 slews and loads each, most of them below 47 fF, where the delay
-bends at slow slews. The largest interpolation miss left between grid points is 0.98 to 0.99 of
-the 1.5 % or 0.6 ps share.
+Both variants are written at every corner. In each, signoff's arcs check re-simulated all 27 of
+its sampled points within 5 % or 2 ps. Its reference check put the median error against the
+kit's tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff) for the spice variant and 7.8 %, 6.3 % and
+7.4 % for the formula variant, against the 25 % bound for plain netlists.
 
-The closed form against the direct runs over every point of the refined grid:
+The three forms against the direct runs over every point of the committed grids (240, 272 and
+255 points per table at tt, ss and ff):
 
 | Corner | Form | Delay median (%) | Delay worst (%) | Slew median (%) | Slew worst (%) |
 |---|---|---|---|---|---|
-| tt | as published | 24.9 to 34.3 | +598 | 16.7 to 18.3 | -79 |
-| tt | extended | 2.8 to 2.9 | +21.1 | 4.0 to 4.1 | -14.5 |
-| ss | as published | 26.7 to 33.7 | +232 | 20.7 to 21.9 | -61 |
-| ss | extended | 1.8 | +17.6 | 2.3 to 2.6 | -14.0 |
-| ff | as published | 28.1 to 36.5 | +2338 | 17.5 to 19.7 | -91 |
-| ff | extended | 4.9 to 5.2 | +30.1 | 5.2 to 6.8 | -16.3 |
+| tt | as published | 27.7 to 35.6 | +581 | 17.5 to 19.6 | -79 |
+| tt | extended | 0.46 to 0.72 | -2.1 | 1.2 to 1.3 | +3.4 |
+| tt | calibrated | 0.50 to 0.53 | +1.3 | 0.80 to 0.92 | +3.0 |
+| ss | as published | 29.7 to 36.0 | +224 | 21.9 to 23.6 | -60 |
+| ss | extended | 0.18 to 0.31 | -1.3 | 0.96 to 1.0 | +3.7 |
+| ss | calibrated | 0.26 to 0.29 | +0.90 | 0.36 to 0.62 | +2.2 |
+| ff | as published | 30.3 to 37.7 | +2311 | 18.0 to 20.5 | -91 |
+| ff | extended | 0.56 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
+| ff | calibrated | 0.41 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
 
-Each range spans the two output edges. Every worst point lies at the slowest slew (2.5074 ns) and
-the smallest loads, where the output follows the transfer curve and the method's short-circuit
-and output-conductance terms decide the result. The inverter's median delay error as published
-sits well above the reference's stated 8 %, which is compared here and never used as a pass mark.
-
-sg13g2_inv_2 is left out of the formula library at every corner, because the extended form misses
-the 3.5 % or 1.4 ps acceptance at the slow-slew, small-load points. The formula library therefore
-holds no cell, signoff's logic and arcs checks judge nothing, and those items stand open in
-`signoff/pending` with that reason.
+Each range spans the two output edges. sg13g2_inv_2 is accepted into the formula library at all
+three corners. Its worst entry against the acceptance is the falling output's slew at 174 ps and
+small loads, at 0.86 (tt), 0.61 (ss) and 0.77 (ff) of the 3.5 % or 1.4 ps allowed. At the worst
+points the reference integration with ngspice's own DC currents lands within 0.3 % of ngspice,
+so nearly all of what remains is the fitted law's share. The form as published misses by far at
+slow inputs and small loads, where its output has no finite gain. Its median sits well above the
+reference's stated 8 %, which is compared here and never used as a pass mark.
