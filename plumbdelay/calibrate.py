@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from plumbdelay import bounds, caps, characterise, devices, formula, grids, spice
+from plumbdelay import bounds, caps, characterise, devices, formula, indexes, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -106,15 +106,12 @@ def fit(residuals, label=""):
     return Fit(calibration, True, "", before, after)
 
 
-def edge_residuals(kit, corner, cell, arc, input_edge, points, measured, build):
+def edge_residuals(cell_model, arc, input_edge, points, measured):
     """Training errors of one arc and input edge, as a function of its calibration."""
-    header = kit.header(corner)
+    header = cell_model.header
     bound = bounds.acceptance_bound()
     output_edge = arc.edges[0] if input_edge == "rise" else arc.edges[1]
     shares = formula.shares(header, input_edge)
-    pair = formula.output_pair(kit, cell)
-    laws = devices.load_laws(corner.name, build, "smooth", pair.label)
-    plane = caps.load_plane(corner.name, cell, build, corner.vdd)
     loads = [c * header.cap_unit for _, c in points]
     slews = [s * header.time_unit for s, _ in points]
     targets = []
@@ -125,8 +122,7 @@ def edge_residuals(kit, corner, cell, arc, input_edge, points, measured, build):
     allowed = np.array([bound.allowed(value) for value in targets])
 
     def residuals(calibration):
-        model = formula.Extended(corner.vdd, laws[pair.nmos.label], laws[pair.pmos.label], plane, input_edge,
-                                 calibration)
+        model = cell_model.stages("extended", {input_edge: calibration})[input_edge]
         values = []
         for result in model.evaluate(loads, slews, shares):
             values += [result.delay, result.slew]
@@ -136,15 +132,20 @@ def edge_residuals(kit, corner, cell, arc, input_edge, points, measured, build):
 
 def calibrate_cell(kit, corner, cell, build=BUILD, workers=None, log=print):
     corner = kit.corner(corner) if isinstance(corner, str) else corner
+
+    # read the fit and the plane before any ngspice run is spent
+    cell_model = formula.CellModel(kit, corner, cell, Path(build))
+    cell_model.pair_laws("extended")
+    cell_model.plane
     rows = []
     for arc in characterise.arcs(kit, cell):
-        grid = grids.grid_for(kit, cell, corner.name, arc.pin)
+        grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = training_points(grid.slews, grid.loads)
         counts = {}
         measured = characterise.simulate(kit, corner, arc, points, workers, log, counts=counts)
         for input_edge in ("rise", "fall"):
             started = time.monotonic()
-            residuals = edge_residuals(kit, corner, cell, arc, input_edge, points, measured, Path(build))
+            residuals = edge_residuals(cell_model, arc, input_edge, points, measured)
             result = fit(residuals, f"{cell} {arc.label} {input_edge} input at {corner.name}")
             row = {"corner": corner.name, "cell": cell, "arc": arc.label, "input_edge": input_edge,
                    **{name: round(getattr(result.calibration, name), 6) for name in PARAMETERS},
@@ -196,15 +197,16 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         for corner in args.corner or ["tt"]:
             for cell in args.cell or ["sg13g2_inv_2"]:
-                path, _ = calibrate_cell(kit, corner, cell, workers=args.jobs)
+                path, _ = calibrate_cell(kit, corner, cell, Path(args.build), workers=args.jobs)
                 print(f"wrote {path}")
     except (CalibrationError, caps.CapsError, characterise.CharError, devices.FitError, formula.FormulaError,
-            grids.GridError, KitError, NetlistError, spice.SpiceError) as error:
+            indexes.GridError, KitError, NetlistError, spice.SpiceError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,7 +11,7 @@ from concurrent.futures import FIRST_EXCEPTION, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from plumbdelay import grids, spice
+from plumbdelay import indexes, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -344,8 +344,9 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
 
     # Look up the cache point by point
     keys, values, missing = {}, {}, []
+    deck_keys = spice.CacheKeys(kit, spice.DECKS)
     for point in points:
-        keys[point] = spice.cache_key(kit, deck_text(kit, corner, header, arc, [point]), spice.DECKS)
+        keys[point] = deck_keys.key(deck_text(kit, corner, header, arc, [point]))
         hit = cached(keys[point])
         if hit is None:
             missing.append(point)
@@ -405,7 +406,7 @@ def characterise(kit, corner, cell, selected=None, workers=None, log=print):
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     lines = []
     for arc in selected or arcs(kit, cell):
-        grid = grids.grid_for(kit, cell, corner.name, arc.pin)
+        grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = list(itertools.product(grid.slews, grid.loads))
         lines += rows(arc, simulate(kit, corner, arc, points, workers, log))
     path = CHAR / corner.name / f"{cell}.csv"
@@ -453,7 +454,7 @@ def main(argv=None):
         for cell in args.cell or ["sg13g2_inv_2"]:
             path = characterise(kit, args.corner, cell, workers=args.jobs)
             print(f"wrote {path}")
-    except (CharError, KitError, NetlistError, spice.SpiceError, grids.GridError) as error:
+    except (CharError, KitError, NetlistError, spice.SpiceError, indexes.GridError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

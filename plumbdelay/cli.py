@@ -10,7 +10,7 @@ STAGES = {
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
-    "liberty": ("plumbdelay.liberty", "Liberty files per cell and corner, and the merge"),
+    "liberty": ("plumbdelay.liberty_stage", "Liberty files per cell and corner, and the merge"),
     "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),

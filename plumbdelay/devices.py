@@ -276,40 +276,71 @@ def measured_curve(vin, vout, vdd):
                  inputs_at_levels(vin, vout, CURVE_LEVELS * vdd))
 
 
-def model_curve(nmos, pmos, vdd):
-    """The same figures for the inverter of two laws, solved by bisection on the output node."""
+def _net(nmos, pmos, vdd):
     def net(vin, vout):
         return pmos.current(vdd - vin, vdd - vout) - nmos.current(vin, vout)
+    return net
 
+
+def _bisect(function, low, high, iterations=48):
+    """Root of an increasing-then-negative function per element, by bisection on arrays."""
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        up = function(middle) > 0
+        low, high = np.where(up, middle, low), np.where(up, high, middle)
+    return 0.5 * (low + high)
+
+
+def model_outputs(nmos, pmos, vdd, vin):
+    """DC output of the inverter of two laws at each input level."""
+    net = _net(nmos, pmos, vdd)
+    vin = np.asarray(vin, dtype=float)
+    return _bisect(lambda vout: net(vin, vout), np.full(vin.shape, -OVERSHOOT), np.full(vin.shape, vdd + OVERSHOOT))
+
+
+def model_curve(nmos, pmos, vdd):
+    """V_M, peak gain and input levels of the inverter of two laws."""
+    net = _net(nmos, pmos, vdd)
     try:
         vm = brentq(lambda v: net(v, v), 0.05 * vdd, 0.95 * vdd, xtol=1e-9)
     except ValueError:
         raise FitError("the two laws give no switching threshold inside the supply") from None
-
-    def outputs(vin):
-        low, high = np.full(vin.shape, -OVERSHOOT), np.full(vin.shape, vdd + OVERSHOOT)
-        for _ in range(48):
-            middle = 0.5 * (low + high)
-            up = net(vin, middle) > 0
-            low, high = np.where(up, middle, low), np.where(up, high, middle)
-        return 0.5 * (low + high)
-
-    def inputs(levels):
-        low, high = np.zeros(levels.shape), np.full(levels.shape, vdd)
-        for _ in range(48):
-            middle = 0.5 * (low + high)
-            up = net(middle, levels) > 0
-            low, high = np.where(up, middle, low), np.where(up, high, middle)
-        return 0.5 * (low + high)
+    levels = CURVE_LEVELS * vdd
+    inputs = _bisect(lambda vin: net(vin, levels), np.zeros(levels.shape), np.full(levels.shape, vdd))
 
     # gain by the implicit slope of the net current on a fine span around V_M
     vin = vm + np.linspace(-0.01, 0.01, 41)
-    vout = outputs(vin)
+    vout = model_outputs(nmos, pmos, vdd, vin)
     h = 1e-5
     slope_in = (net(vin + h, vout) - net(vin - h, vout)) / (2 * h)
     slope_out = (net(vin, vout + h) - net(vin, vout - h)) / (2 * h)
     gain = float(np.max(np.abs(slope_in / slope_out)))
-    return Curve(vm, gain, inputs(CURVE_LEVELS * vdd))
+    return Curve(vm, gain, inputs)
+
+
+def plot_curves(path, pair, vin, vout, forms, vdd, corner):
+    """Measured and fitted transfer curves of one pair, whole and near V_M."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(11, 4.5))
+    vm = switching_threshold(vin, vout)
+    for axis, (low, high) in zip(axes, ((0.0, vdd), (vm - 0.03, vm + 0.03))):
+        window = (vin >= low) & (vin <= high)
+        axis.plot(vin[window], vout[window], "k-", linewidth=2.5, label="ngspice")
+        for form, (nmos, pmos) in forms.items():
+            axis.plot(vin[window], model_outputs(nmos, pmos, vdd, vin[window]), "--", label=form)
+        axis.set_xlabel("V_IN (V)")
+        axis.set_ylabel("V_OUT (V)")
+        axis.grid(True, alpha=0.3)
+    axes[1].axvline(vm, color="grey", linewidth=0.8)
+    axes[0].legend()
+    figure.suptitle(f"{pair} at {corner}")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
 
 
 def curve_misses(model, measured):
@@ -511,6 +542,10 @@ def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
             print(f"fit {corner.name} {pair.label} {form}: V_M {model.vm:.5f} V against {measured.vm:.5f} V "
                   f"({misses['vm_error'] * 1e3:+.3f} mV), peak gain {model.gain:.2f} against {measured.gain:.2f} "
                   f"({misses['gain_error'] * 100:+.2f} %)", flush=True)
+        plot = Path(build) / "report" / f"transfer_{corner.name}_{pair.label}.png"
+        plot_curves(plot, pair.label, *transfer[pair.label], {
+            "hard": (hard[pair.nmos.label], hard[pair.pmos.label]),
+            "smooth": (alone[pair.nmos.label], alone[pair.pmos.label]), "smooth pair": (nmos, pmos)}, vdd, corner.name)
 
     # residuals per region
     rows = []

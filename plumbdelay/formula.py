@@ -1,14 +1,17 @@
 # Closed-form inverter delay
 import argparse
 import math
+import sys
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from plumbdelay import caps as capsmod
 from plumbdelay import devices, solver
-from plumbdelay.kit import Kit
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import Kit, KitError
 
 
 class FormulaError(RuntimeError):
@@ -36,7 +39,7 @@ class Result:
     delay: float
     slew: float
     regions: tuple
-    v_tt: float
+    v_tt: float | None  # None where the form does not reach t_T in region A
     p_sfall: float
 
 
@@ -61,6 +64,11 @@ class Inverter:
         self.v_d0 = n.saturation_voltage(self.vdd)
         self._triangle()
         self.v_tt = self.output_a(ramp)
+
+        # Region A holds while the switching device is saturated, so its expression gives V_TT only
+        # when the output is still at or above V_D0 at t_T. Below that the value means nothing (at
+        # 2.5 ns and 1 fF it is about -100 V).
+        self.v_tt_defined = self.v_tt >= self.v_d0
 
     # region A output without the short-circuit term
     def _drive_only(self, t):
@@ -144,7 +152,8 @@ def evaluate(stage, load, slew, shares, short_circuit=True, form="published"):
     middle = model.crossing(shares["delay_out"] * vdd)
     delay = middle.time - shares["delay_in"] * ramp
     out_slew = (second.time - first.time) / shares["derate"]
-    return Result(delay, out_slew, (first.region, middle.region, second.region), model.v_tt, model.p_sfall)
+    v_tt = model.v_tt if model.v_tt_defined else None
+    return Result(delay, out_slew, (first.region, middle.region, second.region), v_tt, model.p_sfall)
 
 
 # extended form
@@ -236,28 +245,52 @@ def output_pair(kit, cell):
     return pairs[0]
 
 
+class CellModel:
+    """The fitted laws and the capacitance plane of a one-stage inverting cell at one corner, loaded once."""
+
+    def __init__(self, kit, corner, cell, build=devices.BUILD):
+        self.corner, self.cell, self.build = corner, cell, build
+        self.header = kit.header(corner)
+        self.pair = output_pair(kit, cell)
+        devices_found = len(kit.subckt(cell).devices)
+        if devices_found != 2:
+            raise FormulaError(f"{cell}: {devices_found} devices; not a single inverter")
+        self.laws = {}
+        self._plane = None
+
+    def pair_laws(self, form):
+        if form not in self.laws:
+            if form == "extended":
+                laws = devices.load_laws(self.corner.name, self.build, "smooth", self.pair.label)
+            else:
+                laws = devices.load_laws(self.corner.name, self.build, LAWS[form])
+            for size in (self.pair.nmos, self.pair.pmos):
+                if size.label not in laws:
+                    raise FormulaError(f"no fitted law for {size.label} of {self.cell} at {self.corner.name}")
+            self.laws[form] = (laws[self.pair.nmos.label], laws[self.pair.pmos.label])
+        return self.laws[form]
+
+    @property
+    def plane(self):
+        if self._plane is None:
+            self._plane = capsmod.load_plane(self.corner.name, self.cell, self.build, self.corner.vdd)
+        return self._plane
+
+    def stages(self, form="published", calibrations=None):
+        """Both input edges of the cell in one form; calibrations by input edge apply to the extended form."""
+        nmos, pmos = self.pair_laws(form)
+        vdd = self.corner.vdd
+        if form == "extended":
+            calibrations = calibrations or {}
+            return {edge: Extended(vdd, nmos, pmos, self.plane, edge, calibrations.get(edge, Calibration()))
+                    for edge in ("rise", "fall")}
+        constants = {edge: capsmod.trajectory_constants(self.plane, edge) for edge in ("rise", "fall")}
+        return {"rise": Stage(vdd, nmos, pmos, *constants["rise"]), "fall": Stage(vdd, pmos, nmos, *constants["fall"])}
+
+
 def inverter_stages(kit, corner, cell, build=devices.BUILD, form="published", calibrations=None):
     """The two input edges of a one-stage inverting cell, from the fit and caps stages."""
-    pair = output_pair(kit, cell)
-    subckt = kit.subckt(cell)
-    if len(subckt.devices) != 2:
-        raise FormulaError(f"{cell}: {len(subckt.devices)} devices; not a single inverter")
-    if form == "extended":
-        laws = devices.load_laws(corner.name, build, "smooth", pair.label)
-    else:
-        laws = devices.load_laws(corner.name, build, LAWS[form])
-    for size in (pair.nmos, pair.pmos):
-        if size.label not in laws:
-            raise FormulaError(f"no fitted law for {size.label} of {cell} at {corner.name}")
-    nmos, pmos = laws[pair.nmos.label], laws[pair.pmos.label]
-    plane = capsmod.load_plane(corner.name, cell, build, corner.vdd)
-    if form == "extended":
-        calibrations = calibrations or {}
-        return {edge: Extended(corner.vdd, nmos, pmos, plane, edge, calibrations.get(edge, Calibration()))
-                for edge in ("rise", "fall")}
-    constants = {edge: capsmod.trajectory_constants(plane, edge) for edge in ("rise", "fall")}
-    return {"rise": Stage(corner.vdd, nmos, pmos, *constants["rise"]),
-            "fall": Stage(corner.vdd, pmos, nmos, *constants["fall"])}
+    return CellModel(kit, corner, cell, build).stages(form, calibrations)
 
 
 def main(argv):
@@ -267,16 +300,23 @@ def main(argv):
     parser.add_argument("--form", default="published", choices=sorted(FORMS))
     parser.add_argument("--slew", type=float, required=True, help="input slew, ns")
     parser.add_argument("--load", type=float, required=True, help="load, pF")
+    parser.add_argument("--build", default=str(devices.BUILD), help="build folder (default: %(default)s)")
     args = parser.parse_args(argv)
-    kit = Kit()
-    corner = kit.corner(args.corner)
-    header = kit.header(corner)
-    for edge, stage in inverter_stages(kit, corner, args.cell, form=args.form).items():
-        result = evaluate(stage, args.load * header.cap_unit, args.slew * header.time_unit, shares(header, edge),
-                          form=args.form)
-        print(f"{args.cell} {corner.name} {args.form} input {edge}: delay {result.delay / header.time_unit:.5f} "
-              f"slew {result.slew / header.time_unit:.5f} regions {'/'.join(result.regions)} "
-              f"V_TT {result.v_tt:.4f} V P_Sfall {result.p_sfall * 1e15:.3f} fJ")
+    try:
+        kit = Kit()
+        corner = kit.corner(args.corner)
+        header = kit.header(corner)
+        stages = inverter_stages(kit, corner, args.cell, Path(args.build), args.form)
+        for edge, stage in stages.items():
+            result = evaluate(stage, args.load * header.cap_unit, args.slew * header.time_unit,
+                              shares(header, edge), form=args.form)
+            v_tt = "not reached" if result.v_tt is None else f"{result.v_tt:.4f} V"
+            print(f"{args.cell} {corner.name} {args.form} input {edge}: "
+                  f"delay {result.delay / header.time_unit:.5f} slew {result.slew / header.time_unit:.5f} "
+                  f"regions {'/'.join(result.regions)} V_TT {v_tt} P_Sfall {result.p_sfall * 1e15:.3f} fJ")
+    except (FormulaError, KitError, NetlistError, capsmod.CapsError, devices.FitError, solver.SolverError) as error:
+        print(f"formula: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -127,6 +127,7 @@ class Kit:
         for path in (self.corner_lib, self.spiceinit, self.netlist, self.lef, self.liberty_dir):
             if not path.exists():
                 raise KitError(f"kit {name}: missing {path}")
+        self._subckts = {}
 
     # corners from the model library, supply and temperature from the specification
     def sections(self):
@@ -225,7 +226,10 @@ class Kit:
         return round(float(size.group(1)) * float(size.group(2)), 6)
 
     def subckt(self, cell):
-        return cellmod.read_subckt(self.netlist, cell)
+        """A cell's subcircuit, read from the netlist once per kit object."""
+        if cell not in self._subckts:
+            self._subckts[cell] = cellmod.read_subckt(self.netlist, cell)
+        return self._subckts[cell]
 
 
 @lru_cache(maxsize=8)

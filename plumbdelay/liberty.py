@@ -1,15 +1,11 @@
-# Liberty writer and acceptance
-import argparse
-import csv
+# Liberty writer
 import itertools
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from plumbdelay import bounds
-from plumbdelay.kit import HEADER_KEYS, ROOT, Kit, KitError
+from plumbdelay.kit import HEADER_KEYS
 
 GENERATOR = "python -m plumbdelay liberty"
 VARIANTS = ("formula", "spice")
@@ -75,7 +71,7 @@ def _index(values):
     return ", ".join(_number(v, 10) for v in values)
 
 
-def _checked(table, label):
+def checked(table, label):
     if not isinstance(table, Table):
         raise LibertyError(f"{label}: not a Table")
     for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
@@ -177,7 +173,7 @@ def _timing_lines(cell_name, pin_name, timing, inputs):
     if missing or extra:
         raise LibertyError(f"{label}: tables missing {missing or 'none'}, unknown {extra or 'none'}")
     for name in TABLES:
-        lines += _table_lines(name, _checked(tables[name], f"{label} {name}"), 8)
+        lines += _table_lines(name, checked(tables[name], f"{label} {name}"), 8)
     lines.append("      }")
     return lines
 
@@ -627,113 +623,6 @@ def sense_of(table, pin, output, when=""):
     return "positive_unate" if rises else "negative_unate"
 
 
-# Acceptance against SPICE
-@dataclass(frozen=True)
-class Miss:
-    table: str
-    slew: float       # ns
-    load: float       # pF
-    formula: float    # ns
-    spice: float      # ns
-    error_pct: float
-    error_ps: float
-    ratio: float      # error over its allowed value
-
-
-@dataclass(frozen=True)
-class Acceptance:
-    ok: bool
-    worst: Miss
-    points: int
-    bound: bounds.Bound
-
-
-@dataclass(frozen=True)
-class CellVerdict:
-    ok: bool
-    worst_arc: str
-    worst: Miss
-
-
-def _covers(formula, spice, name):
-    for axis, mine, theirs in (("slew", formula.index_1, spice.index_1), ("load", formula.index_2, spice.index_2)):
-        for end in (0, -1):
-            if not math.isclose(mine[end], theirs[end], rel_tol=1e-6, abs_tol=1e-12):
-                raise LibertyError(f"{name}: the formula's {axis} index runs {mine[0]:g} to {mine[-1]:g}, "
-                                   f"the SPICE index {theirs[0]:g} to {theirs[-1]:g}")
-
-
-def accept(formula_tables, spice_tables, bound=None):
-    """Hold one arc's formula tables, interpolated as STA does, against SPICE at every SPICE grid point."""
-    from plumbdelay.tables import bilinear
-
-    bound = bound or bounds.acceptance_bound()
-    for side, tables in (("formula", formula_tables), ("spice", spice_tables)):
-        missing = [name for name in TABLES if name not in tables]
-        extra = sorted(set(tables) - set(TABLES))
-        if missing or extra:
-            raise LibertyError(f"{side} tables: missing {missing or 'none'}, unknown {extra or 'none'}")
-
-    worst, ok, points = None, True, 0
-    for name in TABLES:
-        formula = _checked(formula_tables[name], f"formula {name}")
-        spice = _checked(spice_tables[name], f"spice {name}")
-        _covers(formula, spice, name)
-        for i, slew in enumerate(spice.index_1):
-            for j, load in enumerate(spice.index_2):
-                reference = spice.values[i][j]
-                value = float(bilinear(formula.index_1, formula.index_2, formula.values, slew, load))
-                if not math.isfinite(value):
-                    raise LibertyError(f"formula {name}: interpolation gave {value} at {slew:g} ns, {load:g} pF")
-                error = value - reference
-                ratio = abs(error) * NS / bound.allowed(reference * NS)
-                ok &= not bound.misses(value * NS, reference * NS)
-                points += 1
-                if worst is None or ratio > worst.ratio:
-                    pct = error / abs(reference) * 100 if reference else math.copysign(math.inf, error)
-                    worst = Miss(name, slew, load, value, reference, pct, error * 1e3, ratio)
-    return Acceptance(ok, worst, points, bound)
-
-
-def accept_cell(arcs):
-    """A cell is written only when every arc passes; otherwise its worst arc is named."""
-    if not arcs:
-        raise LibertyError("a cell with no arcs cannot be accepted")
-    label, result = max(arcs.items(), key=lambda item: item[1].worst.ratio)
-    return CellVerdict(all(r.ok for r in arcs.values()), label, result.worst)
-
-
-ACCEPTANCE_COLUMNS = ("cell", "arc", "ok", "cell_written", "table", "slew_ns", "load_pf",
-                      "formula_ns", "spice_ns", "error_pct", "error_ps", "ratio")
-
-
-def acceptance_rows(cell, arcs):
-    verdict = accept_cell(arcs)
-    rows = []
-    for label, result in arcs.items():
-        miss = result.worst
-        rows.append({"cell": cell, "arc": label, "ok": result.ok, "cell_written": verdict.ok,
-                     "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
-                     "formula_ns": miss.formula, "spice_ns": miss.spice, "error_pct": miss.error_pct,
-                     "error_ps": miss.error_ps, "ratio": miss.ratio})
-    return rows
-
-
-def write_acceptance(path, rows):
-    path = Path(path)
-    for number, row in enumerate(rows, 1):
-        if set(row) != set(ACCEPTANCE_COLUMNS):
-            raise LibertyError(f"acceptance row {number}: columns {sorted(row)} differ from {list(ACCEPTANCE_COLUMNS)}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=ACCEPTANCE_COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
-                             for key, value in row.items()})
-    return path
-
-
 # Command line
 def library_dir(build, variant, corner):
     return Path(build) / "lib" / variant / corner
@@ -742,43 +631,3 @@ def library_dir(build, variant, corner):
 def cell_files(folder, variant, corner):
     merged = f"plumbdelay_{variant}_{corner}.lib"
     return sorted(p for p in Path(folder).glob("*.lib") if p.name != merged)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("write", "write one Liberty file per cell from the variant's values"),
-                       ("header", "write header.lib.part from the kit header and the cells' templates"),
-                       ("merge", "merge the header and the cell files into one library")):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--variant", required=True, choices=VARIANTS)
-        command.add_argument("--corner", required=True)
-        command.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: %(default)s)")
-        if name == "write":
-            command.add_argument("--cell", action="append", help="cell; may repeat (default sg13g2_inv_2)")
-    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-
-    from plumbdelay import variants
-    try:
-        kit = Kit()
-        corner = kit.corner(args.corner)
-        folder = library_dir(args.build, args.variant, corner.name)
-        if args.command == "write":
-            written, left_out = variants.write(kit, corner, args.cell or ["sg13g2_inv_2"], args.variant,
-                                               Path(args.build))
-            print(f"liberty write {args.variant} {corner.name}: {len(written)} written, {len(left_out)} left out")
-            return 0
-        cells = cell_files(folder, args.variant, corner.name)
-        header = folder / "header.lib.part"
-        if args.command == "header":
-            templates = templates_in(cells)
-            write_header(header, kit.header(corner), corner, args.variant, templates)
-            print(f"liberty header: {len(templates)} templates from {len(cells)} cell files, wrote {header}")
-        else:
-            out = folder / f"plumbdelay_{args.variant}_{corner.name}.lib"
-            merge(header, cells, out)
-            print(f"liberty merge: {len(cells)} cells, wrote {out}")
-    except (LibertyError, KitError, variants.VariantError) as error:
-        print(f"liberty {args.command}: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -1,9 +1,10 @@
 # Error report
 import argparse
 import csv
-import statistics
 import sys
 from pathlib import Path
+
+import pandas
 
 from plumbdelay import calibrate, caps, characterise, devices, formula, solver, variants
 from plumbdelay.kit import ROOT, Kit, KitError
@@ -21,12 +22,13 @@ class ReportError(RuntimeError):
 def formula_errors(kit, corner, cell, build=BUILD, log=print):
     """Every grid point of every arc against the direct runs, for each form that can be evaluated."""
     rows = characterise.load(corner.name, cell, Path(build) / "char")
+    cell_model = formula.CellModel(kit, corner, cell, Path(build))
     found = []
     for arc in characterise.arcs(kit, cell):
         measured = variants.spice_tables(rows, arc)
         for form in FORMS:
             try:
-                model = variants.FormulaArc(kit, corner, cell, arc, form, build)
+                model = variants.FormulaArc(cell_model, arc, form)
             except variants.CalibrationFailed as failure:
                 log(f"report {corner.name} {cell}: no calibrated form, {failure}")
                 continue
@@ -46,19 +48,20 @@ def formula_errors(kit, corner, cell, build=BUILD, log=print):
 
 def summary(rows):
     """Median and worst absolute error per form and table; the worst keeps its sign and point."""
+    frame = pandas.DataFrame(rows)
     lines = []
     for form in FORMS:
-        if not any(r["form"] == form for r in rows):
+        if frame.empty or form not in set(frame["form"]):
             continue
         for table in TABLE_NAMES:
-            picked = [r for r in rows if r["form"] == form and r["table"] == table]
-            if not picked:
+            picked = frame[(frame["form"] == form) & (frame["table"] == table)]
+            if picked.empty:
                 raise ReportError(f"no rows for {form} {table}")
-            worst = max(picked, key=lambda r: abs(r["error_pct"]))
+            worst = picked.loc[picked["error_pct"].abs().idxmax()]
             lines.append({"form": form, "table": table, "points": len(picked),
-                          "median_abs_pct": round(statistics.median(abs(r["error_pct"]) for r in picked), 2),
-                          "worst_pct": worst["error_pct"], "worst_slew_ns": worst["slew_ns"],
-                          "worst_load_pf": worst["load_pf"]})
+                          "median_abs_pct": round(float(picked["error_pct"].abs().median()), 2),
+                          "worst_pct": float(worst["error_pct"]), "worst_slew_ns": float(worst["slew_ns"]),
+                          "worst_load_pf": float(worst["load_pf"])})
     return lines
 
 

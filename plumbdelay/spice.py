@@ -45,6 +45,31 @@ def environment(kit):
     return env
 
 
+# harmless output lines
+# None yet, because the fit, caps and arc decks print no warning or error line under ngspice 45.
+KNOWN = ()
+
+WARNING = re.compile(r"warn|error|fatal", re.I)
+
+
+def problems(output, known=None):
+    """Warning and error lines of a run's output in order, less those a known pattern matches in full."""
+    known = KNOWN if known is None else known
+    found = []
+    for line in output.splitlines():
+        text = line.strip()
+
+        # skip the echoed title, which is the deck's own text
+        if text.startswith("Circuit:"):
+            continue
+
+        failed = ("simulation(s) aborted" in text or "no such vector" in text
+                  or "failed" in text.lower() and "meas" in text.lower())
+        if (failed or WARNING.search(text)) and not any(re.fullmatch(pattern, text) for pattern in known):
+            found.append(text)
+    return found
+
+
 def run(kit, deck_text, run_dir, name="deck.sp"):
     """Run one deck in batch mode in its own folder; return its standard output."""
     run_dir = Path(run_dir)
@@ -54,13 +79,17 @@ def run(kit, deck_text, run_dir, name="deck.sp"):
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=environment(kit),
                           capture_output=True, text=True)
-    (run_dir / (deck.stem + ".out")).write_text(done.stdout + "\n" + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if re.match(r"\s*(Error|error:|Fatal)", line) or "simulation(s) aborted" in line
-                or "no such vector" in line or "failed" in line.lower() and "meas" in line.lower()]
-    if done.returncode != 0 or problems:
-        detail = "; ".join(problems[:3]) or f"exit {done.returncode}"
-        raise SpiceError(f"ngspice failed on {deck}: {detail}")
+    log = run_dir / (deck.stem + ".out")
+    output = done.stdout + "\n" + done.stderr
+    log.write_text(output)
+
+    # fail on the first line that is not known to be harmless
+    found = problems(output)
+    if found:
+        more = f", {len(found) - 1} more in {log}" if len(found) > 1 else ""
+        raise SpiceError(f'ngspice failed on {deck}: "{found[0]}"{more}')
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice failed on {deck}: exit {done.returncode}, see {log}")
     return done.stdout
 
 
@@ -122,28 +151,42 @@ def _resolve(name, kit, here):
     return None
 
 
-def dependencies(kit, text, here):
-    """Every file a deck reads through .lib, .include and the kit's .spiceinit, followed transitively."""
-    seen = {}
-    pending = [(text, Path(here))]
-    init = kit.spiceinit.read_text()
-    seen[str(kit.spiceinit)] = kit.spiceinit
-    for name in OSDI.findall(init):
+def _tree(kit, text, here):
+    """Path and content of every file a deck reads through .lib, .include and the kit's .spiceinit."""
+    files = {}
+
+    # the kit's .spiceinit and the OSDI models it loads
+    init = kit.spiceinit.read_bytes()
+    files[str(kit.spiceinit)] = (kit.spiceinit, init)
+    for name in OSDI.findall(init.decode(errors="replace")):
         path = _resolve(name, kit, kit.spiceinit.parent)
         if path is None:
             raise SpiceError(f"{kit.spiceinit}: osdi file {name} not found")
-        seen[str(path)] = path
+        files[str(path)] = (path, path.read_bytes())
+
+    # included files, followed transitively
+    pending = [(text, Path(here))]
     while pending:
         body, folder = pending.pop()
         for _, name in INCLUDE.findall(body):
             path = _resolve(name, kit, folder)
             if path is None:
                 raise SpiceError(f"included file {name} not found from {folder}")
-            if str(path) in seen:
+            if str(path) in files:
                 continue
-            seen[str(path)] = path
-            pending.append((path.read_text(errors="replace"), path.parent))
-    return [seen[key] for key in sorted(seen)]
+            content = path.read_bytes()
+            files[str(path)] = (path, content)
+            pending.append((content.decode(errors="replace"), path.parent))
+    return [files[key] for key in sorted(files)]
+
+
+def dependencies(kit, text, here):
+    """Every file a deck reads through .lib, .include and the kit's .spiceinit, followed transitively."""
+    return [path for path, _ in _tree(kit, text, here)]
+
+
+def _include_lines(text):
+    return [line.strip() for line in text.splitlines() if INCLUDE.match(line)]
 
 
 @lru_cache(maxsize=1)
@@ -155,21 +198,39 @@ def ngspice_version():
     return lines[0].strip()
 
 
+class CacheKeys:
+    """Cache keys of decks filled from one template, which all read the same files.
+
+    The files are read and hashed on the first key and never again, so make one of these per
+    batch of decks and a new one after a file may have changed.
+    """
+
+    def __init__(self, kit, here):
+        self.kit = kit
+        self.here = Path(here)
+        self.includes = None
+        self.suffix = None
+
+    def key(self, text):
+        includes = _include_lines(text)
+
+        # hash the include tree once, on the first deck
+        if self.suffix is None:
+            files = sorted((path.name, hashlib.sha256(content).hexdigest())
+                           for path, content in _tree(self.kit, text, self.here))
+            self.includes = includes
+            self.suffix = ("".join(name + digest for name, digest in files) + ngspice_version()).encode()
+
+        # A deck that reads other files would get a key from the wrong tree, so it is refused.
+        elif includes != self.includes:
+            title = text.splitlines()[0] if text else ""
+            raise SpiceError(f"deck {title!r} includes {includes}, but the first deck of its batch includes "
+                             f"{self.includes}, and its cache key would hash the wrong files")
+        return hashlib.sha256(text.encode() + self.suffix).hexdigest()
+
+
 def cache_key(kit, text, here):
-    digest = hashlib.sha256()
-    digest.update(text.encode())
-    files = sorted((path.name, _file_digest(str(path), path.stat().st_mtime_ns, path.stat().st_size))
-                   for path in dependencies(kit, text, here))
-    for name, content in files:
-        digest.update(name.encode())
-        digest.update(content.encode())
-    digest.update(ngspice_version().encode())
-    return digest.hexdigest()
-
-
-@lru_cache(maxsize=256)
-def _file_digest(path, mtime, size):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    return CacheKeys(kit, here).key(text)
 
 
 def pool(workers=None):

@@ -3,7 +3,7 @@ import csv
 import itertools
 from pathlib import Path
 
-from plumbdelay import bounds, calibrate, characterise, formula, grids, liberty
+from plumbdelay import acceptance, bounds, calibrate, characterise, formula, grids, liberty
 from plumbdelay import caps as capsmod
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
@@ -54,27 +54,28 @@ def spice_tables(rows, arc):
 class FormulaArc:
     """The closed form of one arc, as published, extended, or extended with the arc's calibration."""
 
-    def __init__(self, kit, corner, cell, arc, form=FORM, build=BUILD):
+    def __init__(self, model, arc, form=FORM, calibrations=None):
         if arc.sense != "negative_unate":
-            raise VariantError(f"{cell} {arc.label}: the formula covers single inverting stages only")
+            raise VariantError(f"{model.cell} {arc.label}: the formula covers single inverting stages only")
         if form not in FORMS:
             raise VariantError(f"form {form!r} not one of {', '.join(FORMS)}")
-        self.header = kit.header(corner)
+        self.header = model.header
         self.form = form
         self.arc = arc
-        calibrations = None
+        chosen = None
         if form == "calibrated":
-            found = calibrate.load(corner.name, cell, build)
-            calibrations = {}
+            if calibrations is None:
+                calibrations = calibrate.load(model.corner.name, model.cell, model.build)
+            chosen = {}
             for edge in ("rise", "fall"):
-                if (arc.label, edge) not in found:
-                    raise VariantError(f"{cell} {arc.label}: no calibration of the {edge} input at {corner.name}")
-                calibrations[edge], status = found[(arc.label, edge)]
+                if (arc.label, edge) not in calibrations:
+                    raise VariantError(f"{model.cell} {arc.label}: no calibration of the {edge} input "
+                                       f"at {model.corner.name}")
+                chosen[edge], status = calibrations[(arc.label, edge)]
                 if status != "ok":
                     raise CalibrationFailed(arc.label, f"calibration of the {edge} input failed ({status})")
-        base = "published" if form == "published" else "extended"
-        self.stages = formula.inverter_stages(kit, corner, cell, Path(build), base, calibrations)
-        self.base = base
+        self.base = "published" if form == "published" else "extended"
+        self.stages = model.stages(self.base, chosen)
         self.known = {}
 
     def points(self, points):
@@ -116,9 +117,10 @@ class FormulaArc:
 
 
 # cell models
-def cell_model(kit, corner, cell, arc_tables, senses):
+def cell_group(kit, corner, cell, arc_tables, senses, build=BUILD):
+    """The Liberty cell of one variant: area, pins, capacitances, functions and timing."""
     subckt = kit.subckt(cell)
-    caps = capsmod.load(corner.name, cell)
+    caps = capsmod.load(corner.name, cell, build)
     unit = kit.header(corner).cap_unit
     pins = []
     for pin in subckt.inputs():
@@ -140,9 +142,9 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.lib"):
         stale.unlink()
-    acceptance, left_out, written = [], [], []
+    accepted, left_out, written = [], [], []
     for cell in cells:
-        rows = characterise.load(corner.name, cell)
+        rows = characterise.load(corner.name, cell, Path(build) / "char")
         arcs = characterise.arcs(kit, cell)
         senses = {arc: arc.sense for arc in arcs}
         measured = {arc: spice_tables(rows, arc) for arc in arcs}
@@ -151,7 +153,9 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
         else:
             chosen, verdicts = {}, {}
             try:
-                models = {arc: FormulaArc(kit, corner, cell, arc, build=build) for arc in arcs}
+                cell_model = formula.CellModel(kit, corner, cell, Path(build))
+                calibrations = calibrate.load(corner.name, cell, Path(build))
+                models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations) for arc in arcs}
             except CalibrationFailed as failure:
                 left_out.append({"variant": variant, "corner": corner.name, "cell": cell,
                                  "arc": failure.arc, "reason": str(failure),
@@ -163,25 +167,25 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 grid = measured[arc]["cell_rise"]
                 slews, loads = model.refined(grid.index_1, grid.index_2)
                 chosen[arc] = model.tables(slews, loads)
-                verdicts[arc.label] = liberty.accept(chosen[arc], measured[arc])
-            acceptance += liberty.acceptance_rows(cell, verdicts)
-            verdict = liberty.accept_cell(verdicts)
+                verdicts[arc.label] = acceptance.accept(chosen[arc], measured[arc])
+            accepted += acceptance.acceptance_rows(cell, verdicts)
+            verdict = acceptance.accept_cell(verdicts)
             if not verdict.ok:
                 miss = verdict.worst
                 left_out.append({"variant": variant, "corner": corner.name, "cell": cell, "arc": verdict.worst_arc,
-                                 "reason": "misses the acceptance", "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
-                                 "formula_ns": miss.formula, "spice_ns": miss.spice,
+                                 "reason": "misses the acceptance", "table": miss.table, "slew_ns": miss.slew,
+                                 "load_pf": miss.load, "formula_ns": miss.formula, "spice_ns": miss.spice,
                                  "error_pct": round(miss.error_pct, 2), "error_ps": round(miss.error_ps, 2)})
                 log(f"liberty {variant} {corner.name}: {cell} left out, worst {miss.table} "
                     f"{miss.error_pct:+.1f} % ({miss.error_ps:+.1f} ps) at {miss.slew:g} ns, {miss.load:g} pF")
                 continue
         path = folder / f"{cell}.lib"
-        liberty.write_cell(path, cell_model(kit, corner, cell, chosen, senses), variant, corner)
+        liberty.write_cell(path, cell_group(kit, corner, cell, chosen, senses, build), variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")
     report = Path(build) / "report"
     if variant == "formula":
-        liberty.write_acceptance(report / f"acceptance_{variant}_{corner.name}.csv", acceptance)
+        acceptance.write_acceptance(report / f"acceptance_{variant}_{corner.name}.csv", accepted)
     _write_rows(report / f"left_out_{variant}_{corner.name}.csv", LEFT_OUT_COLUMNS, left_out)
     return written, left_out
 

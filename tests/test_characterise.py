@@ -192,7 +192,7 @@ def test_real_points_then_cache(kit, build):
 def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):
     print("characterise: a 2 x 1 grid from stored values")
     from plumbdelay.kit import Grid
-    monkeypatch.setattr(characterise.grids, "grid_for", lambda *args: Grid((0.1, 0.2), (0.01,), "t"))
+    monkeypatch.setattr(characterise.indexes, "grid_for", lambda *args: Grid((0.1, 0.2), (0.01,), "t"))
     monkeypatch.setattr(characterise, "simulate", lambda kit, corner, arc, points, *rest: {
         point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04}
         for point in points})

@@ -180,3 +180,17 @@ def test_reference_integration_with_the_dc_table_against_ngspice(built):
               f"slew {slew:.5f} against {spice_slew:.5f} ns")
         assert delay == pytest.approx(spice_delay, rel=0.01)
         assert slew == pytest.approx(spice_slew, rel=0.01)
+
+
+def test_published_v_tt_only_where_region_a_reaches_the_end_of_the_ramp(built):
+    print("published form: V_TT is given at 18.6 ps and 0.6 pF, and not reached at 2.5 ns and 1 fF")
+    kit, _ = built
+    header = kit.header("tt")
+    stage = stages(built, "published")["rise"]
+    shares = formula.shares(header, "rise")
+    fast = formula.evaluate(stage, 0.6e-12, 18.6e-12, shares)
+    slow = formula.evaluate(stage, 1e-15, 2.5074e-9, shares)
+    print(f"V_TT {fast.v_tt} V at the fast point, {slow.v_tt} at the slow one")
+    assert fast.v_tt == pytest.approx(stage.vdd, rel=0.02)
+    assert slow.v_tt is None
+    assert formula.Inverter(stage, 1e-15, 2.5074e-9 / 0.6).v_tt < 0

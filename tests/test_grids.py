@@ -3,8 +3,9 @@ import itertools
 
 import pytest
 
-from plumbdelay import bounds, grids
-from plumbdelay.grids import GridError, Miss, Refinement
+from plumbdelay import bounds, grids, indexes
+from plumbdelay.grids import Miss, Refinement
+from plumbdelay.indexes import GridError
 
 BOUND = bounds.interpolation_bound()
 UNIT = 1e-9
@@ -144,18 +145,18 @@ def write_grid(folder, text):
 
 def test_missing_grid_file_gives_the_kit_grid(tmp_path):
     print("grids: no committed file")
-    assert grids.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path).slews == (0.1, 1.0)
+    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path).slews == (0.1, 1.0)
 
 
 def test_written_grid_is_read_back(tmp_path):
     print("grids: write and read a refined grid")
     worst = Miss(0.8, "cell_rise", "A to Y", 0.55, 0.255, 0.3, 0.303)
     refined = {"A": Refinement((0.1, 0.55, 1.0), (0.01, 0.255, 0.5), ([0.55], [0.255]), worst, 2, 4)}
-    path = grids.write(grids.grid_path("sg13g2_inv_2", "tt", tmp_path), "sg13g2_inv_2", "tt", BOUND, refined)
+    path = grids.write(indexes.grid_path("sg13g2_inv_2", "tt", tmp_path), "sg13g2_inv_2", "tt", BOUND, refined)
     assert path.read_text().startswith("# Written by `python -m plumbdelay grids` (make grids)")
-    grid = grids.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)
+    grid = indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)
     assert grid.slews == (0.1, 0.55, 1.0) and grid.loads == (0.01, 0.255, 0.5)
-    assert grids.grid_for(StubKit(), "sg13g2_inv_2", "tt", "B", tmp_path).loads == (0.01, 0.5)
+    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "B", tmp_path).loads == (0.01, 0.5)
 
 
 @pytest.mark.parametrize("body", [
@@ -169,4 +170,4 @@ def test_garbled_grid_file_fails_with_its_path(tmp_path, body):
     print(f"grids: garbled file {body.splitlines()[-1]!r}")
     path = write_grid(tmp_path, body)
     with pytest.raises(GridError, match=str(path)):
-        grids.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)
+        indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)

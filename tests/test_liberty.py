@@ -1,11 +1,11 @@
-# Liberty writer, merge, functions and acceptance
+# Liberty writer, merge, functions and acceptance against SPICE
 import csv
 import math
 
 import pytest
 from liberty.parser import parse_liberty
 
-from plumbdelay import bounds, liberty
+from plumbdelay import acceptance, bounds, liberty, liberty_stage
 from plumbdelay.cells import Device, Subckt
 from plumbdelay.kit import HEADER_KEYS, Kit, read_header
 from plumbdelay.liberty import LibertyError, Table
@@ -163,8 +163,8 @@ def test_command_line_merges_cell_files_only(kit, tmp_path, capsys):
         liberty.write_cell(folder / f"{cell['name']}.lib", cell, "formula", kit.corner("tt"))
     arguments = ["--variant", "formula", "--corner", "tt", "--build", str(tmp_path)]
     for _ in range(2):
-        assert liberty.main(["header"] + arguments) == 0
-        assert liberty.main(["merge"] + arguments) == 0
+        assert liberty_stage.main(["header"] + arguments) == 0
+        assert liberty_stage.main(["merge"] + arguments) == 0
     merged = folder / "plumbdelay_formula_tt.lib"
     library = parse_liberty(merged.read_text())
     assert sorted(groups(library, "cell")) == ["sg13g2_nor2_1", "sg13g2_nor2_2"]
@@ -172,7 +172,7 @@ def test_command_line_merges_cell_files_only(kit, tmp_path, capsys):
 
 
 def test_command_line_refuses_unknown_corner(tmp_path, capsys):
-    assert liberty.main(["header", "--variant", "spice", "--corner", "nocorner", "--build", str(tmp_path)]) == 1
+    assert liberty_stage.main(["header", "--variant", "spice", "--corner", "nocorner", "--build", str(tmp_path)]) == 1
     assert "nocorner" in capsys.readouterr().err
 
 
@@ -331,7 +331,7 @@ def judged(reference, value, name="cell_fall", i=2, j=1):
     formula, spice = spice_at(name, i, j, reference)
     formula[name] = Table(SLEWS, LOADS, [[value if (a, b) == (i, j) else v for b, v in enumerate(row)]
                                          for a, row in enumerate(spice[name].values)])
-    return liberty.accept(formula, spice)
+    return acceptance.accept(formula, spice)
 
 
 def test_acceptance_bound_is_the_model_share():
@@ -369,7 +369,7 @@ def test_acceptance_picks_the_worst_in_both_orders():
             values = [list(row) for row in spice[name].values]
             values[0][0] += error
             formula[name] = Table(SLEWS, LOADS, values)
-        worst = liberty.accept(formula, spice).worst
+        worst = acceptance.accept(formula, spice).worst
         assert worst.table == second
         assert worst.error_ps == pytest.approx(3.0)
 
@@ -385,14 +385,14 @@ def test_acceptance_interpolates_off_grid():
     fine = Table(fine_slews, fine_loads, [[surface(s, c) for c in fine_loads] for s in fine_slews])
     formula = {name: coarse for name in liberty.TABLES}
     spice = {name: fine for name in liberty.TABLES}
-    result = liberty.accept(formula, spice)
+    result = acceptance.accept(formula, spice)
     assert result.ok and result.worst.ratio < 1e-6
 
     # A miss in the last interval of both axes is found with the interpolated formula value
     values = [list(row) for row in fine.values]
     values[2][2] /= 1.04
     spice["cell_fall"] = Table(fine_slews, fine_loads, values)
-    result = liberty.accept(formula, spice)
+    result = acceptance.accept(formula, spice)
     assert not result.ok
     assert (result.worst.table, result.worst.slew, result.worst.load) == ("cell_fall", 1.2, 0.2)
     assert result.worst.formula == pytest.approx(surface(1.2, 0.2), rel=1e-9)
@@ -403,23 +403,23 @@ def test_acceptance_refuses_bad_tables():
     short = {name: spice[name] for name in liberty.TABLES[1:]}
     for pair in ((short, spice), (formula, short)):
         with pytest.raises(LibertyError, match="missing"):
-            liberty.accept(*pair)
+            acceptance.accept(*pair)
     for name in ("formula", "spice"):
         pair = dict(zip(("formula", "spice"), arc()))
         values = [list(row) for row in pair[name]["cell_fall"].values]
         values[1][1] = math.nan
         pair[name]["cell_fall"] = Table(SLEWS, LOADS, values)
         with pytest.raises(LibertyError, match="nan"):
-            liberty.accept(pair["formula"], pair["spice"])
+            acceptance.accept(pair["formula"], pair["spice"])
 
     # Grids must span each other in both axes
     wider = Table(SLEWS[:-1] + (3.0,), LOADS, spice["cell_rise"].values)
     for pair in (({**formula, "cell_rise": wider}, spice), (formula, {**spice, "cell_rise": wider})):
         with pytest.raises(LibertyError, match="slew index"):
-            liberty.accept(*pair)
+            acceptance.accept(*pair)
     narrower = Table(SLEWS, LOADS[:-1] + (0.2,), spice["cell_rise"].values)
     with pytest.raises(LibertyError, match="load index"):
-        liberty.accept(formula, {**spice, "cell_rise": narrower})
+        acceptance.accept(formula, {**spice, "cell_rise": narrower})
 
 
 def test_cell_verdict_in_both_orders():
@@ -427,23 +427,23 @@ def test_cell_verdict_in_both_orders():
     failing = judged(1.0, 1.06)
     worse = judged(0.010, 0.014)
     for arcs in ({"A to Y": passing, "B to Y": failing}, {"B to Y": failing, "A to Y": passing}):
-        verdict = liberty.accept_cell(arcs)
+        verdict = acceptance.accept_cell(arcs)
         assert not verdict.ok and verdict.worst_arc == "B to Y"
     for arcs in ({"B to Y": failing, "A to Y when !B": worse}, {"A to Y when !B": worse, "B to Y": failing}):
-        assert liberty.accept_cell(arcs).worst_arc == "A to Y when !B"
-    assert liberty.accept_cell({"A to Y": passing, "B to Y": judged(0.5, 0.501)}).ok
+        assert acceptance.accept_cell(arcs).worst_arc == "A to Y when !B"
+    assert acceptance.accept_cell({"A to Y": passing, "B to Y": judged(0.5, 0.501)}).ok
     with pytest.raises(LibertyError):
-        liberty.accept_cell({})
+        acceptance.accept_cell({})
 
 
 def test_write_acceptance(tmp_path):
     arcs = {"A to Y": judged(1.0, 1.01), "B to Y": judged(1.0, 1.06)}
-    path = liberty.write_acceptance(tmp_path / "report" / "acceptance_formula_tt.csv",
-                                    liberty.acceptance_rows("sg13g2_nor2_2", arcs))
+    path = acceptance.write_acceptance(tmp_path / "report" / "acceptance_formula_tt.csv",
+                                    acceptance.acceptance_rows("sg13g2_nor2_2", arcs))
     rows = list(csv.DictReader(path.open()))
     assert [row["arc"] for row in rows] == ["A to Y", "B to Y"]
     assert [row["ok"] for row in rows] == ["True", "False"]
     assert {row["cell_written"] for row in rows} == {"False"}
     assert float(rows[1]["error_pct"]) == pytest.approx(6.0)
     with pytest.raises(LibertyError, match="columns"):
-        liberty.write_acceptance(tmp_path / "bad.csv", [{"cell": "sg13g2_nor2_2"}])
+        acceptance.write_acceptance(tmp_path / "bad.csv", [{"cell": "sg13g2_nor2_2"}])

@@ -1,0 +1,49 @@
+# Liberty stage
+import argparse
+import sys
+from pathlib import Path
+
+from plumbdelay import calibrate, caps, characterise, devices, formula, liberty, solver, variants
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import ROOT, Kit, KitError
+from plumbdelay.liberty import GENERATOR, VARIANTS, LibertyError, cell_files, library_dir, templates_in
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("write", "write one Liberty file per cell from the variant's values"),
+                       ("header", "write header.lib.part from the kit header and the cells' templates"),
+                       ("merge", "merge the header and the cell files into one library")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--variant", required=True, choices=VARIANTS)
+        command.add_argument("--corner", required=True)
+        command.add_argument("--build", default=str(ROOT / "build"), help="build folder (default: %(default)s)")
+        if name == "write":
+            command.add_argument("--cell", action="append", help="cell; may repeat (default sg13g2_inv_2)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+
+    try:
+        kit = Kit()
+        corner = kit.corner(args.corner)
+        folder = library_dir(args.build, args.variant, corner.name)
+        if args.command == "write":
+            written, left_out = variants.write(kit, corner, args.cell or ["sg13g2_inv_2"], args.variant,
+                                               Path(args.build))
+            print(f"liberty write {args.variant} {corner.name}: {len(written)} written, {len(left_out)} left out")
+            return 0
+        cells = cell_files(folder, args.variant, corner.name)
+        header = folder / "header.lib.part"
+        if args.command == "header":
+            templates = templates_in(cells)
+            liberty.write_header(header, kit.header(corner), corner, args.variant, templates)
+            print(f"liberty header: {len(templates)} templates from {len(cells)} cell files, wrote {header}")
+        else:
+            out = folder / f"plumbdelay_{args.variant}_{corner.name}.lib"
+            liberty.merge(header, cells, out)
+            print(f"liberty merge: {len(cells)} cells, wrote {out}")
+    except (LibertyError, KitError, NetlistError, variants.VariantError, calibrate.CalibrationError, caps.CapsError,
+            characterise.CharError, devices.FitError, formula.FormulaError, solver.SolverError) as error:
+        print(f"liberty {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,38 @@
+# Error report
+import pytest
+
+from plumbdelay import report
+from plumbdelay.report import ReportError
+
+
+def rows(errors, form="extended"):
+    found = []
+    for table in report.TABLE_NAMES:
+        for number, error in enumerate(errors):
+            found.append({"corner": "tt", "cell": "sg13g2_inv_2", "arc": "A to Y", "form": form, "table": table,
+                          "slew_ns": 0.1 * (number + 1), "load_pf": 0.01 * (number + 1), "formula_ns": 1.0,
+                          "spice_ns": 1.0, "error_pct": error})
+    return found
+
+
+@pytest.mark.parametrize("errors, worst, where", [
+    ([1.0, -4.0, 2.0], -4.0, 0.2),
+    ([4.0, -1.0, 2.0], 4.0, 0.1),
+    ([-1.0, 2.0, 3.5], 3.5, 0.3),
+])
+def test_summary_keeps_the_largest_error_with_its_sign_and_point(errors, worst, where):
+    print(f"report: errors {errors}, worst {worst} at slew {where} ns")
+    lines = report.summary(rows(errors))
+    assert len(lines) == 4
+    for line in lines:
+        assert line["worst_pct"] == worst
+        assert line["worst_slew_ns"] == pytest.approx(where)
+        assert line["median_abs_pct"] == pytest.approx(sorted(abs(e) for e in errors)[1])
+
+
+def test_summary_skips_forms_without_rows_and_fails_on_a_missing_table():
+    print("report: a form with no rows is left out; a form missing one table fails")
+    assert {line["form"] for line in report.summary(rows([1.0], "published"))} == {"published"}
+    broken = [row for row in rows([1.0]) if row["table"] != "fall_transition"]
+    with pytest.raises(ReportError, match="no rows for extended fall_transition"):
+        report.summary(broken)

@@ -25,7 +25,11 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | `make` | installs the Python packages into `.venv` if they are missing, then runs every stage and writes the libraries and the report |
 | `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
 
-`.ci/run` installs the system packages it needs and calls `make check`. The Makefile takes
+`.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when
+`python3 -m venv` cannot run) and calls `make check`. The Python packages are pinned in
+`pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1,
+pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
+on purpose and run `make check` after it. The Makefile takes
 `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). `make grids` probes the centre of every
 grid cell and rewrites the committed grids in `grids/`. It is never part of CI.
 
