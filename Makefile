@@ -11,11 +11,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
+# One BLAS thread per process: the fits run in a process pool, and threaded BLAS made one fit
+# slower, not faster
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all venv fit caps characterise calibrate libs config report check test signoff grids clean
+.PHONY: all venv fit playback caps characterise calibrate libs config report doc check test signoff grids clean
 
-all: libs report
+all: libs playback report
 
 # project environment
 $(STAMP): pyproject.toml
@@ -27,8 +32,13 @@ $(STAMP): pyproject.toml
 venv: $(STAMP)
 
 # stages, in the order the data flows
+# every device and stage pair of the library's cells, whatever CELLS holds
 fit: $(STAMP)
-	for corner in $(CORNERS); do $(PY) -m plumbdelay fit --corner $$corner $(CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do $(PY) -m plumbdelay fit --corner $$corner || exit 1; done
+
+# the fitted laws as B sources against the transistors, every stage pair
+playback: fit
+	for corner in $(CORNERS); do $(PY) -m plumbdelay playback --corner $$corner || exit 1; done
 
 caps: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
@@ -52,6 +62,10 @@ libs: calibrate
 
 report: libs
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)
+
+# the committed summary of the fits (never run in CI)
+doc: libs
+	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS) --doc doc/fit_summary.md
 
 # tests and sign-off run after every stage, and the first failure stops the target
 test: $(STAMP)

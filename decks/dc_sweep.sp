@@ -24,7 +24,9 @@ wrdata {table} {vectors}
 let points = length(v(dn))
 echo "RESULT points $&points"
 
-* transfer curves of the output pairs
+* Transfer curves of the output pairs. A tighter reltol keeps Newton's error on the curve's
+* shoulders well below the fit's curve tolerance (it reached 90 uV at the default).
+option reltol=1e-6
 {curves}
 .endc
 .end

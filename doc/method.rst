@@ -61,7 +61,10 @@ parameters above and changes three things:
   effect of that swap is neglected. The output passes a rail in fast transients, so this region
   is visited.
 
-The smooth law of the two devices at a cell output is fitted as a pair. Besides each device's
+The smooth law is fitted for every device size of the library's six cells, and again as a pair
+for the two sizes that meet at each stage output. Stage outputs are the cell outputs and the
+internal nets that devices of both polarities drive (buf_8's net1, mux2_1's Sb and net6), six
+pairs in all. Besides each device's
 current over the full sweep, and its local current, output conductance and transconductance
 near the switching threshold, the pair is held to the DC transfer curve of the inverter they
 form, swept in ngspice in 0.5 mV steps. V_M is found by interpolating that curve and must come
@@ -70,6 +73,13 @@ within 0.1 mV, the peak gain within 3 %, and the input level at 19 output levels
 output follows this curve, and 1 mV of input costs 3.5 ps at tt (3.9 ps at ss), so a fit held
 to the current alone misses those points. Residuals are reported per region (cut-off, linear,
 saturation and reverse) relative to the full current, and the V_M and gain errors per pair.
+
+``python -m plumbdelay playback`` writes the fitted smooth laws of every pair as ngspice B sources
+and sweeps the inverter they form beside the pair's own transistors. The playback must agree with
+the Python law within 1 uV of output over the whole sweep (it did within 21 nV at tt, ss and ff for
+inv_2's pair), so it checks the law's equations in a second simulator. Its distance from the
+transistors is the fit's own error. The deck runs at ``reltol=1e-6``, because at the default the
+Newton error alone reached 80 uV.
 
 Form as published
 -----------------

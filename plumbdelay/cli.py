@@ -6,6 +6,7 @@ import sys
 STAGES = {
     "kit": ("plumbdelay.kit_stage", "corner table, thresholds, grids, areas and topology"),
     "fit": ("plumbdelay.devices", "n-th power law fits from DC sweeps"),
+    "playback": ("plumbdelay.playback", "fitted laws played back as B sources against the transistors"),
     "caps": ("plumbdelay.caps", "charge over swing and the two-port capacitance planes"),
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),

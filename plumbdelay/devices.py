@@ -15,6 +15,7 @@ from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
+PENDING = ROOT / "signoff" / "pending"
 STEP = 0.01
 CURVE_STEP = 0.0005
 OVERSHOOT = 0.3
@@ -145,13 +146,19 @@ def device_sizes(kit, cells=CELLS):
     return list(sizes.values())
 
 
-def output_pairs(kit, cells=CELLS):
-    """Every nMOS and pMOS size pair whose devices meet at a cell output."""
+def output_pairs(kit, cells=CELLS, stages=False):
+    """Every nMOS and pMOS size pair whose devices meet at a cell output, or with stages, at any net
+    that devices of both polarities drive (the outputs of internal stages too)."""
     sizes = {size.label: size for size in device_sizes(kit, cells)}
     pairs = {}
     for cell in cells:
         subckt = kit.subckt(cell)
-        for output in subckt.outputs():
+        nets = subckt.outputs()
+        if stages:
+            driven = {net for d in subckt.devices for net in (d.drain, d.source)} - {"VDD", "VSS"}
+            nets = sorted(net for net in driven
+                          if {d.kind for d in subckt.driving(net)} == {"nmos", "pmos"})
+        for output in nets:
             found = {"nmos": [], "pmos": []}
             for device in subckt.driving(output):
                 label = Size(device.kind, device.w, device.l, device.ng, ()).label
@@ -505,43 +512,56 @@ def residual_report(law, vgs, vds, current):
 
 
 # stage
-def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
+def _fit_device(vgs, vds, current, vdd):
+    hard = fit_hard(vgs, vds, current, vdd)
+    return hard, fit_smooth(vgs, vds, current, vdd, hard)
+
+
+def fit_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
     corner = kit.corner(corner_name)
     sizes = device_sizes(kit, cells)
-    pairs = output_pairs(kit, cells)
+    pairs = output_pairs(kit, cells, stages=True)
     run_dir = Path(build) / "run" / "fit" / corner.name
     started = time.time()
     sweeps, transfer = run_sweeps(kit, corner, sizes, pairs, run_dir)
     seconds = time.time() - started
     vdd = corner.vdd
 
-    # each device alone, then each output pair together
-    hard, alone = {}, {}
-    for size in sizes:
-        vgs, vds, current = sweeps[size.label]
-        hard[size.label] = fit_hard(vgs, vds, current, vdd)
-        alone[size.label] = fit_smooth(vgs, vds, current, vdd, hard[size.label])
+    # each device alone, then each output pair together, spread over worker processes
+    measured = {pair.label: measured_curve(*transfer[pair.label], vdd) for pair in pairs}
+    with spice.pool(workers) as executor:
+        jobs = {size.label: executor.submit(_fit_device, *sweeps[size.label], vdd) for size in sizes}
+        fitted = {label: job.result() for label, job in jobs.items()}
+        hard = {label: laws[0] for label, laws in fitted.items()}
+        alone = {label: laws[1] for label, laws in fitted.items()}
+        jobs = {pair.label: executor.submit(
+            fit_pair, {size.label: sweeps[size.label] for size in (pair.nmos, pair.pmos)}, pair,
+            measured[pair.label], vdd, {"nmos": alone[pair.nmos.label], "pmos": alone[pair.pmos.label]})
+            for pair in pairs}
+        together = {label: job.result() for label, job in jobs.items()}
+    print(f"fit {corner.name}: {len(sizes)} devices and {len(pairs)} pairs fitted in "
+          f"{time.time() - started - seconds:.1f} s", flush=True)
+
     laws = [(size.label, "hard", "", hard[size.label]) for size in sizes]
     laws += [(size.label, "smooth", "", alone[size.label]) for size in sizes]
     curves = []
     for pair in pairs:
-        measured = measured_curve(*transfer[pair.label], vdd)
-        start = {"nmos": alone[pair.nmos.label], "pmos": alone[pair.pmos.label]}
-        nmos, pmos = fit_pair(sweeps, pair, measured, vdd, start)
+        nmos, pmos = together[pair.label]
         laws += [(pair.nmos.label, "smooth", pair.label, nmos), (pair.pmos.label, "smooth", pair.label, pmos)]
         for form, (n_law, p_law) in (("hard", (hard[pair.nmos.label], hard[pair.pmos.label])),
                                      ("smooth", (alone[pair.nmos.label], alone[pair.pmos.label])),
                                      ("smooth pair", (nmos, pmos))):
             model = model_curve(n_law, p_law, vdd)
-            misses = curve_misses(model, measured)
-            curves.append({"pair": pair.label, "form": form, "vm_spice_v": measured.vm, "vm_model_v": model.vm,
+            misses = curve_misses(model, measured[pair.label])
+            curves.append({"corner": corner.name, "pair": pair.label, "form": form,
+                           "vm_spice_v": measured[pair.label].vm, "vm_model_v": model.vm,
                            "vm_error_mv": misses["vm_error"] * 1e3, "vm_ok": misses["vm_ok"],
-                           "gain_spice": measured.gain, "gain_model": model.gain,
+                           "gain_spice": measured[pair.label].gain, "gain_model": model.gain,
                            "gain_error_pct": misses["gain_error"] * 100, "gain_ok": misses["gain_ok"],
-                           "curve_worst_mv": float(np.max(np.abs(model.inputs - measured.inputs))) * 1e3})
-            print(f"fit {corner.name} {pair.label} {form}: V_M {model.vm:.5f} V against {measured.vm:.5f} V "
-                  f"({misses['vm_error'] * 1e3:+.3f} mV), peak gain {model.gain:.2f} against {measured.gain:.2f} "
-                  f"({misses['gain_error'] * 100:+.2f} %)", flush=True)
+                           "curve_worst_mv": float(np.max(np.abs(model.inputs - measured[pair.label].inputs))) * 1e3})
+            print(f"fit {corner.name} {pair.label} {form}: V_M {model.vm:.5f} V against "
+                  f"{measured[pair.label].vm:.5f} V ({misses['vm_error'] * 1e3:+.3f} mV), peak gain {model.gain:.2f} "
+                  f"against {measured[pair.label].gain:.2f} ({misses['gain_error'] * 100:+.2f} %)", flush=True)
         plot = Path(build) / "report" / f"transfer_{corner.name}_{pair.label}.png"
         plot_curves(plot, pair.label, *transfer[pair.label], {
             "hard": (hard[pair.nmos.label], hard[pair.pmos.label]),
@@ -553,7 +573,8 @@ def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
         size = next(s for s in sizes if s.label == label)
         vgs, vds, current = sweeps[label]
         report = residual_report(law, vgs, vds, current)
-        row = {"device": label, "form": form, "pair": pair, "kind": size.kind, "w_um": size.w * 1e6,
+        row = {"corner": corner.name, "device": label, "form": form, "pair": pair, "kind": size.kind,
+               "w_um": size.w * 1e6,
                "l_um": size.l * 1e6, "ng": size.ng}
         row.update({name: getattr(law, name, 0.0) for name in SMOOTH_PARAMETERS})
         row["i_full_ua"] = float(np.max(np.abs(current)) * 1e6)
@@ -570,9 +591,31 @@ def fit_corner(kit, corner_name, cells=CELLS, build=BUILD):
     write_rows(out, rows)
     if curves:
         write_rows(out.with_name("pairs.csv"), curves)
+        unlisted, stale = unlisted_misses(curves, PENDING.read_text() if PENDING.exists() else "")
+        if unlisted:
+            raise FitError(f"{', '.join(unlisted)}: the transfer curve misses V_M within {VM_BOUND * 1e3:g} mV or "
+                           f"the gain within {GAIN_BOUND:.0%} and stands in no project:fit row of {PENDING}")
+        if stale:
+            raise FitError(f"{', '.join(stale)}: listed in {PENDING} but the transfer curve meets both bounds; "
+                           f"remove the row")
     print(f"fit {corner.name}: {len(sizes)} devices, {len(pairs)} output pairs, ngspice {seconds:.1f} s, "
           f"wrote {out}", flush=True)
     return rows
+
+
+def unlisted_misses(curves, pending_text):
+    """Pairs whose transfer curve misses its V_M or gain bound and stand in no pending row, and rows
+    that list a pair that does not miss; both must be empty.
+
+    A row reads project:fit:PAIR/CORNER followed by its reason.
+    """
+    listed = {line.split()[0].removeprefix("project:fit:") for line in pending_text.splitlines()
+              if line.startswith("project:fit:")}
+    corners = {row["corner"] for row in curves}
+    misses = {f"{row['pair']}/{row['corner']}" for row in curves
+              if row["form"] == "smooth pair" and not (row["vm_ok"] and row["gain_ok"])}
+    stale = {key for key in listed if key.split("/")[-1] in corners} - misses
+    return sorted(misses - listed), sorted(stale)
 
 
 def write_rows(path, rows):
@@ -593,17 +636,21 @@ def load_laws(corner, build=BUILD, form="hard", pair=""):
     if not path.exists():
         raise FitError(f"fit file {path} not found; run python -m plumbdelay fit --corner {corner}")
     laws = {}
-    with path.open() as handle:
-        for number, row in enumerate(csv.DictReader(handle), 2):
-            if row.get("form", "hard") != form or (row.get("pair") or "") != pair:
-                continue
-            try:
-                if form == "smooth":
-                    laws[row["device"]] = SmoothLaw(**{name: float(row[name]) for name in SMOOTH_PARAMETERS})
-                else:
-                    laws[row["device"]] = Law(**{name: float(row[name]) for name in PARAMETERS})
-            except (KeyError, TypeError, ValueError) as error:
-                raise FitError(f"{path}:{number}: garbled fit row ({error})") from None
+    try:
+        with path.open() as handle:
+            for number, row in enumerate(csv.DictReader(handle), 2):
+                if row.get("form", "hard") != form or (row.get("pair") or "") != pair:
+                    continue
+                names = SMOOTH_PARAMETERS if form == "smooth" else PARAMETERS
+                try:
+                    values = {name: float(row[name]) for name in names}
+                except (KeyError, TypeError, ValueError) as error:
+                    raise FitError(f"{path}:{number}: garbled fit row ({error})") from None
+                if not all(np.isfinite(list(values.values()))):
+                    raise FitError(f"{path}:{number}: a fit parameter is not finite")
+                laws[row["device"]] = SmoothLaw(**values) if form == "smooth" else Law(**values)
+    except UnicodeDecodeError:
+        raise FitError(f"{path}: not a text file") from None
     if not laws:
         where = f" fitted with pair {pair}" if pair else ""
         raise FitError(f"fit file {path} holds no device of the {form} form{where}")
@@ -613,12 +660,14 @@ def load_laws(corner, build=BUILD, form="hard", pair=""):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay fit")
     parser.add_argument("--corner", action="append")
-    parser.add_argument("--cell", action="append")
+    parser.add_argument("--cell", action="append", help="cell; may repeat (default: every cell of the library)")
+    parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         for corner in args.corner or ["tt"]:
-            fit_corner(kit, corner, tuple(args.cell or CELLS))
+            fit_corner(kit, corner, tuple(args.cell or kit.library_cells()), Path(args.build), args.jobs)
     except (FitError, KitError, NetlistError, spice.SpiceError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

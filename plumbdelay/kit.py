@@ -149,6 +149,15 @@ class Kit:
                                         self._kit_liberty(row["process"], row["vdd"], row["temp"]))
         return found
 
+    def library_cells(self):
+        """The cells that the specification's library holds, in its order."""
+        if not self.spec.exists():
+            raise KitError(f"specification {self.spec} not found")
+        cells = tomllib.loads(self.spec.read_text()).get("library", {}).get("cells")
+        if not cells:
+            raise KitError(f"specification {self.spec} names no library cells")
+        return tuple(cells)
+
     def corner(self, name):
         corners = self.corners()
         if name not in corners:

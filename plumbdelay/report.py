@@ -2,6 +2,7 @@
 import argparse
 import csv
 import sys
+from datetime import date
 from pathlib import Path
 
 import pandas
@@ -132,6 +133,37 @@ def calibration_lines(corner, cell, build=BUILD):
         return list(csv.DictReader(handle))
 
 
+def worst_residuals(rows):
+    """Worst residual of each form and region over the devices, with the device that gave it."""
+    found = []
+    for form in sorted({row["form"] + (" pair" if row.get("pair") else "") for row in rows}):
+        picked = [row for row in rows if row["form"] + (" pair" if row.get("pair") else "") == form]
+        line = {"form": form}
+        for region in devices.REGIONS:
+            worst = max(picked, key=lambda row: float(row[f"{region}_worst_pct"]))
+            line[region] = (float(worst[f"{region}_worst_pct"]), worst["device"])
+        found.append(line)
+    return found
+
+
+def fit_summary(corners, build=BUILD):
+    """A short Markdown summary of the fits: worst residual per region, and V_M and gain per pair."""
+    text = ["| Corner | Form | " + " | ".join(f"{region} worst (%)" for region in devices.REGIONS) + " |",
+            "|---|---|" + "---|" * len(devices.REGIONS)]
+    for corner in corners:
+        for line in worst_residuals(fit_lines(corner, build)):
+            text.append(f"| {corner} | {line['form']} | "
+                        + " | ".join(f"{line[region][0]:.2f} ({line[region][1]})" for region in devices.REGIONS)
+                        + " |")
+    text += ["", "| Corner | Pair | Form | V_M error (mV) | peak gain error (%) | worst curve error (mV) |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for row in fit_lines(corner, build, "pairs.csv"):
+            text.append(f"| {corner} | {row['pair']} | {row['form']} | {float(row['vm_error_mv']):+.3f} | "
+                        f"{float(row['gain_error_pct']):+.2f} | {float(row['curve_worst_mv']):.3f} |")
+    return "\n".join(text) + "\n"
+
+
 def _write(path, rows):
     if not rows:
         raise ReportError(f"nothing to write to {path}")
@@ -184,10 +216,22 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--doc", help="also write the fit summary to this file, with a first line naming its run")
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
         kit = Kit()
+        corners = args.corner or ["tt"]
+        summary_text = fit_summary(corners, build)
+        (build / "report").mkdir(parents=True, exist_ok=True)
+        (build / "report" / "fit_summary.md").write_text(summary_text)
+        if args.doc:
+            Path(args.doc).write_text(
+                f"<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of "
+                f"{', '.join(corners)} on {date.today().isoformat()}. -->\n\n# Device fit summary\n\n"
+                "The worst residual per region is in percent of the device's full current, with the device that "
+                "gave it. The pairs are the stage pairs of the library's cells, held to their ngspice transfer "
+                "curves.\n\n" + summary_text)
         for corner_name in args.corner or ["tt"]:
             corner = kit.corner(corner_name)
             fits = fit_lines(corner.name, build)

@@ -110,6 +110,20 @@ def test_load_laws_garbled_row_fails(cases, tmp_path, name, where):
         devices.load_laws("tt", tmp_path)
 
 
+@pytest.mark.parametrize("text, where", [
+    (b"device,kind,B,n,vth,K,m,lam\nnmos_w1480_l130_ng2,nmos,7e-4,nan,0.46,0.5,0.5,0.4\n", ":2: a fit parameter is not finite"),
+    (b"device,kind,B,n,vth,K,m,lam\nnmos_w1480_l130_ng2,nmos,7e-4,1.8,0.46,inf,0.5,0.4\n", ":2: a fit parameter is not finite"),
+    (bytes(range(256)), ": not a text file"),
+])
+def test_load_laws_not_finite_or_not_text_fails(tmp_path, text, where):
+    print(f"fit file: must fail with {where!r}")
+    path = tmp_path / "fit" / "tt" / "devices.csv"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(text)
+    with pytest.raises(FitError, match=re.escape(str(path) + where)):
+        devices.load_laws("tt", tmp_path)
+
+
 # regions and residuals
 LAW = Law(B=5e-4, n=1.5, vth=0.4, K=0.5, m=1.0, lam=0.3)
 
@@ -260,3 +274,40 @@ def test_model_curve_of_mirrored_laws_switches_at_half_supply():
     assert low.vm < VDD / 2 - 0.01 and high.vm > VDD / 2 + 0.01
     assert low.vm + high.vm == pytest.approx(VDD, abs=1e-6)
     assert symmetric.gain > 5
+
+
+def test_fit_recovers_synthetic_smooth_device():
+    print("smooth fit: a noiseless device of the smooth law over the whole sweep, past both rails")
+    truth = devices.SmoothLaw(B=9e-4, n=1.95, vth=0.46, K=0.62, m=0.78, lam=0.05, slope=0.07, dibl=0.045, knee=1.85)
+    vgs = np.linspace(0.0, VDD, 61)
+    vds = np.linspace(-0.3, VDD + 0.3, 91)
+    grid_vgs, grid_vds = np.meshgrid(vgs, vds, indexing="ij")
+    current = truth.current(grid_vgs, grid_vds)
+    start = devices.fit_hard(vgs, vds, current, VDD)
+    law = devices.fit_smooth(vgs, vds, current, VDD, start)
+    print("recovered:", law.as_dict())
+
+    # The data has exactly the law's form, so only the optimiser's stopping tolerance limits the
+    # recovery. 0.1 % per parameter leaves a wide margin over it.
+    error = np.max(np.abs(law.current(grid_vgs, grid_vds) - current)) / np.max(np.abs(current))
+    print(f"worst current error {error * 100:.2e} % of the full current")
+    assert error < 1e-5
+    for name, value in truth.as_dict().items():
+        assert getattr(law, name) == pytest.approx(value, rel=1e-3), name
+
+
+def curve_row(pair, corner, vm_ok=True, gain_ok=True):
+    return {"corner": corner, "pair": pair, "form": "smooth pair", "vm_ok": vm_ok, "gain_ok": gain_ok}
+
+
+@pytest.mark.parametrize("rows, pending, unlisted, stale", [
+    ([curve_row("a+b", "tt"), curve_row("c+d", "tt")], "", [], []),
+    ([curve_row("a+b", "tt", vm_ok=False), curve_row("c+d", "tt")], "", ["a+b/tt"], []),
+    ([curve_row("a+b", "tt"), curve_row("c+d", "tt", gain_ok=False)], "", ["c+d/tt"], []),
+    ([curve_row("a+b", "tt", vm_ok=False)], "project:fit:a+b/tt    V_M 0.12 mV off\n", [], []),
+    ([curve_row("a+b", "tt")], "project:fit:a+b/tt    V_M 0.12 mV off\n", [], ["a+b/tt"]),
+    ([curve_row("a+b", "ss")], "project:fit:a+b/tt    V_M 0.12 mV off\n", [], []),
+])
+def test_curve_misses_must_be_listed_and_listed_rows_must_miss(rows, pending, unlisted, stale):
+    print(f"pending check: {rows} against {pending!r}")
+    assert devices.unlisted_misses(rows, pending) == (unlisted, stale)

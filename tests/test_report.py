@@ -36,3 +36,25 @@ def test_summary_skips_forms_without_rows_and_fails_on_a_missing_table():
     broken = [row for row in rows([1.0]) if row["table"] != "fall_transition"]
     with pytest.raises(ReportError, match="no rows for extended fall_transition"):
         report.summary(broken)
+
+
+def fit_row(device, form, pair, values):
+    row = {"device": device, "form": form, "pair": pair}
+    for region, value in zip(("cutoff", "linear", "saturation", "reverse"), values):
+        row[f"{region}_worst_pct"] = str(value)
+    return row
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first_worse", "second_worse"])
+def test_worst_residual_names_its_device_in_both_orders(order):
+    print("fit summary: the worst device per region whichever comes first")
+    rows = [fit_row("nmos_a", "smooth", "", (0.1, 2.0, 1.0, 9.0)),
+            fit_row("pmos_b", "smooth", "", (0.3, 1.0, 4.0, 8.0)),
+            fit_row("nmos_a", "smooth", "nmos_a+pmos_b", (5.0, 5.0, 5.0, 5.0))][::order]
+    lines = {line["form"]: line for line in report.worst_residuals(rows)}
+    assert set(lines) == {"smooth", "smooth pair"}
+    assert lines["smooth"]["cutoff"] == (0.3, "pmos_b")
+    assert lines["smooth"]["linear"] == (2.0, "nmos_a")
+    assert lines["smooth"]["saturation"] == (4.0, "pmos_b")
+    assert lines["smooth"]["reverse"] == (9.0, "nmos_a")
+    assert lines["smooth pair"]["linear"] == (5.0, "nmos_a")

@@ -29,9 +29,12 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 `python3 -m venv` cannot run) and calls `make check`. The Python packages are pinned in
 `pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1,
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
-on purpose and run `make check` after it. The Makefile takes
-`CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). `make grids` probes the centre of every
-grid cell and rewrites the committed grids in `grids/`. It is never part of CI.
+on purpose and run `make check` after it.
+
+The Makefile takes `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). The fit always
+covers every device of the library's six cells. Two targets are never part of CI: `make grids`
+probes the centre of every grid cell and rewrites the committed grids in `grids/`, and `make doc`
+rewrites the committed fit summary `doc/fit_summary.md` from your build.
 
 ## Stages
 
@@ -40,7 +43,8 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | Stage | Writes | What it does |
 |---|---|---|
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
-| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner, the hard-threshold law per device, the smooth law per output pair held to its transfer curve, residuals per region, V_M and gain errors |
+| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve, residuals per region, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
+| `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.plane.csv`, `CELL.current.npz` | pin capacitance by charge over swing, the two-port capacitance planes over V_IN and V_O and the stage's DC current plane, checked against charge over swing |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
