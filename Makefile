@@ -18,9 +18,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all venv fit playback caps characterise calibrate libs config report doc check test signoff grids clean
+.PHONY: bench-solver all venv fit playback solve caps characterise calibrate libs config report doc check test signoff grids clean
 
-all: libs playback report
+all: libs playback solve report
 
 # project environment
 $(STAMP): pyproject.toml
@@ -40,8 +40,15 @@ fit: $(STAMP)
 playback: fit
 	for corner in $(CORNERS); do $(PY) -m plumbdelay playback --corner $$corner || exit 1; done
 
+# the solver against ngspice at points no fit has seen; fails when it misses 5 % or 2 ps
+solve: fit caps characterise
+	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain
+
+# the cells' planes, and the chain check's cell at tt
+CHAIN_CELL := sg13g2_buf_8
 caps: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
+	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
 
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
@@ -82,6 +89,10 @@ signoff:
 check: all
 	$(MAKE) test
 	$(MAKE) signoff
+
+# solver speed and ngspice budgets (a benchmark, never part of CI)
+bench-solver: fit caps
+	$(PY) -m plumbdelay bench $(foreach corner,$(CORNERS),--corner $(corner))
 
 # probe centres of every grid cell and commit the refined index (never run in CI)
 grids: $(STAMP)

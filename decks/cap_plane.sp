@@ -1,7 +1,9 @@
 * plumbdelay capacitance plane: two-port capacitances and DC output current of one stage
 .lib cornerMOSlv.lib {section}
-.include sg13g2_stdcell.spice
 .temp {temp}
+
+* the stage, with its device lines as the kit netlist gives them
+{subckt}
 
 vdd vdd 0 {vdd}
 vss vss 0 0

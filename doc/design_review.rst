@@ -131,18 +131,22 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        so buf_8's net1 is off by about 18 times C_GD2 near the output stage's switching point.
      - medium
      - Two-port matrices per stage (C_OO, C_OI, C_IO, C_II), chains integrated as coupled nodes.
-       The exactness claim holds for single-stage cells until a run shows more.
-     - buf_8 against ngspice at 1 fF and the largest load
-     - two-port planes of inv_2: yes; chains: no
+       With ngspice's DC currents and the stage planes, buf_8 at tt came within 0.13 % of ngspice
+       at 1 fF and 2.4 pF, both edges.
+     - ``tests/test_gate.py`` (buf_8 with the DC tables against ngspice), ``python -m plumbdelay
+       solve --chain``
+     - yes
    * - 16
      - The capacitance planes were not budgeted (about 560,000 AC analyses on a 25 mV grid).
      - medium
      - A 50 mV grid split to 25 mV where an entry changes by more than 2 %, stages shared by
-       states tabulated once, and a budget of 2 core-minutes. One AC run now covers a whole row of
-       the plane (a copy of the stage per input level). The 2 % rule splits nearly every interval
-       of inv_2's plane, so its grid is close to 25 mV everywhere.
-     - the caps stage's timing, printed per corner
-     - inv_2: yes (about 42 core-seconds for three corners, charge over swing included)
+       states tabulated once, and a budget of 2 core-minutes. One AC run covers a whole row of the
+       plane (a copy of the stage per input level). The budget is missed: every stage state of the
+       six cells took 21.3 core-minutes at three corners, most of it in the 5 mV DC current sweep
+       and the operating points of the stacks. CI makes the planes of inv_2 and buf_8 only, and the
+       miss stands in ``signoff/pending``.
+     - the caps stage's timing, printed per stage state; ``make bench-solver``
+     - yes (missed, listed)
    * - 17
      - A V_M bound of 0.5 mV, which is also the sweep step, costs 1.9 of the 2 ps of the solver gate
        at ss, 2.5 ns and 1 fF.

@@ -162,25 +162,49 @@ ramp the input is still, so the time from :math:`V_{TT}` to a level :math:`V` is
 which covers regions B and C with the output conductance kept. The remaining approximations are
 the smooth law itself (its fit to the DC currents) and quasi-static charges.
 
+Solver
+------
+
+``python -m plumbdelay solve`` integrates the node equation above with scipy's ``solve_ivp``
+(Radau, ``rtol`` 1e-8, the step held to a two-hundredth of the ramp while the input moves) once
+with the fitted smooth laws and once with ngspice's own DC current plane, on the same capacitance
+planes. Delay and slew are taken at the Liberty header's thresholds. The gate compares the run
+with the fitted laws against ngspice at nine points of sg13g2_inv_2's template (the four corners
+of the range, the 1 fF column at 174 ps, 641 ps, 1.263 ns and 2.507 ns, and two points inside),
+both edges, at tt, ss and ff, and fails past the specification's 5 % or 2 ps, whichever is
+larger. The fits see DC sweeps only, so none of these points is seen by them. The run with the DC
+plane shows how much of a miss is the law's.
+
+A chain of stages (buf_8) is integrated as coupled nodes. The charge on a node is the output charge
+of the stage that drives it plus the input charge of every stage it drives, so each step solves a
+small linear system in the nodes' slopes.
+
 Capacitances
 ------------
 
-``python -m plumbdelay caps`` measures the two-port capacitance matrix of the stage over the
-plane of its input and output voltages:
+``python -m plumbdelay caps`` splits each cell into stages, the channel-connected groups of its
+devices (buf_8 has two, mux2_1 three, the others one), and measures the two-port capacitance matrix
+of every stage state over the plane of its moving input and its output:
 
 .. math::
 
    C_{OO} = \frac{\partial Q_O}{\partial V_O}, \quad C_{OI} = \frac{\partial Q_O}{\partial V_{IN}},
    \quad C_{IO} = \frac{\partial Q_I}{\partial V_O}, \quad C_{II} = \frac{\partial Q_I}{\partial V_{IN}}
 
-MOSFET transcapacitances are not reciprocal, so :math:`C_{IO}` is measured and never taken as
-:math:`C_{OI}`. The plane runs over :math:`V_{IN}` from 0 to :math:`V_{DD}` and :math:`V_O`
-from -0.3 V to :math:`V_{DD}` + 0.3 V, on a 50 mV grid split to 25 mV where an entry changes by
-more than 2 % between neighbours. One looping ngspice session per corner holds a copy of the
-stage for every input level and runs AC analyses at 1, 1.5 and 2 MHz with the input driven in
-quadrature with the output. The change of the port currents between the frequencies gives the
-four entries. The same session sweeps the stage's DC output current on a 5 mV grid over the
-same plane, which the reference integration can use in place of the fitted laws.
+A stage state is a stage, its moving input and the levels of its other inputs in an arc's
+sensitising state. The deck holds the stage's own devices as a subcircuit, so a plane never
+contains the charge of the stage it drives. MOSFET transcapacitances are not reciprocal, so
+:math:`C_{IO}` is measured and never taken as :math:`C_{OI}`. The plane runs over :math:`V_{IN}`
+from 0 to :math:`V_{DD}` and :math:`V_O` from -0.3 V to :math:`V_{DD}` + 0.3 V, on a 50 mV grid
+split to 25 mV where an entry changes by more than 2 % between neighbours. One looping ngspice
+session per stage state and corner holds a copy of the stage for every input level and runs AC
+analyses at three frequencies with the input driven in quadrature with the output. The change of
+the port currents between the frequencies gives the four entries. Stages without internal nets
+run at 1 to 2 MHz. Stacks run at 100 to 200 Hz, because at 1 MHz an internal net behind a weakly
+conducting channel has not settled. Their planes are therefore the quasi-static limit, and
+against 10 to 20 ps output ramps they came out 2 to 150 % high, so they are not held to the
+charge-over-swing check. The same session sweeps the stage's DC output current on a 5 mV grid,
+which the reference integration can use in place of the fitted laws.
 
 Integrating :math:`C_{OO}` over a rail-to-rail output swing at a fixed input, and
 :math:`C_{IO}` likewise, gives the charge-over-swing values that a transient measures. The caps

@@ -2,16 +2,17 @@
 import argparse
 import csv
 import math
+import shutil
 import sys
 import time
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import spice
-from plumbdelay.cells import NetlistError
+from plumbdelay import characterise, spice
+from plumbdelay.cells import NetlistError, Stage
 from plumbdelay.kit import ROOT, Kit, KitError
 from plumbdelay.tables import Plane
 
@@ -25,6 +26,12 @@ RAMP_LONG = 20e-12
 INPUT_RAMP = 50e-12
 SETTLE = 1e-9
 
+# The swing deck of a stage leaves out the free copy, which the check does not use and which made
+# ngspice 45 abort with "timestep too small" for buf_8's output stage. With every port held by a
+# source the rest settles within picoseconds, so the deck runs a tenth of the settle time and gave
+# buf_8's first stage the same charges to four digits.
+STAGE_SETTLE = 0.1e-9
+
 # A step or stop time that divides the waveform's segments evenly can make ngspice 45 abort with
 # "timestep too small" or loop, so both are kept off round multiples
 STEP = 0.927051e-13
@@ -35,6 +42,102 @@ class CapsError(RuntimeError):
     pass
 
 
+# Stage states
+# A key is output.moving.static, each static input named when high and with an n when low (Y.B1.nA1_A2)
+@dataclass(frozen=True)
+class StageState:
+    stage: Stage
+    moving: str
+    static: tuple = ()
+    arcs: tuple = field(default=(), compare=False)
+
+    @property
+    def cell(self):
+        return self.stage.cell
+
+    @property
+    def output(self):
+        return self.stage.output
+
+    @property
+    def levels(self):
+        return dict(self.static)
+
+    @property
+    def key(self):
+        key = f"{self.output}.{self.moving}"
+        if self.static:
+            key += "." + "_".join(net if level else "n" + net for net, level in self.static)
+        return key
+
+    def instance(self, name, input_node, output_node):
+        nets = {self.output: output_node, self.moving: input_node, "VDD": "vdd", "VSS": "vss"}
+        nets.update((net, "vdd" if level else "vss") for net, level in self.static)
+        return f"x{name} " + " ".join(nets[port] for port in self.stage.ports) + f" {self.stage.name}"
+
+
+def stage_states(kit, cell):
+    """The stage states that the arcs of a cell need, and the stages skipped because more than one
+    of their inputs moves, as (arc label, stage output, moving inputs)."""
+    subckt = kit.subckt(cell)
+    stages = subckt.stages()
+    found, skipped = {}, []
+    for arc in characterise.arcs(kit, cell):
+        low = characterise.logic(subckt, {**arc.side, arc.pin: 0})
+        high = characterise.logic(subckt, {**arc.side, arc.pin: 1})
+        for number, stage in enumerate(stages):
+            if None in (low.get(stage.output), high.get(stage.output)):
+                raise CapsError(f"{cell}: {stage.output} floats in the arc {arc.label}")
+            if low[stage.output] == high[stage.output]:
+                continue
+            moving = [net for net in stage.inputs if low.get(net) != high.get(net)]
+            if len(moving) != 1:
+                skipped.append((arc.label, stage.output, tuple(moving)))
+                continue
+
+            # hold the other inputs at the arc's levels
+            static = []
+            for net in stage.inputs:
+                if net == moving[0]:
+                    continue
+                if low.get(net) is None:
+                    raise CapsError(f"{cell}: input {net} of the stage of {stage.output} floats in the arc "
+                                    f"{arc.label}")
+                static.append((net, low[net]))
+            state = StageState(stage, moving[0], tuple(static))
+            found.setdefault((number, state), []).append(arc.label)
+
+    # order by stage, then by the first arc that needs the state
+    ordered = sorted(found, key=lambda item: item[0])
+    return [StageState(state.stage, state.moving, state.static, tuple(found[number, state]))
+            for number, state in ordered], skipped
+
+
+def stage_keys(kit, cell):
+    """Every stage state whose plane the caps stage writes for a cell, with its key."""
+    return stage_states(kit, cell)[0]
+
+
+def sole_state(kit, cell):
+    """The state of a cell of one stage and one input, whose files also go by the cell's name alone,
+    or None."""
+    subckt = kit.subckt(cell)
+    if len(subckt.stages()) != 1 or len(subckt.inputs()) != 1:
+        return None
+    states = stage_keys(kit, cell)
+    return states[0] if len(states) == 1 else None
+
+
+def _state(kit, target):
+    if isinstance(target, StageState):
+        return target
+    state = sole_state(kit, target)
+    if state is None:
+        keys = ", ".join(s.key for s in stage_keys(kit, target))
+        raise CapsError(f"{target} has more than one stage or input, give a stage state ({keys})")
+    return state
+
+
 def _instance(subckt, name, input_node, output_node):
     inputs, outputs = subckt.inputs(), subckt.outputs()
     if len(inputs) != 1 or len(outputs) != 1:
@@ -43,32 +146,42 @@ def _instance(subckt, name, input_node, output_node):
     return f"x{name} " + " ".join(nets[p] for p in subckt.ports) + f" {subckt.name}"
 
 
-def _windows():
+def _windows(settle=SETTLE):
     """Start times of the input edges and of the four output ramps."""
-    t = SETTLE
+    t = settle
     edges = []
     for ramp in (RAMP_SHORT, RAMP_SHORT, RAMP_LONG, RAMP_LONG):
         edges.append((t, ramp))
-        t += ramp + SETTLE
+        t += ramp + settle
     return edges, t
 
 
-def deck(kit, corner, cell):
-    subckt = kit.subckt(cell)
+def deck(kit, corner, target):
+    """The charge deck of a one-input cell (by name), or the swing deck of a stage state."""
+    # charge.sp includes the cell netlist only, so a stage's own subcircuit takes the free copy's place
+    stage = isinstance(target, StageState)
+    if stage:
+        instance, free, settle = target.instance, target.stage.text(), STAGE_SETTLE
+    else:
+        subckt = kit.subckt(target)
+
+        def instance(name, input_node, output_node):
+            return _instance(subckt, name, input_node, output_node)
+        free, settle = instance("free", "inf", "outf"), SETTLE
     vdd = corner.vdd
-    edges, stop = _windows()
+    edges, stop = _windows(settle)
     output_wave = ["0 0"]
     level = 0.0
     for start, ramp in edges:
-        target = vdd if level == 0.0 else 0.0
-        output_wave += [f"{start:.6g} {level:g}", f"{start + ramp:.6g} {target:g}"]
-        level = target
-    input_wave = ["0 0", f"{SETTLE:.6g} 0", f"{SETTLE + INPUT_RAMP:.6g} {vdd:g}",
-                  f"{2 * SETTLE + INPUT_RAMP:.6g} {vdd:g}", f"{2 * SETTLE + 2 * INPUT_RAMP:.6g} 0"]
+        rail = vdd if level == 0.0 else 0.0
+        output_wave += [f"{start:.6g} {level:g}", f"{start + ramp:.6g} {rail:g}"]
+        level = rail
+    input_wave = ["0 0", f"{settle:.6g} 0", f"{settle + INPUT_RAMP:.6g} {vdd:g}",
+                  f"{2 * settle + INPUT_RAMP:.6g} {vdd:g}", f"{2 * settle + 2 * INPUT_RAMP:.6g} 0"]
     measures = []
-    pin_windows = [("pin_rise", 0.5 * SETTLE, 1.5 * SETTLE + INPUT_RAMP),
-                   ("pin_fall", 1.5 * SETTLE + INPUT_RAMP, 2.5 * SETTLE + 2 * INPUT_RAMP)]
-    for name, start, end in pin_windows:
+    pin_windows = [("pin_rise", 0.5 * settle, 1.5 * settle + INPUT_RAMP),
+                   ("pin_fall", 1.5 * settle + INPUT_RAMP, 2.5 * settle + 2 * INPUT_RAMP)]
+    for name, start, end in pin_windows if not stage else ():
         measures.append(f"meas tran {name} integ i(vinf) from={start:.6g} to={end:.6g}")
     for index, (start, ramp) in enumerate(edges):
         begin, end = start, start + ramp
@@ -79,16 +192,17 @@ def deck(kit, corner, cell):
     measures += [f'echo "RESULT {name} $&{name}"' for name in names]
     text = spice.fill(spice.template("charge.sp"), section=corner.section, temp=corner.temp, vdd=vdd,
                       input_wave=" ".join(input_wave), output_wave=" ".join(output_wave),
-                      instance_free=_instance(subckt, "free", "inf", "outf"),
-                      instance_low=_instance(subckt, "low", "inl", "outl"),
-                      instance_high=_instance(subckt, "high", "inh", "outh"),
+                      instance_free=free,
+                      instance_low=instance("low", "inl", "outl"),
+                      instance_high=instance("high", "inh", "outh"),
                       step=f"{STEP:.6g}", stop=f"{stop + STOP_OFFSET * STEP:.9g}",
                       measures="\n".join(measures))
     return text, names
 
 
-def charges(kit, corner, cell, run_dir):
-    text, names = deck(kit, corner, cell)
+def charges(kit, corner, target, run_dir):
+    run_dir = Path(run_dir)
+    text, names = deck(kit, corner, target)
     stdout = spice.run(kit, text, run_dir, "charge.sp")
     values = {row[0]: row[1] for row in spice.results(stdout, run_dir / "charge.sp", names)}
     return values
@@ -100,6 +214,24 @@ def capacitances(values, vdd):
     caps["cin_rise"] = -values["pin_rise"] / vdd
     caps["cin_fall"] = values["pin_fall"] / vdd
     caps["cin"] = 0.5 * (caps["cin_rise"] + caps["cin_fall"])
+    caps.update(swing_capacitances(values, vdd))
+    caps["cgd"] = 0.5 * (caps["cgd_in_low"] + caps["cgd_in_high"])
+    # output falls with the input high and rises with it low; the coupling is counted in C_GD
+    caps["co_fall"] = caps["cout_fall_in_high"] - caps["cgd"]
+    caps["co_rise"] = caps["cout_rise_in_low"] - caps["cgd"]
+    _positive(caps)
+    return caps
+
+
+def _positive(caps):
+    for name, value in caps.items():
+        if not value > 0:
+            raise CapsError(f"capacitance {name} = {value:g} F is not positive")
+
+
+def swing_capacitances(values, vdd):
+    """Output and gate-to-drain capacitances in farads over the output swing at each input rail."""
+    caps = {}
     # output ramps 0 and 2 rise, 1 and 3 fall; the short pair first
     for state, level in (("l", "low"), ("h", "high")):
         cgd = [(-1) ** index * values[f"qin{state}{index}"] / vdd for index in range(4)]
@@ -110,13 +242,6 @@ def capacitances(values, vdd):
             q_long = sign * values[f"qout{state}{long_}"]
             state_charge = (RAMP_LONG * q_short - RAMP_SHORT * q_long) / (RAMP_LONG - RAMP_SHORT)
             caps[f"cout_{edge}_in_{level}"] = state_charge / vdd
-    caps["cgd"] = 0.5 * (caps["cgd_in_low"] + caps["cgd_in_high"])
-    # output falls with the input high and rises with it low; the coupling is counted in C_GD
-    caps["co_fall"] = caps["cout_fall_in_high"] - caps["cgd"]
-    caps["co_rise"] = caps["cout_rise_in_low"] - caps["cgd"]
-    for name, value in caps.items():
-        if not value > 0:
-            raise CapsError(f"capacitance {name} = {value:g} F is not positive")
     return caps
 
 
@@ -130,6 +255,18 @@ BEND_LIMIT = 1e-3
 # frequency. A real part that grows with frequency leaks into that change (0.4 % at 1 to 2 GHz
 # for inv_2), so low frequencies are used and the deck prints 16 digits to keep the change resolved.
 FREQUENCIES = (1e6, 1.5e6, 2e6)
+
+# An internal net of a stack that hangs from a channel in weak inversion settles over microseconds,
+# which moved C_OI of nand3_1 by up to 60 % at 1 MHz and failed the line check. Stages with internal
+# nets are measured at 100 to 200 Hz, within 0.2 % of 10 Hz. At 100 Hz rounding costs C_IO of inv_2
+# 1e-4, so stages without internal nets stay at 1 MHz.
+STACK_FREQUENCIES = (100.0, 150.0, 200.0)
+
+
+def frequencies(state):
+    return STACK_FREQUENCIES if state.stage.internal else FREQUENCIES
+
+
 ENTRIES = ("coo", "coi", "cio", "cii")
 PLANE_COLUMNS = ("vin_v", "vout_v") + tuple(f"{name}_ff" for name in ENTRIES)
 
@@ -193,8 +330,8 @@ def sweep_layout(vdd, copies):
     return levels[starts], starts, span, levels
 
 
-def plane_deck(kit, corner, cell, axis_in, axis_out, sweep=False, rows="rows.dat", table="current.dat"):
-    subckt = kit.subckt(cell)
+def plane_deck(kit, corner, target, axis_in, axis_out, sweep=False, rows="rows.dat", table="current.dat"):
+    state = _state(kit, target)
     low, high = output_range(corner.vdd)
     offsets, _, span, levels = sweep_layout(corner.vdd, axis_in.size)
     step_in = levels[1] - levels[0]
@@ -202,19 +339,20 @@ def plane_deck(kit, corner, cell, axis_in, axis_out, sweep=False, rows="rows.dat
     stages = []
     for k, level in enumerate(axis_in):
         stages += [f"vin{k} in{k} i dc {level:.12g}", f"vout{k} out{k} o dc 0",
-                   _instance(subckt, str(k), f"in{k}", f"out{k}")]
+                   state.instance(str(k), f"in{k}", f"out{k}")]
     copies = range(axis_in.size)
+    used = frequencies(state)
     return spice.fill(spice.template("cap_plane.sp"), section=corner.section, temp=corner.temp, vdd=corner.vdd,
-                      stages="\n".join(stages), copies=axis_in.size, out_axis=_compose(axis_out),
-                      sweep_levels=_compose(offsets), frequency_count=len(FREQUENCIES),
-                      frequency_low=f"{FREQUENCIES[0]:g}", frequency_high=f"{FREQUENCIES[-1]:g}", rows=rows,
+                      subckt=state.stage.text(), stages="\n".join(stages), copies=axis_in.size,
+                      out_axis=_compose(axis_out), sweep_levels=_compose(offsets), frequency_count=len(used),
+                      frequency_low=f"{used[0]:g}", frequency_high=f"{used[-1]:g}", rows=rows,
                       ports=" ".join(f"i(vout{k}) i(vin{k})" for k in copies),
                       sweep=int(sweep), table=table, out_low=f"{low:.12g}", out_high=f"{high:.12g}",
                       sweep_out_step=f"{step_out:.12g}", sweep_span=f"{(span - 1) * step_in:.12g}",
                       sweep_in_step=f"{step_in:.12g}", currents=" ".join(f"i(vout{k})" for k in copies))
 
 
-def _read_rows(path, deck, runs, copies):
+def _read_rows(path, deck, runs, copies, expected=FREQUENCIES):
     """Port currents of the AC runs, a line per frequency holding (frequency, real, imaginary) per port."""
     if not path.exists():
         raise CapsError(f"{deck}: row table {path} not written")
@@ -225,19 +363,19 @@ def _read_rows(path, deck, runs, copies):
         data = np.array(lines, dtype=float).reshape(runs, 2 * copies, 3)
     except ValueError:
         raise CapsError(f"{path}: non-numeric entry ({deck})") from None
-    frequencies = np.resize(FREQUENCIES, runs)[:, None]
-    if np.any(np.abs(data[:, :, 0] - frequencies) > 1e-6 * frequencies):
-        raise CapsError(f"{path}: lines are not at {', '.join(f'{f:g}' for f in FREQUENCIES)} Hz in turn ({deck})")
+    column = np.resize(expected, runs)[:, None]
+    if np.any(np.abs(data[:, :, 0] - column) > 1e-6 * column):
+        raise CapsError(f"{path}: lines are not at {', '.join(f'{f:g}' for f in expected)} Hz in turn ({deck})")
     return data[:, :, 1] + 1j * data[:, :, 2]
 
 
-def _run_plane(kit, corner, cell, run_dir, name, axis_in, axis_out, sweep):
+def _run_plane(kit, corner, state, run_dir, name, axis_in, axis_out, sweep):
     run_dir.mkdir(parents=True, exist_ok=True)
     rows = Path(name).stem + ".rows.dat"
     # remove the tables of an earlier run, because the deck appends to its row table
     for stale in (rows, "current.dat") if sweep else (rows,):
         (run_dir / stale).unlink(missing_ok=True)
-    text = plane_deck(kit, corner, cell, axis_in, axis_out, sweep, rows=rows)
+    text = plane_deck(kit, corner, state, axis_in, axis_out, sweep, rows=rows)
     started = time.perf_counter()
     stdout = spice.run(kit, text, run_dir, name)
     seconds = time.perf_counter() - started
@@ -252,9 +390,10 @@ def _run_plane(kit, corner, cell, run_dir, name, axis_in, axis_out, sweep):
 
     # The change of a source current with omega is -j C for the output drive and C for the input
     # drive, which is in quadrature. Each copy's output port comes first.
-    currents = _read_rows(run_dir / rows, deck, len(FREQUENCIES) * axis_out.size, axis_in.size)
-    low, middle, high = (currents[k::len(FREQUENCIES)] for k in range(len(FREQUENCIES)))
-    slope = (high - low) / (2 * math.pi * (FREQUENCIES[-1] - FREQUENCIES[0]))
+    used = frequencies(state)
+    currents = _read_rows(run_dir / rows, deck, len(used) * axis_out.size, axis_in.size, used)
+    low, middle, high = (currents[k::len(used)] for k in range(len(used)))
+    slope = (high - low) / (2 * math.pi * (used[-1] - used[0]))
 
     # The currents must lie on a line over frequency, as they do for quasi-static devices
     bend = np.abs(middle - 0.5 * (low + high)) / np.abs(high - low)
@@ -289,14 +428,15 @@ def _read_current(run_dir, stdout, corner, copies):
     return Plane(axis_in, axis_out, current, name="current")
 
 
-def measure_plane(kit, corner, cell, run_dir):
-    """Capacitance plane, DC current plane and the ngspice seconds of one stage."""
+def measure_plane(kit, corner, target, run_dir):
+    """Capacitance plane, DC current plane and the ngspice seconds of one stage state."""
+    state = _state(kit, target)
     run_dir = Path(run_dir)
     low, high = output_range(corner.vdd)
     axis_in, axis_out = axis(0.0, corner.vdd, PLANE_STEP), axis(low, high, PLANE_STEP)
 
     # coarse grid and current sweep
-    tables, stdout, seconds = _run_plane(kit, corner, cell, run_dir, "cap_plane.sp", axis_in, axis_out, sweep=True)
+    tables, stdout, seconds = _run_plane(kit, corner, state, run_dir, "cap_plane.sp", axis_in, axis_out, sweep=True)
     current = _read_current(run_dir, stdout, corner, axis_in.size)
 
     # The steep intervals are split in a second session. It measures the whole refined grid,
@@ -304,7 +444,7 @@ def measure_plane(kit, corner, cell, run_dir):
     new_in, new_out = split_points(axis_in, axis_out, tables)
     if new_in.size or new_out.size:
         axis_in, axis_out = np.union1d(axis_in, new_in), np.union1d(axis_out, new_out)
-        tables, _, extra = _run_plane(kit, corner, cell, run_dir, "cap_plane_split.sp", axis_in, axis_out,
+        tables, _, extra = _run_plane(kit, corner, state, run_dir, "cap_plane_split.sp", axis_in, axis_out,
                                       sweep=False)
         seconds += extra
 
@@ -314,12 +454,31 @@ def measure_plane(kit, corner, cell, run_dir):
 
 
 # plane files
-def plane_path(build, corner, cell):
-    return Path(build) / "cap" / corner / f"{cell}.plane.csv"
+# A stage state's files carry its key. The plane of a cell of one stage and one input is written
+# under the cell's name as well, which the loaders read when they are given no key.
+def _stem(cell, stage):
+    key = getattr(stage, "key", stage)
+    return f"{cell}.{key}" if key else cell
 
 
-def current_path(build, corner, cell):
-    return Path(build) / "cap" / corner / f"{cell}.current.npz"
+def plane_path(build, corner, cell, stage=None):
+    return Path(build) / "cap" / corner / f"{_stem(cell, stage)}.plane.csv"
+
+
+def current_path(build, corner, cell, stage=None):
+    return Path(build) / "cap" / corner / f"{_stem(cell, stage)}.current.npz"
+
+
+def _not_found(kind, path, corner, cell, stage):
+    command = f"run python -m plumbdelay caps --corner {corner} --cell {cell}"
+    if stage is None:
+        return CapsError(f"{kind} file {path} not found; {command}")
+
+    # list the keys written for the cell
+    suffix = path.name[len(_stem(cell, stage)):]
+    written = sorted(found.name[len(cell) + 1:-len(suffix)] for found in path.parent.glob(f"{cell}.*{suffix}"))
+    present = f" (present: {', '.join(written)})" if written else ""
+    return CapsError(f"{kind} file {path} not found, no key {stage} for {cell}{present}; {command}")
 
 
 def write_plane(path, plane):
@@ -348,11 +507,13 @@ def _check_range(path, table, vdd):
                         f"and {low:g} to {high:g} V")
 
 
-def load_plane(corner, cell, build=BUILD, vdd=None):
-    """Capacitance plane in farads over (V_IN, V_O); a missing, garbled or short file raises an error naming it."""
-    path = plane_path(build, corner, cell)
+def load_plane(corner, cell, build=BUILD, vdd=None, stage=None):
+    """Capacitance plane in farads over (V_IN, V_O) of a stage state given by its key, or with no key of
+    a cell of one stage and one input; a missing, garbled or short file raises an error naming it."""
+    stage = getattr(stage, "key", stage)
+    path = plane_path(build, corner, cell, stage)
     if not path.exists():
-        raise CapsError(f"plane file {path} not found; run python -m plumbdelay caps --corner {corner}")
+        raise _not_found("plane", path, corner, cell, stage)
     vdd = _supply(corner, vdd)
 
     # read every point once
@@ -386,11 +547,13 @@ def load_plane(corner, cell, build=BUILD, vdd=None):
     return StagePlane(vdd, *tables)
 
 
-def load_current(corner, cell, build=BUILD, vdd=None):
-    """DC current into the output in amperes over (V_IN, V_O), positive when it charges the output."""
-    path = current_path(build, corner, cell)
+def load_current(corner, cell, build=BUILD, vdd=None, stage=None):
+    """DC current into the output in amperes over (V_IN, V_O), positive when it charges the output, of a
+    stage state given by its key, or with no key of a cell of one stage and one input."""
+    stage = getattr(stage, "key", stage)
+    path = current_path(build, corner, cell, stage)
     if not path.exists():
-        raise CapsError(f"current file {path} not found; run python -m plumbdelay caps --corner {corner}")
+        raise _not_found("current", path, corner, cell, stage)
     vdd = _supply(corner, vdd)
     try:
         with np.load(path) as data:
@@ -468,44 +631,102 @@ def write_checks(path, rows):
 
 
 # stage
+# The swing check covers stages without internal nets only. In the plane an internal net of a stack
+# follows the output at its DC level, but in a 10 or 20 ps ramp a net behind an off or weakly
+# conducting channel stays behind. At tt the two differed by up to 8.5 % for nand3_1's top input
+# and by up to 150 % across the stack states.
+def checked(state):
+    return not state.stage.internal
+
+
+def _write_caps(path, caps):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["quantity", "value_ff"])
+        for name, value in caps.items():
+            writer.writerow([name, f"{value * 1e15:.6g}"])
+
+
 def caps_corner(kit, corner_name, cells=CELLS, build=BUILD):
     corner = kit.corner(corner_name)
     build = Path(build)
+    totals = {"planes": 0.0, "swing": 0.0}
     for cell in cells:
         run_dir = build / "run" / "caps" / corner.name / cell
-        caps = capacitances(charges(kit, corner, cell, run_dir), corner.vdd)
-        out = build / "cap" / corner.name / f"{cell}.csv"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        with out.open("w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["quantity", "value_ff"])
-            for name, value in caps.items():
-                writer.writerow([name, f"{value * 1e15:.6g}"])
-        print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in caps.items()),
+        states, skipped = stage_states(kit, cell)
+        sole = sole_state(kit, cell)
+
+        # pin capacitance by charge over swing, one-input cells only
+        pin = None
+        if len(kit.subckt(cell).inputs()) == 1:
+            started = time.perf_counter()
+            pin = capacitances(charges(kit, corner, cell, run_dir), corner.vdd)
+            _write_caps(build / "cap" / corner.name / f"{cell}.csv", pin)
+            print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in pin.items())
+                  + f", ngspice {time.perf_counter() - started:.2f} s", flush=True)
+        for label, output, moving in skipped:
+            print(f"caps {corner.name} {cell}: no plane for {output} in the arc {label}, where "
+                  f"{' and '.join(moving)} move together", flush=True)
+
+        seconds = 0.0
+        for state in states:
+            label = cell if state == sole else f"{cell} {state.key}"
+            plane, current, spent = measure_plane(kit, corner, state, run_dir / state.key)
+            seconds += spent
+            ranges = ", ".join(f"{name} {getattr(plane, name).values.min() * 1e15:.3f} to "
+                               f"{getattr(plane, name).values.max() * 1e15:.3f} fF" for name in ENTRIES)
+            print(f"caps {corner.name} {label}: plane of {plane.coo.values.size} points "
+                  f"({plane.coo.axis_1.size} by {plane.coo.axis_2.size}), {ranges}, ngspice {spent:.2f} s",
+                  flush=True)
+            files = [plane_path(build, corner.name, cell, state), current_path(build, corner.name, cell, state)]
+            if state == sole:
+                files += [plane_path(build, corner.name, cell), current_path(build, corner.name, cell)]
+
+            # Remove the files of an earlier run when the check fails, so that no later stage reads a
+            # plane that disagrees with the charge over swing
+            if checked(state):
+                try:
+                    totals["swing"] += _check_state(kit, corner, state, plane, pin if state == sole else None,
+                                                    build, run_dir / state.key, label)
+                except CapsError as error:
+                    for path in files:
+                        path.unlink(missing_ok=True)
+                    raise CapsError(f"{corner.name} {label}: {error}") from None
+
+            # write the state's files, and the cell's own for a cell of one stage and one input
+            files[0].parent.mkdir(parents=True, exist_ok=True)
+            write_plane(files[0], plane)
+            write_current(files[1], current)
+            if state == sole:
+                shutil.copyfile(files[0], files[2])
+                shutil.copyfile(files[1], files[3])
+        print(f"caps {corner.name} {cell}: {len(states)} stage states, ngspice {seconds:.2f} s for the planes",
               flush=True)
+        totals["planes"] += seconds
+    print(f"caps {corner.name}: ngspice {totals['planes']:.2f} s for the planes, {totals['swing']:.2f} s for the "
+          f"swing checks of stages", flush=True)
 
-        # measure the planes and hold them against the swing
-        plane, current, seconds = measure_plane(kit, corner, cell, run_dir)
-        ranges = ", ".join(f"{name} {getattr(plane, name).values.min() * 1e15:.3f} to "
-                           f"{getattr(plane, name).values.max() * 1e15:.3f} fF" for name in ENTRIES)
-        print(f"caps {corner.name} {cell}: plane of {plane.coo.values.size} points "
-              f"({plane.coo.axis_1.size} by {plane.coo.axis_2.size}), {ranges}, ngspice {seconds:.2f} s", flush=True)
-        rows = swing_checks(plane, caps, corner.vdd)
-        write_checks(build / "report" / f"caps_check_{corner.name}_{cell}.csv", rows)
-        for quantity, from_plane, from_swing, difference in rows:
-            print(f"caps {corner.name} {cell}: {quantity} plane {from_plane:.4f} fF, swing {from_swing:.4f} fF, "
-                  f"{difference:+.2f} %", flush=True)
 
-        # Remove the files of an earlier run when the check fails, so that no later stage reads a
-        # plane that disagrees with the pin capacitances
-        try:
-            check_swing(rows)
-        except CapsError as error:
-            plane_path(build, corner.name, cell).unlink(missing_ok=True)
-            current_path(build, corner.name, cell).unlink(missing_ok=True)
-            raise CapsError(f"{corner.name} {cell}: {error}") from None
-        write_plane(plane_path(build, corner.name, cell), plane)
-        write_current(current_path(build, corner.name, cell), current)
+def _check_state(kit, corner, state, plane, pin, build, run_dir, label):
+    """Hold a plane against the charge over swing of its stage; the cell's own charges serve a cell of
+    one stage and one input. Returns the seconds of the stage's own swing deck."""
+    seconds = 0.0
+    swing = pin
+    if swing is None:
+        started = time.perf_counter()
+        swing = swing_capacitances(charges(kit, corner, state, run_dir), corner.vdd)
+        _positive(swing)
+        seconds = time.perf_counter() - started
+        print(f"caps {corner.name} {label}: charge over swing, ngspice {seconds:.2f} s", flush=True)
+    rows = swing_checks(plane, swing, corner.vdd)
+    name = label.replace(" ", ".")
+    write_checks(build / "report" / f"caps_check_{corner.name}_{name}.csv", rows)
+    for quantity, from_plane, from_swing, difference in rows:
+        print(f"caps {corner.name} {label}: {quantity} plane {from_plane:.4f} fF, swing {from_swing:.4f} fF, "
+              f"{difference:+.2f} %", flush=True)
+    check_swing(rows)
+    return seconds
 
 
 def load(corner, cell, build=BUILD):
@@ -536,7 +757,7 @@ def main(argv):
         kit = Kit()
         for corner in args.corner or ["tt"]:
             caps_corner(kit, corner, tuple(args.cell or CELLS), args.build)
-    except (CapsError, KitError, NetlistError, spice.SpiceError) as error:
+    except (CapsError, KitError, NetlistError, characterise.CharError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ STAGES = {
     "fit": ("plumbdelay.devices", "n-th power law fits from DC sweeps"),
     "playback": ("plumbdelay.playback", "fitted laws played back as B sources against the transistors"),
     "caps": ("plumbdelay.caps", "charge over swing and the two-port capacitance planes"),
+    "solve": ("plumbdelay.gate", "the solver against ngspice at the gate's points"),
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
@@ -15,6 +16,7 @@ STAGES = {
     "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),
+    "bench": ("plumbdelay.bench", "solver speed, ngspice time of a gate point and of the caps stage"),
 }
 
 

@@ -235,3 +235,144 @@ def settle_time(node, loads, start, level, rising):
     if np.any(np.sign(current) != (-1.0 if rising else 1.0)):
         raise SolverError("the output current does not drive the output towards its final rail")
     return half * np.sum(_WEIGHTS[None, :] * capacitance / current, axis=1)
+
+
+# delay and slew by the Liberty header
+def measure(node, load, slew, header, input_edge):
+    """Delay and output slew in seconds of one point by the reference integration.
+
+    slew is the input's table slew in seconds; the ramp runs rail to rail.
+    """
+    rising = input_edge == "rise"
+    output_edge = "fall" if rising else "rise"
+    vdd = node.vdd
+    ramp = slew * header.derate / header.slew_span(input_edge)
+    low, high = (share * vdd for share in header.slew_levels(output_edge))
+    middle = header.delay_threshold[output_edge] * vdd
+    times = transient(node, load, ramp, rising, [low, middle, high])
+    input_share = header.delay_threshold["in_rise"] if rising else 1.0 - header.delay_threshold["in_fall"]
+    return times[middle] - input_share * ramp, abs(times[high] - times[low]) / header.derate
+
+
+# stage chains
+@dataclass(frozen=True)
+class ChainStage:
+    """One stage of a chain: its moving input net, its output net, its current and its two-port planes."""
+    input: str
+    output: str
+    current: object  # (vin, vout) -> A into the output
+    plane: object    # coo, coi, cio, cii over (vin, vout)
+
+
+class Chain:
+    """Stages in signal order from the ramp input "in" to the last stage's output, as coupled nodes.
+
+    The charge on a node is the output charge of the stage that drives it plus the input charge of
+    every stage it drives, so the capacitance matrix couples each node to its neighbours.
+    """
+
+    def __init__(self, vdd, stages):
+        self.vdd = vdd
+        self.stages = list(stages)
+        self.nodes = [stage.output for stage in self.stages]
+        known = {"in", *self.nodes}
+        for stage in self.stages:
+            if stage.input not in known:
+                raise SolverError(f"stage driving {stage.output} has input {stage.input}, which no stage drives")
+        if len(set(self.nodes)) != len(self.nodes):
+            raise SolverError("two stages drive one node")
+        self.index = {node: number for number, node in enumerate(self.nodes)}
+
+        # every static CMOS stage inverts, so the last node follows the ramp through an even path
+        depth, net = 0, self.nodes[-1]
+        while net != "in":
+            net = self.stages[self.index[net]].input
+            depth += 1
+        self.inverting = depth % 2 == 1
+
+    def _voltage(self, vin, volts, net):
+        return vin if net == "in" else volts[self.index[net]]
+
+    def slopes(self, vin, rate, volts, load):
+        """dV/dt of every node for input level vin moving at rate, with the load on the last node."""
+        count = len(self.nodes)
+        matrix = np.zeros((count, count))
+        forcing = np.zeros(count)
+        for stage in self.stages:
+            source = self._voltage(vin, volts, stage.input)
+            out = self.index[stage.output]
+            plane = stage.plane
+            forcing[out] += float(stage.current(source, volts[out]))
+            matrix[out, out] += float(plane.coo(source, volts[out]))
+            if stage.input == "in":
+                forcing[out] -= float(plane.coi(source, volts[out])) * rate
+            else:
+                driving = self.index[stage.input]
+                matrix[out, driving] += float(plane.coi(source, volts[out]))
+                matrix[driving, driving] += float(plane.cii(source, volts[out]))
+                matrix[driving, out] += float(plane.cio(source, volts[out]))
+        matrix[-1, -1] += load
+        return np.linalg.solve(matrix, forcing)
+
+    def start(self, vin):
+        """DC levels of every node for a static input, stage by stage in signal order."""
+        volts = np.zeros(len(self.nodes))
+        for stage in self.stages:
+            source = self._voltage(vin, volts, stage.input)
+            node = Node(self.vdd, stage.current, stage.plane.coo, stage.plane.coi)
+            volts[self.index[stage.output]] = node.start(source)
+        return volts
+
+
+def chain_transient(chain, load, ramp, rising, levels):
+    """Times (s) at which the chain's last node first crosses each level, by an implicit solve_ivp."""
+    vdd = chain.vdd
+    rate = vdd / ramp if rising else -vdd / ramp
+    start = chain.start(0.0 if rising else vdd)
+    direction = -1.0 if rising == chain.inverting else 1.0
+
+    def during(t, y):
+        return chain.slopes(float(input_level(vdd, t, ramp, rising)), rate, y, load)
+
+    def after(t, y):
+        return chain.slopes(vdd if rising else 0.0, 0.0, y, load)
+
+    events = []
+    farthest = max(levels) if direction > 0 else min(levels)
+    for level in levels:
+        def crossed(t, y, level=level):
+            return y[-1] - level
+        crossed.direction = direction
+        crossed.terminal = level == farthest
+        events.append(crossed)
+
+    first = solve_ivp(during, (0.0, ramp), start, method="Radau", rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL,
+                      max_step=ramp / REFERENCE_STEP_FRACTION, events=events)
+    if first.status < 0:
+        raise SolverError(f"ramp integration failed: {first.message}")
+    times = {level: float(hits[0]) for level, hits in zip(levels, first.t_events) if hits.size}
+    if len(times) < len(levels):
+        second = solve_ivp(after, (ramp, ramp + AFTER_RAMP), first.y[:, -1], method="Radau",
+                           rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL, events=events)
+        if second.status < 0:
+            raise SolverError(f"integration after the ramp failed: {second.message}")
+        for level, hits in zip(levels, second.t_events):
+            if level not in times and hits.size:
+                times[level] = float(hits[0])
+    missing = [level for level in levels if level not in times]
+    if missing:
+        raise SolverError(f"the output never crossed {', '.join(f'{v:.4g} V' for v in missing)}")
+    return times, direction > 0
+
+
+def chain_measure(chain, load, slew, header, input_edge):
+    """Delay and output slew in seconds of a chain, by the Liberty header's thresholds."""
+    rising = input_edge == "rise"
+    vdd = chain.vdd
+    ramp = slew * header.derate / header.slew_span(input_edge)
+    output_edge = "fall" if rising == chain.inverting else "rise"
+    low, high = (share * vdd for share in header.slew_levels(output_edge))
+    middle = header.delay_threshold[output_edge] * vdd
+    times, _ = chain_transient(chain, load, ramp, rising, [low, middle, high])
+    input_share = header.delay_threshold["in_rise"] if rising else 1.0 - header.delay_threshold["in_fall"]
+    return times[middle] - input_share * ramp, abs(times[high] - times[low]) / header.derate

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from plumbdelay import caps
+from plumbdelay import caps, characterise
 from plumbdelay.caps import RAMP_LONG, RAMP_SHORT, SWING_LIMIT_PCT, CapsError, StagePlane
 from plumbdelay.tables import Plane
 
@@ -429,3 +429,163 @@ def test_trajectory_constants_follow_the_edge(along, at_zero, at_vdd):
     assert rise[1] == pytest.approx(2.5 * FF - rise[0], rel=1e-12)
     assert fall[1] == pytest.approx(2.5 * FF - fall[0], rel=1e-12)
     assert (rise[0] > fall[0]) == (at_vdd < at_zero)
+
+
+# stage states
+KEYS = {
+    "sg13g2_inv_2": ["Y.A"],
+    "sg13g2_buf_8": ["net1.A", "X.net1"],
+    "sg13g2_nand3_1": ["Y.A.B_C", "Y.B.A_C", "Y.C.A_B"],
+    "sg13g2_nor2_2": ["Y.A.nB", "Y.B.nA"],
+    "sg13g2_a21oi_1": ["Y.A1.A2_nB1", "Y.A2.A1_nB1", "Y.B1.nA1_nA2", "Y.B1.nA1_A2", "Y.B1.A1_nA2"],
+    "sg13g2_mux2_1": ["Sb.S", "net6.A0.nA1_nS_Sb", "net6.A0.A1_nS_Sb", "net6.A1.nA0_S_nSb", "net6.A1.A0_S_nSb",
+                      "X.net6"],
+}
+CHECKED = {"Y.A", "net1.A", "X.net1", "Sb.S", "X.net6"}
+
+
+@pytest.mark.parametrize("cell", list(KEYS))
+def test_stage_keys_of_the_six_cells(kit, cell):
+    states, skipped = caps.stage_states(kit, cell)
+    for state in states:
+        print(f"{cell} {state.key}: {state.output} moved by {state.moving}, static {state.levels}, "
+              f"arcs {list(state.arcs)}, swing check {caps.checked(state)}")
+    assert [state.key for state in caps.stage_keys(kit, cell)] == KEYS[cell]
+    assert {state.key for state in states if caps.checked(state)} == CHECKED & set(KEYS[cell])
+
+    # each key names its own state, and every static level is a rail
+    for state in states:
+        output, moving, *rest = state.key.split(".")
+        assert (output, moving) == (state.output, state.moving)
+        assert set(state.levels.values()) <= {0, 1}
+        assert set(state.levels) | {state.moving} == set(state.stage.inputs)
+
+    # only mux2_1's S arcs move two inputs of one stage
+    print(f"{cell}: skipped {skipped}")
+    if cell == "sg13g2_mux2_1":
+        assert skipped == [("S to X when !A0&A1", "net6", ("S", "Sb")), ("S to X when A0&!A1", "net6", ("S", "Sb"))]
+    else:
+        assert skipped == []
+
+
+def test_stage_state_levels(kit):
+    nand = {state.key: state for state in caps.stage_keys(kit, "sg13g2_nand3_1")}
+    assert nand["Y.A.B_C"].static == (("B", 1), ("C", 1))
+    mux = {state.key: state for state in caps.stage_keys(kit, "sg13g2_mux2_1")}
+    assert mux["net6.A0.nA1_nS_Sb"].levels == {"A1": 0, "S": 0, "Sb": 1}
+    assert mux["X.net6"].arcs == tuple(arc.label for arc in characterise.arcs(kit, "sg13g2_mux2_1"))
+    assert caps.sole_state(kit, "sg13g2_inv_2").key == "Y.A"
+    assert caps.sole_state(kit, "sg13g2_buf_8") is None
+
+    # a copy of a stage ties its static inputs to the rails
+    line = mux["net6.A0.nA1_nS_Sb"].instance("3", "in3", "out3")
+    print(line)
+    assert line == "x3 out3 in3 vss vss vdd vdd vss sg13g2_mux2_1_net6"
+
+
+def test_inverter_plane_by_the_stage_equals_the_cell(kit, tt_build, monkeypatch, tmp_path):
+    """The stage's own subcircuit gives inv_2 the plane that the kit's cell gave."""
+    state = caps.sole_state(kit, "sg13g2_inv_2")
+    stage_deck = caps.plane_deck
+
+    # build the deck as it was, with the kit's cell in place of the stage
+    def cell_deck(*args, **kwargs):
+        text = stage_deck(*args, **kwargs)
+        assert state.stage.text() in text
+        text = text.replace(state.stage.text(), ".include sg13g2_stdcell.spice\n")
+        return text.replace(f" {state.stage.name}\n", " sg13g2_inv_2\n")
+
+    monkeypatch.setattr(caps, "plane_deck", cell_deck)
+    print("plane of inv_2 at tt with the cell instantiated")
+    plane, current, seconds = caps.measure_plane(kit, kit.corner("tt"), "sg13g2_inv_2", tmp_path / "run")
+    assert "sg13g2_inv_2_Y" not in (tmp_path / "run" / "cap_plane.sp").read_text()
+    caps.write_plane(tmp_path / "cell.plane.csv", plane)
+
+    # the same file and current, by key and by the cell's name
+    for stage in (None, "Y.A"):
+        written = caps.plane_path(tt_build, "tt", "sg13g2_inv_2", stage)
+        print(f"compare {written.name}: {plane.coo.axis_1.size} by {plane.coo.axis_2.size} points, "
+              f"ngspice {seconds:.2f} s")
+        assert written.read_text() == (tmp_path / "cell.plane.csv").read_text()
+        stored = caps.load_current("tt", "sg13g2_inv_2", tt_build, stage=stage)
+        assert np.array_equal(stored.values, current.values)
+
+
+# plane files by key
+def test_load_plane_by_key(cases, tmp_path):
+    path = tmp_path / "cap" / "tt" / "sg13g2_nand3_1.Y.A.B_C.plane.csv"
+    path.parent.mkdir(parents=True)
+    shutil.copyfile(cases / "caps" / "plane_good.csv", path)
+    print(f"plane file {path.name}")
+    plane = caps.load_plane("tt", "sg13g2_nand3_1", tmp_path, vdd=1.2, stage="Y.A.B_C")
+    assert plane.coo(0.6, 0.45) == pytest.approx(2.495 * FF, rel=1e-12)
+
+    # a key that was not written is named with the ones that were
+    for stage in ("Y.B.A_C", "Y.A.nB_C"):
+        with pytest.raises(CapsError) as failure:
+            caps.load_plane("tt", "sg13g2_nand3_1", tmp_path, vdd=1.2, stage=stage)
+        print(failure.value)
+        missing = tmp_path / "cap" / "tt" / f"sg13g2_nand3_1.{stage}.plane.csv"
+        assert str(failure.value).startswith(f"plane file {missing} not found, no key {stage} for sg13g2_nand3_1 "
+                                             f"(present: Y.A.B_C); run python -m plumbdelay caps")
+    with pytest.raises(CapsError, match=re.escape(f"current file {tmp_path / 'cap' / 'tt'}/sg13g2_nand3_1.Y.A.B_C"
+                                                  f".current.npz not found, no key Y.A.B_C")):
+        caps.load_current("tt", "sg13g2_nand3_1", tmp_path, vdd=1.2, stage="Y.A.B_C")
+
+    # without a key only a cell of one stage and one input has a file
+    with pytest.raises(CapsError, match=re.escape(str(tmp_path / "cap" / "tt" / "sg13g2_nand3_1.plane.csv"))):
+        caps.load_plane("tt", "sg13g2_nand3_1", tmp_path, vdd=1.2)
+
+
+# buf_8 at tt, both stages
+@pytest.fixture(scope="module")
+def buffer_build(kit, tmp_path_factory):
+    build = tmp_path_factory.mktemp("caps_buf")
+    print(f"caps stage of sg13g2_buf_8 at tt into {build}")
+    caps.caps_corner(kit, "tt", ("sg13g2_buf_8",), build=build)
+    return build
+
+
+def test_buffer_stage_files(buffer_build):
+    folder = buffer_build / "cap" / "tt"
+    names = sorted(path.name for path in folder.iterdir())
+    print(names)
+    assert names == ["sg13g2_buf_8.X.net1.current.npz", "sg13g2_buf_8.X.net1.plane.csv", "sg13g2_buf_8.csv",
+                     "sg13g2_buf_8.net1.A.current.npz", "sg13g2_buf_8.net1.A.plane.csv"]
+    for key in ("net1.A", "X.net1"):
+        rows = (buffer_build / "report" / f"caps_check_tt_sg13g2_buf_8.{key}.csv").read_text().splitlines()
+        print(f"{key}: " + "; ".join(rows[1:]))
+        assert len(rows) == 7
+        assert all(abs(float(row.split(",")[3])) <= SWING_LIMIT_PCT for row in rows[1:])
+
+
+def test_buffer_output_stage_gate_capacitance_against_process_figures(kit, buffer_build):
+    """C_II of the output stage at the two static points against the gate widths.
+
+    With net1 low and X high the pMOS is inverted and the nMOS is off, and the other way round.
+    The inverted device holds its whole gate (oxide over the effective length and both overlaps),
+    the off device its overlaps only.
+    """
+    plane = caps.load_plane("tt", "sg13g2_buf_8", buffer_build, stage="X.net1")
+    devices = {d.kind: d for d in kit.subckt("sg13g2_buf_8").stages()[1].devices}
+    assert devices["nmos"].w == pytest.approx(5.92e-6) and devices["pmos"].w == pytest.approx(8.96e-6)
+
+    def whole(kind):
+        gate = GATE[kind]
+        return devices[kind].w * (EPS_OX / gate["t_ox"] * gate["l_eff"] + 2 * gate["c_miller"])
+
+    def overlaps(kind):
+        return devices[kind].w * 2 * GATE[kind]["c_miller"]
+
+    total = whole("nmos") + whole("pmos")
+    print(f"buf_8 output stage: hand gate capacitance of both devices {total / FF:.2f} fF")
+    for vin, vout, on, off in ((0.0, plane.vdd, "pmos", "nmos"), (plane.vdd, 0.0, "nmos", "pmos")):
+        measured = plane.cii(vin, vout)
+        hand = whole(on) + overlaps(off)
+        ratio = measured / hand
+        print(f"  net1 {vin:g} V, X {vout:g} V: C_II {measured / FF:.2f} fF, hand {hand / FF:.2f} fF "
+              f"({on} inverted), ratio {ratio:.3f}, {measured / total:.3f} of both whole gates")
+
+        # As for inv_2's pin, the inverted channel sees less than the whole oxide capacitance and the
+        # ratio sits below 1. A factor of 2 either way falls outside.
+        assert 0.65 < ratio < 1.15

@@ -106,3 +106,70 @@ def test_missing_netlist_fails(tmp_path):
     path = tmp_path / "absent.spice"
     with pytest.raises(NetlistError, match=re.escape(str(path))):
         read_subckt(path, "sg13g2_inv_2")
+
+
+# stages
+STAGES = {
+    "sg13g2_inv_2": [("Y", ["XN0", "XP0"], ("A",), ())],
+    "sg13g2_buf_8": [("net1", ["XN0", "XP0"], ("A",), ()), ("X", ["XN1", "XP1"], ("net1",), ())],
+    "sg13g2_nand3_1": [("Y", ["XN0", "XN1", "XN2", "XP0", "XP1", "XP2"], ("A", "B", "C"), ("net2", "net3"))],
+    "sg13g2_nor2_2": [("Y", ["XN0", "XN1", "XP0", "XP1"], ("A", "B"), ("net1",))],
+    "sg13g2_a21oi_1": [("Y", ["XN0", "XN1", "XN2", "XP0", "XP1", "XP2"], ("A1", "A2", "B1"), ("net1", "net2"))],
+    "sg13g2_mux2_1": [("Sb", ["XN0", "XP0"], ("S",), ()),
+                      ("net6", ["XN1", "XN2", "XN3", "XN4", "XP1", "XP2", "XP3", "XP4"], ("A0", "A1", "S", "Sb"),
+                       ("net1", "net3", "net4", "net5")),
+                      ("X", ["XN5", "XP5"], ("net6",), ())],
+}
+
+
+@pytest.mark.parametrize("cell", list(STAGES))
+def test_stages_of_the_six_cells(kit, cell):
+    stages = kit.subckt(cell).stages()
+    for stage in stages:
+        print(f"{cell}: {stage.output} from {', '.join(stage.inputs)} by {', '.join(d.name for d in stage.devices)}, "
+              f"internal {list(stage.internal)}")
+    found = [(s.output, sorted(d.name for d in s.devices), s.inputs, s.internal) for s in stages]
+    assert found == STAGES[cell]
+
+    # every device sits in exactly one stage
+    names = [d.name for s in stages for d in s.devices]
+    assert sorted(names) == sorted(d.name for d in kit.subckt(cell).devices)
+
+
+def test_stage_text_of_the_buffer_input_stage(kit):
+    stage = kit.subckt("sg13g2_buf_8").stages()[0]
+    text = stage.text()
+    print(text, end="")
+
+    # the device lines exactly as the kit netlist writes them
+    lines = kit.netlist.read_text().splitlines()
+    start = lines.index(".subckt sg13g2_buf_8 X A VDD VSS")
+    body = lines[start + 1:lines.index(".ends", start)]
+    expected = [line for line in body if line.split()[0] in ("XN0", "XP0")]
+    assert len(expected) == 2
+    assert text.splitlines() == [".subckt sg13g2_buf_8_net1 net1 A VDD VSS", *expected, ".ends"]
+    assert stage.ports == ("net1", "A", "VDD", "VSS")
+
+
+def test_stage_text_keeps_continued_lines(cases):
+    stages = read_subckt(cases / "netlist" / "stages.spice", "case_buf").stages()
+    print(stages[0].text(), end="")
+    assert [s.output for s in stages] == ["net1", "X"]
+    assert stages[0].text().splitlines()[2:4] == ["XP0 net1 A VDD VDD sg13_lv_pmos w=1.12u", "+ l=130.00n ng=1 m=1"]
+
+
+@pytest.mark.parametrize("cell, problem", [
+    ("case_pass", "the stage of XN0, XP0 must have exactly one output net (a cell port or another stage's gate), "
+                  "found 2 (A, Y)"),
+    ("case_tap", "the stage of XP0, XP1, XN0, XN1 must have exactly one output net (a cell port or another stage's "
+                 "gate), found 2 (T, Y)"),
+    ("case_dangling", "the stage of XN1, XP1 must have exactly one output net (a cell port or another stage's "
+                      "gate), found none"),
+    ("case_loop", "stages Q, nb drive each other's gates"),
+])
+def test_badly_connected_stages_fail(cases, cell, problem):
+    path = cases / "netlist" / "stages.spice"
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, cell).stages()
+    print(caught.value)
+    assert str(caught.value) == f"{path}: {cell}: {problem}"

@@ -64,3 +64,44 @@ def test_output_that_never_crosses_fails():
     node = solver.Node(VDD, lambda vin, vout: G * (VDD - np.asarray(vout)), constant(C_OO), constant(0.0))
     with pytest.raises(solver.SolverError):
         solver.transient(node, LOAD, 10e-12, True, [0.5 * VDD])
+
+
+class ConstantPlane:
+    def __init__(self, coo, coi=0.0, cio=0.0, cii=0.0):
+        self.coo, self.coi, self.cio, self.cii = (constant(value) for value in (coo, coi, cio, cii))
+
+
+@pytest.mark.parametrize("rising, current", [(True, falling_output), (False, rising_output)],
+                         ids=["rising_input", "falling_input"])
+def test_chain_of_one_stage_is_the_node_equation(rising, current):
+    print("chain: one stage gives the same crossings as the single node")
+    plane = ConstantPlane(C_OO, -2.0e-15)
+    node = solver.Node(VDD, current, plane.coo, plane.coi)
+    chain = solver.Chain(VDD, [solver.ChainStage("in", "out", current, plane)])
+    levels = [0.8 * VDD, 0.5 * VDD, 0.2 * VDD]
+    single = solver.transient(node, 10e-15, 50e-12, rising, levels)
+    chained, _ = solver.chain_transient(chain, 10e-15, 50e-12, rising, levels)
+    for level in levels:
+        assert chained[level] == pytest.approx(single[level], rel=1e-6)
+
+
+def test_input_capacitance_of_the_next_stage_loads_the_node():
+    print("chain: a second stage's input capacitance adds to the first stage's node as a load would")
+    levels = [0.5 * VDD]
+    first = solver.ChainStage("in", "mid", falling_output, ConstantPlane(C_OO))
+    extra = 30e-15
+
+    # the second stage holds its output still and only loads mid through C_II
+    held = solver.ChainStage("mid", "out", lambda vin, vout: np.zeros(np.broadcast(vin, vout).shape) - 1e-3 * (
+        np.asarray(vout) - VDD / 2), ConstantPlane(1e-15, 0.0, 0.0, extra))
+    chain = solver.Chain(VDD, [first, held])
+    start = chain.start(0.0)
+    slopes = chain.slopes(VDD, 0.0, start, 0.0)
+    alone = solver.Node(VDD, falling_output, constant(C_OO + extra), constant(0.0))
+    assert slopes[0] == pytest.approx(float(alone.slope(VDD, start[0], 0.0, 0.0)), rel=1e-9)
+
+
+def test_chain_with_an_undriven_input_fails():
+    print("chain: a stage whose input no stage drives is refused")
+    with pytest.raises(solver.SolverError, match="no stage drives"):
+        solver.Chain(VDD, [solver.ChainStage("elsewhere", "out", falling_output, ConstantPlane(C_OO))])

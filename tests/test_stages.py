@@ -19,6 +19,8 @@ STAGES = [
     ("config", ["config", "--check", "{build}/formula.toml", "--build", "{build}"], "build"),
     ("report", ["report", "--corner", "tt", "--build", "{build}"], "build"),
     ("formula", ["formula", "--slew", "0.1", "--load", "0.01", "--build", "{build}"], "build"),
+    ("solve", ["solve", "--corner", "tt", "--build", "{build}"], "build"),
+    ("playback", ["playback", "--corner", "tt", "--build", "{build}"], "build"),
 ]
 
 

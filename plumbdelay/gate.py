@@ -1,0 +1,202 @@
+# Solver gate
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+from plumbdelay import bounds, caps, characterise, devices, solver, spice
+from plumbdelay.cells import NetlistError
+from plumbdelay.kit import ROOT, Kit, KitError
+
+BUILD = ROOT / "build"
+CELL = "sg13g2_inv_2"
+
+# Points of the kit's template, by slew (ns) and load (pF). The corners of the range, the 1 fF
+# column where the output follows the transfer curve, and two points inside. The fits see DC
+# sweeps only, so every transient point is unseen by them.
+POINTS = ((2.5074, 0.001), (1.263, 0.001), (0.6408, 0.001), (0.174, 0.001), (0.0186, 0.001),
+          (0.0186, 0.6), (2.5074, 0.6), (0.6408, 0.078), (0.174, 0.0468))
+
+COLUMNS = ("corner", "slew_ns", "load_pf", "input_edge", "quantity", "ngspice_ns", "solver_law_ns",
+           "solver_table_ns", "error_pct", "error_ps", "allowed_ps", "ok")
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def nodes(kit, corner, cell=CELL, build=BUILD):
+    """The output node of a one-stage cell with the fitted laws, and with ngspice's own DC currents."""
+    pairs = devices.output_pairs(kit, (cell,))
+    if len(pairs) != 1:
+        raise GateError(f"{cell}: the gate takes a one-stage cell, found {len(pairs)} output pairs")
+    pair = pairs[0]
+    laws = devices.load_laws(corner.name, build, "smooth", pair.label)
+    plane = caps.load_plane(corner.name, cell, build, corner.vdd)
+    current = caps.load_current(corner.name, cell, build, corner.vdd)
+    law = solver.Node(corner.vdd, solver.LawCurrent(laws[pair.nmos.label], laws[pair.pmos.label], corner.vdd),
+                      plane.coo, plane.coi)
+    return law, solver.Node(corner.vdd, current, plane.coo, plane.coi)
+
+
+def judge(value, reference, bound):
+    """Error of a value (s) against its reference (s) and whether it is within the bound."""
+    return {"error_pct": 100 * (value - reference) / reference, "error_ps": (value - reference) * 1e12,
+            "allowed_ps": bound.allowed(reference) * 1e12, "ok": not bound.misses(value, reference)}
+
+
+def run_gate(kit, corner, cell=CELL, build=BUILD, points=POINTS, workers=None, log=print):
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    header = kit.header(corner)
+    grid = kit.grid(cell, corner)
+    for slew, load in points:
+        if slew not in grid.slews or load not in grid.loads:
+            raise GateError(f"gate point {slew:g} ns, {load:g} pF is not on the kit's template of {cell}")
+    law, table = nodes(kit, corner, cell, build)
+    arc = characterise.arcs(kit, cell)[0]
+    measured = characterise.simulate(kit, corner, arc, points, log=log)
+    bound = bounds.arc_bound()
+
+    # both nodes at every point and edge, spread over worker processes
+    jobs = [(slew, load, input_edge, output_edge) for slew, load in points
+            for input_edge, output_edge in zip(("rise", "fall"), arc.edges)]
+    with spice.pool(workers) as executor:
+        futures = [[executor.submit(solver.measure, node, load * header.cap_unit, slew * header.time_unit, header,
+                                    input_edge) for node in (law, table)]
+                   for slew, load, input_edge, _ in jobs]
+        results = [[future.result() for future in pair] for pair in futures]
+
+    rows = []
+    for (slew, load, input_edge, output_edge), (with_law, with_table) in zip(jobs, results):
+        spice_values = (measured[(slew, load)][f"cell_{output_edge}"] * header.time_unit,
+                        measured[(slew, load)][f"{output_edge}_transition"] * header.time_unit)
+        for quantity, value, other, reference in zip(("delay", "slew"), with_law, with_table, spice_values):
+            rows.append({"corner": corner.name, "slew_ns": slew, "load_pf": load, "input_edge": input_edge,
+                         "quantity": quantity, "ngspice_ns": reference / header.time_unit,
+                         "solver_law_ns": value / header.time_unit, "solver_table_ns": other / header.time_unit,
+                         **judge(value, reference, bound)})
+        log(f"solve {corner.name} {slew:g} ns {load:g} pF {input_edge} input: delay {with_law[0] * 1e12:.2f} ps "
+            f"(table {with_table[0] * 1e12:.2f}, ngspice {spice_values[0] * 1e12:.2f}), slew "
+            f"{with_law[1] * 1e12:.2f} ps (table {with_table[1] * 1e12:.2f}, ngspice {spice_values[1] * 1e12:.2f})")
+    return rows
+
+
+# chains, reported and not gated
+CHAIN_CELL = "sg13g2_buf_8"
+CHAIN_POINTS = ((0.0186, 0.001), (0.6408, 0.001), (2.5074, 0.001), (0.0186, 2.4), (0.6408, 2.4), (2.5074, 2.4))
+CHAIN_COLUMNS = ("corner", "cell", "slew_ns", "load_pf", "input_edge", "quantity", "ngspice_ns", "solver_law_ns",
+                 "solver_table_ns", "law_error_pct", "table_error_pct")
+
+
+def chain_of(kit, corner, cell, build=BUILD):
+    """The cell's stages in signal order as a chain, once with the fitted laws and once with the DC tables.
+
+    Each stage's laws are those fitted with its own nMOS and pMOS pair.
+    """
+    law_stages, table_stages = [], []
+    first = kit.subckt(cell).inputs()[0]
+    for state in caps.stage_keys(kit, cell):
+        if state.static:
+            raise GateError(f"{cell}: stage {state.key} has static inputs, the chain takes one input per stage")
+        sizes = {d.kind: devices.Size(d.kind, d.w, d.l, d.ng, ()).label for d in state.stage.devices}
+        if len(state.stage.devices) != 2 or set(sizes) != {"nmos", "pmos"}:
+            raise GateError(f"{cell}: stage {state.key} is not one nMOS and one pMOS")
+        pair = f"{sizes['nmos']}+{sizes['pmos']}"
+        laws = devices.load_laws(corner.name, build, "smooth", pair)
+        plane = caps.load_plane(corner.name, cell, build, corner.vdd, stage=state.key)
+        current = caps.load_current(corner.name, cell, build, corner.vdd, stage=state.key)
+        source = "in" if state.moving == first else state.moving
+        law_stages.append(solver.ChainStage(source, state.output,
+                                            solver.LawCurrent(laws[sizes["nmos"]], laws[sizes["pmos"]], corner.vdd),
+                                            plane))
+        table_stages.append(solver.ChainStage(source, state.output, current, plane))
+    return solver.Chain(corner.vdd, law_stages), solver.Chain(corner.vdd, table_stages)
+
+
+def run_chain(kit, corner, cell=CHAIN_CELL, build=BUILD, points=CHAIN_POINTS, workers=None, log=print):
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    header = kit.header(corner)
+    law, table = chain_of(kit, corner, cell, build)
+    arc = characterise.arcs(kit, cell)[0]
+    measured = characterise.simulate(kit, corner, arc, points, log=log)
+    jobs = [(slew, load, input_edge, output_edge) for slew, load in points
+            for input_edge, output_edge in zip(("rise", "fall"), arc.edges)]
+    with spice.pool(workers) as executor:
+        futures = [[executor.submit(solver.chain_measure, chain, load * header.cap_unit, slew * header.time_unit,
+                                    header, input_edge) for chain in (law, table)]
+                   for slew, load, input_edge, _ in jobs]
+        results = [[future.result() for future in pair] for pair in futures]
+    rows = []
+    for (slew, load, input_edge, output_edge), (with_law, with_table) in zip(jobs, results):
+        references = (measured[(slew, load)][f"cell_{output_edge}"], measured[(slew, load)][f"{output_edge}_transition"])
+        for quantity, value, other, reference in zip(("delay", "slew"), with_law, with_table, references):
+            value, other = value / header.time_unit, other / header.time_unit
+            rows.append({"corner": corner.name, "cell": cell, "slew_ns": slew, "load_pf": load,
+                         "input_edge": input_edge, "quantity": quantity, "ngspice_ns": reference,
+                         "solver_law_ns": value, "solver_table_ns": other,
+                         "law_error_pct": 100 * (value - reference) / reference,
+                         "table_error_pct": 100 * (other - reference) / reference})
+        log(f"chain {cell} {corner.name} {slew:g} ns {load:g} pF {input_edge} input: delay "
+            f"{with_law[0] / header.time_unit:.5f} ns (table {with_table[0] / header.time_unit:.5f}, ngspice "
+            f"{references[0]:.5f}), slew {with_law[1] / header.time_unit:.5f} ns (table "
+            f"{with_table[1] / header.time_unit:.5f}, ngspice {references[1]:.5f})")
+    return rows
+
+
+def misses(rows):
+    return [row for row in rows if not row["ok"]]
+
+
+def worst(rows):
+    """The row whose error is the largest share of its allowed error."""
+    if not rows:
+        raise GateError("the gate judged no point")
+    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
+
+
+def write(path, rows, columns=COLUMNS):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plumbdelay solve")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    parser.add_argument("--chain", action="store_true", help=f"also run the chain check of {CHAIN_CELL} at tt")
+    args = parser.parse_args(argv)
+    try:
+        kit = Kit()
+        failed = []
+        for corner in args.corner or ["tt"]:
+            rows = run_gate(kit, corner, build=Path(args.build), workers=args.jobs)
+            path = Path(args.build) / "report" / f"solver_{corner}.csv"
+            write(path, rows)
+            top = worst(rows)
+            print(f"solve {corner}: worst {top['quantity']} {top['error_pct']:+.2f} % ({top['error_ps']:+.2f} ps) at "
+                  f"{top['slew_ns']:g} ns, {top['load_pf']:g} pF, {top['input_edge']} input, "
+                  f"{len(misses(rows))} of {len(rows)} past {bounds.arc_bound()}; wrote {path}", flush=True)
+            failed += misses(rows)
+        if args.chain:
+            rows = run_chain(kit, "tt", build=Path(args.build), workers=args.jobs)
+            path = Path(args.build) / "report" / "chain_tt.csv"
+            write(path, rows, CHAIN_COLUMNS)
+            top = max(rows, key=lambda row: abs(row["law_error_pct"]))
+            print(f"solve chain {CHAIN_CELL} tt: worst {top['quantity']} {top['law_error_pct']:+.2f} % with the laws, "
+                  f"{max(abs(row['table_error_pct']) for row in rows):.2f} % at most with the DC tables; wrote {path}",
+                  flush=True)
+        if failed:
+            first = failed[0]
+            raise GateError(f"solver gate missed at {len(failed)} points, first {first['corner']} {first['quantity']} "
+                            f"{first['error_pct']:+.2f} % ({first['error_ps']:+.2f} ps) at {first['slew_ns']:g} ns, "
+                            f"{first['load_pf']:g} pF, {first['input_edge']} input")
+    except (GateError, KitError, NetlistError, caps.CapsError, characterise.CharError, devices.FitError,
+            solver.SolverError, spice.SpiceError) as error:
+        print(f"solve: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -45,7 +45,8 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
 | `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve, residuals per region, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
-| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.plane.csv`, `CELL.current.npz` | pin capacitance by charge over swing, the two-port capacitance planes over V_IN and V_O and the stage's DC current plane, checked against charge over swing |
+| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
+| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template that no fit has seen, both edges, failing past 5 % or 2 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
@@ -109,6 +110,12 @@ The three forms against the direct runs over every point of the committed grids 
 | ff | as published | 30.3 to 37.7 | +2311 | 18.0 to 20.5 | -91 |
 | ff | extended | 0.56 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
 | ff | calibrated | 0.41 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
+
+The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
+of sg13g2_inv_2's template, both edges) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 %
+(ff) of ngspice against the 5 % or 2 ps bound. With ngspice's own DC current planes in place of
+the laws the same integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two
+coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 % with the laws).
 
 Each range spans the two output edges. sg13g2_inv_2 is accepted into the formula library at all
 three corners. Its worst entry against the acceptance is the falling output's slew at 174 ps and
