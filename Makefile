@@ -18,9 +18,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: bench-solver all venv fit playback solve caps characterise calibrate libs config report doc check test signoff grids clean
+.PHONY: bench-solver all venv fit playback stacks solve caps characterise calibrate libs config report doc check test signoff grids clean
 
-all: libs playback solve report
+all: libs playback stacks solve report
 
 # project environment
 $(STAMP): pyproject.toml
@@ -40,9 +40,13 @@ fit: $(STAMP)
 playback: fit
 	for corner in $(CORNERS); do $(PY) -m plumbdelay playback --corner $$corner || exit 1; done
 
+# series stacks reduced to one device, held to each stack's own DC sweep
+stacks: fit
+	for corner in $(CORNERS); do $(PY) -m plumbdelay stacks --corner $$corner || exit 1; done
+
 # the solver against ngspice at points no fit has seen; fails when it misses 5 % or 2 ps
 solve: fit caps characterise
-	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain
+	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --form
 
 # the cells' planes, and the chain check's cell at tt
 CHAIN_CELL := sg13g2_buf_8

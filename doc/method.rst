@@ -81,6 +81,58 @@ inv_2's pair), so it checks the law's equations in a second simulator. Its dista
 transistors is the fit's own error. The deck runs at ``reltol=1e-6``, because at the default the
 Newton error alone reached 80 uV.
 
+Series stacks
+-------------
+
+A series stack is replaced by one equivalent device of the same law, as the reference does for
+NAND and NOR gates after Sakurai and Newton's analysis of series-connected MOSFETs, whose closed
+forms are not among the references here. In an arc's sensitising state the stack runs from the
+stage output to its rail. Position 1 is the device whose drain is the output. The switching device
+sits at position p and every other device of the stack is fully on. Devices that are on side by
+side form one level, and their currents add.
+
+The upper devices' sources sit above the rail, which raises their threshold:
+
+.. math::
+
+   V_{TH}(V_{SB}) = V_{TH} + \gamma\left(\sqrt{2\phi + V_{SB}} - \sqrt{2\phi}\right)
+
+``python -m plumbdelay stacks`` sweeps each stack device size with its source at seven levels
+from 0 to :math:`V_{DD}/2` and its bulk at the rail, refits the hard law's threshold at each level
+with the other parameters held, and fits :math:`\gamma` and :math:`2\phi` to the shifts.
+
+With the stack's top at :math:`V_D` and the switching gate at :math:`V_G`, level :math:`k` between
+nodes :math:`V_{k-1}` and :math:`V_k` (:math:`V_0 = V_D`, :math:`V_N = 0`) carries
+
+.. math::
+
+   I = \sum_j I_j\left(V_{G,k} - V_k - \Delta V_{TH,j}(V_k),\; V_{k-1} - V_k\right)
+
+and every level carries the same current. The on devices below the switching device raise its
+source (source degeneration), and the ones above it take part of the drain voltage. The node
+voltages are solved level by level with a bracketing search. The series solution is evaluated on
+the single-device sweep grid, and the hard and smooth laws are fitted to it as a device is fitted
+to its sweep. A stack of one device returns that device's law.
+
+The reduction makes these approximations:
+
+* Each device follows its single-device law at every operating point the stack gives it, so a
+  law's miss at small VDS in the linear region, where the on devices sit, passes to the stack.
+* The body effect shifts the threshold only, and one :math:`\gamma` and :math:`2\phi` per size
+  (from the hard law) serve both forms.
+* A device that conducts backwards has no body effect, as in the laws.
+* The equivalent has the single device's form, so its fit to the series solution leaves a
+  residual, largest about the stack's knee.
+* Devices that are off carry no current.
+
+The same ngspice session sweeps every stack in every state an arc needs, with the switching gate
+and the top terminal swept like one device and the other gates on, and both laws are fitted to
+that sweep directly. The stage fails when the reduction's current at VGS = VDS = VDD lies more
+than 16 % from the direct fit's. Both are fits of the same law, and one device's hard law already
+misses its own sweep by up to 8 % in saturation, so two misses of opposite sign give 16 %. All
+gates are at VDD at that point, so the switching position shows only at VGS = VDS = VDD/2, which
+is reported and not bounded.
+
 Form as published
 -----------------
 

@@ -7,6 +7,7 @@ STAGES = {
     "kit": ("plumbdelay.kit_stage", "corner table, thresholds, grids, areas and topology"),
     "fit": ("plumbdelay.devices", "n-th power law fits from DC sweeps"),
     "playback": ("plumbdelay.playback", "fitted laws played back as B sources against the transistors"),
+    "stacks": ("plumbdelay.stacks", "equivalent MOSFETs of the series stacks against their own DC sweeps"),
     "caps": ("plumbdelay.caps", "charge over swing and the two-port capacitance planes"),
     "solve": ("plumbdelay.gate", "the solver against ngspice at the gate's points"),
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),

@@ -12,6 +12,17 @@ FIRST_LINE = ("# Written by python -m plumbdelay config (make) from the corners 
               "holds an accepted cell. Run it again rather than editing this file.")
 
 
+# Planted faults, each a patch in tests/faults run against the check that must catch it
+FAULTS = (
+    {"name": "short_circuit_dropped", "patch": "tests/faults/short_circuit_dropped.patch",
+     "command": ".venv/bin/python -m plumbdelay solve --corner tt --form",
+     "says": "sg13g2_inv_2 A to Y cell_fall at 2.5074 ns, 0.001 pF"},
+    {"name": "nor2_pmos_length", "patch": "tests/faults/nor2_pmos_length.patch",
+     "command": ".venv/bin/python -m plumbdelay stacks --corner tt",
+     "says": "stacks: sg13g2_nor2_2 A to Y rise"},
+)
+
+
 class ConfigError(RuntimeError):
     pass
 
@@ -31,6 +42,8 @@ def config_text(cells_by_corner):
             continue
         lines += [f"# {corner}: {', '.join(sorted(cells))}", "[[corner]]", f'name = "{corner}"',
                   f'lib = ["build/lib/formula/{corner}/plumbdelay_formula_{corner}.lib"]']
+    for fault in FAULTS:
+        lines += ["", "[[fault]]"] + [f'{key} = "{value}"' for key, value in fault.items()]
     return "\n".join(lines) + "\n"
 
 

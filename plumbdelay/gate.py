@@ -143,6 +143,39 @@ def run_chain(kit, corner, cell=CHAIN_CELL, build=BUILD, points=CHAIN_POINTS, wo
     return rows
 
 
+# the closed form against the solver
+FORM_BOUND_PS = 0.1
+
+
+def form_check(kit, corner, cell=CELL, build=BUILD, points=POINTS):
+    """The extended form's batch integration against the reference solver with the same laws and planes.
+
+    Both integrate one equation, so they may differ by the integrators alone, whose share of the
+    solver's 2 ps is 0.1 ps. Rows carry the arc's table name, so a miss names its edge.
+    """
+    from plumbdelay import formula
+
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    header = kit.header(corner)
+    law, _ = nodes(kit, corner, cell, build)
+    arc = characterise.arcs(kit, cell)[0]
+    stages = formula.CellModel(kit, corner, cell, build).stages("extended")
+    rows = []
+    for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
+        shares = formula.shares(header, input_edge)
+        results = stages[input_edge].evaluate([load * header.cap_unit for _, load in points],
+                                              [slew * header.time_unit for slew, _ in points], shares)
+        for (slew, load), result in zip(points, results):
+            delay, out_slew = solver.measure(law, load * header.cap_unit, slew * header.time_unit, header, input_edge)
+            for table, value, reference in ((f"cell_{output_edge}", result.delay, delay),
+                                            (f"{output_edge}_transition", result.slew, out_slew)):
+                difference = (value - reference) * 1e12
+                rows.append({"cell": cell, "arc": arc.label, "table": table, "slew_ns": slew, "load_pf": load,
+                             "form_ps": value * 1e12, "solver_ps": reference * 1e12, "difference_ps": difference,
+                             "region": "/".join(result.regions), "ok": abs(difference) <= FORM_BOUND_PS})
+    return rows
+
+
 def misses(rows):
     return [row for row in rows if not row["ok"]]
 
@@ -169,10 +202,11 @@ def main(argv=None):
     parser.add_argument("--build", default=str(BUILD), help="build folder (default: %(default)s)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--chain", action="store_true", help=f"also run the chain check of {CHAIN_CELL} at tt")
+    parser.add_argument("--form", action="store_true", help="also hold the extended form to the solver")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
-        failed = []
+        failed, form_failed = [], []
         for corner in args.corner or ["tt"]:
             rows = run_gate(kit, corner, build=Path(args.build), workers=args.jobs)
             path = Path(args.build) / "report" / f"solver_{corner}.csv"
@@ -182,6 +216,18 @@ def main(argv=None):
                   f"{top['slew_ns']:g} ns, {top['load_pf']:g} pF, {top['input_edge']} input, "
                   f"{len(misses(rows))} of {len(rows)} past {bounds.arc_bound()}; wrote {path}", flush=True)
             failed += misses(rows)
+        if args.form:
+            for corner in args.corner or ["tt"]:
+                rows = form_check(kit, corner, build=Path(args.build))
+                top = max(rows, key=lambda row: abs(row["difference_ps"]))
+                print(f"solve form {corner}: the extended form within {abs(top['difference_ps']):.3f} ps of the solver "
+                      f"at {len(rows)} points (bound {FORM_BOUND_PS} ps)", flush=True)
+                for row in rows:
+                    if not row["ok"]:
+                        print(f"solve form {corner}: {row['cell']} {row['arc']} {row['table']} at {row['slew_ns']:g} ns, "
+                              f"{row['load_pf']:g} pF: form {row['form_ps']:.2f} ps, solver {row['solver_ps']:.2f} ps",
+                              flush=True)
+                form_failed += [row for row in rows if not row["ok"]]
         if args.chain:
             rows = run_chain(kit, "tt", build=Path(args.build), workers=args.jobs)
             path = Path(args.build) / "report" / "chain_tt.csv"
@@ -190,6 +236,9 @@ def main(argv=None):
             print(f"solve chain {CHAIN_CELL} tt: worst {top['quantity']} {top['law_error_pct']:+.2f} % with the laws, "
                   f"{max(abs(row['table_error_pct']) for row in rows):.2f} % at most with the DC tables; wrote {path}",
                   flush=True)
+        if form_failed:
+            raise GateError(f"the extended form left the solver by more than {FORM_BOUND_PS} ps at "
+                            f"{len(form_failed)} points")
         if failed:
             first = failed[0]
             raise GateError(f"solver gate missed at {len(failed)} points, first {first['corner']} {first['quantity']} "

@@ -25,6 +25,9 @@ def test_only_corners_with_a_cell_get_a_lib(tmp_path):
     assert 'lib = ["build/lib/formula/tt/plumbdelay_formula_tt.lib"]' in text
     assert 'lib = ["build/lib/formula/ff/plumbdelay_formula_ff.lib"]' in text
     assert 'name = "ss"' not in text and "plumbdelay_formula_ss" not in text
+    assert text.count("[[fault]]") == len(config.FAULTS)
+    for fault in config.FAULTS:
+        assert f'patch = "{fault["patch"]}"' in text
 
 
 def test_stale_configuration_fails(tmp_path):

@@ -21,6 +21,7 @@ STAGES = [
     ("formula", ["formula", "--slew", "0.1", "--load", "0.01", "--build", "{build}"], "build"),
     ("solve", ["solve", "--corner", "tt", "--build", "{build}"], "build"),
     ("playback", ["playback", "--corner", "tt", "--build", "{build}"], "build"),
+    ("stacks", ["stacks", "--corner", "tt", "--build", "{build}"], "build"),
 ]
 
 

@@ -45,6 +45,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
 | `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve, residuals per region, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
+| `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template that no fit has seen, both edges, failing past 5 % or 2 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
