@@ -18,9 +18,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: bench-solver all venv fit playback stacks solve caps characterise calibrate libs config report doc check test signoff grids clean
+.PHONY: bench-solver all venv fit playback stacks solve classes caps characterise calibrate libs config report doc check test signoff grids clean
 
-all: libs playback stacks solve report
+all: libs playback stacks solve classes report
 
 # project environment
 $(STAMP): pyproject.toml
@@ -44,15 +44,19 @@ playback: fit
 stacks: fit
 	for corner in $(CORNERS); do $(PY) -m plumbdelay stacks --corner $$corner || exit 1; done
 
+# the method's error per cell class at a fixed sample of every arc and state
+classes: stacks caps
+	$(PY) -m plumbdelay classes $(foreach corner,$(CLASS_CORNERS),--corner $(corner))
+
 # the solver against ngspice at points no fit has seen; fails when it misses 5 % or 2 ps
 solve: fit caps characterise
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --form
 
-# the cells' planes, and the chain check's cell at tt
-CHAIN_CELL := sg13g2_buf_8
+# the cells' planes, and every library cell's at the corners of the class report
+CLASS_CORNERS ?= tt
 caps: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
-	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
+	for corner in $(CLASS_CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library || exit 1; done
 
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
@@ -75,8 +79,10 @@ report: libs
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)
 
 # the committed summary of the fits (never run in CI)
-doc: libs
+doc: libs stacks
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS) --doc doc/fit_summary.md
+	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library || exit 1; done
+	$(PY) -m plumbdelay classes $(foreach corner,$(CORNERS),--corner $(corner)) --doc doc/method_error.md
 
 # tests and sign-off run after every stage, and the first failure stops the target
 test: $(STAMP)

@@ -83,9 +83,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
    * - 9
      - mux2_1's S arc in state A0&!A1 has three stages.
      - medium
-     - Stage chains come from the conducting paths per arc and state.
-     - a unit test of mux2_1's stage chains
-     - no (not built)
+     - Stage chains come from the conducting paths per arc and state. A stage whose other input
+       moves beside the driving one holds it at its level after the edge.
+     - ``tests/test_chains.py`` (chains of the six cells, mux2_1's three-stage S state)
+     - yes
    * - 10
      - The stage capacitances the formula needs are not produced (buf_8's net1 carries about
        23 fF of gate).

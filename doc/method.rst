@@ -133,6 +133,32 @@ misses its own sweep by up to 8 % in saturation, so two misses of opposite sign 
 gates are at VDD at that point, so the switching position shows only at VGS = VDS = VDD/2, which
 is reported and not bounded.
 
+Stage chains
+------------
+
+Every cell is evaluated arc by arc and state by state as a chain of inverting stages. The chain
+of an arc's input edge comes from the netlist's conducting paths: the stages whose output the
+edge switches, from the pin to the cell output, each driven by the gate of the one device that
+switches in its network that turns on. buf_8 has two stages. mux2_1's data arcs have two (net6,
+then X), and its S arc has two in state !A0&A1, where S drives net6 itself, but three in state
+A0&!A1, where S reaches net6 only through the select inverter. Another input of a stage that
+moves beside the driving one (S or Sb at net6) has its devices in branches that stay off, so it
+is held at its level after the edge.
+
+Each stage is an inverter whose networks are a single device, the pair's own laws for a plain
+inverter stage, or a series stack replaced by its equivalent device (see Series stacks). Its
+capacitances come from the plane of its stage state. The stages are evaluated in turn, each
+with a ramp of the previous stage's output slew and a load equal to the next stage's input
+capacitance, :math:`(\Delta Q_I)/V_{DD}` along the next stage's fast-input path, so the coupling
+to that stage's output adds to its :math:`C_{II}`. The delays add, and the last stage gives the
+output slew. Approximation 5 is this passing on of a ramp between stages, and approximation 6 is
+the quasi-static stack plane (see Capacitances).
+
+``python -m plumbdelay classes`` holds both forms against ngspice at three slews by three loads
+of each kit index (both ends and the middle of each axis) for every arc, state and input edge,
+and summarises the error per cell class (inverter, NAND stack, NOR stack, AOI, mux, buffer).
+CI runs it at tt. ``doc/method_error.md`` holds the summary at tt, ss and ff from ``make doc``.
+
 Form as published
 -----------------
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import characterise, spice
+from plumbdelay import chains, characterise, spice, stacks
 from plumbdelay.cells import NetlistError, Stage
 from plumbdelay.kit import ROOT, Kit, KitError
 from plumbdelay.tables import Plane
@@ -77,45 +77,35 @@ class StageState:
 
 
 def stage_states(kit, cell):
-    """The stage states that the arcs of a cell need, and the stages skipped because more than one
-    of their inputs moves, as (arc label, stage output, moving inputs)."""
-    subckt = kit.subckt(cell)
-    stages = subckt.stages()
-    found, skipped = {}, []
-    for arc in characterise.arcs(kit, cell):
-        low = characterise.logic(subckt, {**arc.side, arc.pin: 0})
-        high = characterise.logic(subckt, {**arc.side, arc.pin: 1})
-        for number, stage in enumerate(stages):
-            if None in (low.get(stage.output), high.get(stage.output)):
-                raise CapsError(f"{cell}: {stage.output} floats in the arc {arc.label}")
-            if low[stage.output] == high[stage.output]:
-                continue
-            moving = [net for net in stage.inputs if low.get(net) != high.get(net)]
-            if len(moving) != 1:
-                skipped.append((arc.label, stage.output, tuple(moving)))
-                continue
+    """The stage states that the chains of a cell's arcs need, each with the arcs that need it.
 
-            # hold the other inputs at the arc's levels
-            static = []
-            for net in stage.inputs:
-                if net == moving[0]:
-                    continue
-                if low.get(net) is None:
-                    raise CapsError(f"{cell}: input {net} of the stage of {stage.output} floats in the arc "
-                                    f"{arc.label}")
-                static.append((net, low[net]))
-            state = StageState(stage, moving[0], tuple(static))
-            found.setdefault((number, state), []).append(arc.label)
+    A state is a stage, the input that drives it and its other inputs at their levels after the
+    edge, so a stage whose other input moves beside it (mux2_1's net6 in the S arcs) has a state
+    for each edge. The second value is kept for the stage command and is always empty.
+    """
+    subckt = kit.subckt(cell)
+    order = {stage.output: number for number, stage in enumerate(subckt.stages())}
+    found = {}
+    for arc in characterise.arcs(kit, cell):
+        for input_edge in ("rise", "fall"):
+            try:
+                links = chains.chain(kit, cell, arc, input_edge)
+            except (chains.ChainError, stacks.StackError) as error:
+                raise CapsError(str(error)) from None
+            for link in links:
+                state = StageState(link.stage, link.driving, link.static)
+                labels = found.setdefault(state, [])
+                if arc.label not in labels:
+                    labels.append(arc.label)
 
     # order by stage, then by the first arc that needs the state
-    ordered = sorted(found, key=lambda item: item[0])
-    return [StageState(state.stage, state.moving, state.static, tuple(found[number, state]))
-            for number, state in ordered], skipped
+    ordered = sorted(found, key=lambda state: order[state.output])
+    return [StageState(state.stage, state.moving, state.static, tuple(found[state])) for state in ordered]
 
 
 def stage_keys(kit, cell):
     """Every stage state whose plane the caps stage writes for a cell, with its key."""
-    return stage_states(kit, cell)[0]
+    return stage_states(kit, cell)
 
 
 def sole_state(kit, cell):
@@ -648,13 +638,13 @@ def _write_caps(path, caps):
             writer.writerow([name, f"{value * 1e15:.6g}"])
 
 
-def caps_corner(kit, corner_name, cells=CELLS, build=BUILD):
+def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
     corner = kit.corner(corner_name)
     build = Path(build)
     totals = {"planes": 0.0, "swing": 0.0}
     for cell in cells:
         run_dir = build / "run" / "caps" / corner.name / cell
-        states, skipped = stage_states(kit, cell)
+        states = stage_states(kit, cell)
         sole = sole_state(kit, cell)
 
         # pin capacitance by charge over swing, one-input cells only
@@ -665,14 +655,18 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD):
             _write_caps(build / "cap" / corner.name / f"{cell}.csv", pin)
             print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in pin.items())
                   + f", ngspice {time.perf_counter() - started:.2f} s", flush=True)
-        for label, output, moving in skipped:
-            print(f"caps {corner.name} {cell}: no plane for {output} in the arc {label}, where "
-                  f"{' and '.join(moving)} move together", flush=True)
+
+        # one ngspice session per stage state, spread over worker processes where there are several
+        if len(states) == 1 or workers == 1:
+            measured = [measure_plane(kit, corner, state, run_dir / state.key) for state in states]
+        else:
+            with spice.pool(workers) as executor:
+                jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key) for state in states]
+                measured = [job.result() for job in jobs]
 
         seconds = 0.0
-        for state in states:
+        for state, (plane, current, spent) in zip(states, measured):
             label = cell if state == sole else f"{cell} {state.key}"
-            plane, current, spent = measure_plane(kit, corner, state, run_dir / state.key)
             seconds += spent
             ranges = ", ".join(f"{name} {getattr(plane, name).values.min() * 1e15:.3f} to "
                                f"{getattr(plane, name).values.max() * 1e15:.3f} fF" for name in ENTRIES)
@@ -752,12 +746,30 @@ def main(argv):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--library", action="store_true", help="every cell of the library")
+    parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
+        cells = kit.library_cells() if args.library else tuple(args.cell or CELLS)
         for corner in args.corner or ["tt"]:
-            caps_corner(kit, corner, tuple(args.cell or CELLS), args.build)
+            caps_corner(kit, corner, cells, args.build, args.jobs)
     except (CapsError, KitError, NetlistError, characterise.CharError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def input_capacitance(plane, input_edge):
+    """Charge a stage draws at its input over a full edge, over VDD, along the fast-input path.
+
+    The input swings rail to rail with the output at its starting rail, then the output swings
+    with the input at its final rail, so the coupling to the output (C_IO) adds to C_II.
+    """
+    if input_edge not in ("rise", "fall"):
+        raise CapsError(f"input edge {input_edge!r} is neither rise nor fall")
+    vdd = plane.vdd
+    start = vdd if input_edge == "rise" else 0.0
+    final = vdd - start
+    # the input and then the output move in opposite senses, so both terms add in magnitude
+    return _mean(plane.cii, 0.0, vdd, vout=start) - _mean(plane.cio, 0.0, vdd, vin=final)

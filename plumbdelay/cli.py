@@ -17,6 +17,7 @@ STAGES = {
     "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),
+    "classes": ("plumbdelay.classes", "the method's error per cell class at a fixed sample of every arc"),
     "bench": ("plumbdelay.bench", "solver speed, ngspice time of a gate point and of the caps stage"),
 }
 

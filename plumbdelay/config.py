@@ -15,10 +15,10 @@ FIRST_LINE = ("# Written by python -m plumbdelay config (make) from the corners 
 # Planted faults, each a patch in tests/faults run against the check that must catch it
 FAULTS = (
     {"name": "short_circuit_dropped", "patch": "tests/faults/short_circuit_dropped.patch",
-     "command": ".venv/bin/python -m plumbdelay solve --corner tt --form",
+     "command": ".venv/bin/python -m plumbdelay solve --corner tt --form-only",
      "says": "sg13g2_inv_2 A to Y cell_fall at 2.5074 ns, 0.001 pF"},
     {"name": "nor2_pmos_length", "patch": "tests/faults/nor2_pmos_length.patch",
-     "command": ".venv/bin/python -m plumbdelay stacks --corner tt",
+     "command": ".venv/bin/python -m plumbdelay stacks --corner tt --cell sg13g2_nor2_2",
      "says": "stacks: sg13g2_nor2_2 A to Y rise"},
 )
 

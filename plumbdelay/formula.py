@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from plumbdelay import caps as capsmod
-from plumbdelay import devices, solver
+from plumbdelay import chains, devices, solver, stacks
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import Kit, KitError
 
@@ -286,6 +286,83 @@ class CellModel:
                     for edge in ("rise", "fall")}
         constants = {edge: capsmod.trajectory_constants(self.plane, edge) for edge in ("rise", "fall")}
         return {"rise": Stage(vdd, nmos, pmos, *constants["rise"]), "fall": Stage(vdd, pmos, nmos, *constants["fall"])}
+
+
+class ChainModel:
+    """The method for every arc of any of the cells: the stages of the arc's chain in turn.
+
+    Each stage is an inverting stage whose networks are single devices or series stacks reduced to
+    one equivalent device. It passes its output slew on as the next stage's input slew and sees the
+    next stage's input capacitance as its load.
+    """
+
+    def __init__(self, kit, corner, cell, build=devices.BUILD):
+        self.kit, self.corner, self.cell, self.build = kit, corner, cell, Path(build)
+        self.header = kit.header(corner)
+        self.laws = {}
+        self.planes = {}
+
+    def _device_laws(self, form, pair=""):
+        key = (form, pair)
+        if key not in self.laws:
+            self.laws[key] = devices.load_laws(self.corner.name, self.build, form, pair)
+        return self.laws[key]
+
+    def plane(self, key):
+        if key not in self.planes:
+            self.planes[key] = capsmod.load_plane(self.corner.name, self.cell, self.build, self.corner.vdd, stage=key)
+        return self.planes[key]
+
+    def network_law(self, link, network, form):
+        """The law of one network of a stage: the pair's own law for a plain inverter stage, a device's
+        law for a lone device, and the stack's equivalent law otherwise."""
+        kind = "smooth" if form == "extended" else "hard"
+        parts = [d for level in network.levels for d in level]
+        label = devices.Size(parts[0].kind, parts[0].w, parts[0].l, parts[0].ng, ()).label
+        plain = len(link.stage.devices) == 2 and {d.kind for d in link.stage.devices} == {"nmos", "pmos"}
+        if plain and form == "extended":
+            sizes = {d.kind: devices.Size(d.kind, d.w, d.l, d.ng, ()).label for d in link.stage.devices}
+            return self._device_laws("smooth", f"{sizes['nmos']}+{sizes['pmos']}")[label]
+        if len(parts) == 1:
+            laws = self._device_laws(kind)
+            if label not in laws:
+                raise FormulaError(f"no fitted law for {label} of {self.cell} at {self.corner.name}")
+            return laws[label]
+        return stacks.load_law(self.corner.name, self.cell, f"{network.kind} {network.devices}", network.switching,
+                               kind, self.build)
+
+    def stage(self, link, form):
+        on, off = self.network_law(link, link.turning_on, form), self.network_law(link, link.turning_off, form)
+        nmos, pmos = (on, off) if link.turning_on.kind == "nmos" else (off, on)
+        plane = self.plane(link.key)
+        vdd = self.corner.vdd
+        if form == "extended":
+            return Extended(vdd, nmos, pmos, plane, link.input_edge)
+        cgd, co = capsmod.trajectory_constants(plane, link.input_edge)
+        return Stage(vdd, on, off, cgd, co)
+
+    def evaluate(self, arc, input_edge, loads, slews, form):
+        """Delay and output slew (s) of an arc's input edge at many points; loads in F, slews in s."""
+        links = chains.chain(self.kit, self.cell, arc, input_edge)
+        loads = np.asarray(loads, dtype=float)
+        slews = np.asarray(slews, dtype=float)
+        delays = np.zeros(loads.size)
+        for number, link in enumerate(links):
+            if number + 1 < len(links):
+                following = links[number + 1]
+                stage_loads = np.full(loads.size, capsmod.input_capacitance(self.plane(following.key),
+                                                                            following.input_edge))
+            else:
+                stage_loads = loads
+            stage = self.stage(link, form)
+            shares_ = shares(self.header, link.input_edge)
+            if form == "extended":
+                results = stage.evaluate(stage_loads, slews, shares_)
+            else:
+                results = [evaluate(stage, load, slew, shares_) for load, slew in zip(stage_loads, slews)]
+            delays = delays + np.array([result.delay for result in results])
+            slews = np.array([result.slew for result in results])
+        return delays, slews
 
 
 def inverter_stages(kit, corner, cell, build=devices.BUILD, form="published", calibrations=None):

@@ -203,11 +203,12 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--chain", action="store_true", help=f"also run the chain check of {CHAIN_CELL} at tt")
     parser.add_argument("--form", action="store_true", help="also hold the extended form to the solver")
+    parser.add_argument("--form-only", action="store_true", help="hold the extended form to the solver, no gate")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         failed, form_failed = [], []
-        for corner in args.corner or ["tt"]:
+        for corner in [] if args.form_only else args.corner or ["tt"]:
             rows = run_gate(kit, corner, build=Path(args.build), workers=args.jobs)
             path = Path(args.build) / "report" / f"solver_{corner}.csv"
             write(path, rows)
@@ -216,12 +217,14 @@ def main(argv=None):
                   f"{top['slew_ns']:g} ns, {top['load_pf']:g} pF, {top['input_edge']} input, "
                   f"{len(misses(rows))} of {len(rows)} past {bounds.arc_bound()}; wrote {path}", flush=True)
             failed += misses(rows)
-        if args.form:
+        if args.form or args.form_only:
             for corner in args.corner or ["tt"]:
                 rows = form_check(kit, corner, build=Path(args.build))
                 top = max(rows, key=lambda row: abs(row["difference_ps"]))
+                regions = sorted({region for row in rows for region in row["region"].split("/")})
                 print(f"solve form {corner}: the extended form within {abs(top['difference_ps']):.3f} ps of the solver "
-                      f"at {len(rows)} points (bound {FORM_BOUND_PS} ps)", flush=True)
+                      f"at {len(rows)} points (bound {FORM_BOUND_PS} ps), crossings in regions {', '.join(regions)}",
+                      flush=True)
                 for row in rows:
                     if not row["ok"]:
                         print(f"solve form {corner}: {row['cell']} {row['arc']} {row['table']} at {row['slew_ns']:g} ns, "

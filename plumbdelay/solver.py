@@ -84,16 +84,22 @@ def transient(node, load, ramp, rising, levels):
     def after(t, y):
         return [float(node.slope(vdd if rising else 0.0, y[0], 0.0, load))]
 
+    return _crossings(during, after, [v0], ramp, levels, direction)
+
+
+def _crossings(during, after, start, ramp, levels, direction):
+    """Times at which the last state first crosses each level moving in direction, integrating
+    during(t, y) over the ramp, with the step held to a fraction of it, and after(t, y) beyond."""
     events = []
-    farthest = min(levels) if rising else max(levels)
+    farthest = max(levels) if direction > 0 else min(levels)
     for level in levels:
         def crossed(t, y, level=level):
-            return y[0] - level
+            return y[-1] - level
         crossed.direction = direction
         crossed.terminal = level == farthest
         events.append(crossed)
 
-    first = solve_ivp(during, (0.0, ramp), [v0], method="Radau", rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL,
+    first = solve_ivp(during, (0.0, ramp), start, method="Radau", rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL,
                       max_step=ramp / REFERENCE_STEP_FRACTION, events=events)
     if first.status < 0:
         raise SolverError(f"ramp integration failed: {first.message}")
@@ -337,32 +343,7 @@ def chain_transient(chain, load, ramp, rising, levels):
     def after(t, y):
         return chain.slopes(vdd if rising else 0.0, 0.0, y, load)
 
-    events = []
-    farthest = max(levels) if direction > 0 else min(levels)
-    for level in levels:
-        def crossed(t, y, level=level):
-            return y[-1] - level
-        crossed.direction = direction
-        crossed.terminal = level == farthest
-        events.append(crossed)
-
-    first = solve_ivp(during, (0.0, ramp), start, method="Radau", rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL,
-                      max_step=ramp / REFERENCE_STEP_FRACTION, events=events)
-    if first.status < 0:
-        raise SolverError(f"ramp integration failed: {first.message}")
-    times = {level: float(hits[0]) for level, hits in zip(levels, first.t_events) if hits.size}
-    if len(times) < len(levels):
-        second = solve_ivp(after, (ramp, ramp + AFTER_RAMP), first.y[:, -1], method="Radau",
-                           rtol=REFERENCE_RTOL, atol=REFERENCE_ATOL, events=events)
-        if second.status < 0:
-            raise SolverError(f"integration after the ramp failed: {second.message}")
-        for level, hits in zip(levels, second.t_events):
-            if level not in times and hits.size:
-                times[level] = float(hits[0])
-    missing = [level for level in levels if level not in times]
-    if missing:
-        raise SolverError(f"the output never crossed {', '.join(f'{v:.4g} V' for v in missing)}")
-    return times, direction > 0
+    return _crossings(during, after, start, ramp, levels, direction), direction > 0
 
 
 def chain_measure(chain, load, slew, header, input_edge):

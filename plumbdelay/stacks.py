@@ -1,5 +1,6 @@
 # Series stacks
 import argparse
+import csv
 import dataclasses
 import math
 import re
@@ -580,7 +581,9 @@ def check_corner(kit, corner_name, cells, build=BUILD, workers=None, log=print):
     report = Path(build) / "report"
     devices.write_rows(report / f"stacks_{corner.name}.csv", table)
     devices.write_rows(report / f"stacks_body_{corner.name}.csv", body_rows(raised, shifts, bodies, corner))
-    devices.write_rows(Path(build) / "stack" / corner.name / "laws.csv", law_rows(stacks, reduced, corner))
+    # every stack that an arc uses gets its circuit's laws, under its own device names
+    named = list({(use.stack.cell, use.stack.devices, use.stack.switching): use.stack for use in found}.values())
+    devices.write_rows(Path(build) / "stack" / corner.name / "laws.csv", law_rows(named, reduced, corner))
     log(f"stacks {corner.name}: wrote {report / f'stacks_{corner.name}.csv'}")
     missed = misses(table)
     if missed:
@@ -604,3 +607,27 @@ def main(argv):
         return 1
     return 0
 
+
+
+def load_law(corner, cell, stack, switching, form, build=BUILD, source="reduction"):
+    """The equivalent law of a stack (named as in laws.csv, e.g. "nmos XN0/XN1/XN2") with its switching device."""
+    path = Path(build) / "stack" / corner / "laws.csv"
+    if not path.exists():
+        raise StackError(f"stack laws {path} not found; run python -m plumbdelay stacks --corner {corner}")
+    names = devices.SMOOTH_PARAMETERS if form == "smooth" else devices.PARAMETERS
+    try:
+        with path.open(newline="") as handle:
+            for number, row in enumerate(csv.DictReader(handle), 2):
+                if (row.get("cell"), row.get("stack"), row.get("switching"), row.get("form"), row.get("source")) != \
+                        (cell, stack, switching, form, source):
+                    continue
+                try:
+                    values = {name: float(row[name]) for name in names}
+                except (KeyError, TypeError, ValueError):
+                    raise StackError(f"{path}:{number}: garbled law row") from None
+                if not all(math.isfinite(value) for value in values.values()):
+                    raise StackError(f"{path}:{number}: a law parameter is not finite")
+                return devices.SmoothLaw(**values) if form == "smooth" else devices.Law(**values)
+    except UnicodeDecodeError:
+        raise StackError(f"{path}: not a text file") from None
+    raise StackError(f"{path} holds no {form} {source} law of {cell} {stack} switching at {switching}")

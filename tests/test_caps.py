@@ -439,14 +439,14 @@ KEYS = {
     "sg13g2_nor2_2": ["Y.A.nB", "Y.B.nA"],
     "sg13g2_a21oi_1": ["Y.A1.A2_nB1", "Y.A2.A1_nB1", "Y.B1.nA1_nA2", "Y.B1.nA1_A2", "Y.B1.A1_nA2"],
     "sg13g2_mux2_1": ["Sb.S", "net6.A0.nA1_nS_Sb", "net6.A0.A1_nS_Sb", "net6.A1.nA0_S_nSb", "net6.A1.A0_S_nSb",
-                      "X.net6"],
+                      "net6.S.nA0_A1_nSb", "net6.S.nA0_A1_Sb", "net6.Sb.A0_nA1_S", "net6.Sb.A0_nA1_nS", "X.net6"],
 }
 CHECKED = {"Y.A", "net1.A", "X.net1", "Sb.S", "X.net6"}
 
 
 @pytest.mark.parametrize("cell", list(KEYS))
 def test_stage_keys_of_the_six_cells(kit, cell):
-    states, skipped = caps.stage_states(kit, cell)
+    states = caps.stage_states(kit, cell)
     for state in states:
         print(f"{cell} {state.key}: {state.output} moved by {state.moving}, static {state.levels}, "
               f"arcs {list(state.arcs)}, swing check {caps.checked(state)}")
@@ -460,12 +460,11 @@ def test_stage_keys_of_the_six_cells(kit, cell):
         assert set(state.levels.values()) <= {0, 1}
         assert set(state.levels) | {state.moving} == set(state.stage.inputs)
 
-    # only mux2_1's S arcs move two inputs of one stage
-    print(f"{cell}: skipped {skipped}")
+    # mux2_1's net6 has a state for each edge of the S arcs, with the other select input at its
+    # level after the edge
     if cell == "sg13g2_mux2_1":
-        assert skipped == [("S to X when !A0&A1", "net6", ("S", "Sb")), ("S to X when A0&!A1", "net6", ("S", "Sb"))]
-    else:
-        assert skipped == []
+        both = [state for state in states if state.key.startswith("net6.Sb.")]
+        assert sorted(state.levels["S"] for state in both) == [0, 1]
 
 
 def test_stage_state_levels(kit):

@@ -142,8 +142,11 @@ def test_extended_form_against_the_reference_integration(built):
     header = kit.header(corner)
     for edge, stage in stages(built, "extended").items():
         shares = formula.shares(header, edge)
-        points = [(18.6e-12, 1e-15), (2.5074e-9, 1e-15), (2.5074e-9, 0.6e-12), (641e-12, 78e-15)]
+        points = [(18.6e-12, 1e-15), (2.5074e-9, 1e-15), (2.5074e-9, 0.6e-12), (641e-12, 78e-15), (18.6e-12, 0.6e-12)]
         results = stage.evaluate([c for _, c in points], [s for s, _ in points], shares)
+        regions = {region for result in results for region in result.regions}
+        print(f"{edge} input: regions {sorted(regions)}")
+        assert regions == {"A", "B", "C"}
         levels = stage.levels(shares)
         for (slew, load), result in zip(points, results):
             ramp = slew * shares["derate"] / shares["span_in"]

@@ -52,6 +52,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell |
+| `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
 | `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs, the split of the worst points into law and form, the calibration |
 | `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
 
@@ -112,12 +113,6 @@ The three forms against the direct runs over every point of the committed grids 
 | ff | extended | 0.56 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
 | ff | calibrated | 0.41 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
 
-The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
-of sg13g2_inv_2's template, both edges) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 %
-(ff) of ngspice against the 5 % or 2 ps bound. With ngspice's own DC current planes in place of
-the laws the same integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two
-coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 % with the laws).
-
 Each range spans the two output edges. sg13g2_inv_2 is accepted into the formula library at all
 three corners. Its worst entry against the acceptance is the falling output's slew at 174 ps and
 small loads, at 0.86 (tt), 0.61 (ss) and 0.77 (ff) of the 3.5 % or 1.4 ps allowed. At the worst
@@ -125,3 +120,32 @@ points the reference integration with ngspice's own DC currents lands within 0.3
 so nearly all of what remains is the fitted law's share. The form as published misses by far at
 slow inputs and small loads, where its output has no finite gain. Its median sits well above the
 reference's stated 8 %, which is compared here and never used as a pass mark.
+
+The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
+of sg13g2_inv_2's template, both edges) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 %
+(ff) of ngspice against the 5 % or 2 ps bound. With ngspice's own DC current planes in place of
+the laws the same integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two
+coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 % with the laws).
+
+The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from `make doc` on
+2026-12-20, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
+arc, state and edge. Each entry is the median absolute error and, after the slash, the worst error
+in percent, at tt, ss and ff:
+
+| Class | Extended delay | Extended slew | Published delay | Published slew |
+|---|---|---|---|---|
+| inverter | 0.7/-2, 0.2/-1, 0.8/-2 | 1.2/+3, 0.8/+3, 1.3/-2 | 35/+581, 38/+224, 36/+2311 | 22/-79, 24/-60, 22/-91 |
+| NAND stack | 1.6/+15, 3.2/-18, 1.7/+36 | 3.3/+22, 5.0/+21, 4.0/+18 | 23/+194, 23/+79, 23/+1818 | 12/-53, 12/+49, 12/-74 |
+| NOR stack | 1.8/+11, 1.7/+14, 1.6/+9 | 4.1/+17, 2.3/+20, 2.6/-12 | 24/+242, 24/+119, 24/+816 | 13/-67, 15/-50, 16/-84 |
+| AOI | 1.8/+17, 2.5/+16, 1.7/+16 | 4.3/+20, 5.4/+23, 4.1/+13 | 20/+182, 22/+87, 22/+522 | 15/-58, 16/-47, 13/-80 |
+| mux | 2.8/+11, 3.0/+11, 3.0/+11 | 2.9/-33, 2.9/-31, 4.4/-32 | 36/+77, 35/+51, 38/+209 | 23/-58, 23/-52, 22/-67 |
+| buffer | 4.4/+11, 4.6/+13, 3.4/+11 | 4.2/-46, 2.4/-39, 4.7/-49 | 44/+81, 41/+67, 45/+209 | 26/-71, 26/-62, 24/-81 |
+
+The extended form's worst points lie at the smallest load. For the stacks most of them are at the
+fastest slew, where their quasi-static capacitance planes were measured 2 to 150 % above the
+charge that a 10 to 20 ps output ramp moves. For the buffer and the mux they are at the slowest
+slew, where each stage is given a ramp of the previous stage's 20 to 80 % slew in place of its
+real waveform. Neither cause has been separated by a run yet. The series-stack reductions came
+within 16 % of a fit to each stack's own DC sweep at VGS = VDS = VDD at every corner
+(`python -m plumbdelay stacks`).
+
