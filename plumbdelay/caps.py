@@ -43,7 +43,6 @@ class CapsError(RuntimeError):
 
 
 # Stage states
-# A key is output.moving.static, each static input named when high and with an n when low (Y.B1.nA1_A2)
 @dataclass(frozen=True)
 class StageState:
     stage: Stage
@@ -65,10 +64,7 @@ class StageState:
 
     @property
     def key(self):
-        key = f"{self.output}.{self.moving}"
-        if self.static:
-            key += "." + "_".join(net if level else "n" + net for net, level in self.static)
-        return key
+        return chains.state_key(self.output, self.moving, self.static)
 
     def instance(self, name, input_node, output_node):
         nets = {self.output: output_node, self.moving: input_node, "VDD": "vdd", "VSS": "vss"}

@@ -8,6 +8,15 @@ class ChainError(RuntimeError):
     pass
 
 
+def state_key(output, moving, static):
+    """Name of a stage state: output.moving.static, each static input named when high and with an n
+    when low (Y.B1.nA1_A2)."""
+    key = f"{output}.{moving}"
+    if static:
+        key += "." + "_".join(net if level else "n" + net for net, level in static)
+    return key
+
+
 @dataclass(frozen=True)
 class Link:
     """One stage of an arc's chain for one input edge."""
@@ -28,11 +37,8 @@ class Link:
 
     @property
     def key(self):
-        """The key of the stage state's capacitance plane, as the caps stage names it."""
-        key = f"{self.output}.{self.driving}"
-        if self.static:
-            key += "." + "_".join(net if level else "n" + net for net, level in self.static)
-        return key
+        """The key of the stage state's capacitance plane."""
+        return state_key(self.output, self.driving, self.static)
 
 
 def _network(subckt, output, levels, before, after, cell, label):
