@@ -31,10 +31,13 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
 on purpose and run `make check` after it.
 
-The Makefile takes `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). The fit always
-covers every device of the library's six cells. Two targets are never part of CI: `make grids`
-probes the centre of every grid cell and rewrites the committed grids in `grids/`, and `make doc`
-rewrites the committed fit summary `doc/fit_summary.md` from your build.
+The Makefile takes `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). The fit and the
+series stacks always cover every device of the library's six cells, and the class report covers
+all six at `CLASS_CORNERS` (default `tt`). Three targets are never part of CI: `make grids` probes
+the centre of every grid cell and rewrites the committed grids in `grids/`, `make doc` rewrites the
+committed summaries `doc/fit_summary.md` and `doc/method_error.md` from your build at every corner,
+and `make bench-solver` prints the solver's speed and the ngspice time of a gate point and of the
+caps stage.
 
 ## Stages
 
@@ -83,6 +86,14 @@ that list holds a row.
 holds no accepted cell gets no lib and stands in `signoff/pending` as
 `plumbdelay-formula:liberty:CORNER/present`. CI fails when the committed file differs from the
 one that `make` writes, so commit it after a change that moves a cell in or out.
+
+The same file lists the planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy of the project and its build:
+
+| Fault | Caught by | Named arc |
+|---|---|---|
+| `short_circuit_dropped.patch`: the short-circuit current dropped from the extended form | `python -m plumbdelay solve --corner tt --form-only` (the form against the solver within 0.1 ps) | sg13g2_inv_2 A to Y, 2.5074 ns, 1 fF |
+| `nor2_pmos_length.patch`: the pMOS length doubled in sg13g2_nor2_2's stack reduction | `python -m plumbdelay stacks --corner tt --cell sg13g2_nor2_2` | sg13g2_nor2_2 A to Y and B to Y rise |
 
 `signoff/plumbdelay.limits.toml` is a locked copy of the specification's limits and must not be
 edited.
