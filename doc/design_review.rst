@@ -144,8 +144,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        states tabulated once, and a budget of 2 core-minutes. One AC run covers a whole row of the
        plane (a copy of the stage per input level). The budget is missed: every stage state of the
        six cells took 21.3 core-minutes at three corners, most of it in the 5 mV DC current sweep
-       and the operating points of the stacks. CI makes the planes of inv_2 and buf_8 only, and the
-       miss stands in ``signoff/pending``.
+       (4.5 core-minutes at tt without it). CI makes every cell's capacitance planes at tt and the
+       current planes of inv_2 and buf_8 only, and the miss stands in ``signoff/pending``.
      - the caps stage's timing, printed per stage state; ``make bench-solver``
      - yes (missed, listed)
    * - 17

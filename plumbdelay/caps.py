@@ -414,16 +414,17 @@ def _read_current(run_dir, stdout, corner, copies):
     return Plane(axis_in, axis_out, current, name="current")
 
 
-def measure_plane(kit, corner, target, run_dir):
-    """Capacitance plane, DC current plane and the ngspice seconds of one stage state."""
+def measure_plane(kit, corner, target, run_dir, with_current=True):
+    """Capacitance plane, DC current plane (None without it) and the ngspice seconds of one stage state."""
     state = _state(kit, target)
     run_dir = Path(run_dir)
     low, high = output_range(corner.vdd)
     axis_in, axis_out = axis(0.0, corner.vdd, PLANE_STEP), axis(low, high, PLANE_STEP)
 
     # coarse grid and current sweep
-    tables, stdout, seconds = _run_plane(kit, corner, state, run_dir, "cap_plane.sp", axis_in, axis_out, sweep=True)
-    current = _read_current(run_dir, stdout, corner, axis_in.size)
+    tables, stdout, seconds = _run_plane(kit, corner, state, run_dir, "cap_plane.sp", axis_in, axis_out,
+                                         sweep=with_current)
+    current = _read_current(run_dir, stdout, corner, axis_in.size) if with_current else None
 
     # The steep intervals are split in a second session. It measures the whole refined grid,
     # because every copy of a row is solved in any case.
@@ -634,7 +635,7 @@ def _write_caps(path, caps):
             writer.writerow([name, f"{value * 1e15:.6g}"])
 
 
-def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
+def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None, with_current=True):
     corner = kit.corner(corner_name)
     build = Path(build)
     totals = {"planes": 0.0, "swing": 0.0}
@@ -654,10 +655,11 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
 
         # one ngspice session per stage state, spread over worker processes where there are several
         if len(states) == 1 or workers == 1:
-            measured = [measure_plane(kit, corner, state, run_dir / state.key) for state in states]
+            measured = [measure_plane(kit, corner, state, run_dir / state.key, with_current) for state in states]
         else:
             with spice.pool(workers) as executor:
-                jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key) for state in states]
+                jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key, with_current)
+                        for state in states]
                 measured = [job.result() for job in jobs]
 
         seconds = 0.0
@@ -684,13 +686,20 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
                         path.unlink(missing_ok=True)
                     raise CapsError(f"{corner.name} {label}: {error}") from None
 
-            # write the state's files, and the cell's own for a cell of one stage and one input
+            # Write the state's files, and the cell's own for a cell of one stage and one input. A run
+            # without the current plane removes an older one, so no stage reads a stale current.
             files[0].parent.mkdir(parents=True, exist_ok=True)
             write_plane(files[0], plane)
-            write_current(files[1], current)
+            if current is None:
+                files[1].unlink(missing_ok=True)
+            else:
+                write_current(files[1], current)
             if state == sole:
                 shutil.copyfile(files[0], files[2])
-                shutil.copyfile(files[1], files[3])
+                if current is None:
+                    files[3].unlink(missing_ok=True)
+                else:
+                    shutil.copyfile(files[1], files[3])
         print(f"caps {corner.name} {cell}: {len(states)} stage states, ngspice {seconds:.2f} s for the planes",
               flush=True)
         totals["planes"] += seconds
@@ -743,13 +752,15 @@ def main(argv):
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--library", action="store_true", help="every cell of the library")
+    parser.add_argument("--no-current", action="store_true",
+                        help="capacitance planes only, without the DC current plane (the 5 mV sweep)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         cells = kit.library_cells() if args.library else tuple(args.cell or CELLS)
         for corner in args.corner or ["tt"]:
-            caps_corner(kit, corner, cells, args.build, args.jobs)
+            caps_corner(kit, corner, cells, args.build, args.jobs, not args.no_current)
     except (CapsError, KitError, NetlistError, characterise.CharError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1

@@ -251,13 +251,13 @@ def test_stage_fails_on_a_doubled_plane(monkeypatch, tmp_path, capsys):
 
     print("stage with a plane equal to the swing values")
     equal = hand_plane(VDD, coo, cio)
-    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir: (equal, current, 0.0))
+    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir, with_current: (equal, current, 0.0))
     assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 0
     assert plane_file.exists() and caps.current_path(tmp_path, "tt", "sg13g2_inv_2").exists()
 
     print("stage with the plane doubled")
     doubled = hand_plane(VDD, {k: 2 * v for k, v in coo.items()}, {k: 2 * v for k, v in cio.items()})
-    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir: (doubled, current, 0.0))
+    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir, with_current: (doubled, current, 0.0))
     capsys.readouterr()
     assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 1
     error = capsys.readouterr().err
@@ -588,3 +588,23 @@ def test_buffer_output_stage_gate_capacitance_against_process_figures(kit, buffe
         # As for inv_2's pin, the inverted channel sees less than the whole oxide capacitance and the
         # ratio sits below 1. A factor of 2 either way falls outside.
         assert 0.65 < ratio < 1.15
+
+
+def test_stage_without_the_current_removes_an_older_current(monkeypatch, tmp_path):
+    print("caps: a run without the DC current plane leaves no older current file behind")
+    case = {key: dict(value) for key, value in CASE.items()}
+    case["cout"].update({("fall", "l"): 2.6 * FF, ("rise", "h"): 3.1 * FF})
+    swing = caps.capacitances(hand_charges(**case), VDD)
+    plane = hand_plane(VDD, {"low": 2.6 * FF, "high": 3.1 * FF},
+                       {"low": -swing["cgd_in_low"], "high": -swing["cgd_in_high"]})
+    current = Plane([0.0, VDD], [-0.3, VDD + 0.3], np.zeros((2, 2)))
+    monkeypatch.setattr(caps, "charges", lambda kit, corner, cell, run_dir: hand_charges(**case))
+    monkeypatch.setattr(caps, "measure_plane", lambda kit, corner, cell, run_dir, with_current: (
+        plane, current if with_current else None, 0.0))
+    assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 0
+    assert caps.current_path(tmp_path, "tt", "sg13g2_inv_2").exists()
+    assert caps.main(["--corner", "tt", "--build", str(tmp_path), "--no-current"]) == 0
+    assert caps.plane_path(tmp_path, "tt", "sg13g2_inv_2").exists()
+    assert not caps.current_path(tmp_path, "tt", "sg13g2_inv_2").exists()
+    with pytest.raises(CapsError, match="not found"):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, VDD)
