@@ -48,7 +48,8 @@ stacks: fit
 classes: stacks caps
 	$(PY) -m plumbdelay classes $(foreach corner,$(CLASS_CORNERS),--corner $(corner))
 
-# the solver against ngspice at points no fit has seen; fails when it misses 5 % or 2 ps
+# the solver against ngspice at points no fit has seen, and against its transient playback in
+# ngspice; fails when it misses 5 % or 2 ps
 solve: fit caps characterise
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --form
 
@@ -86,6 +87,7 @@ doc: libs stacks
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS) --doc doc/fit_summary.md
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library || exit 1; done
 	$(PY) -m plumbdelay classes $(foreach corner,$(CORNERS),--corner $(corner)) --doc doc/method_error.md
+	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --doc doc/solver_gate.md
 
 # tests and sign-off run after every stage, and the first failure stops the target
 test: $(STAMP)

@@ -1,11 +1,10 @@
 * {title}
-.lib cornerMOSlv.lib {section}
-.include sg13g2_stdcell.spice
+{models}
 .temp {temp}
 
 * supply, cell and load
 Vdd vdd 0 {vdd}
-Xdut {nets} {cell}
+{dut}
 Cload out 0 {load}
 
 * input rises at t0, settles, then falls

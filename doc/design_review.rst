@@ -24,9 +24,11 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        current holds neither.
      - high
      - The fit has a second, smooth-threshold form with DIBL, held to the local current and
-       conductance near V_M. The V_M and gain bounds of the fit come with step 1 in full.
-     - ``tests/test_devices.py`` for the fit; the solver gate at the 1 fF column for the rest
-     - fit: yes; gate: no
+       conductance near V_M, with bounds on V_M (0.1 mV) and the peak gain (3 %). The solver gate
+       holds the result at the 1 fF column (174 ps to 2.5 ns) at tt, ss and ff, and the
+       transient playback separates the fit's share there from the integrator's.
+     - ``tests/test_devices.py`` for the fit; ``python -m plumbdelay solve`` at the 1 fF column
+     - yes
    * - 2
      - CI cannot run every arc, state and corner with refinement probes inside 60 minutes on
        2 cores.
@@ -181,8 +183,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - high
      - Fixed for inv_2. The caps stage tabulates the two-port matrix over V_IN and V_O, past the
        rails. With ngspice's DC current table and these planes the node equation reproduces
-       ngspice within 0.01 % at 0.641 ns and 12.5 fF at tt.
-     - ``tests/test_formula.py`` (reference integration with the DC table against ngspice)
+       ngspice within 0.01 % at 0.641 ns and 12.5 fF at tt. The transient playback runs the same
+       planes as XSPICE table models in ngspice and meets the solver within 0.25 % or 0.1 ps.
+     - ``tests/test_formula.py`` (reference integration with the DC table against ngspice),
+       ``tests/test_playback.py`` (playback against the solver at one point)
      - yes
    * - 21
      - No published region covers a switching device that turns linear before the ramp ends,

@@ -253,6 +253,19 @@ both edges, at tt, ss and ff, and fails past the specification's 5 % or 2 ps, wh
 larger. The fits see DC sweeps only, so none of these points is seen by them. The run with the DC
 plane shows how much of a miss is the law's.
 
+The transient playback puts the same equation into ngspice. The fitted laws are B sources, and
+:math:`C_{OO}` and :math:`C_{OI}` are XSPICE ``table2d`` models of the capacitance planes, whose
+value is the same bilinear lookup as the solver's (each axis carried on by 1 mV with its edge
+values, because Newton's node voltages land an ulp past a rail). The time derivatives of the
+output and the input are the currents of 1 fF capacitors fed with copies of the two voltages, and
+a B source draws :math:`C_{OO}\,dV_O/dt + C_{OI}\,dV_{IN}/dt` from the output. The kit's arc
+deck runs it with the kit run's ramps, windows, steps and load, at ``reltol=1e-6`` (the table
+model's derivatives come from another interpolation than its value, so at the default 1e-3
+Newton stopped up to 0.1 % from the bilinear value in a DC sweep of a test table). The solver
+must come within a twentieth of the gate's bound of the playback (0.25 % or 0.1 ps), which
+separates the integrators from the fit: the playback against the transistors is the fit's share
+alone. ``doc/solver_gate.md`` gives the split per corner and edge.
+
 A chain of stages (buf_8) is integrated as coupled nodes. The charge on a node is the output charge
 of the stage that drives it plus the input charge of every stage it drives, so each step solves a
 small linear system in the nodes' slopes.

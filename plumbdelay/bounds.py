@@ -8,6 +8,10 @@ from plumbdelay.kit import SPEC
 MODEL_SHARE = 0.7
 INTERPOLATION_SHARE = 0.3
 
+# Two integrations of one equation may differ by their integrators alone, which are given a
+# twentieth of the solver gate's bound
+INTEGRATOR_SHARE = 0.05
+
 
 @dataclass(frozen=True)
 class Bound:
@@ -38,3 +42,8 @@ def acceptance_bound(spec=SPEC):
 def interpolation_bound(spec=SPEC):
     arc = arc_bound(spec)
     return Bound(round(arc.pct * INTERPOLATION_SHARE, 6), round(arc.ps * INTERPOLATION_SHARE, 6))
+
+
+def integrator_bound(spec=SPEC):
+    arc = arc_bound(spec)
+    return Bound(round(arc.pct * INTEGRATOR_SHARE, 6), round(arc.ps * INTEGRATOR_SHARE, 6))

@@ -214,8 +214,12 @@ def nets(subckt, arc):
     return " ".join(named)
 
 
-def deck_text(kit, corner, header, arc, points):
-    """The arc deck filled for a list of (slew, load) points in table units."""
+def deck_text(kit, corner, header, arc, points, models=None, dut=None):
+    """The arc deck filled for a list of (slew, load) points in table units.
+
+    The cell is the kit's subcircuit unless models (lines read before the circuit) and dut (the
+    lines that tie the nets in, out and vdd) give another.
+    """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     if not points:
         raise CharError(f"{arc.cell} {arc.label}: no points to simulate")
@@ -237,8 +241,10 @@ def deck_text(kit, corner, header, arc, points):
     second_levels = header.slew_levels(second)
     title = f"{arc.cell} {arc.label} at {corner.section}, {corner.temp:g} C, {vdd:g} V"
     return spice.fill(
-        spice.template(DECK), title=title, section=corner.section, temp=_number(corner.temp),
-        vdd=_number(vdd), nets=nets(kit.subckt(arc.cell), arc), cell=arc.cell,
+        spice.template(DECK), title=title, temp=_number(corner.temp),
+        vdd=_number(vdd),
+        models=f".lib cornerMOSlv.lib {corner.section}\n.include sg13g2_stdcell.spice" if models is None else models,
+        dut=f"Xdut {nets(kit.subckt(arc.cell), arc)} {arc.cell}" if dut is None else dut,
         load=_number(loads[0]), pwl=pwl, lead=_number(LEAD),
         ramps_rise=_vector(rises), ramps_fall=_vector(falls), loads=_vector(loads),
         windows=_vector(windows), steps=_vector(steps), count=len(points),

@@ -2,9 +2,10 @@
 import argparse
 import csv
 import sys
+from datetime import date
 from pathlib import Path
 
-from plumbdelay import bounds, caps, characterise, devices, solver, spice
+from plumbdelay import bounds, caps, characterise, devices, formula, playback, solver, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -18,7 +19,11 @@ POINTS = ((2.5074, 0.001), (1.263, 0.001), (0.6408, 0.001), (0.174, 0.001), (0.0
           (0.0186, 0.6), (2.5074, 0.6), (0.6408, 0.078), (0.174, 0.0468))
 
 COLUMNS = ("corner", "slew_ns", "load_pf", "input_edge", "quantity", "ngspice_ns", "solver_law_ns",
-           "solver_table_ns", "error_pct", "error_ps", "allowed_ps", "ok")
+           "solver_table_ns", "playback_ns", "error_pct", "error_ps", "allowed_ps", "ok", "integrator_ps",
+           "integrator_ok", "fit_pct", "law_pct")
+
+# The transient playback integrates the solver's own equation in ngspice, so the two may differ
+# by their integrators alone, within bounds.integrator_bound (a twentieth of the gate's).
 
 
 class GateError(RuntimeError):
@@ -45,6 +50,15 @@ def judge(value, reference, bound):
             "allowed_ps": bound.allowed(reference) * 1e12, "ok": not bound.misses(value, reference)}
 
 
+def split(with_law, with_table, replayed, reference, bound=None):
+    """The solver's miss in parts, values in seconds: the integrator (solver against playback, ps, held
+    to the integrator bound), the fit (playback against ngspice, %) and the law (solver with the law
+    against the solver with the DC table, %)."""
+    bound = bound or bounds.integrator_bound()
+    return {"integrator_ps": (with_law - replayed) * 1e12, "integrator_ok": not bound.misses(with_law, replayed),
+            "fit_pct": 100 * (replayed - reference) / reference, "law_pct": 100 * (with_law - with_table) / with_table}
+
+
 def run_gate(kit, corner, cell=CELL, build=BUILD, points=POINTS, workers=None, log=print):
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
@@ -55,6 +69,8 @@ def run_gate(kit, corner, cell=CELL, build=BUILD, points=POINTS, workers=None, l
     law, table = nodes(kit, corner, cell, build)
     arc = characterise.arcs(kit, cell)[0]
     measured = characterise.simulate(kit, corner, arc, points, log=log)
+    played = playback.transient(kit, corner, cell, points, Path(build) / "run" / "playback_tran" / corner.name,
+                                build, workers)
     bound = bounds.arc_bound()
 
     # both nodes at every point and edge, spread over worker processes
@@ -68,13 +84,16 @@ def run_gate(kit, corner, cell=CELL, build=BUILD, points=POINTS, workers=None, l
 
     rows = []
     for (slew, load, input_edge, output_edge), (with_law, with_table) in zip(jobs, results):
-        spice_values = (measured[(slew, load)][f"cell_{output_edge}"] * header.time_unit,
-                        measured[(slew, load)][f"{output_edge}_transition"] * header.time_unit)
-        for quantity, value, other, reference in zip(("delay", "slew"), with_law, with_table, spice_values):
+        names = (f"cell_{output_edge}", f"{output_edge}_transition")
+        spice_values = [measured[(slew, load)][name] * header.time_unit for name in names]
+        played_values = [played[(slew, load)][name] * header.time_unit for name in names]
+        for quantity, value, other, reference, replayed in zip(("delay", "slew"), with_law, with_table, spice_values,
+                                                               played_values):
             rows.append({"corner": corner.name, "slew_ns": slew, "load_pf": load, "input_edge": input_edge,
                          "quantity": quantity, "ngspice_ns": reference / header.time_unit,
                          "solver_law_ns": value / header.time_unit, "solver_table_ns": other / header.time_unit,
-                         **judge(value, reference, bound)})
+                         "playback_ns": replayed / header.time_unit, **judge(value, reference, bound),
+                         **split(value, other, replayed, reference)})
         log(f"solve {corner.name} {slew:g} ns {load:g} pF {input_edge} input: delay {with_law[0] * 1e12:.2f} ps "
             f"(table {with_table[0] * 1e12:.2f}, ngspice {spice_values[0] * 1e12:.2f}), slew "
             f"{with_law[1] * 1e12:.2f} ps (table {with_table[1] * 1e12:.2f}, ngspice {spice_values[1] * 1e12:.2f})")
@@ -153,8 +172,6 @@ def form_check(kit, corner, cell=CELL, build=BUILD, points=POINTS):
     Both integrate one equation, so they may differ by the integrators alone, whose share of the
     solver's 2 ps is 0.1 ps. Rows carry the arc's table name, so a miss names its edge.
     """
-    from plumbdelay import formula
-
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
     law, _ = nodes(kit, corner, cell, build)
@@ -196,6 +213,51 @@ def write(path, rows, columns=COLUMNS):
             writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
 
 
+# committed summary
+def summary(rows, chain_rows=()):
+    """Markdown tables: the worst gate error per corner, output edge and quantity with the split of the
+    solver's miss, then the chain check point by point."""
+    lines = ["| Corner | Input edge | Quantity | Worst error | At | Allowed | Solver against playback (ps) "
+             "| Playback against ngspice (%) | Law against DC table (%) |", "|---|---|---|---|---|---|---|---|---|"]
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    for corner in corners:
+        for input_edge in ("rise", "fall"):
+            for quantity in ("delay", "slew"):
+                chosen = [row for row in rows if (row["corner"], row["input_edge"], row["quantity"])
+                          == (corner, input_edge, quantity)]
+                if not chosen:
+                    raise GateError(f"no {quantity} row for the {input_edge} input at {corner}")
+                top = worst(chosen)
+                parts = [max((row[key] for row in chosen), key=abs) for key in ("integrator_ps", "fit_pct", "law_pct")]
+                lines.append(f"| {corner} | {input_edge} | {quantity} | {top['error_pct']:+.2f} % "
+                             f"({top['error_ps']:+.2f} ps) | {top['slew_ns']:g} ns, {top['load_pf']:g} pF "
+                             f"| {top['allowed_ps']:.2f} ps | {parts[0]:+.3f} | {parts[1]:+.2f} | {parts[2]:+.2f} |")
+    if chain_rows:
+        lines += ["", "## Chain check", "",
+                  "Each cell's stages in signal order as coupled nodes, with the fitted laws and with ngspice's DC "
+                  "current planes, against the kit netlist. Reported, not gated.", "",
+                  "| Cell | Corner | Point | Input edge | Quantity | ngspice (ns) | Laws (%) | DC tables (%) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row in chain_rows:
+            lines.append(f"| {row['cell']} | {row['corner']} | {row['slew_ns']:g} ns, {row['load_pf']:g} pF "
+                         f"| {row['input_edge']} | {row['quantity']} | {row['ngspice_ns']:.5f} "
+                         f"| {row['law_error_pct']:+.2f} | {row['table_error_pct']:+.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+DOC_TEXT = """# Solver gate
+
+The node equation of sg13g2_inv_2's stage, integrated with the fitted smooth laws and the stage's
+capacitance planes, against the kit netlist in ngspice at nine points of the kit template that no
+fit has seen, both input edges. The bound is {bound}. Each row gives the worst point of its corner,
+edge and quantity, then the largest part of the miss found at any point of that row: the
+integrators (the solver against the transient playback, where ngspice integrates the same laws
+and planes, bound {integrator}), the fit (the playback against the transistors) and the law (the
+solver with the fitted laws against the solver with ngspice's own DC current planes).
+
+"""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay solve")
     parser.add_argument("--corner", action="append")
@@ -204,10 +266,12 @@ def main(argv=None):
     parser.add_argument("--chain", action="store_true", help=f"also run the chain check of {CHAIN_CELL} at tt")
     parser.add_argument("--form", action="store_true", help="also hold the extended form to the solver")
     parser.add_argument("--form-only", action="store_true", help="hold the extended form to the solver, no gate")
+    parser.add_argument("--doc", help="also write the summary to this file, with a first line naming its run")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
-        failed, form_failed = [], []
+        failed, form_failed, integrator_failed = [], [], []
+        gate_rows, chain_rows = [], []
         for corner in [] if args.form_only else args.corner or ["tt"]:
             rows = run_gate(kit, corner, build=Path(args.build), workers=args.jobs)
             path = Path(args.build) / "report" / f"solver_{corner}.csv"
@@ -217,6 +281,14 @@ def main(argv=None):
                   f"{top['slew_ns']:g} ns, {top['load_pf']:g} pF, {top['input_edge']} input, "
                   f"{len(misses(rows))} of {len(rows)} past {bounds.arc_bound()}; wrote {path}", flush=True)
             failed += misses(rows)
+            gate_rows += rows
+            apart = max(rows, key=lambda row: abs(row["integrator_ps"]))
+            fit = max(rows, key=lambda row: abs(row["fit_pct"]))
+            law = max(rows, key=lambda row: abs(row["law_pct"]))
+            print(f"solve {corner}: solver against playback within {abs(apart['integrator_ps']):.3f} ps (bound "
+                  f"{bounds.integrator_bound()}), playback against ngspice within {abs(fit['fit_pct']):.2f} %, the law "
+                  f"against the DC table within {abs(law['law_pct']):.2f} %", flush=True)
+            integrator_failed += [row for row in rows if not row["integrator_ok"]]
         if args.form or args.form_only:
             for corner in args.corner or ["tt"]:
                 rows = form_check(kit, corner, build=Path(args.build))
@@ -235,10 +307,25 @@ def main(argv=None):
             rows = run_chain(kit, "tt", build=Path(args.build), workers=args.jobs)
             path = Path(args.build) / "report" / "chain_tt.csv"
             write(path, rows, CHAIN_COLUMNS)
+            chain_rows = rows
             top = max(rows, key=lambda row: abs(row["law_error_pct"]))
             print(f"solve chain {CHAIN_CELL} tt: worst {top['quantity']} {top['law_error_pct']:+.2f} % with the laws, "
                   f"{max(abs(row['table_error_pct']) for row in rows):.2f} % at most with the DC tables; wrote {path}",
                   flush=True)
+        if args.doc and gate_rows:
+            corners = ", ".join(dict.fromkeys(row["corner"] for row in gate_rows))
+            head = (f"<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of {corners}"
+                    f"{' with the chain check' if chain_rows else ''} on {date.today().isoformat()}. -->\n\n")
+            Path(args.doc).write_text(head + DOC_TEXT.format(bound=bounds.arc_bound(),
+                                                             integrator=bounds.integrator_bound())
+                                      + summary(gate_rows, chain_rows))
+            print(f"solve: wrote {args.doc}", flush=True)
+        if integrator_failed:
+            first = integrator_failed[0]
+            raise GateError(f"the solver left the transient playback by more than {bounds.integrator_bound()} at "
+                            f"{len(integrator_failed)} points, first {first['corner']} {first['quantity']} at "
+                            f"{first['slew_ns']:g} ns, {first['load_pf']:g} pF, {first['input_edge']} input: "
+                            f"{first['integrator_ps']:+.3f} ps")
         if form_failed:
             raise GateError(f"the extended form left the solver by more than {FORM_BOUND_PS} ps at "
                             f"{len(form_failed)} points")
@@ -248,7 +335,7 @@ def main(argv=None):
                             f"{first['error_pct']:+.2f} % ({first['error_ps']:+.2f} ps) at {first['slew_ns']:g} ns, "
                             f"{first['load_pf']:g} pF, {first['input_edge']} input")
     except (GateError, KitError, NetlistError, caps.CapsError, characterise.CharError, devices.FitError,
-            solver.SolverError, spice.SpiceError) as error:
+            playback.PlaybackError, solver.SolverError, spice.SpiceError) as error:
         print(f"solve: {error}", file=sys.stderr)
         return 1
     return 0

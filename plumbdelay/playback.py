@@ -1,13 +1,14 @@
 # Law playback
 import argparse
 import math
+import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import devices, spice
+from plumbdelay import caps, characterise, devices, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.devices import FitError
 from plumbdelay.kit import Kit, KitError
@@ -177,3 +178,121 @@ def main(argv):
         return 1
     return 0
 
+
+
+# Transient playback
+# The stage's node equation in ngspice: the laws as B sources, C_OO and C_OI from the capacitance
+# planes through XSPICE table2D models, whose value is the same bilinear lookup as the solver's,
+# and the load as the kit deck's Cload. The arc deck runs it with the kit run's ramps, windows
+# and steps, so it separates the integrator (solver against playback) from the fit (playback
+# against the transistors).
+TABLES = {"coo": "coo.table", "coi": "coi.table"}
+OUT_OF_TABLE = "exceeds table limits"
+
+# The table2D model's derivatives come from another interpolation than its value, so Newton
+# converges to its value only linearly. At the default reltol of 1e-3 a DC sweep of a test table
+# stopped up to 0.1 % from the bilinear value, at 1e-6 within 6 nV.
+PLAYBACK_OPTIONS = ".options reltol=1e-6"
+
+
+# Newton's node voltages land an ulp or so past a rail, where the table2D model sets no output.
+# Each axis is carried on by this margin with the edge values, which keeps the bilinear lookup
+# inside the plane and still stops a run that leaves it by more.
+TABLE_MARGIN = 1e-3
+
+
+def table_text(table, title):
+    """An XSPICE table2D file of a plane entry in fF: V_IN along the columns, V_O down the rows, each
+    axis carried on by TABLE_MARGIN with the edge values."""
+    def padded(axis):
+        return np.concatenate([[axis[0] - TABLE_MARGIN], axis, [axis[-1] + TABLE_MARGIN]])
+
+    values = np.pad(table.values, 1, mode="edge")
+    axis_in, axis_out = padded(table.axis_1), padded(table.axis_2)
+    lines = [f"* {title}", "* columns V_IN (V), rows V_O (V), values in fF",
+             str(axis_in.size), str(axis_out.size),
+             " ".join(f"{v:.10g}" for v in axis_in), " ".join(f"{v:.10g}" for v in axis_out)]
+    for j in range(axis_out.size):
+        lines.append(" ".join(f"{v * 1e15:.9g}" for v in values[:, j]))
+    return "\n".join(lines) + "\n"
+
+
+def stage_lines(nmos, pmos):
+    """Deck lines of an inverting stage between in, out and vdd: the laws and the plane's currents.
+
+    The time derivatives of in and out are the currents of 1 fF capacitors fed with copies of the
+    two voltages, so v(coo) * i(vyd) is C_OO dV_O/dt in amperes with C_OO in fF.
+    """
+    return "\n".join([
+        "* the fitted laws",
+        f"bn out 0 I = {drain_current('nmos', 'in', 'out', '0')}",
+        f"bp vdd out I = {drain_current('pmos', 'in', 'out', 'vdd')}",
+        "* C_OO and C_OI over (V_IN, V_O), in fF as voltages",
+        "acoo in out %v(coo) coo_table",
+        "acoi in out %v(coi) coi_table",
+        f".model coo_table table2d (file=\"{TABLES['coo']}\" verbose=1)",
+        f".model coi_table table2d (file=\"{TABLES['coi']}\" verbose=1)",
+        "* dV_O/dt and dV_IN/dt, each as the current of 1 fF",
+        "eyd ycopy 0 out 0 1",
+        "vyd ycopy ycap 0",
+        "cyd ycap 0 1f",
+        "eid icopy 0 in 0 1",
+        "vid icopy icap 0",
+        "cid icap 0 1f",
+        "* the plane's currents leave the output: C_OO dV_O/dt + C_OI dV_IN/dt",
+        "bc out 0 I = v(coo) * i(vyd) + v(coi) * i(vid)",
+    ])
+
+
+def transient_deck(kit, corner, header, arc, points, laws, pair):
+    """The arc deck of a one-stage cell with its stage played back, and the law's .func lines."""
+    functions = [law_functions("nmos", laws[pair.nmos.label]), law_functions("pmos", laws[pair.pmos.label])]
+    models = "\n".join([PLAYBACK_OPTIONS, "* fitted laws, in magnitudes for the pMOS", *functions])
+    return characterise.deck_text(kit, corner, header, arc, points, models=models,
+                                  dut=stage_lines(laws[pair.nmos.label], laws[pair.pmos.label]))
+
+
+def _session(kit, text, tables, run_dir, count):
+    """One looping session of the played-back stage; returns its deck path and RESULT rows."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for filename, content in tables.items():
+        (run_dir / filename).write_text(content)
+    deck = run_dir / characterise.DECK
+    stdout = spice.run(kit, text, run_dir, characterise.DECK)
+    if OUT_OF_TABLE in stdout:
+        line = next(line for line in stdout.splitlines() if OUT_OF_TABLE in line)
+        raise PlaybackError(f"{deck}: a voltage left the capacitance plane ({line.strip()})")
+    keys = [f"{edge}{k}" for k in range(count) for edge in ("rise", "fall")]
+    return deck, spice.results(stdout, deck, keys)
+
+
+def transient(kit, corner, cell, points, run_dir, build=BUILD, workers=None):
+    """Delay and slew in the table's units per (slew, load) point, as characterise.simulate gives them,
+    of the cell's one stage played back with its fitted laws and capacitance planes. Points are
+    dealt over worker sessions as in characterise, each in its own folder under run_dir."""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    header = kit.header(corner)
+    pairs = devices.output_pairs(kit, (cell,))
+    if len(pairs) != 1:
+        raise PlaybackError(f"{cell}: the transient playback takes a one-stage cell, found {len(pairs)} output pairs")
+    pair = pairs[0]
+    laws = pair_laws(corner.name, pair, build)
+    plane = caps.load_plane(corner.name, cell, build, corner.vdd)
+    arc = characterise.arcs(kit, cell)[0]
+    points = sorted(set((float(s), float(c)) for s, c in points))
+    tables = {filename: table_text(getattr(plane, name), f"{cell} {name} at {corner.name}")
+              for name, filename in TABLES.items()}
+
+    # one session per group of points
+    groups = characterise.chunks(points, workers or int(os.environ.get("PLUMBDELAY_JOBS", os.cpu_count() or 1)))
+    values = {}
+    with spice.pool(len(groups)) as executor:
+        futures = [executor.submit(_session, kit, transient_deck(kit, corner, header, arc, group, laws, pair), tables,
+                                   Path(run_dir) / f"chunk-{number}", len(group))
+                   for number, group in enumerate(groups)]
+        for group, future in zip(groups, futures):
+            deck, rows = future.result()
+            for point, value in characterise.parse(deck, rows, group, arc, corner.vdd).items():
+                values[point] = characterise.table_values(arc, header, value)
+    return values

@@ -67,3 +67,49 @@ def test_chain_with_the_dc_tables_against_ngspice(kit, tmp_path):
         print(f"{row['slew_ns']} ns {row['load_pf']} pF {row['input_edge']} {row['quantity']}: table "
               f"{row['table_error_pct']:+.3f} %, laws {row['law_error_pct']:+.2f} %")
         assert abs(row["table_error_pct"]) < 1.0
+
+
+# the solver's miss split by the transient playback
+@pytest.mark.parametrize("reference, value, ok", [
+    (20 * PS, 20.0999 * PS, True),
+    (20 * PS, 20.1001 * PS, False),
+    (20 * PS, 19.9001 * PS, True),
+    (20 * PS, 19.8999 * PS, False),
+    (1000 * PS, 1002.49 * PS, True),
+    (1000 * PS, 1002.51 * PS, False),
+    (1000 * PS, 997.51 * PS, True),
+    (1000 * PS, 997.49 * PS, False),
+])
+def test_integrator_bound_just_inside_and_just_past(reference, value, ok):
+    print(f"integrator: solver {value / PS:.4f} ps against playback {reference / PS:.4f} ps, "
+          f"bound {bounds.integrator_bound()}")
+    assert gate.split(value, value, reference, reference)["integrator_ok"] is ok
+
+
+def test_split_signs():
+    print("split: solver 103 ps with the law and 101 ps with the table, playback 102.9 ps, ngspice 100 ps")
+    parts = gate.split(103 * PS, 101 * PS, 102.9 * PS, 100 * PS)
+    assert parts["integrator_ps"] == pytest.approx(0.1)
+    assert parts["fit_pct"] == pytest.approx(2.9)
+    assert parts["law_pct"] == pytest.approx(100 * 2 / 101)
+
+
+def gate_row(corner, input_edge, quantity, error_ps):
+    return {"corner": corner, "input_edge": input_edge, "quantity": quantity, "error_ps": error_ps,
+            "error_pct": error_ps, "allowed_ps": 2.0, "slew_ns": 0.174, "load_pf": 0.001, "integrator_ps": 0.01,
+            "fit_pct": 1.0, "law_pct": 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first", "second"])
+def test_summary_names_the_worst_row_in_both_orders(order):
+    rows = [gate_row("tt", edge, quantity, 0.5) for edge in ("rise", "fall") for quantity in ("delay", "slew")]
+    rows.append(gate_row("tt", "rise", "delay", -1.5))
+    lines = gate.summary(rows[::order]).splitlines()
+    print("\n".join(lines))
+    assert "| tt | rise | delay | -1.50 % (-1.50 ps)" in lines[2]
+
+
+def test_summary_without_an_edge_fails():
+    print("summary: the fall input's rows are missing")
+    with pytest.raises(GateError, match="no delay row for the fall input at tt"):
+        gate.summary([gate_row("tt", "rise", quantity, 0.5) for quantity in ("delay", "slew")])

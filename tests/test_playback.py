@@ -1,6 +1,7 @@
 # Law playback
 import shutil
 
+import numpy as np
 import pytest
 
 from plumbdelay import devices, playback, spice
@@ -165,3 +166,84 @@ def test_bad_fit_file_fails_with_one_line(tmp_path, capsys, name, place, fitted)
         print(error, end="")
     assert len(error.splitlines()) == 1 and error.startswith("playback: ")
     assert str(path) in error and "Traceback" not in error
+
+
+# transient playback
+def synthetic_plane(vdd, shift=0.0):
+    """C_OO and C_OI planes whose four corners all differ, in farads, on an uneven grid over the
+    stage's range; shift moves the V_O axis."""
+    from plumbdelay import caps
+    from plumbdelay.tables import Plane
+    axis_in = np.array([0.0, 0.3, 0.45, 0.6, 0.9, vdd])
+    axis_out = np.linspace(-0.3, vdd + 0.3, 13) + shift
+    vin, vout = np.meshgrid(axis_in, axis_out, indexing="ij")
+    coo = (2.4 + 0.2 * vin - 0.1 * vout + 0.05 * vin * vout) * 1e-15
+    coi = (-2.2 + 0.15 * vin + 0.08 * vout) * 1e-15
+    planes = {name: Plane(axis_in, axis_out, values) for name, values in (("coo", coo), ("coi", coi))}
+    return caps.StagePlane(vdd, planes["coo"], planes["coi"], planes["coo"], planes["coi"])
+
+
+def test_table_file_layout():
+    plane = synthetic_plane(SUPPLY)
+    lines = [line for line in playback.table_text(plane.coo, "test").splitlines() if not line.startswith("*")]
+    columns, rows = int(lines[0]), int(lines[1])
+    axis_in, axis_out = np.array(lines[2].split(), float), np.array(lines[3].split(), float)
+    values = np.array([line.split() for line in lines[4:]], float)
+    print(f"table: {columns} V_IN columns by {rows} V_O rows, margin {playback.TABLE_MARGIN * 1e3:g} mV")
+
+    # each axis carried on by the margin with the edge values
+    assert (columns, rows) == (plane.coo.axis_1.size + 2, plane.coo.axis_2.size + 2)
+    assert axis_in[0] == pytest.approx(-playback.TABLE_MARGIN) and axis_in[-1] == pytest.approx(SUPPLY + 1e-3)
+    assert values.shape == (rows, columns)
+
+    # row j is V_O's j-th level, column i V_IN's i-th, in fF
+    for i, j in ((1, 1), (1, rows - 2), (columns - 2, 1), (columns - 2, rows - 2), (0, 0), (columns - 1, rows - 1)):
+        expected = plane.coo(axis_in[i], axis_out[j]) * 1e15
+        assert values[j, i] == pytest.approx(expected, rel=1e-8)
+
+
+def test_playback_against_the_solver_at_one_point(kit, pair, laws, fitted, tmp_path):
+    from plumbdelay import bounds, caps, solver
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    build = fitted.parents[2]
+    plane = synthetic_plane(corner.vdd)
+    caps.plane_path(build, "tt", "sg13g2_inv_2").parent.mkdir(parents=True, exist_ok=True)
+    caps.write_plane(caps.plane_path(build, "tt", "sg13g2_inv_2"), plane)
+
+    # 174 ps into 2 fF, where the coupling moves the output past the rail
+    point = (0.174, 0.002)
+    played = playback.transient(kit, corner, "sg13g2_inv_2", [point], tmp_path, build, workers=1)[point]
+    node = solver.Node(corner.vdd, solver.LawCurrent(laws[pair.nmos.label], laws[pair.pmos.label], corner.vdd),
+                       plane.coo, plane.coi)
+    bound = bounds.integrator_bound()
+    for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+        delay, slew = solver.measure(node, point[1] * header.cap_unit, point[0] * header.time_unit, header,
+                                     input_edge)
+        for name, reference in ((f"cell_{output_edge}", delay), (f"{output_edge}_transition", slew)):
+            value = played[name] * header.time_unit
+            print(f"{name}: playback {value * 1e12:.4f} ps, solver {reference * 1e12:.4f} ps")
+            assert not bound.misses(value, reference)
+
+
+def test_playback_that_leaves_its_table_fails(kit, pair, laws, tmp_path):
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    from plumbdelay import characterise
+    arc = characterise.arcs(kit, "sg13g2_inv_2")[0]
+
+    # V_O from 0.1 V up leaves the output's low rail outside the table
+    plane = synthetic_plane(corner.vdd, shift=0.4)
+    tables = {filename: playback.table_text(getattr(plane, name), "short")
+              for name, filename in playback.TABLES.items()}
+    text = playback.transient_deck(kit, corner, header, arc, [(0.174, 0.002)], laws, pair)
+    with pytest.raises(PlaybackError, match="left the capacitance plane"):
+        playback._session(kit, text, tables, tmp_path, 1)
+
+
+def test_playback_without_a_plane_fails(kit, fitted, tmp_path):
+    from plumbdelay.caps import CapsError
+    build = tmp_path / "build"
+    shutil.copytree(fitted.parents[2] / "fit", build / "fit")
+    with pytest.raises(CapsError, match="plane file .* not found"):
+        playback.transient(kit, "tt", "sg13g2_inv_2", [(0.174, 0.002)], tmp_path / "run", build)

@@ -35,7 +35,7 @@ The Makefile takes `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`)
 series stacks always cover every device of the library's six cells, and the class report covers
 all six at `CLASS_CORNERS` (default `tt`). Three targets are never part of CI: `make grids` probes
 the centre of every grid cell and rewrites the committed grids in `grids/`, `make doc` rewrites the
-committed summaries `doc/fit_summary.md` and `doc/method_error.md` from your build at every corner,
+committed summaries `doc/fit_summary.md`, `doc/method_error.md` and `doc/solver_gate.md` from your build at every corner,
 and `make bench-solver` prints the solver's speed and the ngspice time of a gate point and of the
 caps stage.
 
@@ -50,7 +50,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
-| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template that no fit has seen, both edges, failing past 5 % or 2 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
+| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template that no fit has seen, both edges, failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
@@ -133,10 +133,14 @@ slow inputs and small loads, where its output has no finite gain. Its median sit
 reference's stated 8 %, which is compared here and never used as a pass mark.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
-of sg13g2_inv_2's template, both edges) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 %
-(ff) of ngspice against the 5 % or 2 ps bound. With ngspice's own DC current planes in place of
-the laws the same integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two
-coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 % with the laws).
+of sg13g2_inv_2's template, both edges; `make doc` on 2026-12-20, summarised in
+`doc/solver_gate.md`) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 % (ff) of ngspice
+against the 5 % or 2 ps bound. The transient playback of the same equation in ngspice came within
+0.04 ps of the solver at tt and ff and 0.12 ps (0.01 %) at ss, so the integrators add nearly
+nothing, and the playback against the transistors (the fit's share) is within 2.7, 3.4 and 2.5 %.
+With ngspice's own DC current planes in place of the laws the integration lands within about
+0.1 % of ngspice, and sg13g2_buf_8 as two coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 %
+with the laws).
 
 The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from `make doc` on
 2026-12-20, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
