@@ -256,7 +256,7 @@ plane shows how much of a miss is the law's.
 The transient playback puts the same equation into ngspice. The fitted laws are B sources, and
 :math:`C_{OO}` and :math:`C_{OI}` are XSPICE ``table2d`` models of the capacitance planes, whose
 value is the same bilinear lookup as the solver's (each axis carried on by 1 mV with its edge
-values, because Newton's node voltages land an ulp past a rail). The time derivatives of the
+values: without it the model refused an input that the solution had put just past the rail). The time derivatives of the
 output and the input are the currents of 1 fF capacitors fed with copies of the two voltages, and
 a B source draws :math:`C_{OO}\,dV_O/dt + C_{OI}\,dV_{IN}/dt` from the output. The kit's arc
 deck runs it with the kit run's ramps, windows, steps and load, at ``reltol=1e-6`` (the table

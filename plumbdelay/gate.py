@@ -22,9 +22,6 @@ COLUMNS = ("corner", "slew_ns", "load_pf", "input_edge", "quantity", "ngspice_ns
            "solver_table_ns", "playback_ns", "error_pct", "error_ps", "allowed_ps", "ok", "integrator_ps",
            "integrator_ok", "fit_pct", "law_pct")
 
-# The transient playback integrates the solver's own equation in ngspice, so the two may differ
-# by their integrators alone, within bounds.integrator_bound (a twentieth of the gate's).
-
 
 class GateError(RuntimeError):
     pass
@@ -51,9 +48,10 @@ def judge(value, reference, bound):
 
 
 def split(with_law, with_table, replayed, reference, bound=None):
-    """The solver's miss in parts, values in seconds: the integrator (solver against playback, ps, held
-    to the integrator bound), the fit (playback against ngspice, %) and the law (solver with the law
-    against the solver with the DC table, %)."""
+    """The solver's miss in parts, values in seconds: the integrator (solver against playback, ps), the
+    fit (playback against ngspice, %) and the law (solver with the law against the solver with the DC
+    table, %). The transient playback integrates the solver's own equation in ngspice, so the two may
+    differ by their integrators alone, within the integrator bound (a twentieth of the gate's)."""
     bound = bound or bounds.integrator_bound()
     return {"integrator_ps": (with_law - replayed) * 1e12, "integrator_ok": not bound.misses(with_law, replayed),
             "fit_pct": 100 * (replayed - reference) / reference, "law_pct": 100 * (with_law - with_table) / with_table}
@@ -215,7 +213,7 @@ def write(path, rows, columns=COLUMNS):
 
 # committed summary
 def summary(rows, chain_rows=()):
-    """Markdown tables: the worst gate error per corner, output edge and quantity with the split of the
+    """Markdown tables: the worst gate error per corner, input edge and quantity with the split of the
     solver's miss, then the chain check point by point."""
     lines = ["| Corner | Input edge | Quantity | Worst error | At | Allowed | Solver against playback (ps) "
              "| Playback against ngspice (%) | Law against DC table (%) |", "|---|---|---|---|---|---|---|---|---|"]

@@ -179,7 +179,6 @@ def main(argv):
     return 0
 
 
-
 # Transient playback
 # The stage's node equation in ngspice: the laws as B sources, C_OO and C_OI from the capacitance
 # planes through XSPICE table2D models, whose value is the same bilinear lookup as the solver's,
@@ -190,14 +189,15 @@ TABLES = {"coo": "coo.table", "coi": "coi.table"}
 OUT_OF_TABLE = "exceeds table limits"
 
 # The table2D model's derivatives come from another interpolation than its value, so Newton
-# converges to its value only linearly. At the default reltol of 1e-3 a DC sweep of a test table
-# stopped up to 0.1 % from the bilinear value, at 1e-6 within 6 nV.
+# converges to its value only linearly. A DC sweep of a test table with values from 1 to 3
+# stopped up to 0.1 % from the bilinear value at the default reltol of 1e-3, and within 6e-9 of
+# it at 1e-6.
 PLAYBACK_OPTIONS = ".options reltol=1e-6"
 
-
-# Newton's node voltages land an ulp or so past a rail, where the table2D model sets no output.
-# Each axis is carried on by this margin with the edge values, which keeps the bilinear lookup
-# inside the plane and still stops a run that leaves it by more.
+# Without a margin the model refused an input that it printed as 1.2 V at a 1.2 V supply, so the
+# solution had landed just past the rail, where the model sets no output. Each axis is carried
+# on by this margin with the edge values, which keeps the bilinear lookup inside the plane and
+# still stops a run that leaves it by more.
 TABLE_MARGIN = 1e-3
 
 
@@ -217,8 +217,9 @@ def table_text(table, title):
     return "\n".join(lines) + "\n"
 
 
-def stage_lines(nmos, pmos):
-    """Deck lines of an inverting stage between in, out and vdd: the laws and the plane's currents.
+def stage_lines():
+    """Deck lines of an inverting stage between in, out and vdd: the laws' sources, which call the
+    .func lines of law_functions, and the plane's currents.
 
     The time derivatives of in and out are the currents of 1 fF capacitors fed with copies of the
     two voltages, so v(coo) * i(vyd) is C_OO dV_O/dt in amperes with C_OO in fF.
@@ -249,7 +250,7 @@ def transient_deck(kit, corner, header, arc, points, laws, pair):
     functions = [law_functions("nmos", laws[pair.nmos.label]), law_functions("pmos", laws[pair.pmos.label])]
     models = "\n".join([PLAYBACK_OPTIONS, "* fitted laws, in magnitudes for the pMOS", *functions])
     return characterise.deck_text(kit, corner, header, arc, points, models=models,
-                                  dut=stage_lines(laws[pair.nmos.label], laws[pair.pmos.label]))
+                                  dut=stage_lines())
 
 
 def _session(kit, text, tables, run_dir, count):
