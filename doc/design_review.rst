@@ -49,8 +49,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - The published form drops lambda times V_O, so it has no finite gain and the slew at
        1 fF is short at slow inputs.
      - high
-     - The extended form keeps the output voltage in both currents. Both forms are reported.
-       Calibration of effective parameters is not built.
+     - The extended form keeps the output voltage in both currents and integrates the node
+       equation over the ramp. Both forms are reported, and the calibration of at most four
+       effective parameters per arc, edge and corner is fitted at a 3 by 3 set of points off the
+       grid.
      - ``python -m plumbdelay report`` (both forms over the grid)
      - yes
    * - 5
@@ -173,8 +175,9 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - ``make check`` ran only pytest and signoff, so the solver, timed-path and regression
        gates would never run in CI.
      - high
-     - ``make check`` now runs every stage first and stops on the first failure. The solver gate,
-       timing and regression stages are not built and stand in ``signoff/pending``.
+     - ``make check`` now runs every stage first and stops on the first failure. The solver gate
+       runs there at tt, ss and ff. The timing and regression stages are not built and stand in
+       ``signoff/pending``.
      - ``Makefile`` (``check: all``)
      - yes
    * - 20
