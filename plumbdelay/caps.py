@@ -77,7 +77,7 @@ def stage_states(kit, cell):
 
     A state is a stage, the input that drives it and its other inputs at their levels after the
     edge, so a stage whose other input moves beside it (mux2_1's net6 in the S arcs) has a state
-    for each edge. The second value is kept for the stage command and is always empty.
+    for each edge.
     """
     subckt = kit.subckt(cell)
     order = {stage.output: number for number, stage in enumerate(subckt.stages())}

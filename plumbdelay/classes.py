@@ -1,6 +1,5 @@
 # Method error per cell class
 import argparse
-import csv
 import sys
 from datetime import date
 from pathlib import Path
@@ -83,14 +82,6 @@ def markdown(corners, lines):
     return "\n".join(text) + "\n"
 
 
-def _write(path, rows, columns):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, columns)
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay classes")
     parser.add_argument("--corner", action="append")
@@ -110,8 +101,8 @@ def main(argv=None):
             for cell in cells:
                 rows += cell_errors(kit, corner, cell, build)
             lines = summary(rows)
-            _write(build / "report" / f"classes_{corner.name}.csv", rows, COLUMNS)
-            _write(build / "report" / f"classes_summary_{corner.name}.csv", lines, list(lines[0]))
+            devices.write_rows(build / "report" / f"classes_{corner.name}.csv", rows, COLUMNS)
+            devices.write_rows(build / "report" / f"classes_summary_{corner.name}.csv", lines)
             collected += [(corner.name, line) for line in lines]
             for line in lines:
                 beside = (f" (the reference states {REFERENCE_PCT:g} %, compared only)"

@@ -618,11 +618,12 @@ def unlisted_misses(curves, pending_text):
     return sorted(misses - listed), sorted(stale)
 
 
-def write_rows(path, rows):
+def write_rows(path, rows, columns=None):
+    """A CSV file of dict rows, with the given columns or the first row's keys."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer = csv.DictWriter(handle, fieldnames=list(columns or rows[0]))
         writer.writeheader()
         writer.writerows(rows)
 

@@ -300,6 +300,7 @@ class ChainModel:
         self.kit, self.corner, self.cell, self.build = kit, corner, cell, Path(build)
         self.header = kit.header(corner)
         self.laws = {}
+        self.stack_laws = {}
         self.planes = {}
 
     def _device_laws(self, form, pair=""):
@@ -328,8 +329,10 @@ class ChainModel:
             if label not in laws:
                 raise FormulaError(f"no fitted law for {label} of {self.cell} at {self.corner.name}")
             return laws[label]
-        return stacks.load_law(self.corner.name, self.cell, f"{network.kind} {network.devices}", network.switching,
-                               kind, self.build)
+        key = (f"{network.kind} {network.devices}", network.switching, kind)
+        if key not in self.stack_laws:
+            self.stack_laws[key] = stacks.load_law(self.corner.name, self.cell, *key, self.build)
+        return self.stack_laws[key]
 
     def stage(self, link, form):
         on, off = self.network_law(link, link.turning_on, form), self.network_law(link, link.turning_off, form)

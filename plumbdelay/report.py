@@ -167,11 +167,7 @@ def fit_summary(corners, build=BUILD):
 def _write(path, rows):
     if not rows:
         raise ReportError(f"nothing to write to {path}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    devices.write_rows(path, rows)
 
 
 def markdown(corner, cell, fits, pairs, lines, splits, calibrations):

@@ -608,7 +608,6 @@ def main(argv):
     return 0
 
 
-
 def load_law(corner, cell, stack, switching, form, build=BUILD, source="reduction"):
     """The equivalent law of a stack (named as in laws.csv, e.g. "nmos XN0/XN1/XN2") with its switching device."""
     path = Path(build) / "stack" / corner / "laws.csv"

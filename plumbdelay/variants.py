@@ -1,9 +1,8 @@
 # Cell models of the two variants
-import csv
 import itertools
 from pathlib import Path
 
-from plumbdelay import acceptance, bounds, calibrate, characterise, formula, grids, liberty
+from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, liberty
 from plumbdelay import caps as capsmod
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
@@ -186,13 +185,5 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
     report = Path(build) / "report"
     if variant == "formula":
         acceptance.write_acceptance(report / f"acceptance_{variant}_{corner.name}.csv", accepted)
-    _write_rows(report / f"left_out_{variant}_{corner.name}.csv", LEFT_OUT_COLUMNS, left_out)
+    devices.write_rows(report / f"left_out_{variant}_{corner.name}.csv", left_out, LEFT_OUT_COLUMNS)
     return written, left_out
-
-
-def _write_rows(path, columns, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, columns)
-        writer.writeheader()
-        writer.writerows(rows)

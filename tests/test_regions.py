@@ -19,15 +19,20 @@ def model(load, ramp):
     return formula.Inverter(formula.Stage(VDD, NMOS, PMOS, 0.0, CO), load, ramp)
 
 
+def crossed(load, ramp, level, region, hand):
+    """The form's crossing time of a level, after checking its region and printing it beside the hand value."""
+    crossing = model(load, ramp).crossing(level)
+    print(f"crossing {crossing.time * 1e12:.3f} ps in region {crossing.region}, hand {hand * 1e12:.3f} ps")
+    assert crossing.region == region
+    return crossing.time
+
+
 def test_region_a_slow_ramp_small_load():
     print("region A: V_O = VDD - B VDD T (t/T - v_Tn)^2 / (2 C_L') while the input ramps")
     load, ramp, level = 1e-15, 1e-9, 0.6
     cl = load + CO
     hand = ramp * (NMOS.vth / VDD + math.sqrt(2 * cl * (VDD - level) / (NMOS.B * VDD * ramp)))
-    crossing = model(load, ramp).crossing(level)
-    print(f"crossing {crossing.time * 1e12:.3f} ps in region {crossing.region}, hand {hand * 1e12:.3f} ps")
-    assert crossing.region == "A"
-    assert crossing.time == pytest.approx(hand, rel=1e-9)
+    assert crossed(load, ramp, level, "A", hand) == pytest.approx(hand, rel=1e-9)
 
 
 def test_region_b_step_into_large_load():
@@ -36,10 +41,7 @@ def test_region_b_step_into_large_load():
     cl = load + CO
     i_d0 = NMOS.B * (VDD - NMOS.vth)
     hand = ramp + cl * (VDD - level) / i_d0
-    crossing = model(load, ramp).crossing(level)
-    print(f"crossing {crossing.time * 1e12:.3f} ps in region {crossing.region}, hand {hand * 1e12:.3f} ps")
-    assert crossing.region == "B"
-    assert crossing.time == pytest.approx(hand, rel=1e-6)
+    assert crossed(load, ramp, level, "B", hand) == pytest.approx(hand, rel=1e-6)
 
 
 def test_region_c_below_the_saturation_voltage():
@@ -50,10 +52,7 @@ def test_region_c_below_the_saturation_voltage():
     v_d0 = NMOS.K * (VDD - NMOS.vth)
     t_sat = ramp + cl * (VDD - v_d0) / i_d0
     hand = t_sat + cl * v_d0 / (2 * i_d0) * math.log((2 * v_d0 - level) / level)
-    crossing = model(load, ramp).crossing(level)
-    print(f"crossing {crossing.time * 1e12:.3f} ps in region {crossing.region}, hand {hand * 1e12:.3f} ps")
-    assert crossing.region == "C"
-    assert crossing.time == pytest.approx(hand, rel=1e-6)
+    assert crossed(load, ramp, level, "C", hand) == pytest.approx(hand, rel=1e-6)
 
 
 def test_a_stronger_switching_device_is_faster_in_proportion():
