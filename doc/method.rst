@@ -250,8 +250,10 @@ planes. Delay and slew are taken at the Liberty header's thresholds. The gate co
 with the fitted laws against ngspice at nine points of sg13g2_inv_2's template (the four corners
 of the range, the 1 fF column at 174 ps, 641 ps, 1.263 ns and 2.507 ns, and two points inside),
 both edges, at tt, ss and ff, and fails past the specification's 5 % or 2 ps, whichever is
-larger. The fits see DC sweeps only, so none of these points is seen by them. The run with the DC
-plane shows how much of a miss is the law's.
+larger. The fits are made to DC sweeps alone, so no transient point enters any fit's residuals.
+The points are not unseen by the choice of the fit's targets, though. The bounds on V_M (0.1 mV)
+and on the peak gain (3 %) were set from this gate's own result at ss, 2.5 ns and 1 fF (design
+review rows 1 and 17). The run with the DC plane shows how much of a miss is the law's.
 
 The transient playback puts the same equation into ngspice. The fitted laws are B sources, and
 :math:`C_{OO}` and :math:`C_{OI}` are XSPICE ``table2d`` models of the capacitance planes, whose

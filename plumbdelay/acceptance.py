@@ -85,12 +85,14 @@ ACCEPTANCE_COLUMNS = ("cell", "arc", "ok", "cell_written", "table", "slew_ns", "
                       "formula_ns", "spice_ns", "error_pct", "error_ps", "ratio")
 
 
-def acceptance_rows(cell, arcs):
+def acceptance_rows(cell, arcs, written=None):
+    """One row per arc; written overrides the verdict where the cell is left out for another reason."""
     verdict = accept_cell(arcs)
+    written = verdict.ok if written is None else written
     rows = []
     for label, result in arcs.items():
         miss = result.worst
-        rows.append({"cell": cell, "arc": label, "ok": result.ok, "cell_written": verdict.ok,
+        rows.append({"cell": cell, "arc": label, "ok": result.ok, "cell_written": written,
                      "table": miss.table, "slew_ns": miss.slew, "load_pf": miss.load,
                      "formula_ns": miss.formula, "spice_ns": miss.spice, "error_pct": miss.error_pct,
                      "error_ps": miss.error_ps, "ratio": miss.ratio})

@@ -349,6 +349,8 @@ def _read_rows(path, deck, runs, copies, expected=FREQUENCIES):
         data = np.array(lines, dtype=float).reshape(runs, 2 * copies, 3)
     except ValueError:
         raise CapsError(f"{path}: non-numeric entry ({deck})") from None
+    if not np.all(np.isfinite(data)):
+        raise CapsError(f"{path}: an entry is not finite ({deck})")
     column = np.resize(expected, runs)[:, None]
     if np.any(np.abs(data[:, :, 0] - column) > 1e-6 * column):
         raise CapsError(f"{path}: lines are not at {', '.join(f'{f:g}' for f in expected)} Hz in turn ({deck})")
@@ -397,15 +399,19 @@ def _read_current(run_dir, stdout, corner, copies):
     axis_out = axis(low, high, CURRENT_STEP)
     _, starts, span, axis_in = sweep_layout(corner.vdd, copies)
     count = [row[1] for row in spice.results(stdout, deck, ["points"]) if row[0] == "points"][0]
-    data = spice.read_wrdata(run_dir / "current.dat", copies + 1)
+    table = run_dir / "current.dat"
+    data = spice.read_wrdata(table, copies + 1)
     if data.shape[0] != span * axis_out.size or count != data.shape[0]:
-        raise CapsError(f"{deck}: current sweep has {data.shape[0]} rows, expected {span * axis_out.size}")
+        raise CapsError(f"{table}: current sweep has {data.shape[0]} rows, expected {span * axis_out.size} "
+                        f"({deck} swept {count:g} points)")
+    if not np.all(np.isfinite(data)):
+        raise CapsError(f"{table}: an entry is not finite ({deck})")
 
     # The inner sweep is the output, the outer one the shared input offset
     swept_out, offset = data[:, 0].reshape(span, -1), data[:, 1].reshape(span, -1)
     step_in = axis_in[1] - axis_in[0]
     if np.abs(swept_out - axis_out).max() > 1e-6 or np.abs(offset - step_in * np.arange(span)[:, None]).max() > 1e-6:
-        raise CapsError(f"{deck}: current sweep is off the {CURRENT_STEP * 1e3:g} mV grid")
+        raise CapsError(f"{table}: current sweep is off the {CURRENT_STEP * 1e3:g} mV grid ({deck})")
 
     # each copy fills its own run of input levels, overlapping the last
     current = np.full((axis_in.size, axis_out.size), np.nan)

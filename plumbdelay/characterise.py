@@ -34,7 +34,10 @@ LEAD = 50e-12
 SETTLE_FLOOR = 0.5e-9
 SETTLE_PER_FARAD = 8e-9 / 1e-12
 SETTLE_REFERENCE = "sg13g2_inv_2"
+
+# Result checks, which are part of every cache key
 SETTLED = 0.02
+SLEW_FLOOR = 0.0
 
 # Cap the step at a fiftieth of the ramp and at 2 ps. With the default options the output of a
 # slow ramp into a small load crosses in a small part of the ramp, and a step of ramp/10 puts
@@ -266,32 +269,48 @@ def _session(kit, text, run_dir, count):
     return str(deck), spice.results(stdout, deck, keys)
 
 
-def parse(deck, rows, points, arc, vdd):
-    """Check a session's RESULT rows; delay and slew in seconds per point and input edge."""
+def readings(deck, rows, points):
+    """Delay, slew and the output level before and after each input edge, per point, from RESULT rows."""
     rows = {row[0]: row[1:] for row in rows}
-    first, second = arc.edges
-    rails = {"rise": vdd, "fall": 0.0}
-    start = rails[second]
-    values = {}
+    found = {}
     for k, point in enumerate(points):
         entry = {}
-        for input_edge, output_edge in (("rise", first), ("fall", second)):
+        for input_edge in ("rise", "fall"):
             name = f"{input_edge}{k}"
             row = rows.get(name)
             if row is None or len(row) != 4 or not all(math.isfinite(v) for v in row):
                 raise CharError(f"{deck}: result {name} missing or not a number ({row})")
-            delay, slew, before, after = row
-            where = f"{deck}: {arc.label} at slew {point[0]:g}, load {point[1]:g}"
-            if abs(before - (start if input_edge == "rise" else rails[first])) > SETTLED * vdd:
-                raise CharError(f"{where}: output at {before:.4g} V before the {input_edge} input, not at its rail")
-            if abs(after - rails[output_edge]) > SETTLED * vdd:
-                raise CharError(f"{where}: output at {after:.4g} V after the {input_edge} input, "
-                                f"not settled within {SETTLED:.0%} of the rail")
-            if slew <= 0:
-                raise CharError(f"{where}: output slew {slew:g} s is not positive")
-            entry[input_edge] = [delay, slew]
-        values[point] = entry
-    return values
+            entry[input_edge] = list(row)
+        found[point] = entry
+    return found
+
+
+def check(source, arc, vdd, point, reading):
+    """Delay and slew in seconds per input edge of one point, once its rail levels and slews pass.
+
+    New results and cache hits both come through here, so source names the deck and, for a hit,
+    the cache entry.
+    """
+    first, second = arc.edges
+    rails = {"rise": vdd, "fall": 0.0}
+    where = f"{source}: {arc.label} at slew {point[0]:g}, load {point[1]:g}"
+    measured = {}
+    for input_edge, output_edge, start in (("rise", first, second), ("fall", second, first)):
+        delay, slew, before, after = reading[input_edge]
+        if abs(before - rails[start]) > SETTLED * vdd:
+            raise CharError(f"{where}: output at {before:.4g} V before the {input_edge} input, not at its rail")
+        if abs(after - rails[output_edge]) > SETTLED * vdd:
+            raise CharError(f"{where}: output at {after:.4g} V after the {input_edge} input, "
+                            f"not settled within {SETTLED:.0%} of the rail")
+        if not slew > SLEW_FLOOR:
+            raise CharError(f"{where}: output slew {slew:g} s is not above {SLEW_FLOOR:g} s")
+        measured[input_edge] = [delay, slew]
+    return measured
+
+
+def parse(deck, rows, points, arc, vdd):
+    """Check a session's RESULT rows; delay and slew in seconds per point and input edge."""
+    return {point: check(deck, arc, vdd, point, reading) for point, reading in readings(deck, rows, points).items()}
 
 
 def table_values(arc, header, measured):
@@ -309,26 +328,55 @@ def _cache_path(key):
     return CACHE / key[:2] / f"{key}.json"
 
 
-def cached(key):
+def cache_key(deck_keys, text):
+    """Key of a one-point deck, which also changes when the result checks change."""
+    return deck_keys.key(f"{text}\n* checks: settled {SETTLED!r}, slew above {SLEW_FLOOR!r}\n")
+
+
+def _pair(values):
+    pair = [float(v) for v in values]
+    if len(pair) != 2 or not all(math.isfinite(v) for v in pair):
+        raise ValueError
+    return pair
+
+
+def cached(key, arc, vdd, point):
+    """Delay and slew in seconds per input edge of a cached point, or None if there is no entry."""
     path = _cache_path(key)
     if not path.exists():
         return None
+
+    # read the entry
     try:
         entry = json.loads(path.read_text())
-        measured = {edge: [float(v) for v in entry["measured"][edge]] for edge in ("rise", "fall")}
-        if any(len(v) != 2 or not all(math.isfinite(x) for x in v) for v in measured.values()):
-            raise ValueError
+        if not isinstance(entry, dict):
+            raise TypeError
+        levelled = "levels" in entry
+        if levelled:
+            deck = entry["deck"]
+            if not isinstance(deck, str):
+                raise TypeError
+            reading = {edge: _pair(entry["measured"][edge]) + _pair(entry["levels"][edge]) for edge in ("rise", "fall")}
     except (ValueError, KeyError, TypeError, AttributeError):
         raise CharError(f"cache entry {path} is garbled; delete it to simulate the point again") from None
-    return measured
+
+    # An entry written before the rail levels were kept cannot be checked, so it is refused
+    # rather than read as a miss and overwritten without notice.
+    if not levelled:
+        raise CharError(f"cache entry {path} holds no rail levels and cannot be checked; "
+                        f"delete it to simulate the point again")
+
+    return check(f"{deck} (cache entry {path})", arc, vdd, point, reading)
 
 
-def store(key, deck, point, measured):
+def store(key, deck, point, reading):
     path = _cache_path(key)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps({"deck": deck, "slew": point[0], "load": point[1], "measured": measured},
-                                    indent=1, sort_keys=True))
+    entry = {"deck": deck, "slew": point[0], "load": point[1],
+             "measured": {edge: values[:2] for edge, values in reading.items()},
+             "levels": {edge: values[2:] for edge, values in reading.items()}}
+    temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
     os.replace(temporary, path)
 
 
@@ -352,8 +400,8 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
     keys, values, missing = {}, {}, []
     deck_keys = spice.CacheKeys(kit, spice.DECKS)
     for point in points:
-        keys[point] = deck_keys.key(deck_text(kit, corner, header, arc, [point]))
-        hit = cached(keys[point])
+        keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, arc, [point]))
+        hit = cached(keys[point], arc, corner.vdd, point)
         if hit is None:
             missing.append(point)
         else:
@@ -379,10 +427,11 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
                     failure = failure or future.exception()
                     continue
                 deck, rows = future.result()
-                group = futures[future]
-                for point, measured in parse(deck, rows, group, arc, corner.vdd).items():
-                    store(keys[point], deck, point, measured)
-                    values[point] = table_values(arc, header, measured)
+                found = readings(deck, rows, futures[future])
+                measured = {point: check(deck, arc, corner.vdd, point, reading) for point, reading in found.items()}
+                for point, reading in found.items():
+                    store(keys[point], deck, point, reading)
+                    values[point] = table_values(arc, header, measured[point])
             if failure is not None:
                 raise failure
 

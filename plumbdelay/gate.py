@@ -13,8 +13,9 @@ BUILD = ROOT / "build"
 CELL = "sg13g2_inv_2"
 
 # Points of the kit's template, by slew (ns) and load (pF). The corners of the range, the 1 fF
-# column where the output follows the transfer curve, and two points inside. The fits see DC
-# sweeps only, so every transient point is unseen by them.
+# column where the output follows the transfer curve, and two points inside. No transient point
+# enters a fit's residuals, but the pair fit's V_M and gain bounds were set from this gate's
+# result at ss, 2.5 ns and 1 fF.
 POINTS = ((2.5074, 0.001), (1.263, 0.001), (0.6408, 0.001), (0.174, 0.001), (0.0186, 0.001),
           (0.0186, 0.6), (2.5074, 0.6), (0.6408, 0.078), (0.174, 0.0468))
 
@@ -161,17 +162,22 @@ def run_chain(kit, corner, cell=CHAIN_CELL, build=BUILD, points=CHAIN_POINTS, wo
 
 
 # the closed form against the solver
-FORM_BOUND_PS = 0.1
+def form_judge(value, reference, bound=None):
+    """Difference of the form's value (s) from the solver's (s) and whether it is within the integrator bound."""
+    bound = bound or bounds.integrator_bound()
+    return {"difference_ps": (value - reference) * 1e12, "allowed_ps": bound.allowed(reference) * 1e12,
+            "ok": not bound.misses(value, reference)}
 
 
 def form_check(kit, corner, cell=CELL, build=BUILD, points=POINTS):
     """The extended form's batch integration against the reference solver with the same laws and planes.
 
-    Both integrate one equation, so they may differ by the integrators alone, whose share of the
-    solver's 2 ps is 0.1 ps. Rows carry the arc's table name, so a miss names its edge.
+    Both integrate one equation, so they may differ by the integrators alone, within the integrator
+    bound. Rows carry the arc's table name, so a miss names its edge.
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
+    bound = bounds.integrator_bound()
     law, _ = nodes(kit, corner, cell, build)
     arc = characterise.arcs(kit, cell)[0]
     stages = formula.CellModel(kit, corner, cell, build).stages("extended")
@@ -184,10 +190,9 @@ def form_check(kit, corner, cell=CELL, build=BUILD, points=POINTS):
             delay, out_slew = solver.measure(law, load * header.cap_unit, slew * header.time_unit, header, input_edge)
             for table, value, reference in ((f"cell_{output_edge}", result.delay, delay),
                                             (f"{output_edge}_transition", result.slew, out_slew)):
-                difference = (value - reference) * 1e12
                 rows.append({"cell": cell, "arc": arc.label, "table": table, "slew_ns": slew, "load_pf": load,
-                             "form_ps": value * 1e12, "solver_ps": reference * 1e12, "difference_ps": difference,
-                             "region": "/".join(result.regions), "ok": abs(difference) <= FORM_BOUND_PS})
+                             "form_ps": value * 1e12, "solver_ps": reference * 1e12,
+                             "region": "/".join(result.regions), **form_judge(value, reference, bound)})
     return rows
 
 
@@ -290,16 +295,17 @@ def main(argv=None):
         if args.form or args.form_only:
             for corner in args.corner or ["tt"]:
                 rows = form_check(kit, corner, build=Path(args.build))
-                top = max(rows, key=lambda row: abs(row["difference_ps"]))
+                top = max(rows, key=lambda row: abs(row["difference_ps"]) / row["allowed_ps"])
                 regions = sorted({region for row in rows for region in row["region"].split("/")})
-                print(f"solve form {corner}: the extended form within {abs(top['difference_ps']):.3f} ps of the solver "
-                      f"at {len(rows)} points (bound {FORM_BOUND_PS} ps), crossings in regions {', '.join(regions)}",
-                      flush=True)
+                print(f"solve form {corner}: the extended form against the solver at {len(rows)} points, bound "
+                      f"{bounds.integrator_bound()}, worst {top['table']} at {top['slew_ns']:g} ns, {top['load_pf']:g} "
+                      f"pF with {top['difference_ps']:+.3f} ps of {top['allowed_ps']:.3f} ps allowed, crossings in "
+                      f"regions {', '.join(regions)}", flush=True)
                 for row in rows:
                     if not row["ok"]:
                         print(f"solve form {corner}: {row['cell']} {row['arc']} {row['table']} at {row['slew_ns']:g} ns, "
-                              f"{row['load_pf']:g} pF: form {row['form_ps']:.2f} ps, solver {row['solver_ps']:.2f} ps",
-                              flush=True)
+                              f"{row['load_pf']:g} pF: form {row['form_ps']:.2f} ps, solver {row['solver_ps']:.2f} ps, "
+                              f"{row['difference_ps']:+.3f} ps against {row['allowed_ps']:.3f} ps allowed", flush=True)
                 form_failed += [row for row in rows if not row["ok"]]
         if args.chain:
             rows = run_chain(kit, "tt", build=Path(args.build), workers=args.jobs)
@@ -325,7 +331,7 @@ def main(argv=None):
                             f"{first['slew_ns']:g} ns, {first['load_pf']:g} pF, {first['input_edge']} input: "
                             f"{first['integrator_ps']:+.3f} ps")
         if form_failed:
-            raise GateError(f"the extended form left the solver by more than {FORM_BOUND_PS} ps at "
+            raise GateError(f"the extended form left the solver by more than {bounds.integrator_bound()} at "
                             f"{len(form_failed)} points")
         if failed:
             first = failed[0]

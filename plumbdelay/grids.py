@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from plumbdelay import bounds, characterise, spice
 from plumbdelay.cells import NetlistError
-from plumbdelay.indexes import GridError, grid_path
+from plumbdelay.indexes import GridError, grid_for, grid_path
 from plumbdelay.kit import Kit, KitError
 from plumbdelay.tables import bilinear
 
@@ -186,7 +186,8 @@ def refine_cell(kit, corner, cell, workers=None, log=print):
     for pin, pin_arcs in by_pin.items():
         def simulate(points):
             return {arc.label: characterise.simulate(kit, corner, arc, points, workers, log) for arc in pin_arcs}
-        grid = kit.grid(cell, corner.name, pin)
+        # Start from the kit grid on purpose, so a rerun does not build on the committed file
+        grid = grid_for(kit, cell, corner, pin, kit_grid=True)
         log(f"grids {cell} {pin} {corner.name}: kit grid {len(grid.slews)} x {len(grid.loads)}, bound {bound}")
         refined[pin] = refine(grid.slews, grid.loads, simulate, bound, unit, log=log)
     return write(grid_path(cell, corner.name), cell, corner.name, bound, refined)

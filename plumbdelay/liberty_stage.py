@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from plumbdelay import calibrate, caps, characterise, devices, formula, liberty, solver, variants
+from plumbdelay import calibrate, caps, characterise, devices, formula, indexes, liberty, solver, variants
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 from plumbdelay.liberty import GENERATOR, VARIANTS, LibertyError, cell_files, library_dir, templates_in
@@ -43,7 +43,8 @@ def main(argv=None):
             liberty.merge(header, cells, out)
             print(f"liberty merge: {len(cells)} cells, wrote {out}")
     except (LibertyError, KitError, NetlistError, variants.VariantError, calibrate.CalibrationError, caps.CapsError,
-            characterise.CharError, devices.FitError, formula.FormulaError, solver.SolverError) as error:
+            characterise.CharError, devices.FitError, formula.FormulaError, indexes.GridError,
+            solver.SolverError) as error:
         print(f"liberty {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

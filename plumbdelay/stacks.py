@@ -313,17 +313,18 @@ def threshold_shifts(law, sweeps, vdd):
     return np.array(thresholds) - thresholds[0]
 
 
-def fit_body(levels, shifts):
-    """gamma and 2 phi of the threshold shifts at the source levels."""
+def fit_body(levels, shifts, size):
+    """gamma and 2 phi of the threshold shifts of a size (by label) at the source levels."""
     levels, shifts = np.asarray(levels), np.asarray(shifts)
     if np.any(np.diff(shifts) <= 0):
-        raise FitError(f"the threshold does not rise with the source level ({np.round(shifts * 1e3, 2)} mV)")
+        raise FitError(f"{size}: the threshold does not rise with the source level ({np.round(shifts * 1e3, 2)} mV "
+                       f"at {np.round(levels, 3)} V)")
 
     def residual(values):
         return Body(*values).shift(levels) - shifts
     result = least_squares(residual, [0.3, 0.8], bounds=([0.0, 0.1], [3.0, 3.0]), xtol=1e-12)
     if not result.success:
-        raise FitError(f"body-effect fit did not converge: {result.message}")
+        raise FitError(f"{size}: body-effect fit did not converge: {result.message}")
     return Body(*map(float, result.x))
 
 
@@ -456,11 +457,12 @@ def reduce_circuit(stack, laws, bodies, vdd, sweep):
     return found
 
 
-def swept_current(sweep, gate, drain):
+def swept_current(sweep, gate, drain, name):
+    """Current of a stack's sweep (named by its stack) at a point of its grid."""
     vgs, vds, current = sweep
     row, column = int(np.argmin(np.abs(vgs - gate))), int(np.argmin(np.abs(vds - drain)))
     if abs(vgs[row] - gate) > 1e-9 or abs(vds[column] - drain) > 1e-9:
-        raise StackError(f"the sweep has no point at VGS = {gate:g} V, VDS = {drain:g} V")
+        raise StackError(f"{name}: the sweep has no point at VGS = {gate:.9g} V, VDS = {drain:.9g} V")
     return float(current[row, column])
 
 
@@ -482,10 +484,11 @@ def rows(found, reduced, swept, corner):
         for form in FORMS:
             reduction = reduced[stack.circuit][("reduction", form)]
             direct = reduced[stack.circuit][("direct", form)]
-            sweep = swept[stack.circuit]
-            full = [float(law.current(vdd, vdd)) for law in (reduction, direct)] + [swept_current(sweep, vdd, vdd)]
+            sweep, name = swept[stack.circuit], f"{stack.cell} {stack.kind} {stack.devices}"
+            full = ([float(law.current(vdd, vdd)) for law in (reduction, direct)]
+                    + [swept_current(sweep, vdd, vdd, name)])
             middle = ([float(law.current(vdd / 2, vdd / 2)) for law in (reduction, direct)]
-                      + [swept_current(sweep, vdd / 2, vdd / 2)])
+                      + [swept_current(sweep, vdd / 2, vdd / 2, name)])
             table.append({
                 "corner": corner.name, "cell": use.arc.cell, "arc": f"{use.arc.pin} to {use.arc.output}",
                 "output_edge": use.output_edge, "state": use.state, "stage_net": stack.output,
@@ -521,18 +524,26 @@ def body_rows(sizes, shifts, bodies, corner):
     return table
 
 
+def _severity(row):
+    return abs(row["error_pct"]), row["error_pct"], row["corner"], row["form"], row["state"], row["stack"]
+
+
 def misses(table):
-    """One phrase per arc and edge whose stack misses the bound, the worst form and state of each."""
+    """One phrase per arc and edge whose stack misses the bound, the worst form and state of each,
+    worst first."""
     worst = {}
     for row in table:
         if row["ok"]:
             continue
         name = f"{row['cell']} {row['arc']} {row['output_edge']}"
-        if name not in worst or abs(row["error_pct"]) > abs(worst[name]["error_pct"]):
+        if name not in worst or _severity(row) > _severity(worst[name]):
             worst[name] = row
+
+    # worst first, ties by name
+    ordered = sorted(worst.items(), key=lambda item: (-abs(item[1]["error_pct"]), item[0]))
     return [f"{name}: reduction {row['reduction_ua']:.1f} uA against the direct fit's {row['direct_ua']:.1f} uA "
             f"at VGS = VDS = VDD, {row['error_pct']:+.1f} %, past {BOUND * 100:g} % ({row['corner']}, {row['form']} "
-            f"form, {row['stack']}, state {row['state']})" for name, row in worst.items()]
+            f"form, {row['stack']}, state {row['state']})" for name, row in ordered]
 
 
 def check_corner(kit, corner_name, cells, build=BUILD, workers=None, log=print):
@@ -557,7 +568,7 @@ def check_corner(kit, corner_name, cells, build=BUILD, workers=None, log=print):
     shifts, bodies = {}, {}
     for label, sweeps in raised.items():
         shifts[label] = threshold_shifts(laws["hard"][label], sweeps, vdd)
-        bodies[label] = fit_body(body_levels(vdd), shifts[label])
+        bodies[label] = fit_body(body_levels(vdd), shifts[label], label)
         worst = np.max(np.abs(bodies[label].shift(body_levels(vdd)) - shifts[label]))
         log(f"stacks {corner.name} {label}: VTH rises {shifts[label][-1] * 1e3:.1f} mV at V_SB = {vdd / 2:g} V, "
             f"gamma {bodies[label].gamma:.4f} V^0.5, 2 phi {bodies[label].phi2:.4f} V, fit within "

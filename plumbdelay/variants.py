@@ -1,8 +1,9 @@
 # Cell models of the two variants
 import itertools
+import math
 from pathlib import Path
 
-from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, liberty
+from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty
 from plumbdelay import caps as capsmod
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
@@ -11,7 +12,7 @@ BUILD = ROOT / "build"
 FORM = "calibrated"
 FORMS = ("published", "extended", "calibrated")
 LEFT_OUT_COLUMNS = ("variant", "corner", "cell", "arc", "reason", "table", "slew_ns", "load_pf",
-                    "formula_ns", "spice_ns", "error_pct", "error_ps")
+                    "formula_ns", "spice_ns", "interpolated_ns", "error_pct", "error_ps", "share_of_bound")
 
 
 class VariantError(RuntimeError):
@@ -26,24 +27,42 @@ class CalibrationFailed(VariantError):
         self.arc = arc
 
 
+class MissingPoint(VariantError):
+    """An arc whose characterisation lacks a grid point, so its formula tables cannot be accepted."""
+
+    def __init__(self, arc, text):
+        super().__init__(f"{arc.cell} {arc.label}: {text}")
+        self.arc = arc.label
+
+
 # tables from the direct runs
-def spice_tables(rows, arc):
-    """The four tables of one arc from the characterisation rows."""
+def spice_tables(rows, arc, grid=None):
+    """The four tables of one arc from the characterisation rows, on the given grid where one is given."""
     picked = [r for r in rows if r["pin"] == arc.pin and r["output"] == arc.output and r["when"] == arc.when]
     if not picked:
-        raise VariantError(f"{arc.cell} {arc.label}: no characterisation rows")
+        raise MissingPoint(arc, "no characterisation rows")
     slews = sorted({r["slew_ns"] for r in picked})
     loads = sorted({r["load_pf"] for r in picked})
+
+    # A slew or load missing from every row would shrink the table unseen, so the rows must span the grid
+    if grid is not None:
+        for axis, found, expected in (("slew", slews, grid.slews), ("load", loads, grid.loads)):
+            absent = [value for value in expected if not any(math.isclose(value, v, rel_tol=1e-9) for v in found)]
+            extra = [value for value in found if not any(math.isclose(value, v, rel_tol=1e-9) for v in expected)]
+            if absent or extra:
+                raise MissingPoint(arc, f"characterisation rows do not span the grid's {axis} index (missing "
+                                        f"{', '.join(f'{v:g}' for v in absent) or 'none'}, not on the grid "
+                                        f"{', '.join(f'{v:g}' for v in extra) or 'none'})")
     values = {}
     for r in picked:
         values[(r["output_edge"], r["slew_ns"], r["load_pf"])] = (r["delay_ns"], r["transition_ns"])
     tables = {}
     for edge in ("rise", "fall"):
-        try:
-            delay = [[values[(edge, s, c)][0] for c in loads] for s in slews]
-            transition = [[values[(edge, s, c)][1] for c in loads] for s in slews]
-        except KeyError as missing:
-            raise VariantError(f"{arc.cell} {arc.label}: no {edge} value at {missing}") from None
+        for s, c in itertools.product(slews, loads):
+            if (edge, s, c) not in values:
+                raise MissingPoint(arc, f"no characterisation row for the {edge} output at {s:g} ns, {c:g} pF")
+        delay = [[values[(edge, s, c)][0] for c in loads] for s in slews]
+        transition = [[values[(edge, s, c)][1] for c in loads] for s in slews]
         tables[f"cell_{edge}"] = Table(tuple(slews), tuple(loads), delay)
         tables[f"{edge}_transition"] = Table(tuple(slews), tuple(loads), transition)
     return tables
@@ -110,9 +129,20 @@ class FormulaArc:
         """Index refined on the formula's own curvature; costs no simulation."""
         def evaluate(points):
             return {self.arc.label: self.points(points)}
-        result = grids.refine(slews, loads, evaluate, bounds.interpolation_bound(), self.header.time_unit,
-                              log=log or (lambda text: None))
-        return result.slews, result.loads
+        return grids.refine(slews, loads, evaluate, bounds.interpolation_bound(), self.header.time_unit,
+                            cap=grids.CAP_PER_AXIS, log=log or (lambda text: None))
+
+
+def over_share(refinement, unit, bound=None):
+    """True when refinement stopped at its cap with a centre still outside the interpolation share."""
+    bound = bound or bounds.interpolation_bound()
+    worst = refinement.worst
+    return bound.misses(worst.interpolated * unit, worst.simulated * unit)
+
+
+def worst_refinement(refinements):
+    """The arc label and refinement with the largest remaining centre miss."""
+    return max(refinements.items(), key=lambda item: item[1].worst.share)
 
 
 # cell models
@@ -134,50 +164,88 @@ def cell_group(kit, corner, cell, arc_tables, senses, build=BUILD):
     return {"name": cell, "area": kit.area(cell), "pins": pins}
 
 
+def left_out_row(variant, corner, cell, arc, reason, **figures):
+    return {"variant": variant, "corner": corner, "cell": cell, "arc": arc, "reason": reason,
+            **{key: figures.get(key, "") for key in LEFT_OUT_COLUMNS[5:]}}
+
+
 def write(kit, corner, cells, variant, build=BUILD, log=print):
-    """Write one Liberty file per cell; a formula cell that misses the acceptance is left out."""
+    """Write one Liberty file per cell; a formula cell that misses the acceptance or its share is left out."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     folder = liberty.library_dir(build, variant, corner.name)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.lib"):
         stale.unlink()
     accepted, left_out, written = [], [], []
+    interpolation = bounds.interpolation_bound()
     for cell in cells:
         rows = characterise.load(corner.name, cell, Path(build) / "char")
         arcs = characterise.arcs(kit, cell)
         senses = {arc: arc.sense for arc in arcs}
-        measured = {arc: spice_tables(rows, arc) for arc in arcs}
+
+        # SPICE tables; a gap stops the spice variant and leaves a formula cell out
+        try:
+            measured = {arc: spice_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin))
+                        for arc in arcs}
+        except MissingPoint as missing:
+            if variant == "spice":
+                raise
+            left_out.append(left_out_row(variant, corner.name, cell, missing.arc, str(missing)))
+            log(f"liberty {variant} {corner.name}: {cell} left out, {missing}")
+            continue
         if variant == "spice":
             chosen = measured
         else:
-            chosen, verdicts = {}, {}
+            chosen, verdicts, refinements = {}, {}, {}
             try:
                 cell_model = formula.CellModel(kit, corner, cell, Path(build))
                 calibrations = calibrate.load(corner.name, cell, Path(build))
                 models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations) for arc in arcs}
             except CalibrationFailed as failure:
-                left_out.append({"variant": variant, "corner": corner.name, "cell": cell,
-                                 "arc": failure.arc, "reason": str(failure),
-                                 **{key: "" for key in LEFT_OUT_COLUMNS[5:]}})
+                left_out.append(left_out_row(variant, corner.name, cell, failure.arc, str(failure)))
                 log(f"liberty {variant} {corner.name}: {cell} left out, {failure}")
                 continue
+            unit = cell_model.header.time_unit
+
+            # refine on the formula, then hold it against SPICE
             for arc in arcs:
                 model = models[arc]
                 grid = measured[arc]["cell_rise"]
-                slews, loads = model.refined(grid.index_1, grid.index_2)
-                chosen[arc] = model.tables(slews, loads)
+                refinement = model.refined(grid.index_1, grid.index_2)
+                refinements[arc.label] = refinement
+                chosen[arc] = model.tables(refinement.slews, refinement.loads)
                 verdicts[arc.label] = acceptance.accept(chosen[arc], measured[arc])
-            accepted += acceptance.acceptance_rows(cell, verdicts)
             verdict = acceptance.accept_cell(verdicts)
+            label, refinement = worst_refinement(refinements)
+            over = over_share(refinement, unit, interpolation)
+            accepted += acceptance.acceptance_rows(cell, verdicts, written=verdict.ok and not over)
             if not verdict.ok:
                 miss = verdict.worst
-                left_out.append({"variant": variant, "corner": corner.name, "cell": cell, "arc": verdict.worst_arc,
-                                 "reason": "misses the acceptance", "table": miss.table, "slew_ns": miss.slew,
-                                 "load_pf": miss.load, "formula_ns": miss.formula, "spice_ns": miss.spice,
-                                 "error_pct": round(miss.error_pct, 2), "error_ps": round(miss.error_ps, 2)})
+                left_out.append(left_out_row(
+                    variant, corner.name, cell, verdict.worst_arc, "misses the acceptance", table=miss.table,
+                    slew_ns=miss.slew, load_pf=miss.load, formula_ns=miss.formula, spice_ns=miss.spice,
+                    error_pct=round(miss.error_pct, 2), error_ps=round(miss.error_ps, 2),
+                    share_of_bound=round(miss.ratio, 3)))
                 log(f"liberty {variant} {corner.name}: {cell} left out, worst {miss.table} "
                     f"{miss.error_pct:+.1f} % ({miss.error_ps:+.1f} ps) at {miss.slew:g} ns, {miss.load:g} pF")
                 continue
+
+            # Refuse tables whose refinement stopped at its cap over the interpolation share, because
+            # STA would read them off by more than the share between grid points
+            if over:
+                miss = refinement.worst
+                added = len(refinement.added[0]) + len(refinement.added[1])
+                reason = (f"interpolation between grid points misses by {miss.share:.2f} times its share "
+                          f"({interpolation}) after {added} added points")
+                left_out.append(left_out_row(
+                    variant, corner.name, cell, label, reason, table=miss.table, slew_ns=miss.slew,
+                    load_pf=miss.load, formula_ns=round(miss.simulated, 6),
+                    interpolated_ns=round(miss.interpolated, 6), error_pct=round(100 * miss.error / miss.simulated, 2),
+                    error_ps=round(miss.error * unit * 1e12, 2), share_of_bound=round(miss.share, 3)))
+                log(f"liberty {variant} {corner.name}: {cell} left out, {miss.table} {reason} "
+                    f"at {miss.slew:g} ns, {miss.load:g} pF")
+                continue
+
         path = folder / f"{cell}.lib"
         liberty.write_cell(path, cell_group(kit, corner, cell, chosen, senses, build), variant, corner)
         written.append(cell)

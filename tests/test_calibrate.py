@@ -86,8 +86,8 @@ def test_edge_margin_both_ways():
 
 def test_calibration_that_gives_no_number_fails():
     print("calibration: a training error that is not a number stops the fit")
-    with pytest.raises(CalibrationError, match="not finite"):
-        calibrate.fit(lambda calibration: np.array([np.nan, 1.0]), "nokit arc")
+    with pytest.raises(CalibrationError, match="sg13g2_inv_2 A to Y rise: a training error is not finite"):
+        calibrate.fit(lambda calibration: np.array([np.nan, 1.0]), "sg13g2_inv_2 A to Y rise")
 
 
 def test_nominal_calibration_leaves_the_law_alone():

@@ -1,11 +1,13 @@
 # Stage capacitances and current
+import math
 import re
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from plumbdelay import caps, characterise
+from plumbdelay import caps, characterise, spice
 from plumbdelay.caps import RAMP_LONG, RAMP_SHORT, SWING_LIMIT_PCT, CapsError, StagePlane
 from plumbdelay.tables import Plane
 
@@ -238,6 +240,24 @@ def test_swing_checks_on_hand_planes(coo, cgd):
             assert all(abs(row[3]) > 2 * SWING_LIMIT_PCT for row in rows)
 
 
+@pytest.mark.parametrize("difference, passes", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_swing_limit_just_inside_and_just_past(difference, passes):
+    coo, cgd = {"low": 2.6 * FF, "high": 2.4 * FF}, {"low": 1.9 * FF, "high": 1.7 * FF}
+    plane = hand_plane(VDD, {"low": coo["low"] * (1 + difference / 100), "high": coo["high"]},
+                       {level: -value for level, value in cgd.items()})
+    rows = caps.swing_checks(plane, hand_swing(coo, cgd), VDD)
+    print(f"swing check: C_OO at V_IN = 0 off by {difference:+.2f} %: "
+          + ", ".join(f"{row[0]} {row[3]:+.4f} %" for row in rows))
+    assert rows[0][0] == "cout_rise_in_low" and rows[0][3] == pytest.approx(difference, abs=1e-9)
+    assert all(abs(row[3]) < 1e-9 for row in rows[2:])
+    if passes:
+        caps.check_swing(rows)
+    else:
+        with pytest.raises(CapsError, match=rf"^cout_rise_in_low is .* {re.escape(f'{difference:+.1f}')} % against "
+                                            rf"a limit of 2 %$"):
+            caps.check_swing(rows)
+
+
 # the stage's own check, with the ngspice runs replaced by hand values
 def test_stage_fails_on_a_doubled_plane(monkeypatch, tmp_path, capsys):
     case = {key: dict(value) for key, value in CASE.items()}
@@ -285,6 +305,34 @@ def test_load_plane(cases, tmp_path):
     assert plane.coi(1.2, 1.5) == pytest.approx(-2.16 * FF, rel=1e-12)
     assert plane.cio(0.0, 1.2) == pytest.approx(-1.82 * FF, rel=1e-12)
     assert plane.cii(0.6, -0.3) == pytest.approx(4.82 * FF, rel=1e-12)
+
+
+# Hand values of the plane in plane_corners.csv, whose corners all differ, in fF. The first point lies
+# in the last interval of both axes, 0.2 of the way along V_IN (0.6 to 1.2 V) and 0.85 along V_O
+# (1.2 to 1.5 V), so C_OO is 0.8 * 0.15 * 2.66 + 0.2 * 0.15 * 2.83 + 0.8 * 0.85 * 2.73 + 0.2 * 0.85 * 2.97.
+# The second lies off the grid inside the plane, 0.25 along V_IN (0 to 0.6 V) and 0.4 along V_O
+# (0.45 to 1.2 V).
+CORNER_POINTS = {(0.72, 1.455): {"coo": 2.7654, "coi": -1.7867, "cio": -2.039, "cii": 4.655},
+                 (0.15, 0.75): {"coo": 2.5325, "coi": -1.9955, "cio": -1.7875, "cii": 4.6615}}
+
+
+@pytest.mark.parametrize("point", list(CORNER_POINTS), ids=["last interval", "inside"])
+def test_plane_interpolation_off_the_grid(cases, tmp_path, point):
+    place_plane(cases, tmp_path, "plane_corners.csv")
+    plane = caps.load_plane("tt", "sg13g2_inv_2", tmp_path)
+    vin, vout = point
+    other = next(p for p in CORNER_POINTS if p != point)
+    for name, hand in CORNER_POINTS[point].items():
+        table = getattr(plane, name)
+        scalar = table(vin, vout)
+        array = table(np.array([vin, other[0]]), np.array([vout, other[1]]))
+        along = table(vin, np.array([vout, other[1]]))
+        print(f"plane {name} at ({vin}, {vout}) V: scalar {scalar / FF:.6f} fF, array {array[0] / FF:.6f} fF, "
+              f"hand {hand} fF")
+        assert scalar == pytest.approx(hand * FF, rel=1e-12)
+        assert array[0] == pytest.approx(hand * FF, rel=1e-12)
+        assert array[1] == pytest.approx(CORNER_POINTS[other][name] * FF, rel=1e-12)
+        assert along[0] == pytest.approx(hand * FF, rel=1e-12)
 
 
 @pytest.mark.parametrize("name, problem", [
@@ -350,6 +398,160 @@ def test_load_current_unreadable_fails(tmp_path):
         caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
 
 
+# row and current tables of a plane session
+def test_read_rows(cases):
+    path = cases / "caps" / "rows_good.dat"
+    print(f"row table {path.name}: one copy at two output levels and {caps.STACK_FREQUENCIES} Hz")
+    currents = caps._read_rows(path, "cap_plane.sp", 6, 1, caps.STACK_FREQUENCIES)
+    assert currents.shape == (6, 2)
+    assert currents[4, 0] == pytest.approx(-3.955380425369676e-05 - 5.295034333454731e-04j, rel=1e-15)
+    assert currents[2, 1] == pytest.approx(3.112999569343431e-12 - 2.859508203140182e-11j, rel=1e-15)
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("rows_truncated.dat", ": 6 lines, expected 6 of 6 columns"),
+    ("rows_short.dat", ": 5 lines, expected 6 of 6 columns"),
+    ("rows_garbled.dat", ": non-numeric entry"),
+    ("rows_not_finite.dat", ": an entry is not finite"),
+    ("rows_good.dat", ": lines are not at 1e+06, 1.5e+06, 2e+06 Hz in turn"),
+])
+def test_read_rows_bad_table_fails(cases, name, problem):
+    path = cases / "caps" / name
+    expected = caps.FREQUENCIES if name == "rows_good.dat" else caps.STACK_FREQUENCIES
+    print(f"row table {name} read at {expected} Hz: expect {problem!r}")
+    with pytest.raises(CapsError, match="^" + re.escape(str(path) + problem)):
+        caps._read_rows(path, "cap_plane.sp", 6, 1, expected)
+
+
+def test_read_rows_missing_table_fails(tmp_path):
+    path = tmp_path / "cap_plane.rows.dat"
+    print(f"row table {path.name} missing")
+    with pytest.raises(CapsError, match=re.escape(f"cap_plane.sp: row table {path} not written")):
+        caps._read_rows(path, "cap_plane.sp", 6, 1)
+
+
+# A supply of 20 mV keeps the current sweep to five input levels over two copies
+SMALL = SimpleNamespace(vdd=0.02)
+
+
+def write_sweep(run_dir, copies=2):
+    """A current table laid out as the plane deck writes it, with 1 mS between input and output."""
+    _, starts, span, levels = caps.sweep_layout(SMALL.vdd, copies)
+    low, high = caps.output_range(SMALL.vdd)
+    lines = []
+    for step in range(span):
+        for vout in caps.axis(low, high, caps.CURRENT_STEP):
+            words = [vout, step * caps.CURRENT_STEP]
+            for start in starts:
+                words += [vout, 1e-3 * (levels[start + step] - vout)]
+            lines.append(" ".join(repr(float(word)) for word in words))
+    path = run_dir / "current.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path, f"RESULT points {len(lines)}\n"
+
+
+def test_read_current(tmp_path):
+    path, stdout = write_sweep(tmp_path)
+    current = caps._read_current(tmp_path, stdout, SMALL, 2)
+    print(f"current table: {current.axis_1.size} by {current.axis_2.size} points from {path}")
+    assert list(current.axis_1) == pytest.approx([0.0, 0.005, 0.01, 0.015, 0.02])
+    assert current(0.015, -0.3) == pytest.approx(0.315e-3, rel=1e-9)
+    assert current(0.02, 0.32) == pytest.approx(-0.3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage, error, problem", [
+    ("short", CapsError, ": current sweep has 372 rows, expected 375"),
+    ("cut", spice.SpiceError, ":375: 3 columns, expected 6"),
+    ("garbled", spice.SpiceError, ":200: non-numeric line"),
+    ("not finite", CapsError, ": an entry is not finite"),
+])
+def test_read_current_bad_table_fails(tmp_path, damage, error, problem):
+    path, stdout = write_sweep(tmp_path)
+    lines = path.read_text().splitlines()
+    if damage == "short":
+        lines = lines[:-3]
+    elif damage == "cut":
+        lines[-1] = " ".join(lines[-1].split()[:3])
+    elif damage == "garbled":
+        lines[199] = lines[199].replace("e-", "e_", 1)
+    else:
+        lines[199] = " ".join(lines[199].split()[:-1] + ["nan"])
+    path.write_text("\n".join(lines) + "\n")
+    print(f"current table {damage}: expect {problem!r}")
+    with pytest.raises(error, match="^" + re.escape(str(path) + problem)):
+        caps._read_current(tmp_path, stdout, SMALL, 2)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_load_current_truncated_or_garbled_archive_fails(tmp_path, damage):
+    path = write_current(tmp_path, [0.0, 0.6, 1.2], [-0.3, 0.6, 1.5])
+    data = bytearray(path.read_bytes())
+    if damage == "truncated":
+        data = data[:len(data) // 2]
+    else:
+        # the last value of the current, just ahead of the archive's directory
+        end = data.find(b"PK\x01\x02")
+        data[end - 8:end] = b"garbled!"
+    path.write_bytes(bytes(data))
+    print(f"current file {damage} to {len(data)} bytes")
+    with pytest.raises(CapsError, match="^" + re.escape(f"{path}: not readable")):
+        caps.load_current("tt", "sg13g2_inv_2", tmp_path, vdd=1.2)
+
+
+# port currents over frequency
+def fake_session(axis_in, axis_out, bend=None):
+    """A stand-in for ngspice that writes a row table of port currents on a line over frequency.
+
+    bend gives (copy, output level, port, excess): that port's current at the middle frequency is
+    moved off the line by excess of its change between the lowest and highest frequency.
+    """
+    used = caps.FREQUENCIES
+    copies, levels = np.meshgrid(np.arange(len(axis_in)), np.arange(len(axis_out)), indexing="ij")
+    hand = {"coo": (2.5 + 0.1 * copies + 0.03 * levels) * FF, "coi": (-2.1 - 0.05 * copies + 0.02 * levels) * FF,
+            "cio": (-1.8 + 0.04 * copies - 0.01 * levels) * FF, "cii": (4.7 + 0.2 * copies - 0.03 * levels) * FF}
+
+    # Output port current: change with omega of C_OI - j C_OO, input port: C_II - j C_IO
+    slopes = [hand["coi"] - 1j * hand["coo"], hand["cii"] - 1j * hand["cio"]]
+    bases = [1e-5 * (1 + copies + levels), 1e-12 * (1 + copies)]
+
+    def run(kit, text, run_dir, name):
+        rows = []
+        for level in range(len(axis_out)):
+            for number, frequency in enumerate(used):
+                words = []
+                for copy in range(len(axis_in)):
+                    for port in (0, 1):
+                        value = bases[port][copy, level] + 2 * math.pi * frequency * slopes[port][copy, level]
+                        if bend and number == 1 and bend[:3] == (copy, level, port):
+                            change = 2 * math.pi * (used[-1] - used[0]) * abs(slopes[port][copy, level])
+                            value += 1j * bend[3] * change
+                        words += [frequency, value.real, value.imag]
+                rows.append(" ".join(repr(float(word)) for word in words))
+        (run_dir / (name.removesuffix(".sp") + ".rows.dat")).write_text("\n".join(rows) + "\n")
+        return "".join(f"RESULT row {number} {float(level)!r}\n" for number, level in enumerate(axis_out))
+    return run, hand
+
+
+@pytest.mark.parametrize("port", [0, 1], ids=["output port", "input port"])
+@pytest.mark.parametrize("excess, passes", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_port_currents_off_a_line_over_frequency_fail(kit, monkeypatch, tmp_path, port, excess, passes):
+    state = caps.sole_state(kit, "sg13g2_inv_2")
+    axis_in, axis_out = np.array([0.0, 0.6, 1.2]), np.array([-0.3, 0.6, 1.5])
+    run, hand = fake_session(axis_in, axis_out, (2, 1, port, excess * caps.BEND_LIMIT))
+    monkeypatch.setattr(caps.spice, "run", run)
+    print(f"frequency line: port {port} of copy 2 at V_O = 0.6 V off by {excess:+g} of the limit")
+    arguments = (kit, kit.corner("tt"), state, tmp_path, "cap_plane.sp", axis_in, axis_out, False)
+    if passes:
+        tables, _, _ = caps._run_plane(*arguments)
+        for number, name in enumerate(caps.ENTRIES):
+            assert tables[number] == pytest.approx(hand[name], rel=1e-9), name
+    else:
+        with pytest.raises(CapsError, match=re.escape(f"{tmp_path / 'cap_plane.sp'}: port currents depart from a "
+                                                      f"line over frequency by 0.001 of their change, more than "
+                                                      f"0.001")):
+            caps._run_plane(*arguments)
+
+
 # splitting the coarse grid
 # second value of a pair that changes by the given part of the larger magnitude
 PAIRS = {"growing": lambda change: 1.0 / (1.0 - change), "shrinking": lambda change: 1.0 - change,
@@ -371,6 +573,22 @@ def test_split_rule(direction, pair):
         print(f"split along {label}: {first:g} to {second:.5f} ({change:.2%}), "
               f"new V_IN {new_in.tolist()}, new V_O {new_out.tolist()}")
         assert list(new_in if direction == "in" else new_out) == ([0.025] if split else [])
+        assert list(new_out if direction == "in" else new_in) == []
+
+
+@pytest.mark.parametrize("direction", ["in", "out"])
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_split_rule_in_the_last_interval(direction, order):
+    axis = [0.0, 0.05, 0.1, 0.15]
+    for change, split in ((0.0201, True), (0.0199, False)):
+        low, high = 1.0 - change, 1.0
+        row = np.array([low, low, low, high] if order == "rising" else [high, high, high, low])
+        table = row[:, None] if direction == "in" else row[None, :]
+        axis_in, axis_out = (axis, [0.0]) if direction == "in" else ([0.0], axis)
+        new_in, new_out = caps.split_points(axis_in, axis_out, [table, np.ones_like(table)])
+        print(f"split along V_{direction.upper()}: last interval {order} by {change:.2%}, "
+              f"new V_IN {new_in.tolist()}, new V_O {new_out.tolist()}")
+        assert list(new_in if direction == "in" else new_out) == ([0.125] if split else [])
         assert list(new_out if direction == "in" else new_in) == []
 
 

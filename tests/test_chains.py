@@ -1,7 +1,7 @@
 # Stage chains of arcs
 import pytest
 
-from plumbdelay import chains, characterise
+from plumbdelay import bounds, caps, chains, characterise, devices, formula, gate, solver
 
 # (cell, arc, input edge): plane keys of the chain in signal order, and the turning-on network of
 # each stage as kind, device names by level and the switching position
@@ -63,3 +63,38 @@ def test_edges_alternate_along_the_chain(kit):
     links = chains.chain(kit, "sg13g2_mux2_1", arc_named(kit, "sg13g2_mux2_1", "S to X when A0&!A1"), "rise")
     assert [link.input_edge for link in links] == ["rise", "fall", "rise"]
     assert [link.output_edge for link in links] == ["fall", "rise", "fall"]
+
+
+@pytest.fixture(scope="module")
+def buf_8(kit, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    print("chains: fitting and measuring sg13g2_buf_8 at tt", flush=True)
+    devices.fit_corner(kit, "tt", ("sg13g2_buf_8",), build)
+    caps.caps_corner(kit, "tt", ("sg13g2_buf_8",), build)
+    return build
+
+
+def test_chain_model_against_the_coupled_chain(kit, buf_8):
+    print("chains: buf_8's stages in turn against the coupled chain with the same laws and planes, "
+          "18.6 ps and 2.4 pF at tt", flush=True)
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    law, _ = gate.chain_of(kit, corner, "sg13g2_buf_8", buf_8)
+    arc = characterise.arcs(kit, "sg13g2_buf_8")[0]
+    model = formula.ChainModel(kit, corner, "sg13g2_buf_8", buf_8)
+    load, slew = 2.4 * header.cap_unit, 0.0186 * header.time_unit
+    bound = bounds.integrator_bound()
+    for input_edge in ("rise", "fall"):
+        delays, slews = model.evaluate(arc, input_edge, [load], [slew], "extended")
+        delay, out_slew = solver.chain_measure(law, load, slew, header, input_edge)
+        delay_error, slew_error = 100 * (delays[0] / delay - 1), 100 * (slews[0] / out_slew - 1)
+        print(f"{input_edge} input: delay {delays[0] * 1e12:.3f} against {delay * 1e12:.3f} ps ({delay_error:+.3f} %), "
+              f"slew {slews[0] * 1e12:.3f} against {out_slew * 1e12:.3f} ps ({slew_error:+.3f} %)")
+        assert not bound.misses(delays[0], delay)
+
+        # Each stage in turn sees a ramp of the previous stage's slew and a constant input capacitance,
+        # where the coupled chain carries the output stage's Miller charge on net1. That left the slew
+        # 0.70 % short at the falling input, so the slew is held to 0.8 % and not the integrator bound.
+        # In a scratch run a swapped stage edge, or no load or twice the load on net1, moved the delay
+        # by 1.3 % or more.
+        assert abs(slew_error) < 0.8

@@ -1,5 +1,7 @@
 # Direct ngspice characterisation
 import csv
+import json
+import re
 from dataclasses import dataclass
 
 import pytest
@@ -8,6 +10,9 @@ from plumbdelay import characterise, spice
 from plumbdelay.characterise import Arc, CharError
 
 INV = Arc("sg13g2_inv_2", "A", "Y", "negative_unate", {}, "")
+POINT = (0.0186, 0.001)
+KEY = "ab" + "0" * 62
+DECK = "build/run/chunk-0/arc.sp"
 
 
 @pytest.fixture
@@ -85,32 +90,93 @@ def test_settle_window_scales_with_the_weakest_output_path(kit, cell, scale):
     assert characterise.settle_window(0.6e-12, scale) == pytest.approx(0.5e-9 + 4.8e-9 * scale)
 
 
-def session_rows(level_after=0.0, delay=1.5e-11, count=1):
+def session_rows(level_after=0.0, delay=1.5e-11, count=1, start=1.2, end=1.2, slews=(7e-12, 8e-12)):
     rows = []
     for k in range(count):
-        rows.append([f"rise{k}", delay, 7e-12, 1.2, level_after])
-        rows.append([f"fall{k}", delay + 1e-12, 8e-12, level_after, 1.2])
+        rows.append([f"rise{k}", delay, slews[0], start, level_after])
+        rows.append([f"fall{k}", delay + 1e-12, slews[1], level_after, end])
     return rows
+
+
+def checked(source, rows):
+    """Delay and slew of POINT from an inverter's RESULT rows, read fresh or through a cache entry."""
+    if source == "parse":
+        return characterise.parse(DECK, rows, [POINT], INV, 1.2)[POINT]
+    characterise.store(KEY, DECK, POINT, {row[0][:4]: row[1:] for row in rows})
+    return characterise.cached(KEY, INV, 1.2, POINT)
+
+
+def named(source):
+    """Pattern for the start of a check's message: the deck, and for a cache hit the entry."""
+    if source == "parse":
+        return re.escape(DECK) + ": "
+    return re.escape(f"{DECK} (cache entry {characterise._cache_path(KEY)}): ")
 
 
 def test_parse_converts_to_table_units(kit):
     print("parse: one point, both edges")
-    measured = characterise.parse("deck.sp", session_rows(), [(0.0186, 0.001)], INV, 1.2)[(0.0186, 0.001)]
+    measured = characterise.parse("deck.sp", session_rows(), [POINT], INV, 1.2)[POINT]
     assert measured == {"rise": [1.5e-11, 7e-12], "fall": [1.6e-11, 8e-12]}
     entry = characterise.table_values(INV, kit.header("tt"), measured)
     assert entry["cell_fall"] == pytest.approx(0.015) and entry["cell_rise"] == pytest.approx(0.016)
     assert entry["fall_transition"] == pytest.approx(0.007) and entry["rise_transition"] == pytest.approx(0.008)
 
 
-@pytest.mark.parametrize("level, fails", [(0.0239, False), (0.0241, True)])
-def test_output_must_settle_within_two_percent(kit, level, fails):
-    print(f"parse: output at {level} V before the falling input")
-    args = ("build/run/chunk-0/arc.sp", session_rows(level), [(0.0186, 0.001)], INV, 1.2)
-    if fails:
-        with pytest.raises(CharError, match="build/run/chunk-0/arc.sp.*not settled"):
-            characterise.parse(*args)
+@pytest.mark.parametrize("source", ["parse", "cache"])
+def test_cache_hit_gives_what_parse_gives(build, source):
+    print(f"{source}: one point, both edges")
+    assert checked(source, session_rows()) == {"rise": [1.5e-11, 7e-12], "fall": [1.6e-11, 8e-12]}
+
+
+@pytest.mark.parametrize("source", ["parse", "cache"])
+@pytest.mark.parametrize("fault, change, message", [
+    ("output off VDD before the rising input", {"start": 1.1}, "output at 1.1 V before the rise input, not at its rail"),
+    ("output short of VDD after the falling input", {"end": 1.15},
+     "output at 1.15 V after the fall input, not settled within 2% of the rail"),
+    ("zero slew", {"slews": (0.0, 8e-12)}, "output slew 0 s is not above 0 s"),
+    ("negative slew", {"slews": (7e-12, -1e-12)}, "output slew -1e-12 s is not above 0 s"),
+])
+def test_failed_check_names_the_deck(build, source, fault, change, message):
+    print(f"{source}: {fault}")
+    with pytest.raises(CharError, match=named(source) + "A to Y at slew 0.0186, load 0.001: " + re.escape(message)):
+        checked(source, session_rows(**change))
+
+
+@pytest.mark.parametrize("source", ["parse", "cache"])
+@pytest.mark.parametrize("change, message", [
+    ({"level_after": 0.0239}, None),
+    ({"level_after": 0.0241}, "0.0241 V after the rise input, not settled"),
+    ({"level_after": -0.0239}, None),
+    ({"level_after": -0.0241}, "-0.0241 V after the rise input, not settled"),
+    ({"end": 1.1761}, None),
+    ({"end": 1.1759}, "1.176 V after the fall input, not settled"),
+    ({"end": 1.2239}, None),
+    ({"end": 1.2241}, "1.224 V after the fall input, not settled"),
+    ({"start": 1.1761}, None),
+    ({"start": 1.1759}, "1.176 V before the rise input, not at its rail"),
+    ({"start": 1.2239}, None),
+    ({"start": 1.2241}, "1.224 V before the rise input, not at its rail"),
+    ({"slews": (1e-15, 8e-12)}, None),
+    ({"slews": (7e-12, 0.0)}, "output slew 0 s is not above 0 s"),
+])
+def test_levels_must_settle_within_two_percent(build, source, change, message):
+    print(f"{source}: {change}, {'fails' if message else 'passes'}")
+    if message:
+        with pytest.raises(CharError, match=named(source) + ".*" + re.escape(message)):
+            checked(source, session_rows(**change))
     else:
-        characterise.parse(*args)
+        assert checked(source, session_rows(**change))["rise"][0] == 1.5e-11
+
+
+@pytest.mark.parametrize("name, value", [("SETTLED", 0.03), ("SETTLED", 0.0201), ("SLEW_FLOOR", 1e-15)])
+def test_check_constants_change_the_key(kit, monkeypatch, name, value):
+    print(f"cache key: {name} from {getattr(characterise, name)} to {value}")
+    text = characterise.deck_text(kit, "tt", kit.header("tt"), INV, [POINT])
+    keys = spice.CacheKeys(kit, spice.DECKS)
+    before = characterise.cache_key(keys, text)
+    assert characterise.cache_key(keys, text) == before
+    monkeypatch.setattr(characterise, name, value)
+    assert characterise.cache_key(keys, text) != before
 
 
 @pytest.mark.parametrize("rows", [
@@ -132,14 +198,72 @@ def test_positive_unate_arc_swaps_the_output_edges(kit):
                                    "cell_fall": 0.03, "fall_transition": 0.04})
 
 
-@pytest.mark.parametrize("text", ['{"measured": {"rise": [1e-11, 2e-12]}}', "{", '{"measured": {"rise": [1, "x"], "fall": [1, 2]}}'])
+@pytest.mark.parametrize("text", [
+    '{"measured": {"rise": [1e-11, 2e-12]}, "levels": {}}',
+    "{",
+    "[]",
+    '{"deck": "a.sp", "measured": {"rise": [1, "x"], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2], "fall": [0, 1.2]}}',
+    '{"deck": 7, "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [NaN, 0], "fall": [0, 1.2]}}',
+])
 def test_garbled_cache_entry_fails_with_its_path(build, text):
     print(f"cache: entry {text}")
-    path = characterise._cache_path("ab" + "0" * 62)
+    path = characterise._cache_path(KEY)
     path.parent.mkdir(parents=True)
     path.write_text(text)
-    with pytest.raises(CharError, match=str(path)):
-        characterise.cached("ab" + "0" * 62)
+    with pytest.raises(CharError, match=re.escape(f"{path} is garbled")):
+        characterise.cached(KEY, INV, 1.2, POINT)
+
+
+@pytest.mark.parametrize("text", [
+    '{"deck": "a.sp", "slew": 0.0186, "load": 0.001, "measured": {"rise": [1.5e-11, 7e-12], "fall": [1.6e-11, 8e-12]}}',
+    '{"measured": {"rise": [1e-11, 2e-12]}}',
+])
+def test_cache_entry_without_rail_levels_is_refused(build, text):
+    print(f"cache: entry {text}")
+    path = characterise._cache_path(KEY)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(CharError, match=re.escape(f"{path} holds no rail levels")):
+        characterise.cached(KEY, INV, 1.2, POINT)
+
+
+def test_missing_cache_entry_is_a_miss(build):
+    print("cache: no entry")
+    assert characterise.cached(KEY, INV, 1.2, POINT) is None
+
+
+@pytest.mark.parametrize("entry", ["passing", "failing", "without levels"])
+def test_simulate_checks_a_planted_cache_entry(kit, build, entry):
+    print(f"simulate: inv_2 at tt from a planted {entry} entry")
+    point = (0.0966, 0.0468)
+    text = characterise.deck_text(kit, "tt", kit.header("tt"), INV, [point])
+    key = characterise.cache_key(spice.CacheKeys(kit, spice.DECKS), text)
+    path = characterise._cache_path(key)
+
+    # plant the entry
+    rows = session_rows(end=1.15 if entry == "failing" else 1.2)
+    characterise.store(key, "planted/arc.sp", point, {row[0][:4]: row[1:] for row in rows})
+    if entry == "without levels":
+        stored = json.loads(path.read_text())
+        del stored["levels"]
+        path.write_text(json.dumps(stored))
+
+    # Take the passing entry as a hit, refuse the others
+    lines = []
+    run = lambda: characterise.simulate(kit, "tt", INV, [point], workers=1, log=lines.append)
+    if entry == "failing":
+        with pytest.raises(CharError, match=re.escape(f"planted/arc.sp (cache entry {path}): ") + ".*not settled"):
+            run()
+    elif entry == "without levels":
+        with pytest.raises(CharError, match=re.escape(f"cache entry {path} holds no rail levels")):
+            run()
+    else:
+        values = run()
+        print(lines[-1])
+        assert "0 points run, 1 cached" in lines[-1]
+        assert values[point]["cell_fall"] == pytest.approx(0.015)
 
 
 def test_chunks_deal_points_round_robin():
@@ -187,6 +311,26 @@ def test_real_points_then_cache(kit, build):
     print(lines[-1])
     assert "1 points run, 2 cached" in lines[-1]
     assert again[(0.0966, 0.0468)] == point
+
+    # Check the stored rail levels
+    entries = {}
+    for path in sorted((build / "cache").rglob("*.json")):
+        stored = json.loads(path.read_text())
+        print(f"cache: slew {stored['slew']}, load {stored['load']}, levels {stored['levels']}")
+        assert stored["levels"]["rise"] == pytest.approx([1.2, 0.0], abs=0.02 * 1.2)
+        assert stored["levels"]["fall"] == pytest.approx([0.0, 1.2], abs=0.02 * 1.2)
+        entries[stored["slew"], stored["load"]] = path
+    assert len(entries) == 3
+
+    # Move one stored level off its rail and expect the next hit to fail
+    print("simulate: the first point again, its output left 0.05 V short of VDD")
+    path = entries[0.0966, 0.0468]
+    stored = json.loads(path.read_text())
+    stored["levels"]["fall"][1] = 1.15
+    path.write_text(json.dumps(stored))
+    deck = build / "run" / "char" / "tt" / "sg13g2_inv_2" / "A" / "chunk-0" / "arc.sp"
+    with pytest.raises(CharError, match=re.escape(f"{deck} (cache entry {path}): ") + ".*not settled"):
+        characterise.simulate(kit, "tt", INV, [(0.0966, 0.0468)], workers=1, log=lines.append)
 
 
 def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):

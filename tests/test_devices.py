@@ -311,3 +311,34 @@ def curve_row(pair, corner, vm_ok=True, gain_ok=True):
 def test_curve_misses_must_be_listed_and_listed_rows_must_miss(rows, pending, unlisted, stale):
     print(f"pending check: {rows} against {pending!r}")
     assert devices.unlisted_misses(rows, pending) == (unlisted, stale)
+
+
+# gain of the transfer curve
+INVERTER_PAIR = "nmos_w1480_l130_ng2+pmos_w2240_l130_ng2"
+
+
+def test_reported_gain_is_the_peak_slope_of_the_model_curve(cases, tmp_path):
+    print(f"transfer curve: the peak gain reported for {INVERTER_PAIR} at tt against the slope of its model curve")
+    place(cases, tmp_path, "devices_pair.csv")
+    laws = devices.load_laws("tt", tmp_path, "smooth", INVERTER_PAIR)
+    nmos, pmos = laws["nmos_w1480_l130_ng2"], laws["pmos_w2240_l130_ng2"]
+    with (cases / "fit" / "pairs_inv_2.csv").open() as handle:
+        reported = float(next(csv.DictReader(handle))["gain_model"])
+    model = devices.model_curve(nmos, pmos, VDD)
+
+    # slope of the model curve over the whole input range in 20 uV steps
+    vin = np.linspace(0.0, VDD, 60001)
+    slope = np.abs(np.diff(devices.model_outputs(nmos, pmos, VDD, vin)) / np.diff(vin))
+    peak = float(slope.max())
+    where = float(vin[np.argmax(slope)]) - model.vm
+    print(f"reported gain {reported:.6f}, model_curve {model.gain:.6f}, fine grid {peak:.6f} "
+          f"at {where * 1e3:+.3f} mV from V_M ({reported / peak - 1:+.2e})")
+
+    # The model takes its peak from slopes 0.5 mV apart, so it can sit below the true peak by the
+    # curve's bend over 0.25 mV, 6e-6 of the gain for this pair. A bound of 1e-4 stays far inside the
+    # fit's 1 % gain tolerance, and a gain off by a factor of 2 misses it 5,000 times over.
+    assert model.gain == pytest.approx(reported, rel=1e-12)
+    assert reported == pytest.approx(peak, rel=1e-4)
+
+    # peak inside the model's 10 mV span around V_M
+    assert abs(where) < 0.01

@@ -179,10 +179,12 @@ def test_reference_integration_with_the_dc_table_against_ngspice(built):
         delay = (times[levels[2]] - shares["delay_in"] * ramp) / header.time_unit
         slew = abs(times[levels[1]] - times[levels[0]]) / header.time_unit
         spice_delay, spice_slew = measured[f"cell_{output_edge}"], measured[f"{output_edge}_transition"]
-        print(f"{input_edge} input: delay {delay:.5f} against {spice_delay:.5f} ns, "
-              f"slew {slew:.5f} against {spice_slew:.5f} ns")
-        assert delay == pytest.approx(spice_delay, rel=0.01)
-        assert slew == pytest.approx(spice_slew, rel=0.01)
+        delay_error, slew_error = 100 * (delay / spice_delay - 1), 100 * (slew / spice_slew - 1)
+        print(f"{input_edge} input: delay {delay:.6f} against {spice_delay:.6f} ns ({delay_error:+.4f} %), "
+              f"slew {slew:.6f} against {spice_slew:.6f} ns ({slew_error:+.4f} %)")
+        # just above the 0.0077 % measured at the falling input's slew
+        assert abs(delay_error) < 0.01
+        assert abs(slew_error) < 0.01
 
 
 def test_published_v_tt_only_where_region_a_reaches_the_end_of_the_ramp(built):

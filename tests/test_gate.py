@@ -65,8 +65,9 @@ def test_chain_with_the_dc_tables_against_ngspice(kit, tmp_path):
     rows = gate.run_chain(kit, "tt", build=tmp_path, points=((0.6408, 0.001), (0.0186, 2.4)), workers=2)
     for row in rows:
         print(f"{row['slew_ns']} ns {row['load_pf']} pF {row['input_edge']} {row['quantity']}: table "
-              f"{row['table_error_pct']:+.3f} %, laws {row['law_error_pct']:+.2f} %")
-        assert abs(row["table_error_pct"]) < 1.0
+              f"{row['table_error_pct']:+.4f} %, laws {row['law_error_pct']:+.2f} %")
+        # just above the 0.081 % measured at 0.6408 ns, 1 fF, rising input slew
+        assert abs(row["table_error_pct"]) < 0.1
 
 
 # the solver's miss split by the transient playback
@@ -86,6 +87,25 @@ def test_integrator_bound_just_inside_and_just_past(reference, value, ok):
     assert gate.split(value, value, reference, reference)["integrator_ok"] is ok
 
 
+# the extended form against the solver
+@pytest.mark.parametrize("reference, value, ok", [
+    (20 * PS, 20.0999 * PS, True),
+    (20 * PS, 20.1001 * PS, False),
+    (20 * PS, 19.9001 * PS, True),
+    (20 * PS, 19.8999 * PS, False),
+    (1000 * PS, 1002.49 * PS, True),
+    (1000 * PS, 1002.51 * PS, False),
+    (1000 * PS, 997.51 * PS, True),
+    (1000 * PS, 997.49 * PS, False),
+])
+def test_form_bound_just_inside_and_just_past(reference, value, ok):
+    print(f"form: {value / PS:.4f} ps against the solver's {reference / PS:.4f} ps, bound {bounds.integrator_bound()}")
+    judged = gate.form_judge(value, reference)
+    assert judged["ok"] is ok
+    assert judged["difference_ps"] == pytest.approx((value - reference) / PS)
+    assert judged["allowed_ps"] == pytest.approx(max(0.1, 0.0025 * reference / PS))
+
+
 def test_split_signs():
     print("split: solver 103 ps with the law and 101 ps with the table, playback 102.9 ps, ngspice 100 ps")
     parts = gate.split(103 * PS, 101 * PS, 102.9 * PS, 100 * PS)
@@ -94,10 +114,11 @@ def test_split_signs():
     assert parts["law_pct"] == pytest.approx(100 * 2 / 101)
 
 
-def gate_row(corner, input_edge, quantity, error_ps):
+def gate_row(corner, input_edge, quantity, error_ps, parts=(0.01, 1.0, 1.0)):
+    integrator_ps, fit_pct, law_pct = parts
     return {"corner": corner, "input_edge": input_edge, "quantity": quantity, "error_ps": error_ps,
-            "error_pct": error_ps, "allowed_ps": 2.0, "slew_ns": 0.174, "load_pf": 0.001, "integrator_ps": 0.01,
-            "fit_pct": 1.0, "law_pct": 1.0}
+            "error_pct": error_ps, "allowed_ps": 2.0, "slew_ns": 0.174, "load_pf": 0.001,
+            "integrator_ps": integrator_ps, "fit_pct": fit_pct, "law_pct": law_pct}
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["first", "second"])
@@ -113,3 +134,15 @@ def test_summary_without_an_edge_fails():
     print("summary: the fall input's rows are missing")
     with pytest.raises(GateError, match="no delay row for the fall input at tt"):
         gate.summary([gate_row("tt", "rise", quantity, 0.5) for quantity in ("delay", "slew")])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first", "second"])
+def test_summary_keeps_the_largest_part_with_its_sign_in_both_orders(order):
+    print("summary: the largest integrator, fit and law parts of a row, a negative one where it is the largest")
+    parts = [(0.02, -3.0, 1.5), (-0.05, 2.0, -0.5), (0.04, 1.0, 2.5)]
+    rows = [gate_row("tt", "rise", "delay", 0.5, part) for part in parts]
+    rows += [gate_row("tt", edge, quantity, 0.5) for edge, quantity in (("rise", "slew"), ("fall", "delay"),
+                                                                          ("fall", "slew"))]
+    lines = gate.summary(rows[::order]).splitlines()
+    print(lines[2])
+    assert lines[2].endswith("| -0.050 | -3.00 | +2.50 |")

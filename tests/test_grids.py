@@ -1,9 +1,10 @@
 # Grid refinement and the committed grid reader
 import itertools
+import tomllib
 
 import pytest
 
-from plumbdelay import bounds, grids, indexes
+from plumbdelay import bounds, calibrate, characterise, grids, indexes
 from plumbdelay.grids import Miss, Refinement
 from plumbdelay.indexes import GridError
 
@@ -143,31 +144,165 @@ def write_grid(folder, text):
     return path
 
 
-def test_missing_grid_file_gives_the_kit_grid(tmp_path):
-    print("grids: no committed file")
-    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path).slews == (0.1, 1.0)
+def written_grid(folder, share=0.8):
+    """A grid file of pin A as `make grids` writes it, with the given remaining miss."""
+    worst = Miss(share, "cell_rise", "A to Y", 0.55, 0.255, 0.3, 0.303)
+    refined = {"A": Refinement((0.1, 0.55, 1.0), (0.01, 0.255, 0.5), ([0.55], [0.255]), worst, 2, 4)}
+    return grids.write(indexes.grid_path("sg13g2_inv_2", "tt", folder), "sg13g2_inv_2", "tt", BOUND, refined)
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def read_a(folder):
+    return indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", folder)
 
 
 def test_written_grid_is_read_back(tmp_path):
     print("grids: write and read a refined grid")
-    worst = Miss(0.8, "cell_rise", "A to Y", 0.55, 0.255, 0.3, 0.303)
-    refined = {"A": Refinement((0.1, 0.55, 1.0), (0.01, 0.255, 0.5), ([0.55], [0.255]), worst, 2, 4)}
-    path = grids.write(indexes.grid_path("sg13g2_inv_2", "tt", tmp_path), "sg13g2_inv_2", "tt", BOUND, refined)
+    path = written_grid(tmp_path)
     assert path.read_text().startswith("# Written by `python -m plumbdelay grids` (make grids)")
-    grid = indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)
+    grid = read_a(tmp_path)
     assert grid.slews == (0.1, 0.55, 1.0) and grid.loads == (0.01, 0.255, 0.5)
-    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "B", tmp_path).loads == (0.01, 0.5)
+    assert grid.template == "TIMING_DELAY_2x2"
 
 
-@pytest.mark.parametrize("body", [
-    'cell = "sg13g2_inv_2"\ncorner = "tt"\n[pin.A\nindex_1 = [0.1, 1.0]\n',
-    'cell = "sg13g2_inv_2"\ncorner = "tt"\n[pin.A]\nindex_1 = [0.1, 1.0, 0.5]\nindex_2 = [0.01, 0.5]\n',
-    'cell = "sg13g2_inv_2"\ncorner = "tt"\n[pin.A]\nindex_1 = [0.1, 1.0]\n',
-    'cell = "sg13g2_inv_2"\ncorner = "tt"\n[pin.A]\nindex_1 = [0.1, "x"]\nindex_2 = [0.01, 0.5]\n',
-    'cell = "sg13g2_nand3_1"\ncorner = "tt"\n[pin.A]\nindex_1 = [0.1, 1.0]\nindex_2 = [0.01, 0.5]\n',
+def test_missing_grid_file_fails_naming_file_and_pin(tmp_path):
+    print("grids: no committed file")
+    path = indexes.grid_path("sg13g2_inv_2", "tt", tmp_path)
+    with pytest.raises(GridError, match=f"{path}: no committed grid for sg13g2_inv_2 pin A at tt"):
+        read_a(tmp_path)
+
+
+def test_missing_pin_fails_naming_file_and_pin(tmp_path):
+    print("grids: committed file without pin B")
+    path = written_grid(tmp_path)
+    with pytest.raises(GridError, match=f"{path}: no grid for pin B"):
+        indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "B", tmp_path)
+
+
+def test_kit_grid_only_by_name(tmp_path):
+    print("grids: the kit grid is given when asked for, with or without a file")
+    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path, kit_grid=True).slews == (0.1, 1.0)
+    written_grid(tmp_path)
+    assert indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path, kit_grid=True).slews == (0.1, 1.0)
+
+
+@pytest.mark.parametrize("pct, ps, refused", [
+    (BOUND.pct + 0.01, BOUND.ps, True),
+    (BOUND.pct, BOUND.ps + 0.01, True),
+    (BOUND.pct, BOUND.ps, False),
+    (BOUND.pct - 0.01, BOUND.ps - 0.01, False),
 ])
-def test_garbled_grid_file_fails_with_its_path(tmp_path, body):
-    print(f"grids: garbled file {body.splitlines()[-1]!r}")
+def test_looser_share_is_refused(tmp_path, pct, ps, refused):
+    print(f"grids: file refined to {pct:g} % or {ps:g} ps, {BOUND} in force")
+    path = edited(written_grid(tmp_path), f'bound = "{BOUND}"', f'bound = "{pct:g} % or {ps:g} ps"')
+    if refused:
+        with pytest.raises(GridError, match=f"{path}: refined to .*looser than the {BOUND} in force"):
+            read_a(tmp_path)
+    else:
+        assert read_a(tmp_path).slews == (0.1, 0.55, 1.0)
+
+
+@pytest.mark.parametrize("line", ['bound = "1.5 percent or 0.6 ps"', 'bound = "% or 0.6 ps"', 'bound = 1.5', ""])
+def test_garbled_or_missing_bound_fails_with_its_path(tmp_path, line):
+    print(f"grids: bound line {line!r}")
+    path = edited(written_grid(tmp_path), f'bound = "{BOUND}"', line)
+    with pytest.raises(GridError, match=f"{path}: bound .* is not of the form"):
+        read_a(tmp_path)
+
+
+@pytest.mark.parametrize("share, refused", [(1.01, True), (1.0, False), (0.99, False)])
+def test_remaining_miss_above_the_share_is_refused(tmp_path, share, refused):
+    print(f"grids: pin A keeps {share} of its bound")
+    path = written_grid(tmp_path, share)
+    if refused:
+        with pytest.raises(GridError, match=f"{path}: pin A keeps an interpolation miss of {share:g}"):
+            read_a(tmp_path)
+    else:
+        assert read_a(tmp_path).loads == (0.01, 0.255, 0.5)
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("share_of_bound = 0.8", "", "gives no worst.share_of_bound"),
+    ("[pin.A.worst]", "[pin.A.other]", "gives no worst.share_of_bound"),
+    ("share_of_bound = 0.8", 'share_of_bound = "low"', "is not a number"),
+    ("share_of_bound = 0.8", "share_of_bound = nan", "is not a number"),
+    ("share_of_bound = 0.8", "share_of_bound = -0.1", "is not a number of at least 0"),
+])
+def test_missing_or_garbled_share_fails_naming_file_and_pin(tmp_path, old, new, problem):
+    print(f"grids: {old!r} read as {new!r}")
+    path = edited(written_grid(tmp_path), old, new)
+    with pytest.raises(GridError, match=f"{path}: pin A .*{problem}"):
+        read_a(tmp_path)
+
+
+HEAD = f'cell = "sg13g2_inv_2"\ncorner = "tt"\nbound = "{BOUND}"\n'
+WORST = "[pin.A.worst]\nshare_of_bound = 0.5\n"
+
+
+@pytest.mark.parametrize("body, problem", [
+    (HEAD + "[pin.A\nindex_1 = [0.1, 1.0]\n", "not readable as TOML"),
+    (HEAD + "[pin.A]\nindex_1 = [0.1, 1.0, 0.5]\nindex_2 = [0.01, 0.5]\n" + WORST, "not strictly increasing"),
+    (HEAD + "[pin.A]\nindex_1 = [0.1, 1.0]\n" + WORST, "index_2 must be a list"),
+    (HEAD + '[pin.A]\nindex_1 = [0.1, "x"]\nindex_2 = [0.01, 0.5]\n' + WORST, "not a positive number"),
+    (HEAD.replace("inv_2", "nand3_1") + "[pin.A]\nindex_1 = [0.1, 1.0]\nindex_2 = [0.01, 0.5]\n" + WORST,
+     "names cell 'sg13g2_nand3_1'"),
+    (HEAD + "pin = 3\n", "pin is not a table of pins"),
+    (HEAD + "[pin]\nA = 3\n", "pin A is not a table"),
+])
+def test_garbled_grid_file_fails_with_its_path(tmp_path, body, problem):
+    print(f"grids: garbled file, expecting {problem!r}")
     path = write_grid(tmp_path, body)
-    with pytest.raises(GridError, match=str(path)):
-        indexes.grid_for(StubKit(), "sg13g2_inv_2", "tt", "A", tmp_path)
+    with pytest.raises(GridError, match=f"{path}: .*{problem}"):
+        read_a(tmp_path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_grids_load(kit, corner):
+    print(f"grids: committed grids/{corner}/sg13g2_inv_2.toml")
+    path = indexes.grid_path("sg13g2_inv_2", corner)
+    committed = tomllib.loads(path.read_text())["pin"]["A"]
+    grid = indexes.grid_for(kit, "sg13g2_inv_2", corner, "A")
+    print(f"grids: {len(grid.slews)} x {len(grid.loads)}, worst {committed['worst']['share_of_bound']} of the bound")
+    assert list(grid.slews) == committed["index_1"] and list(grid.loads) == committed["index_2"]
+
+
+# Stages that read the committed grid
+def test_calibrate_reports_a_grid_error_in_one_line(kit, tmp_path, monkeypatch, capsys):
+    print("grids: calibrate with no committed grid")
+
+    class StubModel:
+        plane = None
+
+        def __init__(self, *args):
+            pass
+
+        def pair_laws(self, form):
+            return None
+
+    monkeypatch.setattr(indexes, "GRIDS", tmp_path / "grids")
+    monkeypatch.setattr(calibrate, "Kit", lambda: kit)
+    monkeypatch.setattr(calibrate.formula, "CellModel", StubModel)
+    code = calibrate.main(["--corner", "tt", "--cell", "sg13g2_inv_2", "--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert code == 1
+    assert error.count("\n") == 1
+    assert error.startswith(f"calibrate: {tmp_path / 'grids' / 'tt' / 'sg13g2_inv_2.toml'}: ")
+    assert "pin A" in error
+
+
+def test_characterise_reports_a_grid_error_in_one_line(kit, tmp_path, monkeypatch, capsys):
+    print("grids: characterise with a grid file that lacks pin A")
+    monkeypatch.setattr(indexes, "GRIDS", tmp_path / "grids")
+    monkeypatch.setattr(characterise, "Kit", lambda: kit)
+    path = edited(written_grid(tmp_path / "grids"), "[pin.A", "[pin.B")
+    code = characterise.main(["--corner", "tt", "--cell", "sg13g2_inv_2"])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert code == 1 and error == f"error: {path}: no grid for pin A (the file holds B)\n"

@@ -1,7 +1,7 @@
 # Error report
 import pytest
 
-from plumbdelay import report
+from plumbdelay import bounds, caps, devices, gate, report, solver
 from plumbdelay.report import ReportError
 
 
@@ -58,3 +58,34 @@ def test_worst_residual_names_its_device_in_both_orders(order):
     assert lines["smooth"]["saturation"] == (4.0, "pmos_b")
     assert lines["smooth"]["reverse"] == (9.0, "nmos_a")
     assert lines["smooth pair"]["linear"] == (5.0, "nmos_a")
+
+
+@pytest.fixture(scope="module")
+def inv_2(kit, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    print("report: fitting and measuring sg13g2_inv_2 at tt", flush=True)
+    devices.fit_corner(kit, "tt", ("sg13g2_inv_2",), build)
+    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), build)
+    return kit, build
+
+
+def test_split_against_the_solver(inv_2):
+    print("report: the split's solver values at 0.6408 ns and 78 fF against the solver's own measurement", flush=True)
+    kit, build = inv_2
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    slew, load = 0.6408, 0.078
+    rows = [{"corner": "tt", "cell": "sg13g2_inv_2", "arc": "A to Y", "form": "extended", "table": table,
+             "slew_ns": slew, "load_pf": load, "formula_ns": 0.3, "spice_ns": 0.3, "error_pct": 0.0}
+            for table in report.TABLE_NAMES]
+    found = {row["table"]: row for row in report.split(kit, corner, "sg13g2_inv_2", rows, "extended", build)}
+    assert set(found) == set(report.TABLE_NAMES)
+    law, table = gate.nodes(kit, corner, "sg13g2_inv_2", build)
+    bound = bounds.integrator_bound()
+    for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+        for kind, node in (("table", table), ("law", law)):
+            measured = solver.measure(node, load * header.cap_unit, slew * header.time_unit, header, input_edge)
+            for name, reference in zip((f"cell_{output_edge}", f"{output_edge}_transition"), measured):
+                value = found[name][f"solver_{kind}_ns"] * header.time_unit
+                print(f"{name} with the {kind}: split {value * 1e12:.4f} ps, solver {reference * 1e12:.4f} ps")
+                assert not bound.misses(value, reference)

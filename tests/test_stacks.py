@@ -1,5 +1,6 @@
 # Series stacks
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -94,6 +95,83 @@ def test_a_miss_names_the_cell_and_arc():
     assert len(missed) == 1 and missed[0].startswith("sg13g2_nor2_2 A to Y rise: ")
 
 
+MISS = {"corner": "tt", "cell": "sg13g2_nor2_2", "arc": "A to Y", "output_edge": "rise", "ok": False,
+        "error_pct": -20.0, "reduction_ua": 176.0, "direct_ua": 220.0, "form": "hard", "stack": "pmos XP1/XP0",
+        "state": "!B"}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
+def test_the_worst_row_of_an_arc_is_reported_in_either_order(order):
+    worse = dict(MISS, form="smooth", error_pct=-21.0, reduction_ua=173.8)
+    missed = stacks.misses([MISS, worse][::order])
+    print(f"miss of two rows of one arc: {missed}")
+    assert len(missed) == 1 and "-21.0 %" in missed[0] and "smooth form" in missed[0]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
+def test_the_worst_arc_is_reported_first_in_either_order(order):
+    worse = dict(MISS, arc="B to Y", error_pct=+21.0, reduction_ua=266.2)
+    missed = stacks.misses([MISS, worse][::order])
+    print(f"misses of two arcs: {missed}")
+    assert [phrase.split(":")[0] for phrase in missed] == ["sg13g2_nor2_2 B to Y rise", "sg13g2_nor2_2 A to Y rise"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["positive last", "positive first"])
+def test_an_equal_miss_of_either_sign_is_picked_alike_in_either_order(order):
+    above = dict(MISS, form="smooth", error_pct=+20.0, reduction_ua=264.0)
+    missed = stacks.misses([MISS, above][::order])
+    print(f"misses of equal size and opposite sign: {missed}")
+    assert len(missed) == 1 and "+20.0 %" in missed[0]
+
+
+# body effect and swept points
+LEVELS = np.linspace(0.0, VDD / 2, stacks.BODY_LEVELS)
+
+
+@pytest.mark.parametrize("step, rises", [(1e-6, True), (0.0, False), (-1e-6, False)])
+def test_body_fit_needs_a_rising_threshold(step, rises):
+    shifts = BODY.shift(LEVELS)
+    shifts[4] = shifts[3] + step
+    shifts[5:] += shifts[4] - BODY.shift(LEVELS[4])
+    print(f"body effect: step of {step * 1e3:+g} mV from the fourth to the fifth level, shifts "
+          f"{np.round(shifts * 1e3, 3)} mV")
+    if rises:
+        stacks.fit_body(LEVELS, shifts, "pmos_w2240_l130_ng2")
+    else:
+        with pytest.raises(FitError, match="^pmos_w2240_l130_ng2: the threshold does not rise with the source level"):
+            stacks.fit_body(LEVELS, shifts, "pmos_w2240_l130_ng2")
+
+
+def test_body_fit_of_a_known_term():
+    print(f"body effect: shifts of gamma {BODY.gamma} and 2 phi {BODY.phi2} V recovered")
+    body = stacks.fit_body(LEVELS, BODY.shift(LEVELS), "nmos_w1480_l130_ng2")
+    print(f"recovered gamma {body.gamma:.7f}, 2 phi {body.phi2:.7f} V")
+
+    # The shifts are exact, so only the optimiser's stopping tolerance limits the recovery (2e-6 of
+    # 2 phi here). 1e-4 leaves a wide margin over it.
+    assert body.gamma == pytest.approx(BODY.gamma, rel=1e-4) and body.phi2 == pytest.approx(BODY.phi2, rel=1e-4)
+
+
+@pytest.mark.parametrize("gate, drain, found", [
+    (0.6, 0.6, True),
+    (0.6 + 0.9e-9, 0.6 - 0.9e-9, True),
+    (0.6 + 1.1e-9, 0.6, False),
+    (0.6, 0.6 - 1.1e-9, False),
+    (0.605, 0.6, False),
+    (0.6, VDD + devices.OVERSHOOT + 0.01, False),
+])
+def test_swept_current_at_a_missing_point_fails(gate, drain, found):
+    grid_vgs, grid_vds = np.meshgrid(VGS, VDS, indexing="ij")
+    sweep = (VGS, VDS, NARROW.current(grid_vgs, grid_vds))
+    name = "sg13g2_nor2_2 pmos XP1/XP0"
+    print(f"swept point: VGS = {gate!r} V, VDS = {drain!r} V of {name}")
+    if found:
+        assert stacks.swept_current(sweep, gate, drain, name) == pytest.approx(float(NARROW.current(0.6, 0.6)))
+    else:
+        with pytest.raises(stacks.StackError, match=f"^{re.escape(name)}: the sweep has no point at VGS"):
+            stacks.swept_current(sweep, gate, drain, name)
+
+
 # ngspice sweep of nor2_2's stacks and their pMOS size
 @pytest.fixture(scope="module")
 def swept(kit, tmp_path_factory):
@@ -114,7 +192,7 @@ def test_body_effect_raises_the_threshold_by_the_sweeps_value(swept):
     # the law of the size with its source at the rail, fitted here from the first raised sweep
     law = devices.fit_hard(*sweeps[0], corner.vdd)
     shifts = stacks.threshold_shifts(law, sweeps, corner.vdd)
-    body = stacks.fit_body(levels, shifts)
+    body = stacks.fit_body(levels, shifts, "pmos_w2240_l130_ng2")
     print(f"body effect: shifts {np.round(shifts * 1e3, 2)} mV at {np.round(levels, 2)} V, "
           f"gamma {body.gamma:.4f}, 2 phi {body.phi2:.4f}")
 

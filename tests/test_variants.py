@@ -1,0 +1,235 @@
+# Formula cells left out of the library
+import csv
+import itertools
+from types import SimpleNamespace
+
+import pytest
+
+from plumbdelay import bounds, characterise, formula, grids, variants
+from plumbdelay.grids import Miss, Refinement
+from plumbdelay.kit import Grid
+
+CELL = "sg13g2_inv_2"
+SLEWS = (0.1, 0.5, 1.0)
+LOADS = (0.01, 0.1)
+SHARE = bounds.interpolation_bound()
+
+
+def plane(slew, load):
+    """A transition with no interpolation miss anywhere, in ns."""
+    return 0.02 + 0.5 * slew + 5 * load
+
+
+def bent(weight):
+    """A delay that bends in slew only, in ns."""
+    return lambda slew, load: 0.05 + weight * (slew - 0.1) ** 2
+
+
+def bump(base, height):
+    """A delay of base at the grid slews that rises by height times base midway between them, in ns."""
+    def delay(slew, load):
+        for lower, upper in zip(SLEWS, SLEWS[1:]):
+            if lower <= slew <= upper:
+                return base * (1 + height * 4 * (slew - lower) * (upper - slew) / (upper - lower) ** 2)
+        raise AssertionError(f"slew {slew} off the grid")
+    return delay
+
+
+class StubStage:
+    def __init__(self, delay, header):
+        self.delay, self.header = delay, header
+
+    def evaluate(self, loads, slews, shares):
+        time_unit, cap_unit = self.header.time_unit, self.header.cap_unit
+        results = []
+        for load, slew in zip(loads, slews):
+            s, c = slew / time_unit, load / cap_unit
+            results.append(SimpleNamespace(delay=self.delay(s, c) * time_unit, slew=plane(s, c) * time_unit))
+        return results
+
+
+def stub_model(delay):
+    class StubModel:
+        def __init__(self, kit, corner, cell, build):
+            self.corner, self.cell, self.build = corner, cell, build
+            self.header = kit.header(corner)
+
+        def stages(self, form, calibrations=None):
+            assert form == "extended"
+            return {edge: StubStage(delay, self.header) for edge in ("rise", "fall")}
+    return StubModel
+
+
+def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
+    """Characterisation rows of inv_2 A to Y on a grid; scale maps (output edge, slew, load) to a factor."""
+    rows = []
+    for slew, load in itertools.product(slews, loads):
+        for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+            factor = (scale or {}).get((output_edge, slew, load), 1.0)
+            rows.append({"cell": CELL, "pin": "A", "output": "Y", "when": "", "input_edge": input_edge,
+                         "output_edge": output_edge, "slew_ns": slew, "load_pf": load,
+                         "delay_ns": delay(slew, load) * factor, "transition_ns": plane(slew, load)})
+    return rows
+
+
+def stub_inputs(monkeypatch, delay, rows=None, status="ok"):
+    rows = spice_rows(delay) if rows is None else rows
+    monkeypatch.setattr(characterise, "load", lambda corner, cell, folder: rows)
+    monkeypatch.setattr(variants.indexes, "grid_for", lambda kit, cell, corner, pin: Grid(SLEWS, LOADS, "stub"))
+    monkeypatch.setattr(formula, "CellModel", stub_model(delay))
+    calibrations = {("A to Y", "rise"): (formula.Calibration(), "ok"),
+                    ("A to Y", "fall"): (formula.Calibration(), status)}
+    monkeypatch.setattr(variants.calibrate, "load", lambda corner, cell, build: calibrations)
+    monkeypatch.setattr(variants.capsmod, "load",
+                        lambda corner, cell, build: {"cin": 4e-15, "cin_rise": 4.1e-15, "cin_fall": 3.9e-15})
+
+
+def write(kit, tmp_path, variant="formula"):
+    written, left_out = variants.write(kit, "tt", [CELL], variant, tmp_path, log=print)
+    libraries = sorted(p.name for p in (tmp_path / "lib" / variant / "tt").glob("*.lib"))
+    with (tmp_path / "report" / f"left_out_{variant}_tt.csv").open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        assert tuple(reader.fieldnames) == variants.LEFT_OUT_COLUMNS
+        listed = list(reader)
+    return written, libraries, listed
+
+
+def assert_left_out(kit, tmp_path, reason):
+    written, libraries, listed = write(kit, tmp_path)
+    assert written == [] and libraries == []
+    assert len(listed) == 1 and listed[0]["cell"] == CELL and listed[0]["arc"] == "A to Y"
+    assert reason in listed[0]["reason"]
+    return listed[0]
+
+
+# Cells that are written
+def test_cell_just_under_the_share_after_refinement_is_written(kit, tmp_path, monkeypatch):
+    print("variants: refinement adds six slews and ends at 0.985 of the share")
+    stub_inputs(monkeypatch, bent(0.3))
+    cell_model = formula.CellModel(kit, kit.corner("tt"), CELL, tmp_path)
+    calibrations = variants.calibrate.load("tt", CELL, tmp_path)
+    model = variants.FormulaArc(cell_model, characterise.arcs(kit, CELL)[0], calibrations=calibrations)
+    refinement = model.refined(SLEWS, LOADS)
+    print(f"variants: {len(refinement.added[0])} slews added, worst {refinement.worst.share:.3f} of the share")
+    assert len(refinement.added[0]) == 6 and 0.98 < refinement.worst.share < 1
+    written, libraries, listed = write(kit, tmp_path)
+    assert written == [CELL] and libraries == [f"{CELL}.lib"] and listed == []
+    text = (tmp_path / "lib" / "formula" / "tt" / f"{CELL}.lib").read_text()
+    assert all(f"{slew!r}" in text for slew in refinement.slews)
+
+
+# Cells that are left out
+def test_missed_acceptance_leaves_the_cell_out(kit, tmp_path, monkeypatch):
+    print("variants: SPICE 5 % above the formula at one grid point")
+    delay = bent(0.3)
+    stub_inputs(monkeypatch, delay, spice_rows(delay, scale={("fall", 0.5, 0.1): 1.05}))
+    row = assert_left_out(kit, tmp_path, "misses the acceptance")
+    print(row)
+    assert (row["table"], float(row["slew_ns"]), float(row["load_pf"])) == ("cell_fall", 0.5, 0.1)
+    assert float(row["error_pct"]) == pytest.approx(-100 * 0.05 / 1.05, abs=0.01)
+    with (tmp_path / "report" / "acceptance_formula_tt.csv").open(newline="") as handle:
+        assert [line["cell_written"] for line in csv.DictReader(handle)] == ["False"]
+
+
+def test_failed_calibration_leaves_the_cell_out(kit, tmp_path, monkeypatch):
+    print("variants: the fall input's calibration ended at a range edge")
+    stub_inputs(monkeypatch, bent(0.3), status="calibration at a range edge: drive 1.4 in (0.7, 1.4)")
+    row = assert_left_out(kit, tmp_path, "calibration of the fall input failed")
+    assert "range edge" in row["reason"] and row["table"] == ""
+
+
+@pytest.mark.parametrize("gap, reason", [
+    (("rise", 0.5, 0.1), "no characterisation row for the rise output at 0.5 ns, 0.1 pF"),
+    (None, "no characterisation rows"),
+])
+def test_missing_spice_point_leaves_the_cell_out(kit, tmp_path, monkeypatch, gap, reason):
+    print(f"variants: characterisation without {gap or 'any row of the arc'}")
+    delay = bent(0.3)
+    rows = [r for r in spice_rows(delay) if gap and (r["output_edge"], r["slew_ns"], r["load_pf"]) != gap]
+    stub_inputs(monkeypatch, delay, rows)
+    assert_left_out(kit, tmp_path, reason)
+
+
+@pytest.mark.parametrize("axis, value", [("slew", 0.5), ("load", 0.1)])
+def test_rows_short_of_a_whole_index_line_leave_the_cell_out(kit, tmp_path, monkeypatch, axis, value):
+    print(f"variants: characterisation without any row at {axis} {value:g}, which would shrink the table")
+    delay = bent(0.3)
+    rows = [r for r in spice_rows(delay) if r[f"{axis}_ns" if axis == "slew" else "load_pf"] != value]
+    stub_inputs(monkeypatch, delay, rows)
+    assert_left_out(kit, tmp_path, f"do not span the grid's {axis} index (missing {value:g}, not on the grid none)")
+    with pytest.raises(variants.MissingPoint, match=f"grid's {axis} index"):
+        variants.write(kit, "tt", [CELL], "spice", tmp_path, log=print)
+
+
+def test_rows_off_the_grid_leave_the_cell_out(kit, tmp_path, monkeypatch):
+    print("variants: characterisation on a slew index that is not the committed grid's")
+    delay = bent(0.3)
+    stub_inputs(monkeypatch, delay, spice_rows(delay, slews=(0.1, 0.6, 1.0)))
+    assert_left_out(kit, tmp_path, "do not span the grid's slew index (missing 0.5, not on the grid 0.6)")
+
+
+def test_missing_spice_point_stops_the_spice_variant(kit, tmp_path, monkeypatch):
+    print("variants: the spice variant fails on a missing grid point")
+    delay = bent(0.3)
+    rows = [r for r in spice_rows(delay) if (r["output_edge"], r["slew_ns"], r["load_pf"]) != ("fall", 1.0, 0.01)]
+    stub_inputs(monkeypatch, delay, rows)
+    with pytest.raises(variants.MissingPoint, match="fall output at 1 ns, 0.01 pF"):
+        variants.write(kit, "tt", [CELL], "spice", tmp_path, log=print)
+
+
+def test_refinement_over_its_share_leaves_the_cell_out(kit, tmp_path, monkeypatch):
+    print("variants: a delay bent so hard in slew that ten added slews leave 1.36 of the share")
+    stub_inputs(monkeypatch, bent(2.0))
+    row = assert_left_out(kit, tmp_path, f"times its share ({SHARE}) after {grids.CAP_PER_AXIS} added points")
+    print(row)
+    formula_ns, interpolated_ns = float(row["formula_ns"]), float(row["interpolated_ns"])
+    assert formula_ns == pytest.approx(bent(2.0)(float(row["slew_ns"]), 0.0)) and row["spice_ns"] == ""
+    share = abs(interpolated_ns - formula_ns) * 1e-9 / SHARE.allowed(formula_ns * 1e-9)
+    assert float(row["share_of_bound"]) == pytest.approx(share, abs=1e-3) and share > 1
+    assert float(row["error_ps"]) == pytest.approx((interpolated_ns - formula_ns) * 1e3, abs=0.01)
+    with (tmp_path / "report" / "acceptance_formula_tt.csv").open(newline="") as handle:
+        assert [(line["ok"], line["cell_written"]) for line in csv.DictReader(handle)] == [("True", "False")]
+
+
+def height_for(share, base, regime):
+    """Bump height whose centre miss is the given share of the interpolation bound."""
+    if regime == "percent":
+        fraction = SHARE.pct / 100 * share
+        return fraction / (1 - fraction)
+    return share * SHARE.ps * 1e-3 / base
+
+
+@pytest.mark.parametrize("share, written", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("base, regime", [(0.1, "percent"), (0.01, "picosecond")])
+def test_share_limit_both_sides(kit, tmp_path, monkeypatch, share, written, base, regime):
+    # With no points allowed, refinement keeps the SPICE grid and its first centre miss
+    print(f"variants: centre miss {share} of the share on a {base * 1e3:g} ps table ({regime} limit)")
+    monkeypatch.setattr(grids, "CAP_PER_AXIS", 0)
+    delay = bump(base, height_for(share, base, regime))
+    stub_inputs(monkeypatch, delay)
+    _, libraries, listed = write(kit, tmp_path)
+    assert (libraries == [f"{CELL}.lib"]) is written
+    if not written:
+        print(listed[0])
+        assert float(listed[0]["share_of_bound"]) == pytest.approx(share, abs=1e-3)
+        assert float(listed[0]["slew_ns"]) in (0.3, 0.75)
+
+
+# Worst arc and share
+def refinement(share):
+    return Refinement(SLEWS, LOADS, worst=Miss(share, "cell_rise", "A to Y", 0.3, 0.055, 0.1, 0.1))
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.2), (1.2, 0.5)])
+def test_worst_refinement_in_both_orders(first, second):
+    print(f"variants: remaining misses {first} then {second}")
+    label, worst = variants.worst_refinement({"A to Y when B": refinement(first), "A to Y when !B": refinement(second)})
+    assert worst.worst.share == 1.2
+    assert label == ("A to Y when B" if first > second else "A to Y when !B")
+
+
+@pytest.mark.parametrize("interpolated, over", [(0.10149, False), (0.10151, True), (0.09851, False), (0.09849, True)])
+def test_over_share_just_inside_and_past(interpolated, over):
+    print(f"variants: 100 ps centre interpolated at {interpolated * 1e3:g} ps")
+    miss = Miss(abs(interpolated - 0.1) / 0.0015, "cell_fall", "A to Y", 0.3, 0.055, 0.1, interpolated)
+    assert variants.over_share(Refinement(SLEWS, LOADS, worst=miss), 1e-9) is over

@@ -50,8 +50,8 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
-| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template that no fit has seen, both edges, failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
-| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the grid, both edges per transient, cached under `build/cache/` |
+| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
+| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the committed grid, both edges per transient, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell |
@@ -68,9 +68,17 @@ laws and the capacitance planes, then the integral of C dV / I after it) with ea
 calibration. `doc/method.rst` gives the forms and what each neglects. A formula cell is written
 only when every entry of its tables lies within 3.5 % or 1.4 ps of the direct run at the same
 grid point. These figures are 0.7 of the specification's arc bound (5 % or 2 ps), which leaves
-0.3 of it for interpolation between grid points. A cell that misses, or whose calibration ends at
-a range edge, is left out and listed in `build/report/left_out_formula_CORNER.csv` with its worst
-point or reason.
+0.3 of it (1.5 % or 0.6 ps) for interpolation between grid points. The formula's tables are
+refined on their own curvature, at most 10 added points per axis, and must then meet that share
+at every cell centre. A cell is left out and listed in `build/report/left_out_formula_CORNER.csv`
+with its reason and worst point when any arc misses the acceptance, ends its calibration at a
+range edge, keeps an interpolation miss above the share after refinement, or lacks a
+characterisation point of its committed grid.
+
+Every characterised cell needs a committed grid in `grids/CORNER/CELL.toml` for each input pin.
+A missing file or pin, a file refined to a looser share than the one in force, or a pin whose
+remaining miss is above its share stops the stage with the file and pin named. Only `make grids`
+starts from the kit's own grid.
 
 ## Sign-off
 
