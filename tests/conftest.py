@@ -40,3 +40,20 @@ def fake_kit(tmp_path, kit):
         (stdcell / "lib").symlink_to(kit.liberty_dir, target_is_directory=True)
         return root
     return build
+
+
+@pytest.fixture(scope="session")
+def fitted(kit, tmp_path_factory):
+    """A build folder per cell with its devices fitted and its planes measured at tt, made once."""
+    made = {}
+
+    def build(cell):
+        if cell not in made:
+            from plumbdelay import caps, devices
+            folder = tmp_path_factory.mktemp(f"fitted_{cell}")
+            print(f"fitting and measuring {cell} at tt", flush=True)
+            devices.fit_corner(kit, "tt", (cell,), folder)
+            caps.caps_corner(kit, "tt", (cell,), folder)
+            made[cell] = folder
+        return made[cell]
+    return build

@@ -1,7 +1,7 @@
 # Stage chains of arcs
 import pytest
 
-from plumbdelay import bounds, caps, chains, characterise, devices, formula, gate, solver
+from plumbdelay import bounds, chains, characterise, formula, gate, solver
 
 # (cell, arc, input edge): plane keys of the chain in signal order, and the turning-on network of
 # each stage as kind, device names by level and the switching position
@@ -65,18 +65,10 @@ def test_edges_alternate_along_the_chain(kit):
     assert [link.output_edge for link in links] == ["fall", "rise", "fall"]
 
 
-@pytest.fixture(scope="module")
-def buf_8(kit, tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    print("chains: fitting and measuring sg13g2_buf_8 at tt", flush=True)
-    devices.fit_corner(kit, "tt", ("sg13g2_buf_8",), build)
-    caps.caps_corner(kit, "tt", ("sg13g2_buf_8",), build)
-    return build
-
-
-def test_chain_model_against_the_coupled_chain(kit, buf_8):
+def test_chain_model_against_the_coupled_chain(kit, fitted):
     print("chains: buf_8's stages in turn against the coupled chain with the same laws and planes, "
           "18.6 ps and 2.4 pF at tt", flush=True)
+    buf_8 = fitted("sg13g2_buf_8")
     corner = kit.corner("tt")
     header = kit.header(corner)
     law, _ = gate.chain_of(kit, corner, "sg13g2_buf_8", buf_8)

@@ -7,6 +7,18 @@ from plumbdelay.gate import GateError
 BOUND = bounds.arc_bound()
 PS = 1e-12
 
+# Just inside and just past the integrator bound, where 0.1 ps rules (20 ps) and where 0.25 % does (1 ns)
+INTEGRATOR_CASES = [
+    (20 * PS, 20.0999 * PS, True),
+    (20 * PS, 20.1001 * PS, False),
+    (20 * PS, 19.9001 * PS, True),
+    (20 * PS, 19.8999 * PS, False),
+    (1000 * PS, 1002.49 * PS, True),
+    (1000 * PS, 1002.51 * PS, False),
+    (1000 * PS, 997.51 * PS, True),
+    (1000 * PS, 997.49 * PS, False),
+]
+
 
 @pytest.mark.parametrize("reference, value, ok", [
     (100 * PS, 104.99 * PS, True),
@@ -57,12 +69,10 @@ def test_gate_point_off_the_template_fails(kit, tmp_path):
         gate.run_gate(kit, "tt", build=tmp_path, points=((0.5, 0.001),))
 
 
-def test_chain_with_the_dc_tables_against_ngspice(kit, tmp_path):
+def test_chain_with_the_dc_tables_against_ngspice(kit, fitted):
     print("chain: buf_8 at tt with ngspice's DC currents and the stage planes, against ngspice", flush=True)
-    from plumbdelay import caps, characterise, devices
-    devices.fit_corner(kit, "tt", ("sg13g2_buf_8",), tmp_path)
-    caps.caps_corner(kit, "tt", ("sg13g2_buf_8",), tmp_path)
-    rows = gate.run_chain(kit, "tt", build=tmp_path, points=((0.6408, 0.001), (0.0186, 2.4)), workers=2)
+    rows = gate.run_chain(kit, "tt", build=fitted("sg13g2_buf_8"), points=((0.6408, 0.001), (0.0186, 2.4)),
+                          workers=2)
     for row in rows:
         print(f"{row['slew_ns']} ns {row['load_pf']} pF {row['input_edge']} {row['quantity']}: table "
               f"{row['table_error_pct']:+.4f} %, laws {row['law_error_pct']:+.2f} %")
@@ -71,16 +81,7 @@ def test_chain_with_the_dc_tables_against_ngspice(kit, tmp_path):
 
 
 # the solver's miss split by the transient playback
-@pytest.mark.parametrize("reference, value, ok", [
-    (20 * PS, 20.0999 * PS, True),
-    (20 * PS, 20.1001 * PS, False),
-    (20 * PS, 19.9001 * PS, True),
-    (20 * PS, 19.8999 * PS, False),
-    (1000 * PS, 1002.49 * PS, True),
-    (1000 * PS, 1002.51 * PS, False),
-    (1000 * PS, 997.51 * PS, True),
-    (1000 * PS, 997.49 * PS, False),
-])
+@pytest.mark.parametrize("reference, value, ok", INTEGRATOR_CASES)
 def test_integrator_bound_just_inside_and_just_past(reference, value, ok):
     print(f"integrator: solver {value / PS:.4f} ps against playback {reference / PS:.4f} ps, "
           f"bound {bounds.integrator_bound()}")
@@ -88,16 +89,7 @@ def test_integrator_bound_just_inside_and_just_past(reference, value, ok):
 
 
 # the extended form against the solver
-@pytest.mark.parametrize("reference, value, ok", [
-    (20 * PS, 20.0999 * PS, True),
-    (20 * PS, 20.1001 * PS, False),
-    (20 * PS, 19.9001 * PS, True),
-    (20 * PS, 19.8999 * PS, False),
-    (1000 * PS, 1002.49 * PS, True),
-    (1000 * PS, 1002.51 * PS, False),
-    (1000 * PS, 997.51 * PS, True),
-    (1000 * PS, 997.49 * PS, False),
-])
+@pytest.mark.parametrize("reference, value, ok", INTEGRATOR_CASES)
 def test_form_bound_just_inside_and_just_past(reference, value, ok):
     print(f"form: {value / PS:.4f} ps against the solver's {reference / PS:.4f} ps, bound {bounds.integrator_bound()}")
     judged = gate.form_judge(value, reference)

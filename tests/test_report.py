@@ -1,7 +1,7 @@
 # Error report
 import pytest
 
-from plumbdelay import bounds, caps, devices, gate, report, solver
+from plumbdelay import bounds, gate, report, solver
 from plumbdelay.report import ReportError
 
 
@@ -60,18 +60,9 @@ def test_worst_residual_names_its_device_in_both_orders(order):
     assert lines["smooth pair"]["linear"] == (5.0, "nmos_a")
 
 
-@pytest.fixture(scope="module")
-def inv_2(kit, tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    print("report: fitting and measuring sg13g2_inv_2 at tt", flush=True)
-    devices.fit_corner(kit, "tt", ("sg13g2_inv_2",), build)
-    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), build)
-    return kit, build
-
-
-def test_split_against_the_solver(inv_2):
+def test_split_against_the_solver(kit, fitted):
     print("report: the split's solver values at 0.6408 ns and 78 fF against the solver's own measurement", flush=True)
-    kit, build = inv_2
+    build = fitted("sg13g2_inv_2")
     corner = kit.corner("tt")
     header = kit.header(corner)
     slew, load = 0.6408, 0.078
