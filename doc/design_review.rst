@@ -63,8 +63,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        (acceptance). Formula tables are refined on their own curvature. The plan's cap of 3
        added points per axis left inv_2 3.3 to 4 times over the interpolation share at every
        corner, so the cap is 10 and each round splits only the axis along which the worst cell
-       bends.
-     - ``tests/test_grids.py``, ``tests/test_liberty.py``, signoff arcs between points
+       bends. A formula arc whose refinement stops at the cap above its share leaves its cell out,
+       and a characterised cell without a committed grid for every pin stops the stage.
+     - ``tests/test_grids.py``, ``tests/test_variants.py``, ``tests/test_liberty.py``, signoff
+       arcs between points
      - yes
    * - 6
      - Timed paths compare STA's slowest state with the state ngspice runs.
@@ -186,8 +188,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - high
      - Fixed for inv_2. The caps stage tabulates the two-port matrix over V_IN and V_O, past the
        rails. With ngspice's DC current table and these planes the node equation reproduces
-       ngspice within 0.01 % at 0.641 ns and 12.5 fF at tt. The transient playback runs the same
-       planes as XSPICE table models in ngspice and meets the solver within 0.25 % or 0.1 ps.
+       ngspice at 0.641 ns and 12.45 fF at tt within 0.0077 % (delay and slew, both edges), and
+       the test holds it within 0.01 % (``pytest tests/test_formula.py``, 2026-12-21 at b66436d).
+       The transient playback runs the same planes as XSPICE table models in ngspice and meets
+       the solver within 0.25 % or 0.1 ps.
      - ``tests/test_formula.py`` (reference integration with the DC table against ngspice),
        ``tests/test_playback.py`` (playback against the solver at one point)
      - yes

@@ -598,7 +598,7 @@ def check_corner(kit, corner_name, cells, build=BUILD, workers=None, log=print):
     log(f"stacks {corner.name}: wrote {report / f'stacks_{corner.name}.csv'}")
     missed = misses(table)
     if missed:
-        raise StackError("; ".join(missed))
+        raise StackError("\n".join(missed))
     return table
 
 
@@ -614,7 +614,9 @@ def main(argv):
         for corner in args.corner or ["tt"]:
             check_corner(kit, corner, tuple(args.cell or kit.library_cells()), args.build, args.jobs)
     except (StackError, FitError, KitError, NetlistError, CharError, spice.SpiceError) as error:
-        print(f"stacks: {error}", file=sys.stderr)
+        # one line for each arc that misses, so every arc is named at the start of a line
+        for line in str(error).splitlines():
+            print(f"stacks: {line}", file=sys.stderr)
         return 1
     return 0
 

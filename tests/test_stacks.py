@@ -116,6 +116,21 @@ def test_the_worst_arc_is_reported_first_in_either_order(order):
     assert [phrase.split(":")[0] for phrase in missed] == ["sg13g2_nor2_2 B to Y rise", "sg13g2_nor2_2 A to Y rise"]
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
+def test_the_command_names_each_missed_arc_at_the_start_of_a_line(order, monkeypatch, capsys):
+    worse = dict(MISS, arc="B to Y", error_pct=+21.0, reduction_ua=266.2)
+
+    def check_corner(*args):
+        raise stacks.StackError("\n".join(stacks.misses([MISS, worse][::order])))
+    monkeypatch.setattr(stacks, "check_corner", check_corner)
+    monkeypatch.setattr(stacks, "Kit", lambda: None)
+    assert stacks.main(["--corner", "tt", "--cell", "sg13g2_nor2_2"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    print("\n".join(lines))
+    assert [line.split(":")[1].strip() for line in lines] == ["sg13g2_nor2_2 B to Y rise", "sg13g2_nor2_2 A to Y rise"]
+    assert all(line.startswith("stacks: sg13g2_nor2_2 ") for line in lines)
+
+
 @pytest.mark.parametrize("order", [1, -1], ids=["positive last", "positive first"])
 def test_an_equal_miss_of_either_sign_is_picked_alike_in_either_order(order):
     above = dict(MISS, form="smooth", error_pct=+20.0, reduction_ua=264.0)
