@@ -1,12 +1,11 @@
 # Method error per cell class
 import argparse
 import sys
-from datetime import date
 from pathlib import Path
 
 import pandas
 
-from plumbdelay import caps, chains, characterise, devices, formula, spice, stacks
+from plumbdelay import caps, chains, characterise, devices, formula, provenance, spice, stacks
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -115,7 +114,7 @@ def main(argv=None):
         if args.doc:
             Path(args.doc).write_text(
                 f"<!-- Written by python -m plumbdelay classes --doc (make doc) from the run of {', '.join(corners)} "
-                f"on {date.today().isoformat()}. -->\n\n# Method error per cell class\n\n"
+                f"{provenance.stamp()}. -->\n\n# Method error per cell class\n\n"
                 "Both forms of the method against the project's own ngspice runs at a three by three sample of each "
                 "kit index (both ends and the middle of each axis), every arc and state, both input edges. The "
                 f"reference states {REFERENCE_PCT:g} % for the inverter's delay, which is compared here and never "

@@ -2,10 +2,9 @@
 import argparse
 import csv
 import sys
-from datetime import date
 from pathlib import Path
 
-from plumbdelay import bounds, caps, characterise, devices, formula, playback, solver, spice
+from plumbdelay import bounds, caps, characterise, devices, formula, playback, provenance, solver, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -319,7 +318,7 @@ def main(argv=None):
         if args.doc and gate_rows:
             corners = ", ".join(dict.fromkeys(row["corner"] for row in gate_rows))
             head = (f"<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of {corners}"
-                    f"{' with the chain check' if chain_rows else ''} on {date.today().isoformat()}. -->\n\n")
+                    f"{' with the chain check' if chain_rows else ''} {provenance.stamp()}. -->\n\n")
             Path(args.doc).write_text(head + DOC_TEXT.format(bound=bounds.arc_bound(),
                                                              integrator=bounds.integrator_bound())
                                       + summary(gate_rows, chain_rows))

@@ -2,12 +2,11 @@
 import argparse
 import csv
 import sys
-from datetime import date
 from pathlib import Path
 
 import pandas
 
-from plumbdelay import calibrate, caps, characterise, devices, formula, solver, variants
+from plumbdelay import calibrate, caps, characterise, devices, formula, provenance, solver, variants
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
@@ -224,7 +223,7 @@ def main(argv=None):
         if args.doc:
             Path(args.doc).write_text(
                 f"<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of "
-                f"{', '.join(corners)} on {date.today().isoformat()}. -->\n\n# Device fit summary\n\n"
+                f"{', '.join(corners)} {provenance.stamp()}. -->\n\n# Device fit summary\n\n"
                 "The worst residual per region is in percent of the device's full current, with the device that "
                 "gave it. The pairs are the stage pairs of the library's cells, held to their ngspice transfer "
                 "curves.\n\n" + summary_text)

@@ -1,0 +1,24 @@
+# Run provenance
+import re
+import subprocess
+
+from plumbdelay import provenance
+
+
+def git(folder, *args):
+    subprocess.run(["git", "-C", str(folder), *args], check=True, capture_output=True)
+
+
+def test_clean_and_changed_checkout_and_no_checkout(tmp_path):
+    print("provenance: a clean checkout, then an edited one, then a folder that is not a checkout")
+    assert provenance.commit(tmp_path) == "outside a git checkout"
+    git(tmp_path, "init", "-q")
+    (tmp_path / "note.txt").write_text("one\n")
+    git(tmp_path, "add", "note.txt")
+    git(tmp_path, "-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-q", "-m", "first")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], check=True,
+                          capture_output=True, text=True).stdout.strip()
+    assert provenance.commit(tmp_path) == f"at commit {head}"
+    assert re.fullmatch(rf"at commit {head} on \d{{4}}-\d\d-\d\d", provenance.stamp(tmp_path))
+    (tmp_path / "note.txt").write_text("two\n")
+    assert provenance.commit(tmp_path) == f"at commit {head} with uncommitted changes"
