@@ -139,7 +139,9 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - medium
      - Two-port matrices per stage (C_OO, C_OI, C_IO, C_II), chains integrated as coupled nodes.
        With ngspice's DC currents and the stage planes, buf_8 at tt came within 0.13 % of ngspice
-       at 1 fF and 2.4 pF, both edges.
+       at 18.6 ps, 641 ps and 2.5 ns with 1 fF and 2.4 pF, both edges (``make doc`` at a4ddac5 on
+       2026-12-21, in ``doc/solver_gate.md``). The test holds two of those points within 0.1 %
+       (0.081 % worst, ``pytest tests/test_gate.py`` at b66436d on 2026-12-21).
      - ``tests/test_gate.py`` (buf_8 with the DC tables against ngspice), ``python -m plumbdelay
        solve --chain``
      - yes

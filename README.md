@@ -108,14 +108,14 @@ edited.
 
 ## Results
 
-The figures below come from `make` and `make signoff` on 2026-12-20 at the commit that added
-this table (corners tt, ss and ff, cell sg13g2_inv_2). `build/report/` holds the full tables of
-your own run.
+The figures below come from `make doc` followed by `make signoff` at commit a4ddac5 on 2026-12-21
+(corners tt, ss and ff, cell sg13g2_inv_2 in both libraries, every cell in the class report).
+`build/report/` holds the full tables of your own run.
 
 Both variants are written at every corner. In each, signoff's arcs check re-simulated all 27 of
 its sampled points within 5 % or 2 ps. Its reference check put the median error against the
 kit's tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff) for the spice variant and 7.8 %, 6.3 % and
-7.4 % for the formula variant, against the 25 % bound for plain netlists.
+7.3 % for the formula variant, against the 25 % bound for plain netlists.
 
 The three forms against the direct runs over every point of the committed grids (240, 272 and
 255 points per table at tt, ss and ff):
@@ -126,22 +126,24 @@ The three forms against the direct runs over every point of the committed grids 
 | tt | extended | 0.46 to 0.72 | -2.1 | 1.2 to 1.3 | +3.4 |
 | tt | calibrated | 0.50 to 0.53 | +1.3 | 0.80 to 0.92 | +3.0 |
 | ss | as published | 29.7 to 36.0 | +224 | 21.9 to 23.6 | -60 |
-| ss | extended | 0.18 to 0.31 | -1.3 | 0.96 to 1.0 | +3.7 |
-| ss | calibrated | 0.26 to 0.29 | +0.90 | 0.36 to 0.62 | +2.2 |
+| ss | extended | 0.18 to 0.31 | -1.3 | 0.98 to 0.99 | +3.7 |
+| ss | calibrated | 0.27 to 0.29 | +0.91 | 0.36 to 0.62 | +2.2 |
 | ff | as published | 30.3 to 37.7 | +2311 | 18.0 to 20.5 | -91 |
-| ff | extended | 0.56 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
-| ff | calibrated | 0.41 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
+| ff | extended | 0.58 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
+| ff | calibrated | 0.39 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
 
 Each range spans the two output edges. sg13g2_inv_2 is accepted into the formula library at all
 three corners. Its worst entry against the acceptance is the falling output's slew at 174 ps and
-small loads, at 0.86 (tt), 0.61 (ss) and 0.77 (ff) of the 3.5 % or 1.4 ps allowed. At the worst
+small loads, at 0.86 (tt), 0.62 (ss) and 0.77 (ff) of the 3.5 % or 1.4 ps allowed. After
+refinement on the formula's own curvature every table keeps its interpolation miss within the
+1.5 % or 0.6 ps share. At the worst
 points the reference integration with ngspice's own DC currents lands within 0.3 % of ngspice,
 so nearly all of what remains is the fitted law's share. The form as published misses by far at
 slow inputs and small loads, where its output has no finite gain. Its median sits well above the
 reference's stated 8 %, which is compared here and never used as a pass mark.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
-of sg13g2_inv_2's template, both edges; `make doc` on 2026-12-20, summarised in
+of sg13g2_inv_2's template, both edges; the same run, summarised in
 `doc/solver_gate.md`) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 % (ff) of ngspice
 against the 5 % or 2 ps bound. The transient playback of the same equation in ngspice came within
 0.04 ps of the solver at tt and ff and 0.12 ps (0.01 %) at ss, so the integrators add nearly
@@ -150,8 +152,8 @@ With ngspice's own DC current planes in place of the laws the integration lands 
 0.1 % of ngspice, and sg13g2_buf_8 as two coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 %
 with the laws).
 
-The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from `make doc` on
-2026-12-20, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
+The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from the same run,
+summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
 arc, state and edge. Each entry is the median absolute error and, after the slash, the worst error
 in percent, at tt, ss and ff:
 

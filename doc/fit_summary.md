@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of tt, ss, ff on 2026-12-20. -->
+<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of tt, ss, ff at commit a4ddac5 on 2026-12-21. -->
 
 # Device fit summary
 

@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check on 2026-12-20. -->
+<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check at commit a4ddac5 on 2026-12-21. -->
 
 # Solver gate
 
@@ -24,6 +24,10 @@ solver with the fitted laws against the solver with ngspice's own DC current pla
 | ff | rise | slew | +2.25 % (+4.46 ps) | 0.6408 ns, 0.078 pF | 9.93 ps | -0.039 | +2.25 | +2.24 |
 | ff | fall | delay | -1.71 % (-0.48 ps) | 2.5074 ns, 0.001 pF | 2.00 ps | +0.005 | -1.71 | -1.74 |
 | ff | fall | slew | -2.48 % (-19.16 ps) | 0.0186 ns, 0.6 pF | 38.59 ps | -0.040 | -2.48 | -2.48 |
+
+## Chain check
+
+Each cell's stages in signal order as coupled nodes, with the fitted laws and with ngspice's DC current planes, against the kit netlist. Reported, not gated.
 
 | Cell | Corner | Point | Input edge | Quantity | ngspice (ns) | Laws (%) | DC tables (%) |
 |---|---|---|---|---|---|---|---|
