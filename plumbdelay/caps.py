@@ -386,7 +386,7 @@ def _run_plane(kit, corner, state, run_dir, name, axis_in, axis_out, sweep):
     # The currents must lie on a line over frequency, as they do for quasi-static devices
     bend = np.abs(middle - 0.5 * (low + high)) / np.abs(high - low)
     if bend.max() > BEND_LIMIT:
-        raise CapsError(f"{deck}: port currents depart from a line over frequency by {bend.max():.2g} of "
+        raise CapsError(f"{deck}: port currents depart from a line over frequency by {bend.max():.4g} of "
                         f"their change, more than {BEND_LIMIT:g}")
     output, input_ = slope.T[0::2], slope.T[1::2]
     tables = np.stack([-output.imag, output.real, -input_.imag, input_.real])
@@ -611,7 +611,7 @@ def check_swing(rows, limit=SWING_LIMIT_PCT):
     for quantity, from_plane, from_swing, difference in rows:
         if not abs(difference) <= limit:
             raise CapsError(f"{quantity} is {from_plane:.4g} fF from the plane and {from_swing:.4g} fF by charge "
-                            f"over swing, {difference:+.1f} % against a limit of {limit:g} %")
+                            f"over swing, {difference:+.2f} % against a limit of {limit:g} %")
 
 
 def write_checks(path, rows):

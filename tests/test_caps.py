@@ -253,7 +253,7 @@ def test_swing_limit_just_inside_and_just_past(difference, passes):
     if passes:
         caps.check_swing(rows)
     else:
-        with pytest.raises(CapsError, match=rf"^cout_rise_in_low is .* {re.escape(f'{difference:+.1f}')} % against "
+        with pytest.raises(CapsError, match=rf"^cout_rise_in_low is .* {re.escape(f'{difference:+.2f}')} % against "
                                             rf"a limit of 2 %$"):
             caps.check_swing(rows)
 
@@ -282,7 +282,7 @@ def test_stage_fails_on_a_doubled_plane(monkeypatch, tmp_path, capsys):
     assert caps.main(["--corner", "tt", "--build", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     print(error, end="")
-    assert re.fullmatch(r"caps: tt sg13g2_inv_2: cout_rise_in_low is 5\.2 fF from the plane .* \+100\.0 % "
+    assert re.fullmatch(r"caps: tt sg13g2_inv_2: cout_rise_in_low is 5\.2 fF from the plane .* \+100\.00 % "
                         r"against a limit of 2 %\n", error)
     assert not plane_file.exists()
 
@@ -547,7 +547,7 @@ def test_port_currents_off_a_line_over_frequency_fail(kit, monkeypatch, tmp_path
             assert tables[number] == pytest.approx(hand[name], rel=1e-9), name
     else:
         with pytest.raises(CapsError, match=re.escape(f"{tmp_path / 'cap_plane.sp'}: port currents depart from a "
-                                                      f"line over frequency by 0.001 of their change, more than "
+                                                      f"line over frequency by 0.00101 of their change, more than "
                                                       f"0.001")):
             caps._run_plane(*arguments)
 
