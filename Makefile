@@ -18,9 +18,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: bench-solver all venv fit playback stacks solve classes caps characterise calibrate libs config report doc check test signoff grids clean
+.PHONY: bench-solver all venv fit playback stacks solve classes caps characterise calibrate libs paths config report doc check test signoff grids clean
 
-all: libs playback stacks solve classes report
+all: libs paths config playback stacks solve classes report
 
 # project environment
 $(STAMP): pyproject.toml
@@ -77,6 +77,13 @@ libs: calibrate
 	    $(PY) -m plumbdelay liberty merge --variant $$variant --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# both designs mapped onto every library, and STA's path delays held to ngspice within 10 %
+paths: libs
+	$(PY) -m plumbdelay paths $(foreach corner,$(CORNERS),--corner $(corner))
+
+# a formula corner gets a lib when its library holds an accepted cell and maps a design
+config: paths
 	$(PY) -m plumbdelay config
 
 report: libs

@@ -72,14 +72,19 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Timed paths compare STA's slowest state with the state ngspice runs.
      - high
      - Side inputs constant, ``set_case_analysis`` and ``sta_cond_default_arcs_enabled 0``.
-     - the timed-path gate
-     - no (not built)
+       The slice design's path from c through a21oi_1 B1 holds A1 and A2 low.
+     - ``tests/test_paths.py`` (with the other two B1 states three times as slow, STA's arrival
+       equals that of a library whose states are alike); ``python -m plumbdelay paths`` once a
+       written library holds a21oi_1
+     - test: yes; gate: when a21oi_1 is written
    * - 7
      - Mapping fails when the library lacks its only inverter or buffer.
      - high
-     - A project techmap supplies NOT and BUF from cells that are present.
-     - a mapping test per library lacking one cell
-     - no (not built)
+     - A project techmap supplies NOT from nor2_2 with B tied low and BUF from two NOTs. ABC gets
+       stand-in cells for them in a copy of the library, and the techmap replaces the stand-ins.
+     - ``tests/test_paths.py`` (a mapping per library lacking one cell, and with {inv_2},
+       {buf_8}, {inv_2, buf_8} and {nor2_2})
+     - yes
    * - 8
      - A pending row keyed on the bare name has nothing failing under it in the other variant.
      - medium
@@ -127,12 +132,12 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - A corner whose accepted cells are inv_2 and buf_8 alone keeps a library that cannot map the
        small design, so the mapping and the timed-path gate fail.
      - high
-     - A corner is written only when its accepted cells map the small design, decided by running
-       the mapping. The rule comes with the mapping. Until then the formula library holds
-       sg13g2_inv_2 alone at each corner, from which ABC builds no AND or OR, and that stands in
-       ``signoff/pending`` under the timed paths.
-     - mapping tests with {inv_2}, {buf_8} and {inv_2, buf_8}
-     - no (mapping not built)
+     - A formula corner is written only when its accepted cells map the slice or the chain design,
+       decided by running the mapping. The chain design is mapped by the techmap alone, so
+       sg13g2_inv_2 alone, from which ABC builds no AND or OR, maps it and its paths are timed.
+     - ``tests/test_paths.py`` (mappings with {inv_2}, {buf_8} and {inv_2, buf_8}),
+       ``tests/test_config.py`` (a corner that maps neither design gets no lib)
+     - yes
    * - 15
      - A table of a stage node over its own stage's input and output leaves out the driven stage,
        so buf_8's net1 is off by about 18 times C_GD2 near the output stage's switching point.
@@ -180,8 +185,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        gates would never run in CI.
      - high
      - ``make check`` now runs every stage first and stops on the first failure. The solver gate
-       runs there at tt, ss and ff. The timing and regression stages are not built and stand in
-       ``signoff/pending``.
+       runs there at tt, ss and ff, and so does the timed-path gate on every library. The
+       regression stage is not built and stands in ``signoff/pending``.
      - ``Makefile`` (``check: all``)
      - yes
    * - 20

@@ -12,6 +12,9 @@ INTERPOLATION_SHARE = 0.3
 # twentieth of the solver gate's bound
 INTEGRATOR_SHARE = 0.05
 
+# Whole timed paths against ngspice runs of the same mapped netlist, the specification's path bar
+PATH_ERROR_PCT = 10
+
 
 @dataclass(frozen=True)
 class Bound:

@@ -14,6 +14,7 @@ STAGES = {
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
     "liberty": ("plumbdelay.liberty_stage", "Liberty files per cell and corner, and the merge"),
+    "paths": ("plumbdelay.paths", "designs mapped onto each library, STA paths against ngspice"),
     "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),

@@ -3,13 +3,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from plumbdelay import liberty
+from plumbdelay import liberty, paths
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
 CONFIG = ROOT / "signoff" / "formula.toml"
 FIRST_LINE = ("# Written by python -m plumbdelay config (make) from the corners at which the formula library "
-              "holds an accepted cell. Run it again rather than editing this file.")
+              "holds an accepted cell and maps a design. Run it again rather than editing this file.")
 
 
 # Planted faults, each a patch in tests/faults run against the check that must catch it
@@ -32,13 +32,21 @@ def written_cells(build, corner):
     return [path.stem for path in liberty.cell_files(folder, "formula", corner)]
 
 
-def config_text(cells_by_corner):
-    """The formula configuration: a lib for every corner with a cell, none for the others."""
+def config_text(cells_by_corner, unmapped=None):
+    """The formula configuration: a lib for every corner with a cell whose library maps a design.
+
+    unmapped gives, for a corner whose library maps neither design, Yosys's reasons.
+    """
+    unmapped = unmapped or {}
     lines = [FIRST_LINE]
     for corner, cells in cells_by_corner.items():
         lines.append("")
         if not cells:
             lines.append(f"# {corner}: no accepted cell, so the corner has no lib and stands in signoff/pending")
+            continue
+        if corner in unmapped:
+            lines.append(f"# {corner}: {', '.join(sorted(cells))} map neither design ({unmapped[corner]}), so the "
+                         f"corner has no lib and stands in signoff/pending")
             continue
         lines += [f"# {corner}: {', '.join(sorted(cells))}", "[[corner]]", f'name = "{corner}"',
                   f'lib = ["build/lib/formula/{corner}/plumbdelay_formula_{corner}.lib"]']
@@ -48,7 +56,15 @@ def config_text(cells_by_corner):
 
 
 def current_text(kit, build=BUILD):
-    return config_text({name: written_cells(build, name) for name in kit.corners()})
+    cells = {name: written_cells(build, name) for name in kit.corners()}
+    unmapped = {}
+    for name, written in cells.items():
+        if not written:
+            continue
+        mapped, failed = paths.mapped_designs(build, "formula", name)
+        if not mapped:
+            unmapped[name] = "; ".join(f"{design}: {reason}" for design, reason in sorted(failed.items()))
+    return config_text(cells, unmapped)
 
 
 def check(path, text):
@@ -74,7 +90,7 @@ def main(argv=None):
         else:
             CONFIG.write_text(text)
             print(f"config: wrote {CONFIG}")
-    except (ConfigError, KitError, liberty.LibertyError) as error:
+    except (ConfigError, KitError, liberty.LibertyError, paths.PathError) as error:
         print(f"config: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,7 @@
 # Sign-off configuration of the formula variant
 import pytest
 
-from plumbdelay import config
+from plumbdelay import config, paths
 from plumbdelay.config import ConfigError
 
 
@@ -46,3 +46,39 @@ def test_missing_configuration_fails(tmp_path):
     print("config: a missing committed file fails")
     with pytest.raises(ConfigError, match="not found"):
         config.check(tmp_path / "formula.toml", "text\n")
+
+
+def mapping_record(build, corner, slice_mapped, chain_mapped):
+    path = build / "report" / f"mapping_formula_{corner}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = ["variant,corner,design,mapped,cells,reason"]
+    for design, mapped in (("slice", slice_mapped), ("chain", chain_mapped)):
+        rows.append(f"formula,{corner},{design},{'yes' if mapped else 'no'},,"
+                    f"{'' if mapped else 'ABC: Error: Current library is not available.'}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_corner_that_maps_neither_design_gets_no_lib(tmp_path, kit):
+    print("config: tt maps the chain, ss maps neither design, ff has no cell")
+    for corner in ("tt", "ss"):
+        cell_file(tmp_path, corner, "sg13g2_inv_2")
+    (tmp_path / "lib" / "formula" / "ff").mkdir(parents=True)
+    mapping_record(tmp_path, "tt", False, True)
+    mapping_record(tmp_path, "ss", False, False)
+    text = config.current_text(kit, tmp_path)
+    print(text)
+    assert 'lib = ["build/lib/formula/tt/plumbdelay_formula_tt.lib"]' in text
+    assert "plumbdelay_formula_ss" not in text and "# ss: sg13g2_inv_2 map neither design" in text
+    assert "Current library is not available" in text
+
+
+def test_missing_or_garbled_mapping_record_fails(tmp_path, kit):
+    print("config: a corner with a cell and no mapping record, or a garbled one, fails")
+    cell_file(tmp_path, "tt", "sg13g2_inv_2")
+    with pytest.raises(paths.PathError, match="not found"):
+        config.current_text(kit, tmp_path)
+    mapping_record(tmp_path, "tt", True, True)
+    path = tmp_path / "report" / "mapping_formula_tt.csv"
+    path.write_text(path.read_text().replace(",yes,", ",maybe,", 1))
+    with pytest.raises(paths.PathError, match="garbled"):
+        config.current_text(kit, tmp_path)

@@ -16,6 +16,7 @@ STAGES = [
     ("calibrate", ["calibrate", "--corner", "tt", "--build", "{build}"], "build"),
     ("liberty write", ["liberty", "write", "--variant", "formula", "--corner", "tt", "--build", "{build}"], "build"),
     ("liberty merge", ["liberty", "merge", "--variant", "spice", "--corner", "tt", "--build", "{build}"], "build"),
+    ("paths", ["paths", "--corner", "tt", "--build", "{build}"], "build"),
     ("config", ["config", "--check", "{build}/formula.toml", "--build", "{build}"], "build"),
     ("report", ["report", "--corner", "tt", "--build", "{build}"], "build"),
     ("formula", ["formula", "--slew", "0.1", "--load", "0.01", "--build", "{build}"], "build"),

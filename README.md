@@ -54,7 +54,8 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the committed grid, both edges per transient, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
-| `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell |
+| `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
+| `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell and maps a design |
 | `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
 | `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs, the split of the worst points into law and form, the calibration |
 | `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
@@ -80,18 +81,48 @@ A missing file or pin, a file refined to a looser share than the one in force, o
 remaining miss is above its share stops the stage with the file and pin named. Only `make grids`
 starts from the kit's own grid.
 
+## Timed paths
+
+Two small designs are mapped onto every library that `make` writes, and OpenSTA's path delays
+through them are held to ngspice runs of the same mapped netlist within 10 %.
+
+| Design | Source | Mapped by | Paths |
+|---|---|---|---|
+| `slice` | `synth/slice.v`, a half adder with a carry in, a two-bit equality, a select and a three-input NAND | `synth/map_slice.tcl`: `synth`, then `abc -liberty` | c to carry through sg13g2_a21oi_1 B1 with A1 and A2 low, s to sel through sg13g2_mux2_1 S, a0 to nz through sg13g2_nand3_1, a0 to sum0 through sg13g2_nor2_2, b1 to eq |
+| `chain` | `synth/chain.v`, inverters with a fanout of three and buffers | `synth/map_chain.tcl`: the techmap alone | a to y, a to w, b to z |
+
+ABC refuses a library without an inverter and a buffer, and a library of one cell class such as
+sg13g2_inv_2 alone. Where a library lacks sg13g2_inv_2 or sg13g2_buf_8, the mapping library in
+`build/timing/` is a copy of it with stand-in cells for ABC, and `synth/supply.v` then replaces the
+stand-ins with sg13g2_nor2_2 with B tied low for NOT and two such NOTs, or two sg13g2_inv_2, for
+BUF. The chain design is written in the stand-in cells and mapped by the same techmap, because ABC
+would remove its buffers. Whether a library maps a design is decided by running Yosys, and
+`build/report/mapping_VARIANT_CORNER.csv` gives Yosys's reason where it does not. Without
+sg13g2_nor2_2 the slice does not map, because ABC builds no two-input AND or OR from the other
+cells without tying their spare inputs.
+
+Each path runs from one input to one output with every other input held at the level that
+`sta/paths.toml` gives. OpenSTA is told the same with `set_case_analysis`, and
+`sta_cond_default_arcs_enabled 0` leaves only the `when` arcs of the held state (`sta/paths.tcl`).
+Every path is timed at input slews of 0.1 and 1 ns with every output loaded by 10 fF (slice) or
+50 fF (chain), for both input edges. The ngspice run drives the start input with the same straight
+ramp as the characterisation and measures the 50 % delay at the output, which must sit within 2 %
+of its rails before and after each edge. A spice library that maps neither design stops the stage.
+A formula library that maps neither is left out of `signoff/formula.toml` at that corner.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs and does not reimplement.
 `make check` runs it on both variants (`signoff/plumbdelay.toml`, with `-D variant=spice`
 or `formula`). It reads every library in OpenSTA and Yosys, runs ngspice again on and between
 grid points and compares the tables with the kit's. Its reports are in `build/signoff/NAME/`.
-The last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+It does not map designs, time whole paths or read SDF, so the `paths` stage above is the project's
+own check of those. The last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, a row each with its reason, and no release is cut while
 that list holds a row.
 
-`make` writes `signoff/formula.toml` from the acceptance: a corner at which the formula library
-holds no accepted cell gets no lib and stands in `signoff/pending` as
+`make` writes `signoff/formula.toml` from the acceptance and the mapping: a corner at which the
+formula library holds no accepted cell, or maps neither design, gets no lib and stands in `signoff/pending` as
 `plumbdelay-formula:liberty:CORNER/present`. CI fails when the committed file differs from the
 one that `make` writes, so commit it after a change that moves a cell in or out.
 
