@@ -218,13 +218,14 @@ def map_design(design, lib_path, folder, variant, corner):
     mapping_lib = folder / "mapping.lib"
     defines = mapping_library(lib_path, mapping_lib, variant, corner)
     netlist = folder / design.name
+    # ABC hangs where TERM is unset or dumb and TMPDIR is long, so each run gets a terminal type and
+    # a scratch folder of its own under make's short TMPDIR
     scratch = tempfile.mkdtemp(prefix="pd")
     env = {**os.environ, "DESIGN": str(design.source), "TOP": design.name, "LIBERTY": str(lib_path),
            "MAPPING_LIBERTY": str(mapping_lib), "SUPPLY": str(SUPPLY), "SUPPLY_DEFINES": defines,
            "NETLIST": str(netlist), "TMPDIR": scratch}
-
-    # Yosys's ABC hangs without a terminal type
-    env.setdefault("TERM", "xterm")
+    if env.get("TERM", "dumb") == "dumb":
+        env["TERM"] = "xterm"
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-c", str(design.script)],
                               cwd=folder, env=env, capture_output=True, text=True)
@@ -273,6 +274,8 @@ def parse_report(lines, label):
     for line in lines:
         if HEADER_LINES.fullmatch(line.rstrip()):
             continue
+        if line.strip() == "No paths found.":
+            raise PathError(f"{label}: STA found no path, so the held inputs may block it")
         found = ARRIVAL.match(line)
         if found:
             if arrival is not None:

@@ -6,9 +6,4 @@ read_verilog $::env(DESIGN)
 techmap {*}$::env(SUPPLY_DEFINES) -map $::env(SUPPLY)
 opt_clean -purge
 
-# every cell must now be one of the library's own
-read_liberty -lib $::env(LIBERTY)
-hierarchy -check -top $::env(TOP)
-stat
-write_verilog -noattr -noexpr -nohex -nodec $::env(NETLIST).v
-write_json $::env(NETLIST).json
+source [file join [file dirname [info script]] write_mapped.tcl]

@@ -146,7 +146,7 @@ def test_blocked_path_fails(cases):
     print("paths: a report with no path, as for a path that the held inputs block, fails")
     text = re.sub(r"(?s)(PATH liberty:a_to_w_0p1ns rise\n).*?(?=PATH liberty:a_to_w_0p1ns fall)",
                   r"\1No paths found.\n", read_case(cases))
-    with pytest.raises(PathError):
+    with pytest.raises(PathError, match="found no path"):
         paths.parse_sta(text, ["a_to_w_0p1ns"])
 
 

@@ -148,6 +148,28 @@ its sampled points within 5 % or 2 ps. Its reference check put the median error 
 kit's tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff) for the spice variant and 7.8 %, 6.3 % and
 7.3 % for the formula variant, against the 25 % bound for plain netlists.
 
+The timed paths (`python -m plumbdelay paths` at commit 05a69e5 on 2026-12-21, on libraries
+that `make` built from the same sources) ran on the chain design alone, because every written
+library holds sg13g2_inv_2 alone, which ABC cannot map the slice onto. Each library maps the chain
+with each buffer as two sg13g2_inv_2. STA came out above ngspice on all 12 path delays of every
+library (three paths, two slews, two edges), against the 10 % bound:
+
+| Library | tt | ss | ff |
+|---|---|---|---|
+| spice, input slew 0.1 ns | +1.3 to +5.5 % | +0.6 to +4.6 % | +2.2 to +5.9 % |
+| spice, input slew 1 ns | +5.2 to +9.5 % | +5.4 to +8.7 % | +4.5 to +9.0 % |
+| formula, input slew 0.1 ns | +1.7 to +5.9 % | +0.8 to +4.8 % | +2.6 to +6.2 % |
+| formula, input slew 1 ns | +5.5 to +9.7 % | +5.7 to +8.8 % | +4.9 to +9.6 % |
+
+The worst delay in every library is the six-inverter path from a to y at 1 ns, so the gate passes
+with 0.3 % to spare at worst. Most of that error sits in the first stages. At tt and 1 ns the first
+inverter's table gives 138.4 ps, and ngspice gives 138.7 ps for the same inverter with a 6.72 fF
+capacitor as its load but 125.0 ps with the next inverter's gate as its load. The pin capacitance
+is the charge over the whole swing with the output free, and at a slow input the driven gate has
+taken much less than that charge by the driver's 50 % crossing. The two ngspice figures come from
+a scratch deck that drove both loads with the path's own 1 ns ramp, and nothing in the repository
+repeats that run.
+
 The three forms against the direct runs over every point of the committed grids (240, 272 and
 255 points per table at tt, ss and ff):
 
