@@ -15,7 +15,7 @@ STAGES = {
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
     "liberty": ("plumbdelay.liberty_stage", "Liberty files per cell and corner, and the merge"),
     "paths": ("plumbdelay.paths", "designs mapped onto each library, STA paths against ngspice"),
-    "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell"),
+    "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell that map a design"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),
     "classes": ("plumbdelay.classes", "the method's error per cell class at a fixed sample of every arc"),

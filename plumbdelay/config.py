@@ -45,8 +45,8 @@ def config_text(cells_by_corner, unmapped=None):
             lines.append(f"# {corner}: no accepted cell, so the corner has no lib and stands in signoff/pending")
             continue
         if corner in unmapped:
-            lines.append(f"# {corner}: {', '.join(sorted(cells))} map neither design ({unmapped[corner]}), so the "
-                         f"corner has no lib and stands in signoff/pending")
+            lines.append(f"# {corner}: the library of {', '.join(sorted(cells))} maps neither design "
+                         f"({unmapped[corner]}), so the corner has no lib and stands in signoff/pending")
             continue
         lines += [f"# {corner}: {', '.join(sorted(cells))}", "[[corner]]", f'name = "{corner}"',
                   f'lib = ["build/lib/formula/{corner}/plumbdelay_formula_{corner}.lib"]']

@@ -36,8 +36,9 @@ COLUMNS = ("variant", "corner", "design", "path", "slew_ns", "input_edge", "outp
 # ABC says this of every combinational design
 YOSYS_KNOWN = (r'ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.',)
 
-# Delays in the SDF carry six digits of a nanosecond, so a read-back may differ by a rounding step
-SDF_STEP_NS = 1e-5
+# The SDF and the reports carry delays to 1e-6 ns, so a read-back may differ by a rounding step for
+# each arc on the path and one for the report
+SDF_STEP_NS = 1e-6
 
 # Leave the output this long after each input edge: a floor and ten times STA's slowest arrival.
 # The rail check after each edge fails a window that was too short.

@@ -68,7 +68,7 @@ def test_corner_that_maps_neither_design_gets_no_lib(tmp_path, kit):
     text = config.current_text(kit, tmp_path)
     print(text)
     assert 'lib = ["build/lib/formula/tt/plumbdelay_formula_tt.lib"]' in text
-    assert "plumbdelay_formula_ss" not in text and "# ss: sg13g2_inv_2 map neither design" in text
+    assert "plumbdelay_formula_ss" not in text and "# ss: the library of sg13g2_inv_2 maps neither design" in text
     assert "Current library is not available" in text
 
 

@@ -66,7 +66,7 @@ def designs():
 
 # Path definitions
 def test_committed_paths_cover_four_cells(designs):
-    print("paths: the slice's paths pass four different cells, a21oi_1 B1 and mux2_1 S among them")
+    print("paths: the slice's paths are meant to pass four different cells, a21oi_1 B1 and mux2_1 S among them")
     _, timed = designs
     through = {t.through.split("/")[0] for t in timed if t.design == "slice"}
     assert len(through) >= 4
@@ -152,11 +152,11 @@ def test_blocked_path_fails(cases):
 
 def test_sdf_read_back_must_agree(cases):
     print("paths: delays read back from the SDF equal those of the tables, and a difference fails")
-    # a rounding step of the SDF for each of the three cells and the port, 4e-5 ns in all
+    # a rounding step of the SDF for each of the three cells and one for the report, 4e-6 ns in all
     timings = paths.parse_sta(read_case(cases), ["a_to_w_0p1ns"])
     paths.check_sdf(timings, ["a_to_w_0p1ns"])
     table = timings[("liberty", "a_to_w_0p1ns", "rise")].arrival
-    for offset, fails in ((3.9e-5, False), (4.1e-5, True), (-4.1e-5, True), (0.001, True)):
+    for offset, fails in ((3.9e-6, False), (4.1e-6, True), (-4.1e-6, True), (0.001, True)):
         timings[("sdf", "a_to_w_0p1ns", "rise")].arrival = table + offset
         if fails:
             with pytest.raises(PathError, match="read back from the SDF"):
@@ -321,8 +321,12 @@ def test_chain_against_hand_sum(kit, tmp_path, designs):
     timings = paths.run_sta(lib, mapping.netlist, design, cases, tmp_path / "sta")
     hand = hand_chain(0.3)
 
-    # the last stage reads 0.05 pF in the last load interval, and slews off the grid in the middle one
-    assert LOADS[-2] < hand["rise"][1][2][2] < LOADS[-1]
+    # the first stage reads its 0.3 ns slew in the last slew interval, the last stage its 0.05 pF in
+    # the last load interval, and every stage lies off the grid in both axes
+    assert SLEWS[-2] < 0.3 < SLEWS[-1] and LOADS[-2] < hand["rise"][1][2][2] < LOADS[-1]
+    for _, stages in hand.values():
+        for _, slew_in, load, _ in stages:
+            assert slew_in not in SLEWS and load not in LOADS
     for input_edge in ("rise", "fall"):
         arrival, stages = hand[input_edge]
         print(f"  {input_edge} input: STA {timings[('liberty', label, input_edge)].arrival:.6f} ns, "
