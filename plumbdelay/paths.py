@@ -36,6 +36,12 @@ COLUMNS = ("variant", "corner", "design", "path", "slew_ns", "input_edge", "outp
 # ABC says this of every combinational design
 YOSYS_KNOWN = (r'ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.',)
 
+# A library that cannot implement a design fails in ABC, or leaves a cell it lacks in the netlist.
+# Any other Yosys error is a broken run.
+ABC_FAILED = re.compile(r"ERROR: (ABC script did not complete successfully|ABC failed with status \d+)")
+CELL_ABSENT = re.compile(r"ERROR: Module `\\(\w+)' referenced in module `\\\w+' in cell `.*' is not part of the "
+                         r"design\.")
+
 # The SDF and the reports carry delays to 1e-6 ns, so a read-back may differ by a rounding step for
 # each arc on the path and one for the report
 SDF_STEP_NS = 1e-6
@@ -125,6 +131,8 @@ def load_paths(path=PATHS, root=ROOT):
             raise PathError(f"{path}: path {number} names design {timed.design!r}, which is not defined")
         if any(level not in (0, 1) for level in levels.values()) or timed.start in levels:
             raise PathError(f"{path}: path {number} must hold other inputs at 0 or 1, never its start")
+        if any((t.design, t.name) == (timed.design, timed.name) for t in found):
+            raise PathError(f"{path}: path {number} repeats {timed.design} {timed.name}")
         found.append(timed)
     if not designs or not found:
         raise PathError(f"{path}: no designs or no paths")
@@ -186,7 +194,10 @@ def mapping_library(lib_path, out_path, variant, corner):
     cells = set(library_cells(text))
     defines, extra = [], []
     if INVERTER not in cells or BUFFER not in cells:
-        library = parse_liberty(text)
+        try:
+            library = parse_liberty(text)
+        except Exception as error:
+            raise PathError(f"{lib_path}: Liberty not readable: {str(error).splitlines()[0][:200]}") from None
         inverter = (INVERTER, "A") if INVERTER in cells else (NOR, "A") if NOR in cells else None
         if INVERTER not in cells:
             defines.append("-D NO_INV")
@@ -230,15 +241,13 @@ def map_design(design, lib_path, folder, variant, corner):
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-c", str(design.script)],
                               cwd=folder, env=env, capture_output=True, text=True)
+    except OSError as error:
+        raise PathError(f"yosys could not be run: {error}") from None
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     output = done.stdout + done.stderr
     if done.returncode != 0:
-        log_path = folder / "yosys.log"
-        logged = log_path.read_text(errors="replace") if log_path.exists() else output
-        errors = [line.strip() for line in logged.splitlines()
-                  if line.strip().startswith(("ERROR", "ABC: Error")) or "cannot be used" in line]
-        return Mapping(design.name, False, " ".join(errors) or f"yosys exit {done.returncode}")
+        return Mapping(design.name, False, unmappable(output, folder / "yosys.log", lib_path, design.name))
     found = yosys_problems(output)
     if found:
         raise PathError(f"yosys mapping {design.name} onto {lib_path}: \"{found[0]}\" (log {folder / 'yosys.log'})")
@@ -248,6 +257,20 @@ def map_design(design, lib_path, folder, variant, corner):
     module = read_netlist(json_path, design.name)
     return Mapping(design.name, True, "", netlist.with_suffix(".v"),
                    tuple(sorted({cell["type"] for cell in module["cells"].values()})))
+
+
+def unmappable(output, log_path, lib_path, design):
+    """Yosys's reason where the library lacks the cells for a design; any other failure raises."""
+    logged = log_path.read_text(errors="replace") if log_path.exists() else output
+    errors = [line.strip() for line in logged.splitlines() if line.strip().startswith("ERROR")]
+    if len(errors) == 1:
+        absent = CELL_ABSENT.fullmatch(errors[0])
+        if ABC_FAILED.fullmatch(errors[0]) or absent and absent.group(1) not in library_cells(
+                Path(lib_path).read_text()):
+            found = [line.strip() for line in logged.splitlines() if line.strip().startswith("ABC: Error")]
+            return " ".join(found + errors)
+    raise PathError(f"yosys mapping {design} onto {lib_path} failed: "
+                    f"{errors[0] if errors else 'no ERROR line'} (log {log_path})")
 
 
 def read_netlist(path, top):
@@ -336,7 +359,7 @@ def _tcl(value):
 
 
 def case_label(timed, slew):
-    return f"{timed.name}_{slew:g}ns".replace(".", "p")
+    return f"{timed.design}_{timed.name}_{slew:g}ns".replace(".", "p")
 
 
 def run_sta(lib_path, netlist, design, cases, folder):
@@ -351,8 +374,11 @@ def run_sta(lib_path, netlist, design, cases, folder):
     lines += ["}", f"source {_tcl(STA_SCRIPT)}"]
     script = folder / "run.tcl"
     script.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise PathError(f"OpenSTA could not be run: {error}") from None
     output = done.stdout + done.stderr
     (folder / "sta.out").write_text(output)
     if done.returncode != 0:
@@ -612,7 +638,7 @@ def main(argv=None):
         if missed:
             return 1
     except (PathError, KitError, NetlistError, spice.SpiceError, liberty.LibertyError,
-            characterise.CharError) as error:
+            characterise.CharError, OSError) as error:
         print(f"paths: {error}", file=sys.stderr)
         return 1
     return 0

@@ -74,7 +74,7 @@ def test_committed_paths_cover_four_cells(designs):
 
 
 def test_garbled_or_missing_definitions_fail(tmp_path):
-    print("paths: a missing file, a path without levels and a held start input fail")
+    print("paths: a missing file, a path without levels, a held start input and a repeated path fail")
     with pytest.raises(PathError, match="not found"):
         paths.load_paths(tmp_path / "none.toml")
     text = paths.PATHS.read_text()
@@ -84,6 +84,9 @@ def test_garbled_or_missing_definitions_fail(tmp_path):
         paths.load_paths(broken)
     broken.write_text(text.replace('from = "c"', 'from = "a0"', 1))
     with pytest.raises(PathError, match="never its start"):
+        paths.load_paths(broken)
+    broken.write_text(text + text[text.rindex("[[path]]"):])
+    with pytest.raises(PathError, match="repeats chain b_to_z"):
         paths.load_paths(broken)
 
 
@@ -268,15 +271,39 @@ def chain_cases(designs):
     return timed, [(paths.case_label(timed, 0.3), 0.3, timed)]
 
 
-def test_missing_sdf_fails(kit, tmp_path, designs, monkeypatch):
-    print("paths: an STA script that writes no SDF fails the stage")
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: text.replace("  write_sdf", "  # write_sdf"), "OpenSTA exit"),
+    (lambda text: text.replace('puts "PATHS DONE"', 'foreach case $cases { file delete [lindex $case 0].sdf }\n'
+                                                      'puts "PATHS DONE"'), "wrote no SDF"),
+], ids=["never written", "gone after the run"])
+def test_missing_sdf_fails(kit, tmp_path, designs, monkeypatch, edit, match):
+    print(f"paths: an STA run without its SDF fails the stage ({match})")
     lib = made_up_library(kit, tmp_path, ("sg13g2_inv_2",))
     mapping = paths.map_design(designs[0]["chain"], lib, tmp_path / "chain", "spice", "tt")
     script = tmp_path / "paths.tcl"
-    script.write_text(paths.STA_SCRIPT.read_text().replace("  write_sdf", "  # write_sdf"))
+    script.write_text(edit(paths.STA_SCRIPT.read_text()))
     monkeypatch.setattr(paths, "STA_SCRIPT", script)
-    with pytest.raises(PathError, match="SDF|OpenSTA"):
+    with pytest.raises(PathError, match=match):
         paths.run_sta(lib, mapping.netlist, designs[0]["chain"], chain_cases(designs)[1], tmp_path / "sta")
+
+
+def test_broken_yosys_run_fails(kit, tmp_path, designs):
+    print("paths: a mapping script with an error fails, where a library that lacks cells only leaves a design out")
+    lib = made_up_library(kit, tmp_path, SIX)
+    script = tmp_path / "map_slice.tcl"
+    script.write_text(designs[0]["slice"].script.read_text().replace("abc -liberty", "abc -libertyy"))
+    broken = paths.Design("slice", designs[0]["slice"].source, script, (0.1,), 0.01)
+    with pytest.raises(PathError, match="failed: ERROR: Command syntax error"):
+        paths.map_design(broken, lib, tmp_path / "slice", "spice", "tt")
+
+
+def test_garbled_library_fails(kit, tmp_path, designs):
+    print("paths: a library cut short fails with one line")
+    lib = made_up_library(kit, tmp_path, ("sg13g2_inv_2",))
+    text = lib.read_text()
+    lib.write_text(text[:len(text) // 2])
+    with pytest.raises(PathError, match="not readable|closing brace"):
+        paths.map_design(designs[0]["chain"], lib, tmp_path / "chain", "spice", "tt")
 
 
 def test_sta_warning_fails(kit, tmp_path, designs):

@@ -97,7 +97,9 @@ sg13g2_inv_2 alone. Where a library lacks sg13g2_inv_2 or sg13g2_buf_8, the mapp
 stand-ins with sg13g2_nor2_2 with B tied low for NOT and two such NOTs, or two sg13g2_inv_2, for
 BUF. The chain design is written in the stand-in cells and mapped by the same techmap, because ABC
 would remove its buffers. Whether a library maps a design is decided by running Yosys, and
-`build/report/mapping_VARIANT_CORNER.csv` gives Yosys's reason where it does not. Without
+`build/report/mapping_VARIANT_CORNER.csv` gives Yosys's reason where it does not. Only a failure in
+ABC, or a cell left in the netlist that the library lacks, counts as a design the library cannot
+map. Any other Yosys error stops the stage. Without
 sg13g2_nor2_2 the slice does not map, because ABC builds no two-input AND or OR from the other
 cells without tying their spare inputs.
 
@@ -161,7 +163,7 @@ library (three paths, two slews, two edges), against the 10 % bound:
 | formula, input slew 0.1 ns | +1.7 to +5.9 % | +0.8 to +4.8 % | +2.6 to +6.2 % |
 | formula, input slew 1 ns | +5.5 to +9.7 % | +5.7 to +8.8 % | +4.9 to +9.6 % |
 
-The worst delay in every library is the six-inverter path from a to y at 1 ns, so the gate passes
+The worst delay in every library is the five-inverter path from a to y at 1 ns, so the gate passes
 with 0.3 % to spare at worst. Most of that error sits in the first stages. At tt and 1 ns the first
 inverter's table gives 138.4 ps, and ngspice gives 138.7 ps for the same inverter with a 6.72 fF
 capacitor as its load but 125.0 ps with the next inverter's gate as its load. The pin capacitance
