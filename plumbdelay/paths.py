@@ -19,6 +19,7 @@ from liberty.parser import parse_liberty
 from plumbdelay import bounds, characterise, devices, liberty, spice
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
+from plumbdelay.kit import _cell_group as kit_cell_group, _floats as floats
 
 BUILD = ROOT / "build"
 PATHS = ROOT / "sta" / "paths.toml"
@@ -144,23 +145,16 @@ def library_cells(text):
     return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M)
 
 
-def _cell_group(library, name):
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') == name:
-            return group
-    raise PathError(f"library has no cell {name}")
-
-
 def _stand_in(library, cell, related, name, output, function, sense, area_factor):
     """A one-input stand-in cell with the tables of one arc of a library cell, for ABC's costing only."""
     try:
         return _stand_in_cell(library, cell, related, name, output, function, sense, area_factor)
-    except (KeyError, TypeError, ValueError, IndexError, liberty.LibertyError) as error:
-        raise PathError(f"{cell} from {related}: tables not readable for a stand-in ({error!r})") from None
+    except (KeyError, TypeError, ValueError, IndexError, liberty.LibertyError, KitError) as error:
+        raise PathError(f"{cell} from {related}: tables not readable for a stand-in ({error})") from None
 
 
 def _stand_in_cell(library, cell, related, name, output, function, sense, area_factor):
-    group = _cell_group(library, cell)
+    group = kit_cell_group(library, cell, "the library")
     pins = {str(p.args[0]).strip('"'): p for p in group.get_groups("pin")}
     timings = [t for p in pins.values() for t in p.get_groups("timing")
                if str(t["related_pin"]).strip('"') == related]
@@ -171,10 +165,8 @@ def _stand_in_cell(library, cell, related, name, output, function, sense, area_f
         table = timings[0].get_group(table_name)
         if table is None:
             raise PathError(f"{cell} from {related} has no {table_name}")
-        values = [[float(v) for v in str(row).strip('"').split(",")] for row in table["values"]]
-        tables[table_name] = liberty.Table([float(v) for v in str(table["index_1"][0]).strip('"').split(",")],
-                                           [float(v) for v in str(table["index_2"][0]).strip('"').split(",")],
-                                           values)
+        tables[table_name] = liberty.Table(floats(table["index_1"][0]), floats(table["index_2"][0]),
+                                           [floats(row) for row in table["values"]])
     pin = pins[related]
     capacitance = {key: float(pin[key]) for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
     return {"name": name, "area": float(group["area"]) * area_factor,
