@@ -5,6 +5,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CORNERS ?= tt ss ff
 CELLS ?= sg13g2_inv_2
+SPICE_CELLS ?= sg13g2_inv_2 sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8
 VARIANTS := spice formula
 
 export PDK_ROOT ?= /opt/pdk
@@ -17,8 +18,9 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
+SPICE_CELL_ARGS := $(foreach cell,$(SPICE_CELLS),--cell $(cell))
 
-.PHONY: bench-solver all venv fit playback stacks solve classes caps characterise calibrate libs paths config report doc check test signoff grids clean
+.PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise calibrate libs paths config report doc check test signoff grids clean
 
 all: libs paths config playback stacks solve classes report
 
@@ -62,17 +64,20 @@ caps: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
 	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
 
+# every cell of the spice library on its committed grids
 characterise: $(STAMP)
-	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(SPICE_CELL_ARGS) || exit 1; done
 
 calibrate: fit caps characterise
 	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
 
-# one Liberty file per cell and corner, then one merged library per variant and corner
-libs: calibrate
+# one Liberty file per cell and corner, then one merged library per variant and corner; the
+# formula variant takes the cells that its writer can model
+libs: calibrate characterise
 	for corner in $(CORNERS); do \
+	  $(PY) -m plumbdelay liberty write --variant spice --corner $$corner $(SPICE_CELL_ARGS) || exit 1; \
+	  $(PY) -m plumbdelay liberty write --variant formula --corner $$corner $(CELL_ARGS) || exit 1; \
 	  for variant in $(VARIANTS); do \
-	    $(PY) -m plumbdelay liberty write --variant $$variant --corner $$corner $(CELL_ARGS) || exit 1; \
 	    $(PY) -m plumbdelay liberty header --variant $$variant --corner $$corner || exit 1; \
 	    $(PY) -m plumbdelay liberty merge --variant $$variant --corner $$corner || exit 1; \
 	  done; \
@@ -116,9 +121,18 @@ check: all
 bench-solver: fit caps
 	$(PY) -m plumbdelay bench $(foreach corner,$(CORNERS),--corner $(corner))
 
-# probe centres of every grid cell and commit the refined index (never run in CI)
+# the step rule against a fine step on every cell, and the core-minutes of the whole spice
+# characterisation on the committed grids from an empty cache (a benchmark, never part of CI)
+bench-char: $(STAMP)
+	$(PY) -m plumbdelay bench-char $(foreach corner,$(CORNERS),--corner $(corner))
+
+# probe centres of every grid cell and commit the refined index (never run in CI); inv_2's
+# committed grids were refined to the tighter formula share and stay as they are
+GRID_CELLS ?= sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8
 grids: $(STAMP)
-	for corner in $(CORNERS); do $(PY) -m plumbdelay grids --corner $$corner $(CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do \
+	  $(PY) -m plumbdelay grids --corner $$corner $(foreach cell,$(GRID_CELLS),--cell $(cell)) || exit 1; \
+	done
 
 clean:
 	rm -rf build

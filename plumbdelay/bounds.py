@@ -4,9 +4,12 @@ from dataclasses import dataclass
 
 from plumbdelay.kit import SPEC
 
-# Split the arc bound between the model and interpolation between grid points
+# Split the arc bound between the model and interpolation between grid points. The formula
+# tables are refined on their own curvature to the formula share; the committed grids, whose
+# values are ngspice runs, to the spice share (Step 4 of the architecture)
 MODEL_SHARE = 0.7
 INTERPOLATION_SHARE = 0.3
+SPICE_INTERPOLATION_SHARE = 0.6
 
 # Two integrations of one equation may differ by their integrators alone, which are given a
 # twentieth of the solver gate's bound
@@ -45,6 +48,12 @@ def acceptance_bound(spec=SPEC):
 def interpolation_bound(spec=SPEC):
     arc = arc_bound(spec)
     return Bound(round(arc.pct * INTERPOLATION_SHARE, 6), round(arc.ps * INTERPOLATION_SHARE, 6))
+
+
+def grid_bound(spec=SPEC):
+    """The share the committed grids are refined to: interpolation of the spice tables."""
+    arc = arc_bound(spec)
+    return Bound(round(arc.pct * SPICE_INTERPOLATION_SHARE, 6), round(arc.ps * SPICE_INTERPOLATION_SHARE, 6))
 
 
 def integrator_bound(spec=SPEC):

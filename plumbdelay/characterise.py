@@ -1,10 +1,12 @@
 # Direct ngspice characterisation
 import argparse
 import csv
+import functools
 import itertools
 import json
 import math
 import os
+import resource
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, wait
@@ -22,7 +24,8 @@ RUNS = BUILD / "run" / "char"
 DECK = "arc.sp"
 
 COLUMNS = ("cell", "pin", "output", "when", "input_edge", "output_edge",
-           "slew_ns", "load_pf", "delay_ns", "transition_ns")
+           "slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
+NUMBERS = ("slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
 SENSES = ("negative_unate", "positive_unate")
 
 # Start the input ramp a little after the operating point
@@ -39,12 +42,28 @@ SETTLE_REFERENCE = "sg13g2_inv_2"
 SETTLED = 0.02
 SLEW_FLOOR = 0.0
 
-# Cap the step at a fiftieth of the ramp and at 2 ps. With the default options the output of a
-# slow ramp into a small load crosses in a small part of the ramp, and a step of ramp/10 puts
-# the 20-80 % slew at 2.5 ns and 1 fF some 75 % high. On the inv_2 grid at tt, against runs
-# at ramp/400 and 0.5 ps, a 5 ps cap left the 1 fF slews up to 1 % off and 2 ps left 0.3 %.
+# The step has a floor of a fiftieth of the ramp, capped at 1 ps. With the default options the
+# output of a slow ramp into a small load crosses in a small part of the ramp, and a step of
+# ramp/10 puts the 20-80 % slew at 2.5 ns and 1 fF some 75 % high. Against runs at ramp/400 and
+# 0.5 ps, a 2 ps cap left buf_8's rising transition at ff, 96.6 ps and 4 fF, 1.0 % (0.12 ps) off.
 STEP_FRACTION = 50
-STEP_CAP = 2e-12
+STEP_CAP = 1e-12
+
+# Above the floor the step follows the output: a fortieth of the predicted output slew, which is
+# 0.7 ns/pF times the load times the path scale of the network that conducts in the arc and state
+# (its L/W against inv_2's). A 2 ps cap at every point spent 7,000 to 17,000 time points on a
+# grid point of nand3_1 and mux2_1, almost all in the output's tail at large loads.
+SLEW_PER_FARAD = 0.7e-9 / 1e-12
+SLEW_STEPS = 40
+
+# The reference step that make bench-char holds the step rule to
+FINE_FRACTION = 400
+FINE_CAP = 0.5e-12
+
+# End each run a fraction of a step after the last window that no round window or step lines up
+# with, and at least that fraction of 0.5 ps
+TAIL = 0.618034
+TAIL_FLOOR = 0.5e-12
 
 # Scale the step by a factor far from any simple fraction. When a PWL segment is a whole or
 # half number of steps long, ngspice 45 reaches the next breakpoint a few hundred ulps short,
@@ -163,6 +182,29 @@ def path_resistance(subckt, net, rail, kind, visited=()):
     return worst
 
 
+def conducting_resistance(stack):
+    """Sum over the levels of a conducting stack of L/W, parallel devices of a level combined."""
+    return sum(1.0 / sum(device.w / device.l for device in level) for level in stack.levels)
+
+
+@functools.lru_cache(maxsize=None)
+def path_scale(kit, arc):
+    """L/W of the network that turns on at the arc's output in its state, against inv_2's network of
+    the same polarity; the smaller of the two input edges, since one transient runs both."""
+    from plumbdelay import chains, stacks
+    reference = kit.subckt(SETTLE_REFERENCE)
+    scales = []
+    for input_edge in ("rise", "fall"):
+        try:
+            stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
+        except (chains.ChainError, stacks.StackError) as error:
+            raise CharError(f"{arc.cell} {arc.label}: no conducting path for the step ({error})") from None
+        base = path_resistance(reference, reference.outputs()[0], stack.rail, stack.kind)
+        scales.append(conducting_resistance(stack) / base)
+    return min(scales)
+
+
+@functools.lru_cache(maxsize=None)
 def drive_scale(kit, arc):
     """Weakest output path of the cell over that of the reference cell, the worse of both rails."""
     cell, reference = kit.subckt(arc.cell), kit.subckt(SETTLE_REFERENCE)
@@ -180,8 +222,16 @@ def settle_window(load, scale=1.0):
     return SETTLE_FLOOR + SETTLE_PER_FARAD * load * scale
 
 
-def max_step(ramp_time):
-    return min(ramp_time / STEP_FRACTION, STEP_CAP) * STEP_SKEW
+def max_step(ramp_time, load=0.0, scale=0.0):
+    """Largest time step: a fiftieth of the ramp up to 1 ps, or a fortieth of the predicted output
+    slew at the load (farads) and path scale where that is larger, times the skew factor."""
+    floor = min(ramp_time / STEP_FRACTION, STEP_CAP)
+    return max(floor, SLEW_PER_FARAD * load * scale / SLEW_STEPS) * STEP_SKEW
+
+
+def fine_step(ramp_time, load=0.0, scale=0.0):
+    """The reference step of make bench-char: a four-hundredth of the ramp up to 0.5 ps."""
+    return min(ramp_time / FINE_FRACTION, FINE_CAP) * STEP_SKEW
 
 
 def _number(value):
@@ -217,11 +267,12 @@ def nets(subckt, arc):
     return " ".join(named)
 
 
-def deck_text(kit, corner, header, arc, points, models=None, dut=None):
+def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_step):
     """The arc deck filled for a list of (slew, load) points in table units.
 
     The cell is the kit's subcircuit unless models (lines read before the circuit) and dut (the
-    lines that tie the nets in, out and vdd) give another.
+    lines that tie the nets in, out and vdd) give another. step(ramp, load, scale) gives each
+    point's largest time step.
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     if not points:
@@ -232,7 +283,8 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None):
     loads = [c * header.cap_unit for _, c in points]
     scale = drive_scale(kit, arc)
     windows = [settle_window(c, scale) for c in loads]
-    steps = [max_step(min(r, f)) for r, f in zip(rises, falls)]
+    path = path_scale(kit, arc)
+    steps = [step(min(r, f), c, path) for r, f, c in zip(rises, falls, loads)]
     first, second = arc.edges
     start = {"rise": 0, "fall": 1}
 
@@ -250,7 +302,8 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None):
         dut=f"Xdut {nets(kit.subckt(arc.cell), arc)} {arc.cell}" if dut is None else dut,
         load=_number(loads[0]), pwl=pwl, lead=_number(LEAD),
         ramps_rise=_vector(rises), ramps_fall=_vector(falls), loads=_vector(loads),
-        windows=_vector(windows), steps=_vector(steps), count=len(points),
+        windows=_vector(windows), steps=_vector(steps), tails=_vector(TAIL * max(step, TAIL_FLOOR) for step in steps),
+        count=len(points),
         in_rise=_number(threshold["in_rise"] * vdd), in_fall=_number(threshold["in_fall"] * vdd),
         edge_1=first, edge_2=second,
         out_1=_number(threshold[first] * vdd), out_2=_number(threshold[second] * vdd),
@@ -261,12 +314,19 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None):
 
 
 # Session results
+def _children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _session(kit, text, run_dir, count):
-    """One looping ngspice session; returns its deck path and RESULT rows."""
+    """One looping ngspice session; returns its deck path, RESULT rows and ngspice CPU seconds."""
     deck = Path(run_dir) / DECK
+    started = _children_seconds()
     stdout = spice.run(kit, text, run_dir, DECK)
-    keys = [f"{edge}{k}" for k in range(count) for edge in ("rise", "fall")]
-    return str(deck), spice.results(stdout, deck, keys)
+    seconds = _children_seconds() - started
+    keys = [f"{name}{k}" for k in range(count) for name in ("rise", "fall", "pin")]
+    return str(deck), spice.results(stdout, deck, keys), seconds
 
 
 def readings(deck, rows, points):
@@ -282,6 +342,37 @@ def readings(deck, rows, points):
                 raise CharError(f"{deck}: result {name} missing or not a number ({row})")
             entry[input_edge] = list(row)
         found[point] = entry
+    return found
+
+
+def pin_readings(deck, rows, points):
+    """Charge in coulombs that the input source gave over each input ramp, and the transient's time
+    points, per point, from the arc deck's 'pin' RESULT rows."""
+    rows = {row[0]: row[1:] for row in rows}
+    found = {}
+    for k, point in enumerate(points):
+        name = f"pin{k}"
+        row = rows.get(name)
+        if row is None or len(row) != 3 or not all(math.isfinite(v) for v in row) or row[2] < 1:
+            raise CharError(f"{deck}: result {name} missing or not a number ({row})")
+        found[point] = {"charge": {"rise": row[0], "fall": row[1]}, "time_points": int(row[2])}
+    return found
+
+
+def pin_capacitance(source, arc, vdd, point, pin):
+    """Input capacitance in farads per input edge, as the charge over the ramp over its swing; a
+    charge of the wrong sign (the source taking charge on a rising input or giving it on a falling
+    one) is refused.
+
+    The charge is taken over the ramp alone, not the settle window after it. At a fast input the
+    driven stage switches after the ramp, and the Miller charge that follows reaches a driver in a
+    path only after its own output has crossed, so charge to the settled state overstated the load.
+    """
+    found = {"rise": -pin["charge"]["rise"] / vdd, "fall": pin["charge"]["fall"] / vdd}
+    for edge, value in found.items():
+        if not value > 0:
+            raise CharError(f"{source}: {arc.label} at slew {point[0]:g}, load {point[1]:g}: input charge over "
+                            f"the {edge} input gives {value:g} F, not a positive capacitance")
     return found
 
 
@@ -324,8 +415,8 @@ def table_values(arc, header, measured):
 
 
 # Cache
-def _cache_path(key):
-    return CACHE / key[:2] / f"{key}.json"
+def _cache_path(key, folder=None):
+    return Path(folder or CACHE) / key[:2] / f"{key}.json"
 
 
 def cache_key(deck_keys, text):
@@ -340,9 +431,10 @@ def _pair(values):
     return pair
 
 
-def cached(key, arc, vdd, point):
-    """Delay and slew in seconds per input edge of a cached point, or None if there is no entry."""
-    path = _cache_path(key)
+def cached(key, arc, vdd, point, folder=None):
+    """Delay and slew in seconds per input edge of a cached point and its input capacitance in farads
+    per input edge, or None if there is no entry."""
+    path = _cache_path(key, folder)
     if not path.exists():
         return None
 
@@ -357,6 +449,11 @@ def cached(key, arc, vdd, point):
             if not isinstance(deck, str):
                 raise TypeError
             reading = {edge: _pair(entry["measured"][edge]) + _pair(entry["levels"][edge]) for edge in ("rise", "fall")}
+            charge = _pair([entry["charge"]["rise"], entry["charge"]["fall"]])
+            time_points = entry["time_points"]
+            if not isinstance(time_points, int) or isinstance(time_points, bool) or time_points < 1:
+                raise ValueError
+            pin = {"charge": {"rise": charge[0], "fall": charge[1]}, "time_points": time_points}
     except (ValueError, KeyError, TypeError, AttributeError):
         raise CharError(f"cache entry {path} is garbled; delete it to simulate the point again") from None
 
@@ -366,16 +463,18 @@ def cached(key, arc, vdd, point):
         raise CharError(f"cache entry {path} holds no rail levels and cannot be checked; "
                         f"delete it to simulate the point again")
 
-    return check(f"{deck} (cache entry {path})", arc, vdd, point, reading)
+    source = f"{deck} (cache entry {path})"
+    return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin)
 
 
-def store(key, deck, point, reading):
-    path = _cache_path(key)
+def store(key, deck, point, reading, pin, folder=None):
+    path = _cache_path(key, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
     entry = {"deck": deck, "slew": point[0], "load": point[1],
              "measured": {edge: values[:2] for edge, values in reading.items()},
-             "levels": {edge: values[2:] for edge, values in reading.items()}}
+             "levels": {edge: values[2:] for edge, values in reading.items()},
+             "charge": pin["charge"], "time_points": pin["time_points"]}
     temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
     os.replace(temporary, path)
 
@@ -386,10 +485,14 @@ def chunks(points, count):
     return [points[n::count] for n in range(count)]
 
 
-def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
+def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pins=None, step=max_step,
+             cache=None, runs=None):
     """Table values in ns per (slew, load) point, from the cache or from new ngspice runs.
 
-    counts, where given, receives the number of points run and taken from the cache.
+    counts, where given, receives the points run and taken from the cache, the time points and the
+    ngspice CPU seconds of the points run; pins, where given, receives each point's input
+    capacitance in pF per input edge. step gives each point's largest time step, cache the cache
+    folder (default build/cache) and runs the folder of the run folders (default build/run/char).
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
@@ -397,25 +500,27 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
     started = time.monotonic()
 
     # Look up the cache point by point
-    keys, values, missing = {}, {}, []
+    keys, values, capacitances, missing = {}, {}, {}, []
     deck_keys = spice.CacheKeys(kit, spice.DECKS)
     for point in points:
-        keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, arc, [point]))
-        hit = cached(keys[point], arc, corner.vdd, point)
+        keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, arc, [point], step=step))
+        hit = cached(keys[point], arc, corner.vdd, point, cache)
         if hit is None:
             missing.append(point)
         else:
-            values[point] = table_values(arc, header, hit)
+            values[point] = table_values(arc, header, hit[0])
+            capacitances[point] = hit[1]
 
     # Run the rest, one looping session per worker
+    time_points, seconds = 0, 0.0
     if missing:
         workers = workers or int(os.environ.get("PLUMBDELAY_JOBS", os.cpu_count() or 1))
         groups = chunks(missing, workers)
-        folder = RUNS / corner.name / arc.cell / arc.folder
+        folder = Path(runs or RUNS) / corner.name / arc.cell / arc.folder
         with spice.pool(len(groups)) as executor:
             futures = {}
             for number, group in enumerate(groups):
-                text = deck_text(kit, corner, header, arc, group)
+                text = deck_text(kit, corner, header, arc, group, step=step)
                 future = executor.submit(_session, kit, text, folder / f"chunk-{number}", len(group))
                 futures[future] = group
             done, pending = wait(futures, return_when=FIRST_EXCEPTION)
@@ -426,24 +531,58 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None):
                 if future.exception() is not None:
                     failure = failure or future.exception()
                     continue
-                deck, rows = future.result()
-                found = readings(deck, rows, futures[future])
-                measured = {point: check(deck, arc, corner.vdd, point, reading) for point, reading in found.items()}
+                deck, rows, spent = future.result()
+                group = futures[future]
+                try:
+                    found = readings(deck, rows, group)
+                    extra = pin_readings(deck, rows, group)
+                    measured = {point: check(deck, arc, corner.vdd, point, reading) for point, reading in found.items()}
+                    inputs = {point: pin_capacitance(deck, arc, corner.vdd, point, extra[point]) for point in group}
+                except CharError as error:
+                    failure = failure or error
+                    continue
+                seconds += spent
                 for point, reading in found.items():
-                    store(keys[point], deck, point, reading)
+                    store(keys[point], deck, point, reading, extra[point], cache)
                     values[point] = table_values(arc, header, measured[point])
+                    capacitances[point] = inputs[point]
+                    time_points += extra[point]["time_points"]
             if failure is not None:
                 raise failure
 
     if counts is not None:
-        counts.update(run=len(missing), cached=len(points) - len(missing))
+        counts.update(run=len(missing), cached=len(points) - len(missing), time_points=time_points,
+                      seconds=seconds)
+    if pins is not None:
+        pins.update({point: {edge: value / header.cap_unit for edge, value in found.items()}
+                     for point, found in capacitances.items()})
     log(f"characterise {arc.cell} {arc.label} {corner.name}: {len(missing)} points run, "
-        f"{len(points) - len(missing)} cached, {time.monotonic() - started:.1f} s")
+        f"{len(points) - len(missing)} cached, {time.monotonic() - started:.1f} s"
+        + (f", ngspice {seconds:.1f} s and {time_points} time points" if missing else ""))
     return values
 
 
+# Default group
+def pointwise_maximum(states):
+    """{point: {table: value}} of a default group: each table's largest value over the states at each
+    point, delay and transition each on its own, so it has no step where two states swap rank."""
+    if not states:
+        raise CharError("no states to take the maximum over")
+    points = set(states[0])
+    for state in states[1:]:
+        if set(state) != points:
+            raise CharError("the states of a default group do not share their points")
+    found = {}
+    for point in states[0]:
+        names = set(states[0][point])
+        if any(set(state[point]) != names for state in states[1:]):
+            raise CharError(f"the states of a default group do not share their tables at {point}")
+        found[point] = {name: max(state[point][name] for state in states) for name in states[0][point]}
+    return found
+
+
 # Tables and files
-def rows(arc, values):
+def rows(arc, values, pins):
     """CSV rows of one arc, one per point and input edge."""
     lines = []
     for (slew, load), entry in sorted(values.items()):
@@ -452,7 +591,8 @@ def rows(arc, values):
                           "input_edge": input_edge, "output_edge": output_edge,
                           "slew_ns": repr(slew), "load_pf": repr(load),
                           "delay_ns": f"{entry['cell_' + output_edge]:.6g}",
-                          "transition_ns": f"{entry[output_edge + '_transition']:.6g}"})
+                          "transition_ns": f"{entry[output_edge + '_transition']:.6g}",
+                          "input_cap_pf": f"{pins[(slew, load)][input_edge]:.6g}"})
     return lines
 
 
@@ -460,10 +600,19 @@ def characterise(kit, corner, cell, selected=None, workers=None, log=print):
     """Simulate every arc of a cell on its grid and write build/char/CORNER/CELL.csv."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     lines = []
+    totals = {"run": 0, "cached": 0, "time_points": 0, "seconds": 0.0}
     for arc in selected or arcs(kit, cell):
         grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = list(itertools.product(grid.slews, grid.loads))
-        lines += rows(arc, simulate(kit, corner, arc, points, workers, log))
+        counts, pins = {}, {}
+        values = simulate(kit, corner, arc, points, workers, log, counts=counts, pins=pins)
+        lines += rows(arc, values, pins)
+        for name in totals:
+            totals[name] += counts[name]
+    log(f"characterise {cell} {corner.name}: {totals['run']} points run, {totals['cached']} cached, "
+        f"ngspice {totals['seconds'] / 60:.2f} core-minutes and {totals['time_points']} time points"
+        + (f", {totals['seconds'] / totals['run']:.3f} s and {totals['time_points'] / totals['run']:.0f} "
+           f"time points a point" if totals["run"] else ""))
     path = CHAR / corner.name / f"{cell}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -486,7 +635,7 @@ def load(corner, cell, folder=None):
         found = []
         for number, line in enumerate(reader, 2):
             try:
-                for name in ("slew_ns", "load_pf", "delay_ns", "transition_ns"):
+                for name in NUMBERS:
                     line[name] = float(line[name])
                     if not math.isfinite(line[name]):
                         raise ValueError(name)

@@ -20,6 +20,7 @@ STAGES = {
     "report": ("plumbdelay.report", "short report of errors"),
     "classes": ("plumbdelay.classes", "the method's error per cell class at a fixed sample of every arc"),
     "bench": ("plumbdelay.bench", "solver speed, ngspice time of a gate point and of the caps stage"),
+    "bench-char": ("plumbdelay.bench_char", "the step rule against a fine step, and the spice characterisation's cost"),
 }
 
 

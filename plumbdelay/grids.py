@@ -174,18 +174,38 @@ def write(path, cell, corner, bound, refined):
     return path
 
 
+def default_label(pin, output):
+    return f"{pin} to {output} default"
+
+
+def with_default(values, arcs):
+    """The states' values of one pin, and where the pin has more than one state its default group's:
+    the pointwise maximum of each table over the states."""
+    values = dict(values)
+    by_output = {}
+    for arc in arcs:
+        by_output.setdefault(arc.output, []).append(arc.label)
+    for output, labels in by_output.items():
+        if len(labels) > 1:
+            values[default_label(arcs[0].pin, output)] = characterise.pointwise_maximum(
+                [values[label] for label in labels])
+    return values
+
+
 def refine_cell(kit, corner, cell, workers=None, log=print):
-    """Refine every pin of a cell from the kit grid and write grids/CORNER/CELL.toml."""
+    """Refine every pin of a cell from the kit grid on its states and default tables, and write
+    grids/CORNER/CELL.toml."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     unit = kit.header(corner).time_unit
-    bound = bounds.interpolation_bound()
+    bound = bounds.grid_bound()
     by_pin = {}
     for arc in characterise.arcs(kit, cell):
         by_pin.setdefault(arc.pin, []).append(arc)
     refined = {}
     for pin, pin_arcs in by_pin.items():
         def simulate(points):
-            return {arc.label: characterise.simulate(kit, corner, arc, points, workers, log) for arc in pin_arcs}
+            return with_default({arc.label: characterise.simulate(kit, corner, arc, points, workers, log)
+                                 for arc in pin_arcs}, pin_arcs)
         # Start from the kit grid on purpose, so a rerun does not build on the committed file
         grid = grid_for(kit, cell, corner, pin, kit_grid=True)
         log(f"grids {cell} {pin} {corner.name}: kit grid {len(grid.slews)} x {len(grid.loads)}, bound {bound}")

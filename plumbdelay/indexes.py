@@ -68,7 +68,7 @@ def grid_for(kit, cell, corner, pin, folder=None, kit_grid=False):
                         f"not {cell} at {corner}")
 
     # refuse a file refined to a looser share
-    in_force = bounds.interpolation_bound()
+    in_force = bounds.grid_bound()
     refined_to = _bound(document.get("bound"), path)
     if refined_to.pct > in_force.pct or refined_to.ps > in_force.ps:
         raise GridError(f"{path}: refined to {refined_to}, looser than the {in_force} in force; "

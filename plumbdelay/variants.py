@@ -1,6 +1,7 @@
 # Cell models of the two variants
 import itertools
 import math
+import statistics
 from pathlib import Path
 
 from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty
@@ -145,22 +146,84 @@ def worst_refinement(refinements):
     return max(refinements.items(), key=lambda item: item[1].worst.share)
 
 
+# timing groups
+def default_tables(tables):
+    """Tables of a default group: each table's pointwise maximum over the states, delay and
+    transition each on its own, so the group has no step where two states swap rank."""
+    if not tables:
+        raise VariantError("no states to take the default group from")
+    found = {}
+    for name in liberty.TABLES:
+        first = tables[0][name]
+        for other in tables[1:]:
+            if (other[name].index_1, other[name].index_2) != (first.index_1, first.index_2):
+                raise VariantError(f"the states' {name} tables do not share their index")
+        values = [[max(state[name].values[i][j] for state in tables) for j in range(len(first.index_2))]
+                  for i in range(len(first.index_1))]
+        found[name] = Table(first.index_1, first.index_2, values)
+    return found
+
+
+def timing_groups(arc_tables, senses, output):
+    """Timing groups of one output: a pin pair with one sensitising state has one group without
+    `when`, as the kit writes it; one with several has a group per state with `when` and a default
+    group, non_unate where the states differ in sense."""
+    by_pin = {}
+    for arc, tables in arc_tables.items():
+        if arc.output == output:
+            by_pin.setdefault(arc.pin, []).append(arc)
+    groups = []
+    for pin, arcs in by_pin.items():
+        if len(arcs) == 1:
+            arc = arcs[0]
+            groups.append({"related_pin": pin, "timing_sense": senses[arc], "timing_type": "combinational",
+                           "tables": arc_tables[arc]})
+            continue
+        for arc in arcs:
+            groups.append({"related_pin": pin, "timing_sense": senses[arc], "timing_type": "combinational",
+                           "when": arc.when, "tables": arc_tables[arc]})
+        kinds = {senses[arc] for arc in arcs}
+        groups.append({"related_pin": pin, "timing_sense": kinds.pop() if len(kinds) == 1 else "non_unate",
+                       "timing_type": "combinational", "tables": default_tables([arc_tables[arc] for arc in arcs])})
+    return groups
+
+
+# pin capacitance from the arc runs
+def pin_capacitances(rows, pin):
+    """rise_capacitance, fall_capacitance and capacitance of an input in pF, each edge the mean over the
+    pin's states of the median over its points of the charge over swing in the arc runs."""
+    by_state = {}
+    for row in rows:
+        if row["pin"] == pin:
+            by_state.setdefault(row["when"], {"rise": [], "fall": []})[row["input_edge"]].append(row["input_cap_pf"])
+    if not by_state or any(not values for state in by_state.values() for values in state.values()):
+        raise VariantError(f"{pin}: no input charge of both edges in the characterisation")
+    found = {}
+    for edge in ("rise", "fall"):
+        found[edge] = sum(statistics.median(state[edge]) for state in by_state.values()) / len(by_state)
+    return {"rise_capacitance": found["rise"], "fall_capacitance": found["fall"],
+            "capacitance": 0.5 * (found["rise"] + found["fall"])}
+
+
 # cell models
-def cell_group(kit, corner, cell, arc_tables, senses, build=BUILD):
-    """The Liberty cell of one variant: area, pins, capacitances, functions and timing."""
+def cell_group(kit, corner, cell, arc_tables, senses, build=BUILD, rows=None):
+    """The Liberty cell of one variant: area, pins, capacitances, functions and timing. Pin capacitance
+    comes from the arc runs where rows are given, else from the caps stage."""
     subckt = kit.subckt(cell)
-    caps = capsmod.load(corner.name, cell, build)
-    unit = kit.header(corner).cap_unit
     pins = []
+    if rows is None:
+        caps = capsmod.load(corner.name, cell, build)
+        unit = kit.header(corner).cap_unit
     for pin in subckt.inputs():
-        pins.append({"name": pin, "direction": "input", "capacitance": caps["cin"] / unit,
-                     "rise_capacitance": caps["cin_rise"] / unit, "fall_capacitance": caps["cin_fall"] / unit})
+        if rows is None:
+            values = {"capacitance": caps["cin"] / unit, "rise_capacitance": caps["cin_rise"] / unit,
+                      "fall_capacitance": caps["cin_fall"] / unit}
+        else:
+            values = pin_capacitances(rows, pin)
+        pins.append({"name": pin, "direction": "input", **values})
     for output in subckt.outputs():
-        timing = [{"related_pin": arc.pin, "timing_sense": senses[arc], "timing_type": "combinational",
-                   "when": arc.when, "tables": tables}
-                  for arc, tables in arc_tables.items() if arc.output == output]
         pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
-                     "timing": timing})
+                     "timing": timing_groups(arc_tables, senses, output)})
     return {"name": cell, "area": kit.area(cell), "pins": pins}
 
 
@@ -247,7 +310,8 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        liberty.write_cell(path, cell_group(kit, corner, cell, chosen, senses, build), variant, corner)
+        group = cell_group(kit, corner, cell, chosen, senses, build, rows if variant == "spice" else None)
+        liberty.write_cell(path, group, variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")
     report = Path(build) / "report"

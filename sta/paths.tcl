@@ -8,13 +8,30 @@ link_design $top
 set sta_cond_default_arcs_enabled 0
 set_load $load [all_outputs]
 
+# OpenSTA 3.1.0 leaves the arcs that the constants disable in its slew merge, so the output of
+# a21oi_1 B1 with A1 and A2 low took the transition of the A1&!A2 group. Disable those arcs
+# outright while a case holds, which leaves the delays as they were.
 proc hold {levels} {
+  global held
   foreach {port level} $levels {
     set_case_analysis $level [get_ports $port]
+  }
+  set held {}
+  foreach cell [get_cells *] {
+    foreach edge [join [get_timing_edges -of_objects $cell]] {
+      if {[$edge is_disabled_constant]} {
+        set_disable_timing $edge
+        lappend held $edge
+      }
+    }
   }
 }
 
 proc release {levels} {
+  global held
+  foreach edge $held {
+    unset_disable_timing $edge
+  }
   foreach {port level} $levels {
     unset_case_analysis [get_ports $port]
   }

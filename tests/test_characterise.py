@@ -90,20 +90,33 @@ def test_settle_window_scales_with_the_weakest_output_path(kit, cell, scale):
     assert characterise.settle_window(0.6e-12, scale) == pytest.approx(0.5e-9 + 4.8e-9 * scale)
 
 
-def session_rows(level_after=0.0, delay=1.5e-11, count=1, start=1.2, end=1.2, slews=(7e-12, 8e-12)):
+# 6.72 fF times 1.2 V, the charge inv_2's input takes on each edge
+CHARGE = 8.064e-15
+
+
+def session_rows(level_after=0.0, delay=1.5e-11, count=1, start=1.2, end=1.2, slews=(7e-12, 8e-12),
+                 charges=(-CHARGE, CHARGE), time_points=1200):
     rows = []
     for k in range(count):
         rows.append([f"rise{k}", delay, slews[0], start, level_after])
         rows.append([f"fall{k}", delay + 1e-12, slews[1], level_after, end])
+        rows.append([f"pin{k}", *charges, time_points])
     return rows
+
+
+def plant(key, deck, point, rows, folder=None):
+    """Write a cache entry from one point's RESULT rows, as simulate does after a run."""
+    reading = characterise.readings(deck, rows, [point])[point]
+    pin = characterise.pin_readings(deck, rows, [point])[point]
+    characterise.store(key, deck, point, reading, pin, folder)
 
 
 def checked(source, rows):
     """Delay and slew of POINT from an inverter's RESULT rows, read fresh or through a cache entry."""
     if source == "parse":
         return characterise.parse(DECK, rows, [POINT], INV, 1.2)[POINT]
-    characterise.store(KEY, DECK, POINT, {row[0][:4]: row[1:] for row in rows})
-    return characterise.cached(KEY, INV, 1.2, POINT)
+    plant(KEY, DECK, POINT, rows)
+    return characterise.cached(KEY, INV, 1.2, POINT)[0]
 
 
 def named(source):
@@ -126,6 +139,30 @@ def test_parse_converts_to_table_units(kit):
 def test_cache_hit_gives_what_parse_gives(build, source):
     print(f"{source}: one point, both edges")
     assert checked(source, session_rows()) == {"rise": [1.5e-11, 7e-12], "fall": [1.6e-11, 8e-12]}
+
+
+def test_cache_hit_gives_the_pin_capacitance_of_the_run(build):
+    print("cache: input charge of one point, read fresh and through the entry")
+    rows = session_rows(charges=(-8.0e-15, 8.1e-15), time_points=4321)
+    pin = characterise.pin_readings(DECK, rows, [POINT])[POINT]
+    assert pin == {"charge": {"rise": -8.0e-15, "fall": 8.1e-15}, "time_points": 4321}
+    fresh = characterise.pin_capacitance(DECK, INV, 1.2, POINT, pin)
+    assert fresh == pytest.approx({"rise": 8.0e-15 / 1.2, "fall": 8.1e-15 / 1.2})
+    plant(KEY, DECK, POINT, rows)
+    assert characterise.cached(KEY, INV, 1.2, POINT)[1] == fresh
+    entry = json.loads(characterise._cache_path(KEY).read_text())
+    print(f"cache: charge {entry['charge']}, {entry['time_points']} time points")
+    assert entry["charge"] == {"rise": -8.0e-15, "fall": 8.1e-15} and entry["time_points"] == 4321
+
+
+def test_cache_folder_by_argument(build, tmp_path):
+    print("cache: an entry written to and read from a folder of its own")
+    folder = tmp_path / "scratch"
+    plant(KEY, DECK, POINT, session_rows(), folder)
+    assert characterise._cache_path(KEY, folder) == folder / "ab" / f"{KEY}.json"
+    assert characterise._cache_path(KEY, folder).exists() and not characterise._cache_path(KEY).exists()
+    assert characterise.cached(KEY, INV, 1.2, POINT) is None
+    assert characterise.cached(KEY, INV, 1.2, POINT, folder)[0]["fall"] == [1.6e-11, 8e-12]
 
 
 @pytest.mark.parametrize("source", ["parse", "cache"])
@@ -202,6 +239,20 @@ def test_positive_unate_arc_swaps_the_output_edges(kit):
     '{"measured": {"rise": [1e-11, 2e-12]}, "levels": {}}',
     "{",
     "[]",
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"time_points": 900}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": -8e-15, "fall": 8e-15}}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": -8e-15}, "time_points": 900}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": NaN, "fall": 8e-15}, "time_points": 900}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": -8e-15, "fall": 8e-15}, "time_points": 0}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": -8e-15, "fall": 8e-15}, "time_points": 900.5}',
+    '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}, '
+    '"charge": {"rise": -8e-15, "fall": 8e-15}, "time_points": true}',
     '{"deck": "a.sp", "measured": {"rise": [1, "x"], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}}',
     '{"deck": "a.sp", "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2], "fall": [0, 1.2]}}',
     '{"deck": 7, "measured": {"rise": [1, 2], "fall": [1, 2]}, "levels": {"rise": [1.2, 0], "fall": [0, 1.2]}}',
@@ -244,7 +295,7 @@ def test_simulate_checks_a_planted_cache_entry(kit, build, entry):
 
     # plant the entry
     rows = session_rows(end=1.15 if entry == "failing" else 1.2)
-    characterise.store(key, "planted/arc.sp", point, {row[0][:4]: row[1:] for row in rows})
+    plant(key, "planted/arc.sp", point, rows)
     if entry == "without levels":
         stored = json.loads(path.read_text())
         del stored["levels"]
@@ -260,10 +311,13 @@ def test_simulate_checks_a_planted_cache_entry(kit, build, entry):
         with pytest.raises(CharError, match=re.escape(f"cache entry {path} holds no rail levels")):
             run()
     else:
-        values = run()
+        counts, pins = {}, {}
+        values = characterise.simulate(kit, "tt", INV, [point], workers=1, log=lines.append, counts=counts, pins=pins)
         print(lines[-1])
         assert "0 points run, 1 cached" in lines[-1]
         assert values[point]["cell_fall"] == pytest.approx(0.015)
+        assert counts == {"run": 0, "cached": 1, "time_points": 0, "seconds": 0.0}
+        assert pins[point] == pytest.approx({"rise": 0.00672, "fall": 0.00672})
 
 
 def test_chunks_deal_points_round_robin():
@@ -276,7 +330,8 @@ def test_failing_deck_names_the_deck_and_caches_nothing(kit, build, monkeypatch)
     print("simulate: a deck that measures a missing node")
     real = characterise.deck_text
     monkeypatch.setattr(characterise, "deck_text",
-                        lambda *args: real(*args).replace("targ v(out) val=0.6 fall=1", "targ v(nonode) val=0.6 fall=1"))
+                        lambda *args, **options: real(*args, **options).replace("targ v(out) val=0.6 fall=1",
+                                                                                "targ v(nonode) val=0.6 fall=1"))
     with pytest.raises(spice.SpiceError, match="chunk-0/arc.sp"):
         characterise.simulate(kit, "tt", INV, [(0.0966, 0.0468)], workers=1)
     assert not list((build / "cache").rglob("*.json"))
@@ -291,10 +346,13 @@ def test_garbled_deck_names_the_deck(kit, build):
 
 def test_real_points_then_cache(kit, build):
     print("simulate: inv_2 at tt, two points in one session")
-    lines = []
-    first = characterise.simulate(kit, "tt", INV, [(0.0966, 0.0468), (0.174, 0.0468)], workers=1, log=lines.append)
+    lines, counts, pins = [], {}, {}
+    first = characterise.simulate(kit, "tt", INV, [(0.0966, 0.0468), (0.174, 0.0468)], workers=1, log=lines.append,
+                                  counts=counts, pins=pins)
     print(lines[-1])
     assert "2 points run, 0 cached" in lines[-1]
+    assert counts["run"] == 2 and counts["cached"] == 0 and counts["time_points"] > 2 and counts["seconds"] > 0
+    assert sorted(pins) == [(0.0966, 0.0468), (0.174, 0.0468)]
     assert (build / "run" / "char" / "tt" / "sg13g2_inv_2" / "A" / "chunk-0" / "arc.sp").exists()
 
     # Check the values against each other and a rough hand estimate
@@ -306,19 +364,24 @@ def test_real_points_then_cache(kit, build):
 
     # Run only the point not yet cached
     print("simulate: the same two points and one more")
+    again_pins = {}
     again = characterise.simulate(kit, "tt", INV, [(0.0966, 0.0468), (0.174, 0.0468), (0.0966, 0.078)],
-                                  workers=1, log=lines.append)
+                                  workers=1, log=lines.append, counts=counts, pins=again_pins)
     print(lines[-1])
     assert "1 points run, 2 cached" in lines[-1]
+    assert counts["run"] == 1 and counts["cached"] == 2
     assert again[(0.0966, 0.0468)] == point
+    assert again_pins[(0.0966, 0.0468)] == pins[(0.0966, 0.0468)]
 
     # Check the stored rail levels
     entries = {}
     for path in sorted((build / "cache").rglob("*.json")):
         stored = json.loads(path.read_text())
-        print(f"cache: slew {stored['slew']}, load {stored['load']}, levels {stored['levels']}")
+        print(f"cache: slew {stored['slew']}, load {stored['load']}, levels {stored['levels']}, "
+              f"charge {stored['charge']}, {stored['time_points']} time points")
         assert stored["levels"]["rise"] == pytest.approx([1.2, 0.0], abs=0.02 * 1.2)
         assert stored["levels"]["fall"] == pytest.approx([0.0, 1.2], abs=0.02 * 1.2)
+        assert stored["charge"]["rise"] < 0 < stored["charge"]["fall"] and stored["time_points"] > 1
         entries[stored["slew"], stored["load"]] = path
     assert len(entries) == 3
 
@@ -337,15 +400,27 @@ def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):
     print("characterise: a 2 x 1 grid from stored values")
     from plumbdelay.kit import Grid
     monkeypatch.setattr(characterise.indexes, "grid_for", lambda *args: Grid((0.1, 0.2), (0.01,), "t"))
-    monkeypatch.setattr(characterise, "simulate", lambda kit, corner, arc, points, *rest: {
-        point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04}
-        for point in points})
-    path = characterise.characterise(kit, "tt", "sg13g2_inv_2", log=print)
+
+    def simulate(kit, corner, arc, points, *rest, counts=None, pins=None):
+        counts.update(run=len(points), cached=0, time_points=500 * len(points), seconds=0.25 * len(points))
+        pins.update({point: {"rise": 0.0067, "fall": 0.0068} for point in points})
+        return {point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04}
+                for point in points}
+
+    # write the CSV and read the summary line
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    lines = []
+    path = characterise.characterise(kit, "tt", "sg13g2_inv_2", log=lines.append)
+    print(lines[-1])
+    assert lines[-1] == ("characterise sg13g2_inv_2 tt: 2 points run, 0 cached, ngspice 0.01 core-minutes and "
+                         "1000 time points, 0.250 s and 500 time points a point")
     assert path == build / "char" / "tt" / "sg13g2_inv_2.csv"
+
+    # load it back
     rows = characterise.load("tt", "sg13g2_inv_2")
     assert len(rows) == 4
-    assert [(r["input_edge"], r["output_edge"], r["delay_ns"]) for r in rows[:2]] == [
-        ("rise", "fall", 0.01), ("fall", "rise", 0.03)]
+    assert [(r["input_edge"], r["output_edge"], r["delay_ns"], r["input_cap_pf"]) for r in rows[:2]] == [
+        ("rise", "fall", 0.01, 0.0067), ("fall", "rise", 0.03, 0.0068)]
     assert rows[0]["slew_ns"] == 0.1 and rows[0]["load_pf"] == 0.01
 
 
@@ -362,6 +437,192 @@ def test_garbled_csv_fails_with_its_path(build):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(characterise.COLUMNS)
-        writer.writerow(["sg13g2_inv_2", "A", "Y", "", "rise", "fall", "0.1", "0.01", "fast", "0.02"])
+        writer.writerow(["sg13g2_inv_2", "A", "Y", "", "rise", "fall", "0.1", "0.01", "fast", "0.02", "0.0067"])
     with pytest.raises(CharError, match=f"{path}:2"):
         characterise.load("tt", "sg13g2_inv_2")
+
+
+# Time step
+SKEW = characterise.STEP_SKEW
+
+
+@pytest.mark.parametrize("ramp, load, scale, expected", [
+    (50e-12, 0.0, 0.0, 1e-12),
+    (50e-12, 10e-15, 1.0, 1e-12),
+    (1e-9, 1e-15, 4.0, 2e-12),
+    (1e-9, 0.6e-12, 2.0, 21e-12),
+    (50e-12, 0.1296e-12, 1.0, 2.268e-12),
+])
+def test_step_floor_or_output_rule(ramp, load, scale, expected):
+    floor = min(ramp / 50, 2e-12)
+    output = 0.7e-9 / 1e-12 * load * scale / 40
+    print(f"step: ramp {ramp * 1e12:g} ps, {load * 1e15:g} fF, scale {scale:g}: floor {floor * 1e12:g} ps, "
+          f"output rule {output * 1e12:.4g} ps")
+    assert characterise.max_step(ramp, load, scale) == pytest.approx(expected * SKEW, rel=1e-12)
+
+
+@pytest.mark.parametrize("ramp, scale", [(1e-9, 1.0), (1e-9, 2.0), (50e-12, 1.0), (50e-12, 4.0)])
+def test_step_either_side_of_the_crossing(ramp, scale):
+    floor = min(ramp / 50, 2e-12)
+    crossing = floor * 40 / (0.7e-9 / 1e-12) / scale
+    print(f"step: ramp {ramp * 1e12:g} ps, scale {scale:g}, rules cross at {crossing * 1e15:.4f} fF")
+    below, above = crossing * (1 - 1e-4), crossing * (1 + 1e-4)
+    assert characterise.max_step(ramp, below, scale) == pytest.approx(floor * SKEW, rel=1e-12)
+    assert characterise.max_step(ramp, above, scale) == pytest.approx(floor * (1 + 1e-4) * SKEW, rel=1e-9)
+    assert characterise.max_step(ramp, above, scale) > floor * SKEW
+
+
+@pytest.mark.parametrize("ramp, load, scale, expected", [
+    (20e-12, 0.0, 0.0, 0.05e-12),
+    (100e-12, 0.0, 0.0, 0.25e-12),
+    (200e-12, 0.0, 0.0, 0.5e-12),
+    (1e-9, 0.0, 0.0, 0.5e-12),
+    (1e-9, 0.6e-12, 4.0, 0.5e-12),
+])
+def test_fine_step(ramp, load, scale, expected):
+    print(f"fine step: ramp {ramp * 1e12:g} ps, {load * 1e15:g} fF, scale {scale:g}")
+    assert characterise.fine_step(ramp, load, scale) == pytest.approx(expected * SKEW, rel=1e-12)
+
+
+def arc_of(kit, cell, pin, when):
+    return next(a for a in characterise.arcs(kit, cell) if a.pin == pin and a.when == when)
+
+
+@pytest.mark.parametrize("cell, pin, when, path, drive", [
+    ("sg13g2_a21oi_1", "B1", "!A1&!A2", 2.0, 4.0),
+    ("sg13g2_inv_2", "A", "", 1.0, 1.0),
+    ("sg13g2_buf_8", "A", "", 0.25, 0.25),
+])
+def test_path_scale_of_the_conducting_network(kit, cell, pin, when, path, drive):
+    arc = arc_of(kit, cell, pin, when)
+    found = characterise.path_scale(kit, arc)
+    print(f"path scale: {cell} {arc.label}: {found:.4f}, weakest output path {characterise.drive_scale(kit, arc):.4f}")
+    assert found == pytest.approx(path)
+    assert characterise.drive_scale(kit, arc) == pytest.approx(drive)
+
+
+@pytest.mark.parametrize("input_edge, names, scale", [
+    ("rise", [["XN0"]], 2.0),
+    ("fall", [["XP2"], ["XP1", "XP0"]], 3.0),
+])
+def test_a21oi_b1_network_of_each_input_edge(kit, input_edge, names, scale):
+    print(f"path scale: a21oi_1 B1 when !A1&!A2, {input_edge} input")
+    from plumbdelay import chains
+    arc = arc_of(kit, "sg13g2_a21oi_1", "B1", "!A1&!A2")
+    stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
+    reference = kit.subckt("sg13g2_inv_2")
+    base = characterise.path_resistance(reference, "Y", stack.rail, stack.kind)
+    found = characterise.conducting_resistance(stack) / base
+    print(f"path scale: {stack.kind} levels {[[device.name for device in level] for level in stack.levels]}, "
+          f"{found:.4f} of inv_2's")
+    assert [sorted(device.name for device in level) for level in stack.levels] == [sorted(level) for level in names]
+    assert found == pytest.approx(scale)
+
+
+# Input charge rows
+@pytest.mark.parametrize("rows", [
+    [["rise0", 1.5e-11, 7e-12, 1.2, 0.0], ["fall0", 1.6e-11, 8e-12, 0.0, 1.2]],
+    [["pin0", -CHARGE, CHARGE]],
+    [["pin0", -CHARGE, CHARGE, 900, 1]],
+    [["pin0", float("nan"), CHARGE, 900]],
+    [["pin0", -CHARGE, float("inf"), 900]],
+    [["pin0", -CHARGE, CHARGE, 0]],
+    [["pin1", -CHARGE, CHARGE, 900]],
+])
+def test_missing_or_garbled_pin_row_fails_with_the_deck(rows):
+    print(f"pin readings: rows {rows}")
+    with pytest.raises(CharError, match=re.escape("chunk-3/arc.sp: result pin0 missing or not a number")):
+        characterise.pin_readings("chunk-3/arc.sp", rows, [POINT])
+
+
+@pytest.mark.parametrize("charges, edge", [
+    ((CHARGE, CHARGE), "rise"),
+    ((0.0, CHARGE), "rise"),
+    ((-CHARGE, -CHARGE), "fall"),
+    ((-CHARGE, 0.0), "fall"),
+])
+def test_input_charge_of_the_wrong_sign_is_refused(charges, edge):
+    print(f"pin capacitance: charges {charges}, refused on the {edge} input")
+    pin = {"charge": {"rise": charges[0], "fall": charges[1]}, "time_points": 900}
+    with pytest.raises(CharError, match=re.escape(f"{DECK}: A to Y at slew 0.0186, load 0.001: input charge over "
+                                                  f"the {edge} input gives")):
+        characterise.pin_capacitance(DECK, INV, 1.2, POINT, pin)
+
+
+@pytest.mark.parametrize("charges, edge", [((CHARGE, CHARGE), "rise"), ((-CHARGE, -CHARGE), "fall")])
+def test_cached_charge_of_the_wrong_sign_names_the_entry(build, charges, edge):
+    print(f"cache: charges {charges}, refused on the {edge} input")
+    plant(KEY, DECK, POINT, session_rows(charges=charges))
+    with pytest.raises(CharError, match=named("cache") + f".*the {edge} input gives"):
+        characterise.cached(KEY, INV, 1.2, POINT)
+
+
+# Default group
+def two_states(first, second):
+    """Two states at two points, as (delay, transition) in ns per point."""
+    states = []
+    for values in (first, second):
+        states.append({point: {"cell_fall": delay, "fall_transition": transition}
+                       for point, (delay, transition) in zip([(0.1, 0.01), (0.5, 0.1)], values)})
+    return states
+
+
+@pytest.mark.parametrize("first, second", [
+    ([(0.20, 0.10), (0.60, 0.30)], [(0.15, 0.12), (0.55, 0.35)]),
+    ([(0.15, 0.12), (0.55, 0.35)], [(0.20, 0.10), (0.60, 0.30)]),
+])
+def test_default_takes_each_table_on_its_own(first, second):
+    print(f"default group: states {first} and {second}, in both orders")
+    expected = {(0.1, 0.01): {"cell_fall": 0.20, "fall_transition": 0.12},
+                (0.5, 0.1): {"cell_fall": 0.60, "fall_transition": 0.35}}
+    assert characterise.pointwise_maximum(two_states(first, second)) == expected
+    assert characterise.pointwise_maximum(two_states(second, first)) == expected
+    assert characterise.pointwise_maximum(two_states(first, first)) == two_states(first, first)[0]
+
+
+def test_default_of_unshared_points_or_tables_fails():
+    first, second = two_states([(0.2, 0.1), (0.6, 0.3)], [(0.15, 0.12), (0.55, 0.35)])
+    print("default group: a state without one point")
+    fewer = {point: values for point, values in second.items() if point != (0.5, 0.1)}
+    for states in ([first, fewer], [fewer, first]):
+        with pytest.raises(CharError, match="do not share their points"):
+            characterise.pointwise_maximum(states)
+
+    print("default group: a state without one table")
+    short = {**second, (0.5, 0.1): {"cell_fall": 0.55}}
+    for states in ([first, short], [short, first]):
+        with pytest.raises(CharError, match=re.escape("do not share their tables at (0.5, 0.1)")):
+            characterise.pointwise_maximum(states)
+
+    print("default group: no states")
+    with pytest.raises(CharError, match="no states"):
+        characterise.pointwise_maximum([])
+
+
+# Input capacitance against the caps stage
+def test_input_cap_of_the_arc_deck_matches_charge_over_swing(kit, build):
+    from plumbdelay import caps
+    corner = kit.corner("tt")
+    slow, fast = (2.5074, 0.001), (0.0186, 0.3)
+
+    # charge over swing of the free inverter, as the caps stage measures it
+    print("caps: charge deck of inv_2 at tt", flush=True)
+    reference = caps.capacitances(caps.charges(kit, corner, "sg13g2_inv_2", build / "caps"), corner.vdd)
+    print(f"caps: cin_rise {reference['cin_rise'] * 1e15:.4f} fF, cin_fall {reference['cin_fall'] * 1e15:.4f} fF")
+
+    # the same cell's input charge over the ramp in the arc deck
+    print(f"simulate: inv_2 at tt, slew {slow[0]} ns with {slow[1]} pF and {fast[0]} ns with {fast[1]} pF",
+          flush=True)
+    pins = {}
+    characterise.simulate(kit, corner, INV, [slow, fast], workers=1, pins=pins, cache=build / "scratch")
+    assert list((build / "scratch").rglob("*.json")) and not (build / "cache").exists()
+
+    # The slow ramp outlasts the output's switching, so its charge is the whole charge over swing.
+    # The fast ramp ends before the output moves, so the Miller charge after it is left out.
+    for edge in ("rise", "fall"):
+        expected = reference[f"cin_{edge}"] * 1e15
+        found, early = pins[slow][edge] * 1e3, pins[fast][edge] * 1e3
+        print(f"pin capacitance, {edge} input: slow ramp {found:.4f} fF, fast ramp {early:.4f} fF, caps stage "
+              f"{expected:.4f} fF ({100 * (found - expected) / expected:+.3f} %)")
+        assert found == pytest.approx(expected, rel=0.01)
+        assert 0.5 * expected < early < 0.95 * expected

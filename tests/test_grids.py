@@ -9,6 +9,7 @@ from plumbdelay.grids import Miss, Refinement
 from plumbdelay.indexes import GridError
 
 BOUND = bounds.interpolation_bound()
+GRID_BOUND = bounds.grid_bound()
 UNIT = 1e-9
 SLEWS = (0.1, 0.3)
 LOADS = (0.01, 0.03)
@@ -29,6 +30,11 @@ def split_of(corner_value, centre_value, table="cell_fall"):
 def test_bound_is_the_interpolation_share():
     print(f"grids: interpolation bound {BOUND}")
     assert (BOUND.pct, BOUND.ps) == (1.5, 0.6)
+
+
+def test_committed_grids_take_the_spice_share():
+    print(f"grids: spice share of the arc bound {GRID_BOUND}")
+    assert (GRID_BOUND.pct, GRID_BOUND.ps) == (3.0, 1.2)
 
 
 @pytest.mark.parametrize("ratio, split", [(1.0151, True), (1.0149, False), (0.9849, True), (0.9851, False)])
@@ -130,6 +136,67 @@ def test_refine_adds_nothing_to_a_plane():
     assert result.added == ([], []) and result.rounds == 1 and result.worst.share < 1e-6
 
 
+# Default group tables
+SELECT = [characterise.Arc("sg13g2_mux2_1", "S", "X", "positive_unate", {"A0": 0, "A1": 1}, "!A0&A1"),
+          characterise.Arc("sg13g2_mux2_1", "S", "X", "negative_unate", {"A0": 1, "A1": 0}, "A0&!A1")]
+
+
+def state_values(delays):
+    return {(0.1, 0.01): {"cell_rise": delays[0], "rise_transition": 0.05},
+            (0.2, 0.02): {"cell_rise": delays[1], "rise_transition": 0.07}}
+
+
+def test_one_state_gets_no_default():
+    print("grids: inv_2 A, one state")
+    inverter = characterise.Arc("sg13g2_inv_2", "A", "Y", "negative_unate")
+    values = {"A to Y": state_values((0.1, 0.2))}
+    assert grids.with_default(values, [inverter]) == values
+
+
+@pytest.mark.parametrize("first, second", [((0.1, 0.3), (0.2, 0.25)), ((0.2, 0.25), (0.1, 0.3))])
+def test_two_states_get_their_pointwise_maximum(first, second):
+    print(f"grids: mux2_1 S, states with delays {first} and {second}")
+    values = {SELECT[0].label: state_values(first), SELECT[1].label: state_values(second)}
+    found = grids.with_default(values, SELECT)
+    print(f"grids: tables {sorted(found)}")
+    assert sorted(found) == ["S to X default", "S to X when !A0&A1", "S to X when A0&!A1"]
+    assert found["S to X default"] == state_values((0.2, 0.3))
+    assert {label: found[label] for label in values} == values
+
+
+def crossing_states(kit):
+    """A characterise.simulate stand-in: each state of a pin a plane, the two crossing at 0.444 ns."""
+    first = {pin: next(a for a in characterise.arcs(kit, "sg13g2_mux2_1") if a.pin == pin) for pin in ("A0", "A1", "S")}
+
+    def simulate(kit, corner, arc, points, workers=None, log=print):
+        slope, offset = (0.05, 0.30) if arc == first[arc.pin] else (0.5, 0.10)
+        return {(s, c): {"cell_rise": offset + slope * s + 2 * c, "cell_fall": offset + slope * s + 2 * c,
+                         "rise_transition": 0.05 + s + c, "fall_transition": 0.05 + s + c} for s, c in points}
+    return simulate
+
+
+@pytest.mark.parametrize("default", [True, False])
+def test_refine_cell_splits_where_the_default_bends(kit, tmp_path, monkeypatch, default):
+    print(f"grids: mux2_1 at tt on crossing planes, {'with' if default else 'without'} the default tables")
+    monkeypatch.setattr(indexes, "GRIDS", tmp_path / "grids")
+    monkeypatch.setattr(characterise, "simulate", crossing_states(kit))
+    if not default:
+        monkeypatch.setattr(grids, "with_default", lambda values, arcs: values)
+    path = grids.refine_cell(kit, "tt", "sg13g2_mux2_1", log=lambda text: None)
+    assert path == tmp_path / "grids" / "tt" / "sg13g2_mux2_1.toml"
+    document = tomllib.loads(path.read_text())
+    assert document["bound"] == str(GRID_BOUND)
+    for pin, entry in document["pin"].items():
+        print(f"grids: pin {pin} adds slews {entry['added_1']} and loads {entry['added_2']}, worst "
+              f"{entry['worst']['share_of_bound']} of the bound on {entry['worst']['arc']}")
+        assert entry["added_2"] == []
+        if default:
+            assert entry["added_1"] and all(0.3294 < slew < 0.6408 for slew in entry["added_1"])
+            assert entry["worst"]["arc"] == f"{pin} to X default"
+        else:
+            assert entry["added_1"] == []
+
+
 # Committed grid files
 class StubKit:
     def grid(self, cell, corner, pin):
@@ -148,7 +215,7 @@ def written_grid(folder, share=0.8):
     """A grid file of pin A as `make grids` writes it, with the given remaining miss."""
     worst = Miss(share, "cell_rise", "A to Y", 0.55, 0.255, 0.3, 0.303)
     refined = {"A": Refinement((0.1, 0.55, 1.0), (0.01, 0.255, 0.5), ([0.55], [0.255]), worst, 2, 4)}
-    return grids.write(indexes.grid_path("sg13g2_inv_2", "tt", folder), "sg13g2_inv_2", "tt", BOUND, refined)
+    return grids.write(indexes.grid_path("sg13g2_inv_2", "tt", folder), "sg13g2_inv_2", "tt", GRID_BOUND, refined)
 
 
 def edited(path, old, new):
@@ -193,16 +260,17 @@ def test_kit_grid_only_by_name(tmp_path):
 
 
 @pytest.mark.parametrize("pct, ps, refused", [
-    (BOUND.pct + 0.01, BOUND.ps, True),
-    (BOUND.pct, BOUND.ps + 0.01, True),
+    (GRID_BOUND.pct + 0.01, GRID_BOUND.ps, True),
+    (GRID_BOUND.pct, GRID_BOUND.ps + 0.01, True),
+    (GRID_BOUND.pct, GRID_BOUND.ps, False),
+    (GRID_BOUND.pct - 0.01, GRID_BOUND.ps - 0.01, False),
     (BOUND.pct, BOUND.ps, False),
-    (BOUND.pct - 0.01, BOUND.ps - 0.01, False),
 ])
 def test_looser_share_is_refused(tmp_path, pct, ps, refused):
-    print(f"grids: file refined to {pct:g} % or {ps:g} ps, {BOUND} in force")
-    path = edited(written_grid(tmp_path), f'bound = "{BOUND}"', f'bound = "{pct:g} % or {ps:g} ps"')
+    print(f"grids: file refined to {pct:g} % or {ps:g} ps, {GRID_BOUND} in force")
+    path = edited(written_grid(tmp_path), f'bound = "{GRID_BOUND}"', f'bound = "{pct:g} % or {ps:g} ps"')
     if refused:
-        with pytest.raises(GridError, match=f"{path}: refined to .*looser than the {BOUND} in force"):
+        with pytest.raises(GridError, match=f"{path}: refined to .*looser than the {GRID_BOUND} in force"):
             read_a(tmp_path)
     else:
         assert read_a(tmp_path).slews == (0.1, 0.55, 1.0)
@@ -211,7 +279,7 @@ def test_looser_share_is_refused(tmp_path, pct, ps, refused):
 @pytest.mark.parametrize("line", ['bound = "1.5 percent or 0.6 ps"', 'bound = "% or 0.6 ps"', 'bound = 1.5', ""])
 def test_garbled_or_missing_bound_fails_with_its_path(tmp_path, line):
     print(f"grids: bound line {line!r}")
-    path = edited(written_grid(tmp_path), f'bound = "{BOUND}"', line)
+    path = edited(written_grid(tmp_path), f'bound = "{GRID_BOUND}"', line)
     with pytest.raises(GridError, match=f"{path}: bound .* is not of the form"):
         read_a(tmp_path)
 
@@ -241,7 +309,7 @@ def test_missing_or_garbled_share_fails_naming_file_and_pin(tmp_path, old, new, 
         read_a(tmp_path)
 
 
-HEAD = f'cell = "sg13g2_inv_2"\ncorner = "tt"\nbound = "{BOUND}"\n'
+HEAD = f'cell = "sg13g2_inv_2"\ncorner = "tt"\nbound = "{GRID_BOUND}"\n'
 WORST = "[pin.A.worst]\nshare_of_bound = 0.5\n"
 
 

@@ -25,18 +25,19 @@ def made_up(scale, base, per_slew, per_load, cross):
                                 for s in SLEWS])
 
 
-def made_up_tables(cell, delay_scale=1):
+def made_up_tables(cell, delay_scale=1, slew_scale=1):
     scale = SCALE[cell]
     return {"cell_rise": made_up(scale * delay_scale, 0.03, 0.35, 5.0, 1.0),
             "cell_fall": made_up(scale * delay_scale, 0.02, 0.25, 3.5, 0.6),
-            "rise_transition": made_up(scale, 0.02, 0.3, 7.0, 0.5),
-            "fall_transition": made_up(scale, 0.015, 0.2, 5.0, 0.4)}
+            "rise_transition": made_up(scale * slew_scale, 0.02, 0.3, 7.0, 0.5),
+            "fall_transition": made_up(scale * slew_scale, 0.015, 0.2, 5.0, 0.4)}
 
 
-def made_up_library(kit, build, cells, corner_name="tt", variant="spice", state_scale=None):
+def made_up_library(kit, build, cells, corner_name="tt", variant="spice", state_scale=None, slew_scale=None):
     """A merged library of the given cells with the made-up tables, where the paths stage looks for it.
 
-    state_scale, where given, scales the delay tables of each arc by its value for the arc.
+    state_scale and slew_scale, where given, scale the delay and the transition tables of each arc by
+    their value for the arc.
     """
     corner = kit.corner(corner_name)
     folder = liberty.library_dir(build, variant, corner.name)
@@ -48,7 +49,8 @@ def made_up_library(kit, build, cells, corner_name="tt", variant="spice", state_
                  "rise_capacitance": RISE_CAP, "fall_capacitance": FALL_CAP} for pin in subckt.inputs()]
         for output in subckt.outputs():
             timing = [{"related_pin": arc.pin, "timing_sense": arc.sense, "timing_type": "combinational",
-                       "when": arc.when, "tables": made_up_tables(cell, state_scale(arc) if state_scale else 1)}
+                       "when": arc.when, "tables": made_up_tables(cell, state_scale(arc) if state_scale else 1,
+                                                                  slew_scale(arc) if slew_scale else 1)}
                       for arc in characterise.arcs(kit, cell) if arc.output == output]
             pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                          "timing": timing})
@@ -394,6 +396,31 @@ def test_held_state_chosen(kit, tmp_path, designs):
         assert ("sg13g2_a21oi_1", "B1") in [(cell, pin) for _, pin, cell in timing.pins]
         print(f"  {edge} input: {timing.arrival:.6f} ns with the other states slower, "
               f"{found['even'][('liberty', cases[0][0], edge)].arrival:.6f} ns with all states alike")
+        assert timing.arrival == pytest.approx(found["even"][("liberty", cases[0][0], edge)].arrival, rel=1e-6)
+
+
+def test_held_state_sets_the_slew_into_the_next_stage(kit, tmp_path, designs):
+    print("paths: through a21oi_1 B1 and the inverter after it, with the other B1 states three times the "
+          "transition; OpenSTA 3.1.0 merges those arcs' slews unless they are disabled")
+    design = designs[0]["slice"]
+    timed = [t for t in designs[1] if t.through == "sg13g2_a21oi_1/B1"][0]
+    even = made_up_library(kit, tmp_path / "even", SIX)
+    mapping = paths.map_design(design, even, tmp_path / "slice", "spice", "tt")
+
+    # the held state keeps its tables, the other two B1 states have three times its transition
+    def steeper(arc):
+        return 3 if arc.cell == "sg13g2_a21oi_1" and arc.pin == "B1" and arc.when != "!A1&!A2" else 1
+    uneven = made_up_library(kit, tmp_path / "uneven", SIX, slew_scale=steeper)
+    cases = [(paths.case_label(timed, 0.1), 0.1, timed)]
+    found = {name: paths.run_sta(lib, mapping.netlist, design, cases, tmp_path / name)
+             for name, lib in (("even", even), ("uneven", uneven))}
+    for edge in ("rise", "fall"):
+        timing = found["uneven"][("liberty", cases[0][0], edge)]
+        cells = [cell for _, _, cell in timing.pins]
+        assert cells.index("sg13g2_a21oi_1") < len(cells) - 1
+        print(f"  {edge} input: {timing.arrival:.6f} ns with the other states' transitions larger, "
+              f"{found['even'][('liberty', cases[0][0], edge)].arrival:.6f} ns with all states alike "
+              f"(cells {', '.join(cells)})")
         assert timing.arrival == pytest.approx(found["even"][("liberty", cases[0][0], edge)].arrival, rel=1e-6)
 
 

@@ -68,7 +68,8 @@ def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
             factor = (scale or {}).get((output_edge, slew, load), 1.0)
             rows.append({"cell": CELL, "pin": "A", "output": "Y", "when": "", "input_edge": input_edge,
                          "output_edge": output_edge, "slew_ns": slew, "load_pf": load,
-                         "delay_ns": delay(slew, load) * factor, "transition_ns": plane(slew, load)})
+                         "delay_ns": delay(slew, load) * factor, "transition_ns": plane(slew, load),
+                         "input_cap_pf": 0.0067})
     return rows
 
 

@@ -31,13 +31,16 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
 on purpose and run `make check` after it.
 
-The Makefile takes `CORNERS` and `CELLS` (default `tt ss ff` and `sg13g2_inv_2`). The fit and the
-series stacks always cover every device of the library's six cells, and the class report covers
-all six at `CLASS_CORNERS` (default `tt`). Three targets are never part of CI: `make grids` probes
-the centre of every grid cell and rewrites the committed grids in `grids/`, `make doc` rewrites the
-committed summaries `doc/fit_summary.md`, `doc/method_error.md` and `doc/solver_gate.md` from your build at every corner,
-and `make bench-solver` prints the solver's speed and the ngspice time of a gate point and of the
-caps stage.
+The Makefile takes `CORNERS` (default `tt ss ff`), `SPICE_CELLS` (default all six cells) for the
+spice variant, and `CELLS` (default `sg13g2_inv_2`) for the formula variant, its calibration and
+its capacitance planes. The fit and the series stacks always cover every device of the library's
+six cells, and the class report covers all six at `CLASS_CORNERS` (default `tt`). Four targets are
+never part of CI. `make grids` probes the centre of every grid cell of the cells in `GRID_CELLS` and
+rewrites their committed grids in `grids/`. `make doc` rewrites the committed summaries
+`doc/fit_summary.md`, `doc/method_error.md` and `doc/solver_gate.md` from your build at every
+corner. `make bench-solver` prints the solver's speed and the ngspice time of a gate point and of
+the caps stage. `make bench-char` holds the characterisation's time step against a fine one and
+prints the ngspice cost of the whole spice characterisation.
 
 ## Stages
 
@@ -51,7 +54,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
-| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs over the committed grid, both edges per transient, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run |
+| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, both edges per transient, with the input's charge over each ramp, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
@@ -63,6 +66,38 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 Sensitising states come from the netlist's conducting paths. The input is a straight ramp whose
 full swing is the table slew times `slew_derate_from_library` over the span of the slew
 thresholds. Delay and slew are measured at the header's thresholds.
+
+## The spice library
+
+Each arc and sensitising state runs in one ngspice session per worker, which loops over its share
+of the grid points with `alter`, so the models load once. Each point runs a rising and a falling
+input in one transient, each followed by a settle window of 0.5 ns plus 8 ns/pF times the load,
+scaled by the cell's weakest output path against sg13g2_inv_2's. A point is refused, and nothing
+is cached, when the output is not within 2 % of its rail before or after an edge.
+
+The largest time step of a point is a fiftieth of the ramp, capped at 1 ps, or a fortieth of the
+predicted output slew where that is larger, times 0.927051 to keep steps off the ramp's corners.
+The predicted slew is 0.7 ns/pF times the load times the path scale, which is the L/W of the network
+that turns on at the output in that arc and state against sg13g2_inv_2's, the smaller of the two
+edges because one transient runs both. sg13g2_a21oi_1 B1 with A1 and A2 low falls through XN0
+alone, so its scale is 2.0 although the cell's weakest path has 4.0. `make bench-char` runs the
+first arc-state of every cell and the states a21oi_1 B1 (!A1&!A2) and mux2_1 S (A0&!A1) at a
+spread of 20 points from 18.6 ps to 2.5 ns and 1 fF to 0.6 pF (2.4 pF for buf_8), with this step
+and with a four-hundredth of the ramp capped at 0.5 ps. It fails past 0.3 % or 0.1 ps on any delay
+or transition, and `tests/test_step.py` holds a21oi_1 B1, mux2_1 A0 and mux2_1 S at 18.6 ps with
+129.6 fF and 174 ps with 0.6 pF, at tt and ff, to the same bound.
+
+Each pin pair with one sensitising state gets one timing group without `when`, as the kit writes
+it. A pin pair with several gets a group per state with `when` and `sdf_cond`, and a default group
+whose four tables are each the pointwise maximum over the states, so the default has no step where
+two states swap rank. Its `timing_sense` is the states' own, or `non_unate` where they differ
+(mux2_1 S). Pin `capacitance` is the charge that the source gives over the input ramp, over the
+swing, with `rise_capacitance` and `fall_capacitance` beside it. For each edge it is the mean over
+the pin's sensitising states of the median over the points of the committed grid. The charge is
+taken over the ramp alone, because at a fast input the driven cell switches after the ramp, and the
+Miller charge that follows reaches the driver only after its own output has crossed. At a slow ramp
+the charge matches the caps stage's charge to the settled state within 0.03 % for sg13g2_inv_2
+(`tests/test_characterise.py`), and at 18.6 ps with 0.3 pF it is about 28 % lower.
 
 The formula variant evaluates the extended form (the node equation over the ramp with the fitted
 laws and the capacitance planes, then the integral of C dV / I after it) with each arc's
@@ -77,9 +112,12 @@ range edge, keeps an interpolation miss above the share after refinement, or lac
 characterisation point of its committed grid.
 
 Every characterised cell needs a committed grid in `grids/CORNER/CELL.toml` for each input pin.
-A missing file or pin, a file refined to a looser share than the one in force, or a pin whose
-remaining miss is above its share stops the stage with the file and pin named. Only `make grids`
-starts from the kit's own grid.
+`make grids` refines one index per cell, input pin and corner, starting from the kit's grid, until
+bilinear interpolation of every table of the pin's states and of its default group meets 0.6 of the
+arc bound (3 % or 1.2 ps) at every cell centre. sg13g2_inv_2's grids were refined to the formula's
+tighter share and are kept. A missing file or pin, a file refined to a looser share than 3 % or
+1.2 ps, or a pin whose remaining miss is above its share stops the stage with the file and pin
+named. Only `make grids` starts from the kit's own grid.
 
 ## Timed paths
 
@@ -106,6 +144,10 @@ cells without tying their spare inputs.
 Each path runs from one input to one output with every other input held at the level that
 `sta/paths.toml` gives. OpenSTA is told the same with `set_case_analysis`, and
 `sta_cond_default_arcs_enabled 0` leaves only the `when` arcs of the held state (`sta/paths.tcl`).
+OpenSTA 3.1.0 still merges the transitions of the arcs that the held inputs disable into the
+output's slew, so sg13g2_a21oi_1 B1 with A1 and A2 low passed the A1&!A2 group's transition to
+the next stage. `sta/paths.tcl` therefore also disables, with `set_disable_timing`, every edge
+that OpenSTA reports as disabled by a constant while a case holds. That leaves every delay as it was.
 Every path is timed at input slews of 0.1 and 1 ns with every output loaded by 10 fF (slice) or
 50 fF (chain), for both input edges. The ngspice run drives the start input with the same straight
 ramp as the characterisation and measures the 50 % delay at the output, which must sit within 2 %
