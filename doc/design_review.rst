@@ -4,7 +4,8 @@ Design review
 Before design work the plan went to a design review whose readers had only the requirements and
 the plan (rows 1 to 12). After the first slice the capacitance, solver, left-out corner and budget
 sections changed and went to a second review of the same kind (rows 13 to 17). A reading of the
-plan and the specification added four cases (rows 18 to 21). Each row gives the failing case, its
+plan and the specification added four cases (rows 18 to 21). The step rule, the interpolation
+shares and the budget then changed and went to a third review of the same kind (rows 22 to 26). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Exists" says
 whether that test or run is in the repository now. Open rows also stand in ``signoff/pending``.
 
@@ -72,11 +73,15 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Timed paths compare STA's slowest state with the state ngspice runs.
      - high
      - Side inputs constant, ``set_case_analysis`` and ``sta_cond_default_arcs_enabled 0``.
-       The slice design's path from c through a21oi_1 B1 holds A1 and A2 low.
-     - ``tests/test_paths.py`` (with the other two B1 states three times as slow, STA's arrival
-       equals that of a library whose states are alike); ``python -m plumbdelay paths`` once a
-       written library holds a21oi_1
-     - test: yes; gate: when a21oi_1 is written
+       The slice design's path from c through a21oi_1 B1 holds A1 and A2 low. OpenSTA 3.1.0
+       still merged the transitions of the arcs that the constants disable into the output's
+       slew. A scratch run of the paths stage put that path 12.3 % above ngspice at tt, 0.1 ns
+       and a falling input, and 5.8 % above with those edges disabled, so ``sta/paths.tcl``
+       disables them outright while a case holds.
+     - ``tests/test_paths.py`` (with the other two B1 states three times as slow, or with three
+       times the transition, STA's arrival equals that of a library whose states are alike);
+       ``python -m plumbdelay paths`` on the spice library, which holds a21oi_1
+     - yes
    * - 7
      - Mapping fails when the library lacks its only inverter or buffer.
      - high
@@ -122,12 +127,16 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        are about 14,000 points, and at 0.4 s a point that is 86 to 98 core-minutes, 50 to 60
        minutes on 2 cores before anything else.
      - high
-     - A budget of 0.15 s a point on average. The step cap, 2 ps at every point now, is to be tied
-       to the ramp and the expected output transition and proven against runs at ramp/400 and
-       0.5 ps within 0.3 %. If the mean stays above 0.15 s, the plan goes back to review before
-       step 4 lands.
-     - a step 4 benchmark on 2 CPUs, and ``.ci/run`` pinned with ``taskset -c 0,1``
-     - no (step 4 not built)
+     - The step follows the predicted output slew above a floor of a fiftieth of the ramp, and
+       the spice grids are refined to their own share (3 % or 1.2 ps), which left 63 to 121
+       points a table. ``make bench-char`` on the tree of 93e39a8 (2026-12-21) ran all 5,258
+       points of the six cells at tt, ss and ff from an empty cache in 26.6 core-minutes of
+       ngspice against the plan's 28, at 0.30 s a point on average (0.10 s for inv_2 to 0.49 s
+       for mux2_1) with other runs sharing the machine. In ``.ci/run`` at 93e39a8, pinned to two
+       CPUs, the same points took 22.9 core-minutes (0.26 s a point, above the plan's 0.22 s and
+       listed), and the whole run 34 minutes.
+     - ``make bench-char``, and ``.ci/run`` pinned with ``taskset -c 0,1``
+     - yes
    * - 14
      - A corner whose accepted cells are inv_2 and buf_8 alone keeps a library that cannot map the
        small design, so the mapping and the timed-path gate fail.
@@ -196,7 +205,9 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Fixed for inv_2. The caps stage tabulates the two-port matrix over V_IN and V_O, past the
        rails. With ngspice's DC current table and these planes the node equation reproduces
        ngspice at 0.641 ns and 12.45 fF at tt within 0.0077 % (delay and slew, both edges), and
-       the test holds it within 0.01 % (``pytest tests/test_formula.py``, 2026-12-21 at b66436d).
+       the test held it within 0.01 % (``pytest tests/test_formula.py``, 2026-12-21 at b66436d).
+       With step 4's step cap at 1 ps in place of 2 ps the falling input's slew lies 0.0107 %
+       off, and the test stands as a listed miss.
        The transient playback runs the same planes as XSPICE table models in ngspice and meets
        the solver within 0.25 % or 0.1 ps.
      - ``tests/test_formula.py`` (reference integration with the DC table against ngspice),
@@ -210,3 +221,58 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        the node equation over the ramp with the full currents, so it has no such case.
      - ``tests/test_formula.py`` listed miss at the falling output, 1.263 ns, 46.8 fF
      - yes (open)
+   * - 22
+     - The CI budget leaves out calibration, run one fit after another at 9.9 to 10.9 s, and the
+       caps stage at 586 core-seconds at tt against a 2 core-minute row. Six cells at three
+       corners then come to 50 to 64 minutes on 2 CPUs.
+     - high
+     - Calibration in the process pool (4 core-minutes for 108 fits), the caps stage at three
+       corners within 3 core-minutes, and the CI row taken as the sum of the measured rows. The
+       formula library still holds inv_2 alone, so neither cost has grown yet.
+     - ``make bench-char`` (the spice characterisation's core-minutes), the caps stage's printed
+       ngspice seconds, ``.ci/run`` pinned with ``taskset -c 0,1``
+     - spice: yes; calibration pool and caps at three corners: no (``project:step2:planes``)
+   * - 23
+     - At a21oi_1 B1, tt, 1 fF and a falling output, the states A1&!A2 and !A1&!A2 tie in delay
+       while their transitions differ by 29 to 32 %, so a default group taken from the slowest
+       delay's state steps in transition.
+     - high
+     - The default group takes each table's pointwise maximum over the states and is refined
+       with them. signoff's arcs check on a library of a21oi_1 whose tables span 1.263 and
+       2.5074 ns and 1 and 1.5 fF (``doc/default_group_probe.py``) compared the default group
+       with the range over the side states, for the slew too. At 1.263 ns and 1.5 fF the
+       default's fall transition of 199.1 ps stood against ngspice's 155.8 to 200 ps, and at the
+       point between against 201.3 to 259 ps, and every item passed. The default group is
+       written.
+     - ``tests/test_timing_groups.py`` (unequal states in both orders), ``tests/test_grids.py``
+       (refinement on the default), signoff's arcs check
+     - yes
+   * - 24
+     - Every spice slew read 0.55 to 0.65 % below signoff's runs at e58bb73, so a formula slew
+       accepted at -3.5 % reads -4.1 % at a grid point and -5.6 % at a cell centre.
+     - medium
+     - The deck difference gets 0.15 of the bound, read from signoff's on-grid items in every CI
+       run, and the formula acceptance becomes 2.75 % or 1.1 ps.
+     - a check on signoff's on-grid items, the acceptance test at the new limits
+     - no (``project:step4:deck-difference``)
+   * - 25
+     - The step rule's test sat where the step has no effect, and the state with least margin
+       (a21oi_1 B1 with A1 and A2 low) took its scale from a path that does not conduct.
+     - medium
+     - The scale comes from the network that turns on at the output in that arc and state, the
+       smaller of the two edges. The test runs 18.6 ps with 129.6 fF and 174 ps with 0.6 pF on
+       a21oi_1 B1 (!A1&!A2), mux2_1 A0 and mux2_1 S (A0&!A1) at tt and ff. ``make bench-char``
+       showed the floor's 2 ps cap 1.0 % (0.12 ps) off on buf_8's rising transition at ff,
+       96.6 ps and 4 fF, so the cap is 1 ps. With it every delay and transition of the 24 arc-states lay within
+       0.48 of the bound (a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at
+       2,390 to 4,256 time points a point against 23,906 to 93,487 at the fine step (``make
+       bench-char`` on the tree of 93e39a8, 2026-12-21).
+     - ``tests/test_step.py``, ``make bench-char``
+     - yes
+   * - 26
+     - The tight regression configuration loosened the step to a tenth of the ramp, which puts
+       the 2.5 ns, 1 fF slew about 75 % high.
+     - medium
+     - Tight keeps step 4's step and settle window and tightens only reltol, abstol and vntol.
+     - the tight regression's baseline against the typical one
+     - no (``project:step6:regression``)

@@ -138,15 +138,18 @@ def calibrate_cell(kit, corner, cell, build=BUILD, workers=None, log=print):
     cell_model.pair_laws("extended")
     cell_model.plane
     rows = []
+    spent = {"fits": 0.0, "ngspice": 0.0}
     for arc in characterise.arcs(kit, cell):
         grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = training_points(grid.slews, grid.loads)
         counts = {}
         measured = characterise.simulate(kit, corner, arc, points, workers, log, counts=counts)
+        spent["ngspice"] += counts["seconds"]
         for input_edge in ("rise", "fall"):
-            started = time.monotonic()
+            started, cpu = time.monotonic(), time.process_time()
             residuals = edge_residuals(cell_model, arc, input_edge, points, measured)
             result = fit(residuals, f"{cell} {arc.label} {input_edge} input at {corner.name}")
+            spent["fits"] += time.process_time() - cpu
             row = {"corner": corner.name, "cell": cell, "arc": arc.label, "input_edge": input_edge,
                    **{name: round(getattr(result.calibration, name), 6) for name in PARAMETERS},
                    "status": "ok" if result.ok else result.reason,
@@ -159,6 +162,8 @@ def calibrate_cell(kit, corner, cell, build=BUILD, workers=None, log=print):
                 + f"; worst training error {result.worst_before:.2f} -> {result.worst_after:.2f} of the allowed"
                 + ("" if result.ok else f"; FAILED ({result.reason})")
                 + f" ({time.monotonic() - started:.1f} s)")
+    log(f"calibrate {cell} {corner.name}: {len(rows)} fits, {spent['fits'] / 60:.2f} core-minutes of fitting and "
+        f"{spent['ngspice'] / 60:.2f} of ngspice for the training points")
     path = Path(build) / "cal" / corner.name / f"{cell}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:

@@ -1,5 +1,6 @@
 # Method error per cell class
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -38,8 +39,15 @@ def cell_errors(kit, corner, cell, build=BUILD, log=print):
     model = formula.ChainModel(kit, corner, cell, build)
     grid = kit.grid(cell, corner)
     points = sample(grid.slews, grid.loads)
+    arcs = characterise.arcs(kit, cell)
+
+    # read the laws and planes of every arc before any ngspice run is spent
+    slew, load = points[0]
+    for arc, input_edge, form in itertools.product(arcs, ("rise", "fall"), FORMS):
+        model.evaluate(arc, input_edge, [load * header.cap_unit], [slew * header.time_unit], form)
+
     rows = []
-    for arc in characterise.arcs(kit, cell):
+    for arc in arcs:
         measured = characterise.simulate(kit, corner, arc, points, log=log)
         for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
             for form in FORMS:

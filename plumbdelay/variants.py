@@ -191,7 +191,7 @@ def timing_groups(arc_tables, senses, output):
 # pin capacitance from the arc runs
 def pin_capacitances(rows, pin):
     """rise_capacitance, fall_capacitance and capacitance of an input in pF, each edge the mean over the
-    pin's states of the median over its points of the charge over swing in the arc runs."""
+    pin's states of the median over its points of the charge over the input ramp in the arc runs."""
     by_state = {}
     for row in rows:
         if row["pin"] == pin:

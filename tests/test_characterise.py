@@ -337,6 +337,29 @@ def test_failing_deck_names_the_deck_and_caches_nothing(kit, build, monkeypatch)
     assert not list((build / "cache").rglob("*.json"))
 
 
+@pytest.mark.parametrize("fault, old, new, error", [
+    ("failed run", "tran $&step", "trann $&step", spice.SpiceError),
+    ("unparsed measure", "echo RESULT pin$&k $&charge_1", "echo RESULT pin$&k charge", spice.SpiceError),
+    ("missing measure", "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_1 $&level_2",
+     "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_1", CharError),
+])
+def test_stage_raises_and_writes_nothing(kit, build, monkeypatch, fault, old, new, error):
+    print(f"characterise: inv_2 on a 2 x 1 grid with a {fault} in its deck")
+    from plumbdelay.kit import Grid
+    monkeypatch.setattr(characterise.indexes, "grid_for", lambda *args: Grid((0.0966, 0.174), (0.0468,), "t"))
+    real = characterise.deck_text
+
+    def faulty(*args, **options):
+        text = real(*args, **options)
+        assert old in text
+        return text.replace(old, new)
+    monkeypatch.setattr(characterise, "deck_text", faulty)
+    with pytest.raises(error, match="arc.sp"):
+        characterise.characterise(kit, "tt", "sg13g2_inv_2", workers=2, log=print)
+    assert not list((build / "cache").rglob("*.json"))
+    assert not (build / "char" / "tt" / "sg13g2_inv_2.csv").exists()
+
+
 def test_garbled_deck_names_the_deck(kit, build):
     print("session: a deck with an unknown command")
     text = characterise.deck_text(kit, "tt", kit.header("tt"), INV, [(0.0966, 0.0468)])

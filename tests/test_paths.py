@@ -376,51 +376,32 @@ def test_chain_against_hand_sum(kit, tmp_path, designs):
     assert fall_out == pytest.approx(last["fall"], abs=2e-6)
 
 
-def test_held_state_chosen(kit, tmp_path, designs):
-    print("paths: through a21oi_1 B1 with A1 = A2 = 0, STA reads that state's arc, not the slowest")
+@pytest.mark.parametrize("scaled, slew", [("delay", 0.3), ("transition", 0.1)])
+def test_held_state_chosen(kit, tmp_path, designs, scaled, slew):
+    print(f"paths: through a21oi_1 B1 with A1 = A2 = 0 and the inverter after it, the other B1 states with "
+          f"three times the {scaled}; STA reads the held state's arc, and OpenSTA 3.1.0 merges the other "
+          f"arcs' transitions unless they are disabled")
     design = designs[0]["slice"]
     timed = [t for t in designs[1] if t.through == "sg13g2_a21oi_1/B1"][0]
     assert timed.levels["a0"] == 0 and timed.levels["b0"] == 0
     even = made_up_library(kit, tmp_path / "even", SIX)
     mapping = paths.map_design(design, even, tmp_path / "slice", "spice", "tt")
 
-    # the held state keeps its tables, the other two B1 states are three times as slow
-    def slower(arc):
+    # the held state keeps its tables, the other two B1 states get three times the delay or transition
+    def scale(arc):
         return 3 if arc.cell == "sg13g2_a21oi_1" and arc.pin == "B1" and arc.when != "!A1&!A2" else 1
-    uneven = made_up_library(kit, tmp_path / "uneven", SIX, state_scale=slower)
-    cases = [(paths.case_label(timed, 0.3), 0.3, timed)]
+    uneven = made_up_library(kit, tmp_path / "uneven", SIX,
+                             **{"state_scale" if scaled == "delay" else "slew_scale": scale})
+    cases = [(paths.case_label(timed, slew), slew, timed)]
     found = {name: paths.run_sta(lib, mapping.netlist, design, cases, tmp_path / name)
              for name, lib in (("even", even), ("uneven", uneven))}
     for edge in ("rise", "fall"):
         timing = found["uneven"][("liberty", cases[0][0], edge)]
-        assert ("sg13g2_a21oi_1", "B1") in [(cell, pin) for _, pin, cell in timing.pins]
-        print(f"  {edge} input: {timing.arrival:.6f} ns with the other states slower, "
-              f"{found['even'][('liberty', cases[0][0], edge)].arrival:.6f} ns with all states alike")
-        assert timing.arrival == pytest.approx(found["even"][("liberty", cases[0][0], edge)].arrival, rel=1e-6)
-
-
-def test_held_state_sets_the_slew_into_the_next_stage(kit, tmp_path, designs):
-    print("paths: through a21oi_1 B1 and the inverter after it, with the other B1 states three times the "
-          "transition; OpenSTA 3.1.0 merges those arcs' slews unless they are disabled")
-    design = designs[0]["slice"]
-    timed = [t for t in designs[1] if t.through == "sg13g2_a21oi_1/B1"][0]
-    even = made_up_library(kit, tmp_path / "even", SIX)
-    mapping = paths.map_design(design, even, tmp_path / "slice", "spice", "tt")
-
-    # the held state keeps its tables, the other two B1 states have three times its transition
-    def steeper(arc):
-        return 3 if arc.cell == "sg13g2_a21oi_1" and arc.pin == "B1" and arc.when != "!A1&!A2" else 1
-    uneven = made_up_library(kit, tmp_path / "uneven", SIX, slew_scale=steeper)
-    cases = [(paths.case_label(timed, 0.1), 0.1, timed)]
-    found = {name: paths.run_sta(lib, mapping.netlist, design, cases, tmp_path / name)
-             for name, lib in (("even", even), ("uneven", uneven))}
-    for edge in ("rise", "fall"):
-        timing = found["uneven"][("liberty", cases[0][0], edge)]
-        cells = [cell for _, _, cell in timing.pins]
-        assert cells.index("sg13g2_a21oi_1") < len(cells) - 1
-        print(f"  {edge} input: {timing.arrival:.6f} ns with the other states' transitions larger, "
+        stages = [(cell, pin) for _, pin, cell in timing.pins]
+        assert ("sg13g2_a21oi_1", "B1") in stages and stages.index(("sg13g2_a21oi_1", "B1")) < len(stages) - 1
+        print(f"  {edge} input: {timing.arrival:.6f} ns with the other states' {scaled} tripled, "
               f"{found['even'][('liberty', cases[0][0], edge)].arrival:.6f} ns with all states alike "
-              f"(cells {', '.join(cells)})")
+              f"(stages {', '.join(cell for cell, _ in stages)})")
         assert timing.arrival == pytest.approx(found["even"][("liberty", cases[0][0], edge)].arrival, rel=1e-6)
 
 

@@ -26,7 +26,9 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when
-`python3 -m venv` cannot run) and calls `make check`. The Python packages are pinned in
+`python3 -m venv` cannot run) and calls `make check`. On a clean clone of commit 93e39a8, pinned
+to two CPUs with `taskset -c 0,1` and an empty `HOME`, it passed in 34 minutes on 2026-12-21. Its
+spice characterisation of the six cells took 22.9 core-minutes of ngspice for 5,258 points. The Python packages are pinned in
 `pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1,
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
 on purpose and run `make check` after it.
@@ -183,36 +185,50 @@ edited.
 
 ## Results
 
-The figures below come from `make doc` followed by `make signoff` at commit a4ddac5 on 2026-12-21
-(corners tt, ss and ff, cell sg13g2_inv_2 in both libraries, every cell in the class report).
-`build/report/` holds the full tables of your own run.
+The library and timed-path figures below come from `make` followed by `make signoff` on the tree
+of commit 93e39a8 on 2026-12-21, and the fit, form and solver figures from `make doc` at commit
+a4ddac5. `build/report/` holds the full tables of your own run.
 
-Both variants are written at every corner. In each, signoff's arcs check re-simulated all 27 of
-its sampled points within 5 % or 2 ps. Its reference check put the median error against the
-kit's tables at 7.6 % (tt), 6.3 % (ss) and 7.4 % (ff) for the spice variant and 7.8 %, 6.3 % and
-7.3 % for the formula variant, against the 25 % bound for plain netlists.
+The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
+63 to 121 points a table (about 5,260 points over the three corners). signoff's arcs check
+re-simulated all 567 of its items within 5 % or 2 ps, the worst at -4.1 % (sg13g2_a21oi_1 A1 to
+Y, rising output, between grid points at ss), and signed the library off. Its reference check put
+the median error against the kit's tables at 3.6 % (tt), 3.0 % (ss) and 3.8 % (ff). The formula
+library holds sg13g2_inv_2 alone, with medians of 7.8 %, 6.3 % and 7.3 %, against the 25 % bound
+for plain netlists. Its other five cells stand in `signoff/pending`.
 
-The timed paths (`python -m plumbdelay paths` at commit 05a69e5 on 2026-12-21, on libraries
-that `make` built from the same sources) ran on the chain design alone, because every written
-library holds sg13g2_inv_2 alone, which ABC cannot map the slice onto. Each library maps the chain
-with each buffer as two sg13g2_inv_2. STA came out above ngspice on all 12 path delays of every
-library (three paths, two slews, two edges), against the 10 % bound:
+`make bench-char` on the same tree held the step rule within 0.48 of its 0.3 % or 0.1 ps bound
+on all 24 arc-states (a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at 2,390
+to 4,256 time points a point against 23,906 to 93,487 at the fine step. The whole spice
+characterisation from an empty cache took 26.6 core-minutes of ngspice, 0.30 s a point on
+average (0.10 s for inv_2 to 0.49 s for mux2_1), while other runs shared the machine.
 
-| Library | tt | ss | ff |
+At a21oi_1 B1, tt and a falling output, where the states A1&!A2 and !A1&!A2 tie in delay and
+differ by about 30 % in transition, signoff compares a default group with the range over the side
+states, for the slew too. `doc/default_group_probe.py` writes a library whose tables span 1.263
+and 2.5074 ns and 1 and 1.5 fF and runs the arcs check on it. At 1.263 ns and 1.5 fF the default
+group's fall transition of 199.1 ps stood against ngspice's 155.8 to 200 ps, and every item passed.
+
+Both designs map onto every spice library, and the chain alone onto the formula libraries. The
+path delays of STA against ngspice, against the 10 % bound:
+
+| Library and design | tt | ss | ff |
 |---|---|---|---|
-| spice, input slew 0.1 ns | +1.3 to +5.5 % | +0.6 to +4.6 % | +2.2 to +5.9 % |
-| spice, input slew 1 ns | +5.2 to +9.5 % | +5.4 to +8.7 % | +4.5 to +9.0 % |
-| formula, input slew 0.1 ns | +1.7 to +5.9 % | +0.8 to +4.8 % | +2.6 to +6.2 % |
-| formula, input slew 1 ns | +5.5 to +9.7 % | +5.7 to +8.8 % | +4.9 to +9.6 % |
+| spice, slice, input slew 0.1 ns | -0.5 to +5.9 % | -2.7 to +3.0 % | -0.8 to +7.8 % |
+| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +4.0 % | -2.3 to +7.8 % |
+| spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
+| spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
+| formula, chain, input slew 0.1 ns | +1.7 to +5.9 % | +0.8 to +4.8 % | +2.6 to +6.2 % |
+| formula, chain, input slew 1 ns | +5.5 to +9.7 % | +5.7 to +8.8 % | +4.9 to +9.6 % |
 
-The worst delay in every library is the five-inverter path from a to y at 1 ns, so the gate passes
-with 0.3 % to spare at worst. Most of that error sits in the first stages. At tt and 1 ns the first
-inverter's table gives 138.4 ps, and ngspice gives 138.7 ps for the same inverter with a 6.72 fF
-capacitor as its load but 125.0 ps with the next inverter's gate as its load. The pin capacitance
-is the charge over the whole swing with the output free, and at a slow input the driven gate has
-taken much less than that charge by the driver's 50 % crossing. The two ngspice figures come from
-a scratch deck that drove both loads with the path's own 1 ns ramp, and nothing in the repository
-repeats that run.
+The worst delay in every library is the path from a to y at 1 ns, three sg13g2_inv_2 and a
+sg13g2_buf_8 in the spice libraries and five sg13g2_inv_2 in the formula libraries. Most of its
+error sits in the first stages, where the table was made with a linear capacitor and the real load
+is the next inverter's gate. The formula library keeps the caps stage's pin capacitance, the
+charge to the settled state (6.72 fF for inv_2 at tt), and the spice library the charge over the
+ramp (6.57 fF at tt as the median over the grid, 5.41 fF at ss, 7.10 fF at ff). With the charge to
+the settled state the spice library missed the bound at tt on the chain (+10.1 %) and on a0 to
+sum0 (+10.7 %) in a scratch run of the paths stage.
 
 The three forms against the direct runs over every point of the committed grids (240, 272 and
 255 points per table at tt, ss and ff):
