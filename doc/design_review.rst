@@ -132,9 +132,10 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        points a table. ``make bench-char`` on the tree of 93e39a8 (2026-12-21) ran all 5,258
        points of the six cells at tt, ss and ff from an empty cache in 26.6 core-minutes of
        ngspice against the plan's 28, at 0.30 s a point on average (0.10 s for inv_2 to 0.49 s
-       for mux2_1) with other runs sharing the machine. In ``.ci/run`` at 93e39a8, pinned to two
-       CPUs, the same points took 22.9 core-minutes (0.26 s a point, above the plan's 0.22 s and
-       listed), and the whole run 34 minutes.
+       for mux2_1) with other runs sharing the machine. Two runs of ``.ci/run`` pinned to two CPUs
+       simulated the same points in the same 19,295,780 time points in 22.9 core-minutes
+       (93e39a8, whole run 34 minutes) and 29.2 core-minutes (bfe2bdb, 42 minutes), 0.26 and 0.33 s
+       a point against the plan's 0.22 s. The miss is listed.
      - ``make bench-char``, and ``.ci/run`` pinned with ``taskset -c 0,1``
      - yes
    * - 14

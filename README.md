@@ -26,9 +26,10 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when
-`python3 -m venv` cannot run) and calls `make check`. On a clean clone of commit 93e39a8, pinned
-to two CPUs with `taskset -c 0,1` and an empty `HOME`, it passed in 34 minutes on 2026-12-21. Its
-spice characterisation of the six cells took 22.9 core-minutes of ngspice for 5,258 points. The Python packages are pinned in
+`python3 -m venv` cannot run) and calls `make check`. On clean clones pinned to two CPUs with
+`taskset -c 0,1` and an empty `HOME`, it passed in 34 minutes at commit 93e39a8 and in 42 minutes
+at bfe2bdb on 2026-12-21. Both runs simulated the same 5,258 points of the spice characterisation
+in the same 19,295,780 ngspice time points, which took 22.9 and 29.2 core-minutes. The Python packages are pinned in
 `pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1,
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
 on purpose and run `make check` after it.
