@@ -152,16 +152,16 @@ def default_tables(tables):
     transition each on its own, so the group has no step where two states swap rank."""
     if not tables:
         raise VariantError("no states to take the default group from")
-    found = {}
-    for name in liberty.TABLES:
-        first = tables[0][name]
-        for other in tables[1:]:
-            if (other[name].index_1, other[name].index_2) != (first.index_1, first.index_2):
-                raise VariantError(f"the states' {name} tables do not share their index")
-        values = [[max(state[name].values[i][j] for state in tables) for j in range(len(first.index_2))]
-                  for i in range(len(first.index_1))]
-        found[name] = Table(first.index_1, first.index_2, values)
-    return found
+    first = tables[0][liberty.TABLES[0]]
+    grids = {(table.index_1, table.index_2) for state in tables for table in state.values()}
+    if len(grids) != 1:
+        raise VariantError("the states' tables do not share their index")
+    points = [{(s, c): {name: state[name].values[i][j] for name in liberty.TABLES}
+               for i, s in enumerate(first.index_1) for j, c in enumerate(first.index_2)} for state in tables]
+    highest = characterise.pointwise_maximum(points)
+    return {name: Table(first.index_1, first.index_2, [[highest[(s, c)][name] for c in first.index_2]
+                                                       for s in first.index_1])
+            for name in liberty.TABLES}
 
 
 def timing_groups(arc_tables, senses, output):

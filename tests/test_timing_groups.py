@@ -51,7 +51,7 @@ def test_default_takes_the_maximum_point_by_point():
 def test_default_refuses_states_on_other_indexes():
     print("default: two states on different load indexes")
     other = dict(tables(0.2, 0.1), cell_rise=Table(SLEWS, (0.01, 0.2), [[0.1, 0.2], [0.3, 0.4]]))
-    with pytest.raises(variants.VariantError, match="cell_rise tables do not share their index"):
+    with pytest.raises(variants.VariantError, match="tables do not share their index"):
         variants.default_tables([tables(0.2, 0.1), other])
     with pytest.raises(variants.VariantError, match="no states"):
         variants.default_tables([])
