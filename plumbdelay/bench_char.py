@@ -22,7 +22,6 @@ LOAD_SCALE = {"sg13g2_buf_8": 4}
 
 # The first arc-state of every cell, and the states named in the architecture's step test
 NAMED = (("sg13g2_a21oi_1", "B1", "!A1&!A2"), ("sg13g2_mux2_1", "A0", "!A1&!S"), ("sg13g2_mux2_1", "S", "A0&!A1"))
-CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_buf_8")
 
 
 class BenchError(RuntimeError):
@@ -71,8 +70,10 @@ def spread(cell):
     return [(s, round(c * scale, 9)) for s, c in itertools.product(SLEWS, LOADS)]
 
 
-def selected(kit, cells=CELLS, named=NAMED):
-    """The arc-states of the benchmark: each cell's first, then the named ones not already there."""
+def selected(kit, cells=None, named=NAMED):
+    """The arc-states of the benchmark: each cell's first, then the named ones not already there.
+    The cells default to the specification's library."""
+    cells = kit.library_cells() if cells is None else cells
     chosen = []
     for cell in cells:
         chosen.append(characterise.arcs(kit, cell)[0])
@@ -124,15 +125,15 @@ def full_characterisation(kit, corners, cells, cache, workers=None, log=print, r
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay bench-char")
     parser.add_argument("--corner", action="append", help="corner; may repeat (default tt, ss and ff)")
-    parser.add_argument("--cell", action="append", help="cell; may repeat (default the six cells)")
+    parser.add_argument("--cell", action="append", help="cell; may repeat (default the specification's library)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--no-full", action="store_true", help="leave out the whole characterisation's cost")
     args = parser.parse_args(argv)
     corners = args.corner or ["tt", "ss", "ff"]
-    cells = tuple(args.cell or CELLS)
     failed = False
     try:
         kit = Kit()
+        cells = tuple(args.cell or kit.library_cells())
         with tempfile.TemporaryDirectory(prefix="bench-char-") as scratch:
             cache = Path(scratch) / "cache"
 

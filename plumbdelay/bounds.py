@@ -40,22 +40,23 @@ def arc_bound(spec=SPEC):
     return Bound(float(limits["arc_error_pct"]), float(limits["arc_error_ps"]))
 
 
-def acceptance_bound(spec=SPEC):
+def _share(fraction, spec):
     arc = arc_bound(spec)
-    return Bound(round(arc.pct * MODEL_SHARE, 6), round(arc.ps * MODEL_SHARE, 6))
+    return Bound(round(arc.pct * fraction, 6), round(arc.ps * fraction, 6))
+
+
+def acceptance_bound(spec=SPEC):
+    return _share(MODEL_SHARE, spec)
 
 
 def interpolation_bound(spec=SPEC):
-    arc = arc_bound(spec)
-    return Bound(round(arc.pct * INTERPOLATION_SHARE, 6), round(arc.ps * INTERPOLATION_SHARE, 6))
+    return _share(INTERPOLATION_SHARE, spec)
 
 
 def grid_bound(spec=SPEC):
     """The share the committed grids are refined to: interpolation of the spice tables."""
-    arc = arc_bound(spec)
-    return Bound(round(arc.pct * SPICE_INTERPOLATION_SHARE, 6), round(arc.ps * SPICE_INTERPOLATION_SHARE, 6))
+    return _share(SPICE_INTERPOLATION_SHARE, spec)
 
 
 def integrator_bound(spec=SPEC):
-    arc = arc_bound(spec)
-    return Bound(round(arc.pct * INTEGRATOR_SHARE, 6), round(arc.ps * INTEGRATOR_SHARE, 6))
+    return _share(INTEGRATOR_SHARE, spec)

@@ -83,7 +83,8 @@ def test_selected_holds_the_named_states_once(kit):
     chosen = bench_char.selected(kit)
     print(f"bench-char: {[(arc.cell, arc.label) for arc in chosen]}")
     assert len(chosen) == len(set(chosen))
-    assert [arc.cell for arc in chosen[:len(bench_char.CELLS)]] == list(bench_char.CELLS)
+    cells = kit.library_cells()
+    assert [arc.cell for arc in chosen[:len(cells)]] == list(cells)
     for cell, pin, when in bench_char.NAMED:
         assert any(arc.cell == cell and arc.pin == pin and arc.when == when for arc in chosen)
     with pytest.raises(BenchError, match="sg13g2_mux2_1 has no arc from S when A0&A1"):
