@@ -4,8 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CORNERS ?= tt ss ff
-CELLS ?= sg13g2_inv_2
-SPICE_CELLS ?= sg13g2_inv_2 sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8
+CELLS ?= sg13g2_inv_2 sg13g2_nand3_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_buf_8
 VARIANTS := spice formula
 
 export PDK_ROOT ?= /opt/pdk
@@ -18,7 +17,6 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
-SPICE_CELL_ARGS := $(foreach cell,$(SPICE_CELLS),--cell $(cell))
 
 .PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise calibrate libs paths config report doc check test signoff grids clean
 
@@ -61,21 +59,21 @@ CLASS_CORNERS ?= tt
 CHAIN_CELL := sg13g2_buf_8
 caps: $(STAMP)
 	for corner in $(CLASS_CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library --no-current || exit 1; done
-	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --cell sg13g2_inv_2 || exit 1; done
 	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
 
 # every cell of the spice library on its committed grids
 characterise: $(STAMP)
-	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(SPICE_CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
 
 calibrate: fit caps characterise
 	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
 
-# one Liberty file per cell and corner, then one merged library per variant and corner; the
-# formula variant takes the cells that its writer can model
+# one Liberty file per cell and corner, then one merged library per variant and corner; a formula
+# cell that misses its acceptance is left out and listed in build/report
 libs: calibrate characterise
 	for corner in $(CORNERS); do \
-	  $(PY) -m plumbdelay liberty write --variant spice --corner $$corner $(SPICE_CELL_ARGS) || exit 1; \
+	  $(PY) -m plumbdelay liberty write --variant spice --corner $$corner $(CELL_ARGS) || exit 1; \
 	  $(PY) -m plumbdelay liberty write --variant formula --corner $$corner $(CELL_ARGS) || exit 1; \
 	  for variant in $(VARIANTS); do \
 	    $(PY) -m plumbdelay liberty header --variant $$variant --corner $$corner || exit 1; \

@@ -4,10 +4,11 @@ from dataclasses import dataclass
 
 from plumbdelay.kit import SPEC
 
-# Split the arc bound between the model and interpolation between grid points. The formula
+# Split the arc bound three ways: the formula's own error at the grid points, interpolation
+# between them, and the difference between these decks and signoff's runs (0.15). The formula
 # tables are refined on their own curvature to the formula share; the committed grids, whose
 # values are ngspice runs, to the spice share (Step 4 of the architecture)
-MODEL_SHARE = 0.7
+MODEL_SHARE = 0.55
 INTERPOLATION_SHARE = 0.3
 SPICE_INTERPOLATION_SHARE = 0.6
 

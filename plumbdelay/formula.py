@@ -169,6 +169,15 @@ class Calibration:
         return replace(law, B=law.B * self.drive, vth=law.vth + self.shift, lam=law.lam * self.conductance,
                        dibl=law.dibl * self.conductance)
 
+    @classmethod
+    def per_point(cls, calibrations, count):
+        """One calibration whose parameters hold a value per point: each of the given calibrations
+        for count points in turn, so that one batch evaluates them all."""
+        return cls(*(np.repeat([getattr(c, name) for c in calibrations], count) for name in CALIBRATION_FIELDS))
+
+
+CALIBRATION_FIELDS = ("drive", "shift", "capacitance", "conductance")
+
 
 class Scaled:
     def __init__(self, plane, factor):
@@ -210,16 +219,19 @@ class Extended:
         ramps = np.asarray(slews, dtype=float) * shares["derate"] / shares["span_in"]
         batch = solver.ramp_batch(self.node, loads, ramps, self.rising)
         v_tt = batch.volts[-1]
-        saturation = float(self.switching_law.saturation_voltage(self.vdd))
+        saturation = np.broadcast_to(self.switching_law.saturation_voltage(self.vdd), loads.shape)
         times, regions = [], []
         for level in self.levels(shares):
             found = solver.ramp_crossings(batch, level, self.rising) * ramps
             label = np.full(loads.size, "A", dtype=object)
             rest = np.isnan(found)
             if rest.any():
-                found[rest] = ramps[rest] + solver.settle_time(self.node, loads[rest], v_tt[rest], level, self.rising)
+                # Settle every point, those that crossed during the ramp from the level itself (no
+                # time), because laws that hold a value per point cannot be cut to a subset
+                settle = solver.settle_time(self.node, loads, np.where(rest, v_tt, level), level, self.rising)
+                found[rest] = ramps[rest] + settle[rest]
                 drop = self.vdd - level if not self.rising else level
-                label[rest] = "B" if drop >= saturation else "C"
+                label[rest] = np.where(drop >= saturation[rest], "B", "C")
             times.append(found)
             regions.append(label)
         first, second, middle = times
@@ -302,6 +314,7 @@ class ChainModel:
         self.laws = {}
         self.stack_laws = {}
         self.planes = {}
+        self.chains = {}
 
     def _device_laws(self, form, pair=""):
         key = (form, pair)
@@ -334,19 +347,30 @@ class ChainModel:
             self.stack_laws[key] = stacks.load_law(self.corner.name, self.cell, *key, self.build)
         return self.stack_laws[key]
 
-    def stage(self, link, form):
+    def stage(self, link, form, calibration=None):
         on, off = self.network_law(link, link.turning_on, form), self.network_law(link, link.turning_off, form)
         nmos, pmos = (on, off) if link.turning_on.kind == "nmos" else (off, on)
         plane = self.plane(link.key)
         vdd = self.corner.vdd
         if form == "extended":
-            return Extended(vdd, nmos, pmos, plane, link.input_edge)
+            return Extended(vdd, nmos, pmos, plane, link.input_edge, calibration or Calibration())
+        if calibration is not None:
+            raise FormulaError("a calibration applies to the extended form only")
         cgd, co = capsmod.trajectory_constants(plane, link.input_edge)
         return Stage(vdd, on, off, cgd, co)
 
-    def evaluate(self, arc, input_edge, loads, slews, form):
-        """Delay and output slew (s) of an arc's input edge at many points; loads in F, slews in s."""
-        links = chains.chain(self.kit, self.cell, arc, input_edge)
+    def links(self, arc, input_edge):
+        key = (arc, input_edge)
+        if key not in self.chains:
+            self.chains[key] = chains.chain(self.kit, self.cell, arc, input_edge)
+        return self.chains[key]
+
+    def evaluate(self, arc, input_edge, loads, slews, form, calibration=None):
+        """Delay and output slew (s) of an arc's input edge at many points; loads in F, slews in s.
+
+        A calibration of the extended form applies to every stage of the chain, to the device that
+        each stage's edge turns on and to each stage's capacitance plane."""
+        links = self.links(arc, input_edge)
         loads = np.asarray(loads, dtype=float)
         slews = np.asarray(slews, dtype=float)
         delays = np.zeros(loads.size)
@@ -357,7 +381,7 @@ class ChainModel:
                                                                             following.input_edge))
             else:
                 stage_loads = loads
-            stage = self.stage(link, form)
+            stage = self.stage(link, form, calibration)
             shares_ = shares(self.header, link.input_edge)
             if form == "extended":
                 results = stage.evaluate(stage_loads, slews, shares_)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pandas
 
-from plumbdelay import calibrate, caps, characterise, devices, formula, provenance, solver, variants
+from plumbdelay import (calibrate, caps, chains, characterise, classes, devices, formula, indexes, provenance, solver,
+                        stacks, variants)
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
@@ -20,30 +21,78 @@ class ReportError(RuntimeError):
 
 
 def formula_errors(kit, corner, cell, build=BUILD, log=print):
-    """Every grid point of every arc against the direct runs, for each form that can be evaluated."""
+    """Every grid point of every arc against the direct runs, in each form. A calibration that ended at
+    a range edge is still evaluated, and its rows say so."""
     rows = characterise.load(corner.name, cell, Path(build) / "char")
-    cell_model = formula.CellModel(kit, corner, cell, Path(build))
+    model = formula.ChainModel(kit, corner, cell, Path(build))
     found = []
     for arc in characterise.arcs(kit, cell):
-        measured = variants.spice_tables(rows, arc)
+        measured = variants.spice_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin))
         for form in FORMS:
-            try:
-                model = variants.FormulaArc(cell_model, arc, form)
-            except variants.CalibrationFailed as failure:
-                log(f"report {corner.name} {cell}: no calibrated form, {failure}")
-                continue
+            arc_model = variants.FormulaArc(model, arc, form, strict=False)
             grid = measured["cell_rise"]
-            tables = model.tables(grid.index_1, grid.index_2)
+            tables = arc_model.tables(grid.index_1, grid.index_2)
             for name, table in measured.items():
                 for i, slew in enumerate(table.index_1):
                     for j, load in enumerate(table.index_2):
                         spice_value = table.values[i][j]
                         value = tables[name].values[i][j]
-                        found.append({"corner": corner.name, "cell": cell, "arc": arc.label, "form": form,
+                        found.append({"corner": corner.name, "class": classes.CLASSES.get(cell, cell), "cell": cell,
+                                      "arc": arc.label, "form": form, "calibration_ok": not arc_model.failed,
                                       "table": name, "slew_ns": slew, "load_pf": load,
                                       "formula_ns": round(value, 6), "spice_ns": spice_value,
                                       "error_pct": round((value - spice_value) / spice_value * 100, 3)})
     return found
+
+
+def class_summary(rows):
+    """Median and worst absolute error per cell class, form and quantity (delay or transition); the
+    worst keeps its sign and place."""
+    frame = pandas.DataFrame(rows)
+    if frame.empty:
+        raise ReportError("no rows to summarise")
+    frame["quantity"] = frame["table"].map(lambda name: "delay" if name.startswith("cell_") else "transition")
+    lines = []
+    for (group, form, quantity), picked in frame.groupby(["class", "form", "quantity"], sort=False):
+        worst = picked.loc[picked["error_pct"].abs().idxmax()]
+        lines.append({"class": group, "form": form, "quantity": quantity, "points": len(picked),
+                      "median_abs_pct": round(float(picked["error_pct"].abs().median()), 2),
+                      "worst_pct": float(worst["error_pct"]),
+                      "worst_at": f"{worst['cell']} {worst['arc']} {worst['table']}, {worst['slew_ns']:g} ns, "
+                                  f"{worst['load_pf']:g} pF",
+                      "calibration_failed": int((~picked["calibration_ok"]).sum()) if form == "calibrated" else 0})
+    return lines
+
+
+def run_counts(kit, corner, cells, build=BUILD):
+    """ngspice points behind each library at one corner: the formula's training points against the
+    spice library's grid points, each counted once."""
+    formula_points, spice_points = 0, 0
+    for cell in cells:
+        seen = set()
+        for row in calibration_lines(corner, cell, build):
+            if row["arc"] not in seen:
+                seen.add(row["arc"])
+                formula_points += int(row["training_points"])
+        for arc in characterise.arcs(kit, cell):
+            grid = indexes.grid_for(kit, cell, corner, arc.pin)
+            spice_points += len(grid.slews) * len(grid.loads)
+    return formula_points, spice_points
+
+
+def class_markdown(corner, lines, counts):
+    text = ["| Class | Form | Quantity | Points | Median abs (%) | Worst (%) | Worst at |",
+            "|---|---|---|---|---|---|---|"]
+    for line in lines:
+        beside = f" (reference {classes.REFERENCE_PCT:g} %)" if line["class"] == "inverter" and \
+            line["quantity"] == "delay" else ""
+        failed = f", {line['calibration_failed']} on failed calibrations" if line["calibration_failed"] else ""
+        text.append(f"| {line['class']} | {line['form']} | {line['quantity']} | {line['points']}{failed} | "
+                    f"{line['median_abs_pct']}{beside} | {line['worst_pct']:+.2f} | {line['worst_at']} |")
+    formula_points, spice_points = counts
+    text += ["", f"At {corner} the formula library ran {formula_points} ngspice points (its training points) "
+                 f"against {spice_points} grid points of the spice library."]
+    return "\n".join(text) + "\n"
 
 
 def summary(rows):
@@ -227,25 +276,38 @@ def main(argv=None):
                 "The worst residual per region is in percent of the device's full current, with the device that "
                 "gave it. The pairs are the stage pairs of the library's cells, held to their ngspice transfer "
                 "curves.\n\n" + summary_text)
+        cells = args.cell or kit.library_cells()
         for corner_name in args.corner or ["tt"]:
             corner = kit.corner(corner_name)
             fits = fit_lines(corner.name, build)
             pairs = fit_lines(corner.name, build, "pairs.csv")
-            for cell in args.cell or ["sg13g2_inv_2"]:
+            every = []
+            for cell in cells:
                 rows = formula_errors(kit, corner, cell, build)
+                every += rows
                 lines = summary(rows)
-                splits = []
-                for form in ("extended", "calibrated"):
-                    splits += split(kit, corner, cell, rows, form, build)
-                calibrations = calibration_lines(corner.name, cell, build)
                 _write(build / "report" / f"formula_{corner.name}_{cell}.csv", rows)
                 _write(build / "report" / f"formula_summary_{corner.name}_{cell}.csv", lines)
-                _write(build / "report" / f"split_{corner.name}_{cell}.csv", splits)
+
+                # the split by the DC current table reads the cell's own plane, so one-stage cells only
+                splits = []
+                if caps.sole_state(kit, cell) is not None:
+                    for form in ("extended", "calibrated"):
+                        splits += split(kit, corner, cell, rows, form, build)
+                    _write(build / "report" / f"split_{corner.name}_{cell}.csv", splits)
+                calibrations = calibration_lines(corner.name, cell, build)
                 text = markdown(corner.name, cell, fits, pairs, lines, splits, calibrations)
                 (build / "report" / f"summary_{corner.name}_{cell}.md").write_text(text)
-                print(text)
+
+            # every cell by class, beside the runs each library cost
+            lines = class_summary(every)
+            _write(build / "report" / f"formula_classes_{corner.name}.csv", lines)
+            text = class_markdown(corner.name, lines, run_counts(kit, corner.name, cells, build))
+            (build / "report" / f"formula_classes_{corner.name}.md").write_text(text)
+            print(f"report {corner.name}: the forms against the spice tables by cell class\n\n{text}", flush=True)
     except (ReportError, KitError, calibrate.CalibrationError, caps.CapsError, characterise.CharError,
-            devices.FitError, formula.FormulaError, solver.SolverError, variants.VariantError) as error:
+            chains.ChainError, devices.FitError, formula.FormulaError, indexes.GridError, solver.SolverError,
+            stacks.StackError, variants.VariantError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

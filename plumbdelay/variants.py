@@ -71,30 +71,32 @@ def spice_tables(rows, arc, grid=None):
 
 # tables from the closed form
 class FormulaArc:
-    """The closed form of one arc, as published, extended, or extended with the arc's calibration."""
+    """The closed form of one arc, as published, extended, or extended with the arc's calibration.
 
-    def __init__(self, model, arc, form=FORM, calibrations=None):
-        if arc.sense != "negative_unate":
-            raise VariantError(f"{model.cell} {arc.label}: the formula covers single inverting stages only")
+    model is the cell's formula.ChainModel, so an arc of any sense and any number of stages is
+    evaluated stage by stage along its chain."""
+
+    def __init__(self, model, arc, form=FORM, calibrations=None, strict=True):
         if form not in FORMS:
             raise VariantError(f"form {form!r} not one of {', '.join(FORMS)}")
+        self.model = model
         self.header = model.header
         self.form = form
         self.arc = arc
-        chosen = None
+        self.chosen, self.failed = {}, {}
         if form == "calibrated":
             if calibrations is None:
                 calibrations = calibrate.load(model.corner.name, model.cell, model.build)
-            chosen = {}
             for edge in ("rise", "fall"):
                 if (arc.label, edge) not in calibrations:
                     raise VariantError(f"{model.cell} {arc.label}: no calibration of the {edge} input "
                                        f"at {model.corner.name}")
-                chosen[edge], status = calibrations[(arc.label, edge)]
+                self.chosen[edge], status = calibrations[(arc.label, edge)]
                 if status != "ok":
-                    raise CalibrationFailed(arc.label, f"calibration of the {edge} input failed ({status})")
+                    self.failed[edge] = status
+                    if strict:
+                        raise CalibrationFailed(arc.label, f"calibration of the {edge} input failed ({status})")
         self.base = "published" if form == "published" else "extended"
-        self.stages = model.stages(self.base, chosen)
         self.known = {}
 
     def points(self, points):
@@ -107,14 +109,11 @@ class FormulaArc:
             loads = [c * header.cap_unit for _, c in todo]
             slews = [s * header.time_unit for s, _ in todo]
             for input_edge, output_edge in zip(("rise", "fall"), self.arc.edges):
-                stage, shares = self.stages[input_edge], formula.shares(header, input_edge)
-                if self.base == "extended":
-                    results = stage.evaluate(loads, slews, shares)
-                else:
-                    results = [formula.evaluate(stage, load, slew, shares) for load, slew in zip(loads, slews)]
-                for p, result in zip(todo, results):
-                    values[p][f"cell_{output_edge}"] = result.delay / header.time_unit
-                    values[p][f"{output_edge}_transition"] = result.slew / header.time_unit
+                delays, out_slews = self.model.evaluate(self.arc, input_edge, loads, slews, self.base,
+                                                        self.chosen.get(input_edge))
+                for p, delay, out_slew in zip(todo, delays, out_slews):
+                    values[p][f"cell_{output_edge}"] = float(delay) / header.time_unit
+                    values[p][f"{output_edge}_transition"] = float(out_slew) / header.time_unit
             self.known.update(values)
         return {p: self.known[p] for p in points}
 
@@ -126,13 +125,6 @@ class FormulaArc:
         return {name: Table(tuple(slews), tuple(loads), [[grid[(s, c)][name] for c in loads] for s in slews])
                 for name in liberty.TABLES}
 
-    def refined(self, slews, loads, log=None):
-        """Index refined on the formula's own curvature; costs no simulation."""
-        def evaluate(points):
-            return {self.arc.label: self.points(points)}
-        return grids.refine(slews, loads, evaluate, bounds.interpolation_bound(), self.header.time_unit,
-                            cap=grids.CAP_PER_AXIS, log=log or (lambda text: None))
-
 
 def over_share(refinement, unit, bound=None):
     """True when refinement stopped at its cap with a centre still outside the interpolation share."""
@@ -142,7 +134,7 @@ def over_share(refinement, unit, bound=None):
 
 
 def worst_refinement(refinements):
-    """The arc label and refinement with the largest remaining centre miss."""
+    """The key (a pin) and refinement with the largest remaining centre miss."""
     return max(refinements.items(), key=lambda item: item[1].worst.share)
 
 
@@ -260,28 +252,53 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
             chosen = measured
         else:
             chosen, verdicts, refinements = {}, {}, {}
-            try:
-                cell_model = formula.CellModel(kit, corner, cell, Path(build))
-                calibrations = calibrate.load(corner.name, cell, Path(build))
-                models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations) for arc in arcs}
-            except CalibrationFailed as failure:
-                left_out.append(left_out_row(variant, corner.name, cell, failure.arc, str(failure)))
-                log(f"liberty {variant} {corner.name}: {cell} left out, {failure}")
-                continue
+            cell_model = formula.ChainModel(kit, corner, cell, Path(build))
+            calibrations = calibrate.load(corner.name, cell, Path(build))
+            models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations, strict=False) for arc in arcs}
             unit = cell_model.header.time_unit
 
-            # refine on the formula, then hold it against SPICE
+            # Hold every state against SPICE on the committed grid first. Refinement only adds points,
+            # so the refined tables read the same there, and a cell that misses needs none.
             for arc in arcs:
-                model = models[arc]
                 grid = measured[arc]["cell_rise"]
-                refinement = model.refined(grid.index_1, grid.index_2)
-                refinements[arc.label] = refinement
-                chosen[arc] = model.tables(refinement.slews, refinement.loads)
-                verdicts[arc.label] = acceptance.accept(chosen[arc], measured[arc])
+                verdicts[arc.label] = acceptance.accept(models[arc].tables(grid.index_1, grid.index_2), measured[arc])
             verdict = acceptance.accept_cell(verdicts)
-            label, refinement = worst_refinement(refinements)
-            over = over_share(refinement, unit, interpolation)
-            accepted += acceptance.acceptance_rows(cell, verdicts, written=verdict.ok and not over)
+            failed = {arc.label: model.failed for arc, model in models.items() if model.failed}
+            over = False
+            if verdict.ok and not failed:
+                # Refine one index per pin on the formula's own curvature, over its states and default
+                # group as the spice grids are
+                by_pin = {}
+                for arc in arcs:
+                    by_pin.setdefault(arc.pin, []).append(arc)
+                for pin, pin_arcs in by_pin.items():
+                    def evaluate(points, pin_arcs=pin_arcs):
+                        return grids.with_default({arc.label: models[arc].points(points) for arc in pin_arcs},
+                                                  pin_arcs)
+                    grid = measured[pin_arcs[0]]["cell_rise"]
+                    refinements[pin] = grids.refine(grid.index_1, grid.index_2, evaluate, interpolation, unit,
+                                                    cap=grids.CAP_PER_AXIS, log=lambda text: None)
+                    for arc in pin_arcs:
+                        chosen[arc] = models[arc].tables(refinements[pin].slews, refinements[pin].loads)
+                _, refinement = worst_refinement(refinements)
+                over = over_share(refinement, unit, interpolation)
+            accepted += acceptance.acceptance_rows(cell, verdicts, written=verdict.ok and not over and not failed)
+
+            # A failed calibration leaves the cell out whatever its tables show; the row gives that
+            # arc's worst point with the calibration at its range edge
+            if failed:
+                arc_label = max(failed, key=lambda name: verdicts[name].worst.ratio)
+                miss = verdicts[arc_label].worst
+                reason = "; ".join(f"{edge} input {status}" for edge, status in failed[arc_label].items())
+                left_out.append(left_out_row(
+                    variant, corner.name, cell, arc_label, reason, table=miss.table, slew_ns=miss.slew,
+                    load_pf=miss.load, formula_ns=miss.formula, spice_ns=miss.spice,
+                    error_pct=round(miss.error_pct, 2), error_ps=round(miss.error_ps, 2),
+                    share_of_bound=round(miss.ratio, 3)))
+                log(f"liberty {variant} {corner.name}: {cell} left out, {arc_label}: {reason}; its worst "
+                    f"{miss.table} {miss.error_pct:+.1f} % ({miss.error_ps:+.1f} ps) at {miss.slew:g} ns, "
+                    f"{miss.load:g} pF")
+                continue
             if not verdict.ok:
                 miss = verdict.worst
                 left_out.append(left_out_row(
@@ -289,7 +306,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                     slew_ns=miss.slew, load_pf=miss.load, formula_ns=miss.formula, spice_ns=miss.spice,
                     error_pct=round(miss.error_pct, 2), error_ps=round(miss.error_ps, 2),
                     share_of_bound=round(miss.ratio, 3)))
-                log(f"liberty {variant} {corner.name}: {cell} left out, worst {miss.table} "
+                log(f"liberty {variant} {corner.name}: {cell} left out, {verdict.worst_arc} worst {miss.table} "
                     f"{miss.error_pct:+.1f} % ({miss.error_ps:+.1f} ps) at {miss.slew:g} ns, {miss.load:g} pF")
                 continue
 
@@ -301,7 +318,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 reason = (f"interpolation between grid points misses by {miss.share:.2f} times its share "
                           f"({interpolation}) after {added} added points")
                 left_out.append(left_out_row(
-                    variant, corner.name, cell, label, reason, table=miss.table, slew_ns=miss.slew,
+                    variant, corner.name, cell, miss.arc, reason, table=miss.table, slew_ns=miss.slew,
                     load_pf=miss.load, formula_ns=round(miss.simulated, 6),
                     interpolated_ns=round(miss.interpolated, 6), error_pct=round(100 * miss.error / miss.simulated, 2),
                     error_ps=round(miss.error * unit * 1e12, 2), share_of_bound=round(miss.share, 3)))
@@ -310,7 +327,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        group = cell_group(kit, corner, cell, chosen, senses, build, rows if variant == "spice" else None)
+        group = cell_group(kit, corner, cell, chosen, senses, build, rows)
         liberty.write_cell(path, group, variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")

@@ -31,9 +31,11 @@ def test_training_points_need_an_interval():
 
 
 def toward(target):
-    """Training errors that vanish at the given parameters, scaled like errors over their allowed value."""
-    def residuals(calibration):
-        return np.array([(getattr(calibration, name) - target[name]) / 0.01 for name in calibrate.PARAMETERS])
+    """Training errors that vanish at the given parameters, scaled like errors over their allowed
+    value, a row for each calibration asked for."""
+    def residuals(calibrations):
+        return np.array([[(getattr(calibration, name) - target[name]) / 0.01 for name in calibrate.PARAMETERS]
+                         for calibration in calibrations])
     return residuals
 
 
@@ -87,7 +89,7 @@ def test_edge_margin_both_ways():
 def test_calibration_that_gives_no_number_fails():
     print("calibration: a training error that is not a number stops the fit")
     with pytest.raises(CalibrationError, match="sg13g2_inv_2 A to Y rise: a training error is not finite"):
-        calibrate.fit(lambda calibration: np.array([np.nan, 1.0]), "sg13g2_inv_2 A to Y rise")
+        calibrate.fit(lambda calibrations: np.array([[np.nan, 1.0]] * len(calibrations)), "sg13g2_inv_2 A to Y rise")
 
 
 def test_nominal_calibration_leaves_the_law_alone():

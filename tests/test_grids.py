@@ -344,18 +344,9 @@ def test_committed_grids_load(kit, corner):
 def test_calibrate_reports_a_grid_error_in_one_line(kit, tmp_path, monkeypatch, capsys):
     print("grids: calibrate with no committed grid")
 
-    class StubModel:
-        plane = None
-
-        def __init__(self, *args):
-            pass
-
-        def pair_laws(self, form):
-            return None
-
     monkeypatch.setattr(indexes, "GRIDS", tmp_path / "grids")
     monkeypatch.setattr(calibrate, "Kit", lambda: kit)
-    monkeypatch.setattr(calibrate.formula, "CellModel", StubModel)
+    monkeypatch.setattr(calibrate, "read_ahead", lambda *args: None)
     code = calibrate.main(["--corner", "tt", "--cell", "sg13g2_inv_2", "--build", str(tmp_path / "build")])
     error = capsys.readouterr().err
     print(error, end="")

@@ -335,20 +335,20 @@ def judged(reference, value, name="cell_fall", i=2, j=1):
 
 
 def test_acceptance_bound_is_the_model_share():
-    assert bounds.acceptance_bound() == bounds.Bound(3.5, 1.4)
+    assert bounds.acceptance_bound() == bounds.Bound(2.75, 1.1)
 
 
 @pytest.mark.parametrize("sign", (1, -1))
 def test_acceptance_limits(sign):
-    assert judged(1.0, 1.0 + sign * 0.0349).ok
-    assert not judged(1.0, 1.0 + sign * 0.0351).ok
-    assert judged(0.010, 0.010 + sign * 0.00139).ok
-    assert not judged(0.010, 0.010 + sign * 0.00141).ok
+    assert judged(1.0, 1.0 + sign * 0.02749).ok
+    assert not judged(1.0, 1.0 + sign * 0.02751).ok
+    assert judged(0.010, 0.010 + sign * 0.001099).ok
+    assert not judged(0.010, 0.010 + sign * 0.001101).ok
 
     # Percent and picoseconds disagree, and the larger allowance holds
-    assert judged(0.030, 0.030 + sign * 0.0012).ok
+    assert judged(0.030, 0.030 + sign * 0.00105).ok
     assert judged(1.0, 1.0 + sign * 0.020).ok
-    assert not judged(0.030, 0.030 + sign * 0.0015).ok
+    assert not judged(0.030, 0.030 + sign * 0.0012).ok
 
 
 def test_acceptance_reports_the_miss():
@@ -359,7 +359,7 @@ def test_acceptance_reports_the_miss():
     assert (miss.formula, miss.spice) == (1.05, 1.0)
     assert miss.error_pct == pytest.approx(5.0)
     assert miss.error_ps == pytest.approx(50.0)
-    assert miss.ratio == pytest.approx(50 / 35)
+    assert miss.ratio == pytest.approx(50 / 27.5)
 
 
 def test_acceptance_picks_the_worst_in_both_orders():

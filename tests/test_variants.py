@@ -3,6 +3,7 @@ import csv
 import itertools
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from plumbdelay import bounds, characterise, formula, grids, variants
@@ -35,28 +36,19 @@ def bump(base, height):
     return delay
 
 
-class StubStage:
-    def __init__(self, delay, header):
-        self.delay, self.header = delay, header
-
-    def evaluate(self, loads, slews, shares):
-        time_unit, cap_unit = self.header.time_unit, self.header.cap_unit
-        results = []
-        for load, slew in zip(loads, slews):
-            s, c = slew / time_unit, load / cap_unit
-            results.append(SimpleNamespace(delay=self.delay(s, c) * time_unit, slew=plane(s, c) * time_unit))
-        return results
-
-
 def stub_model(delay):
+    """A chain model whose delay follows the given function and whose slew is the plane above."""
     class StubModel:
         def __init__(self, kit, corner, cell, build):
             self.corner, self.cell, self.build = corner, cell, build
             self.header = kit.header(corner)
 
-        def stages(self, form, calibrations=None):
+        def evaluate(self, arc, input_edge, loads, slews, form, calibration=None):
             assert form == "extended"
-            return {edge: StubStage(delay, self.header) for edge in ("rise", "fall")}
+            time_unit, cap_unit = self.header.time_unit, self.header.cap_unit
+            points = [(slew / time_unit, load / cap_unit) for load, slew in zip(loads, slews)]
+            return (np.array([delay(s, c) * time_unit for s, c in points]),
+                    np.array([plane(s, c) * time_unit for s, c in points]))
     return StubModel
 
 
@@ -77,12 +69,10 @@ def stub_inputs(monkeypatch, delay, rows=None, status="ok"):
     rows = spice_rows(delay) if rows is None else rows
     monkeypatch.setattr(characterise, "load", lambda corner, cell, folder: rows)
     monkeypatch.setattr(variants.indexes, "grid_for", lambda kit, cell, corner, pin: Grid(SLEWS, LOADS, "stub"))
-    monkeypatch.setattr(formula, "CellModel", stub_model(delay))
+    monkeypatch.setattr(formula, "ChainModel", stub_model(delay))
     calibrations = {("A to Y", "rise"): (formula.Calibration(), "ok"),
                     ("A to Y", "fall"): (formula.Calibration(), status)}
     monkeypatch.setattr(variants.calibrate, "load", lambda corner, cell, build: calibrations)
-    monkeypatch.setattr(variants.capsmod, "load",
-                        lambda corner, cell, build: {"cin": 4e-15, "cin_rise": 4.1e-15, "cin_fall": 3.9e-15})
 
 
 def write(kit, tmp_path, variant="formula"):
@@ -107,10 +97,12 @@ def assert_left_out(kit, tmp_path, reason):
 def test_cell_just_under_the_share_after_refinement_is_written(kit, tmp_path, monkeypatch):
     print("variants: refinement adds six slews and ends at 0.985 of the share")
     stub_inputs(monkeypatch, bent(0.3))
-    cell_model = formula.CellModel(kit, kit.corner("tt"), CELL, tmp_path)
+    cell_model = formula.ChainModel(kit, kit.corner("tt"), CELL, tmp_path)
     calibrations = variants.calibrate.load("tt", CELL, tmp_path)
-    model = variants.FormulaArc(cell_model, characterise.arcs(kit, CELL)[0], calibrations=calibrations)
-    refinement = model.refined(SLEWS, LOADS)
+    arc = characterise.arcs(kit, CELL)[0]
+    model = variants.FormulaArc(cell_model, arc, calibrations=calibrations)
+    refinement = grids.refine(SLEWS, LOADS, lambda points: {arc.label: model.points(points)}, SHARE,
+                              log=lambda text: None)
     print(f"variants: {len(refinement.added[0])} slews added, worst {refinement.worst.share:.3f} of the share")
     assert len(refinement.added[0]) == 6 and 0.98 < refinement.worst.share < 1
     written, libraries, listed = write(kit, tmp_path)
@@ -135,8 +127,11 @@ def test_missed_acceptance_leaves_the_cell_out(kit, tmp_path, monkeypatch):
 def test_failed_calibration_leaves_the_cell_out(kit, tmp_path, monkeypatch):
     print("variants: the fall input's calibration ended at a range edge")
     stub_inputs(monkeypatch, bent(0.3), status="calibration at a range edge: drive 1.4 in (0.7, 1.4)")
-    row = assert_left_out(kit, tmp_path, "calibration of the fall input failed")
-    assert "range edge" in row["reason"] and row["table"] == ""
+    row = assert_left_out(kit, tmp_path, "fall input calibration at a range edge: drive 1.4")
+
+    # the row still gives the arc's worst point, here inside the acceptance
+    assert row["table"] in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    assert float(row["share_of_bound"]) < 1
 
 
 @pytest.mark.parametrize("gap, reason", [
@@ -234,3 +229,108 @@ def test_over_share_just_inside_and_past(interpolated, over):
     print(f"variants: 100 ps centre interpolated at {interpolated * 1e3:g} ps")
     miss = Miss(abs(interpolated - 0.1) / 0.0015, "cell_fall", "A to Y", 0.3, 0.055, 0.1, interpolated)
     assert variants.over_share(Refinement(SLEWS, LOADS, worst=miss), 1e-9) is over
+
+
+# Cells of any sense, chain and number of states through the writer
+def cell_rows(kit, cell, delay, moved=None):
+    """Characterisation rows of every arc of a cell on the stub grid; moved maps (arc label, output
+    edge, slew, load) to a function of the delay there."""
+    rows = []
+    for arc in characterise.arcs(kit, cell):
+        for slew, load in itertools.product(SLEWS, LOADS):
+            for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
+                value = delay(slew, load)
+                change = (moved or {}).get((arc.label, output_edge, slew, load))
+                rows.append({"cell": cell, "pin": arc.pin, "output": arc.output, "when": arc.when,
+                             "input_edge": input_edge, "output_edge": output_edge, "slew_ns": slew,
+                             "load_pf": load, "delay_ns": change(value) if change else value,
+                             "transition_ns": plane(slew, load), "input_cap_pf": 0.002})
+    return rows
+
+
+def stub_cell(kit, monkeypatch, cell, delay, rows):
+    stub_inputs(monkeypatch, delay, rows)
+    calibrations = {(arc.label, edge): (formula.Calibration(), "ok")
+                    for arc in characterise.arcs(kit, cell) for edge in ("rise", "fall")}
+    monkeypatch.setattr(variants.calibrate, "load", lambda corner, cell, build: calibrations)
+
+
+def test_positive_unate_arc_takes_each_output_edge_from_its_own_input_edge(kit, tmp_path, monkeypatch):
+    print("variants: buf_8 with a rising input 30 ps and a falling input 70 ps")
+
+    class EdgeModel:
+        def __init__(self, kit, corner, cell, build):
+            self.corner, self.cell, self.build, self.header = corner, cell, build, kit.header(corner)
+
+        def evaluate(self, arc, input_edge, loads, slews, form, calibration=None):
+            value = (30e-12 if input_edge == "rise" else 70e-12) * np.ones(len(loads))
+            return value, value / 2
+
+    rows = cell_rows(kit, "sg13g2_buf_8", bent(0.0))
+    for row in rows:
+        row["delay_ns"] = 0.03 if row["output_edge"] == "rise" else 0.07
+        row["transition_ns"] = row["delay_ns"] / 2
+    stub_cell(kit, monkeypatch, "sg13g2_buf_8", bent(0.0), rows)
+    monkeypatch.setattr(formula, "ChainModel", EdgeModel)
+    written, left_out = variants.write(kit, "tt", ["sg13g2_buf_8"], "formula", tmp_path, log=print)
+    assert written == ["sg13g2_buf_8"] and left_out == []
+    text = (tmp_path / "lib" / "formula" / "tt" / "sg13g2_buf_8.lib").read_text()
+    assert "timing_sense : positive_unate" in text
+    rise = text[text.index("cell_rise"):text.index("cell_fall")]
+    fall = text[text.index("cell_fall"):]
+    assert "0.03" in rise and "0.07" not in rise
+    assert "0.07" in fall.split("}")[0]
+
+
+def test_three_stage_arc_adds_its_stages_in_order(kit, monkeypatch):
+    print("variants: mux2_1 S in A0&!A1 through S, Sb, net6 and X, each stage made up")
+    arc = next(a for a in characterise.arcs(kit, "sg13g2_mux2_1") if a.label == "S to X when A0&!A1")
+    inputs = {"Sb.S": 2e-15, "net6.Sb.A0_nA1_S": 3e-15, "X.net6": 4e-15}
+    seen = []
+
+    class MadeUpStage:
+        def __init__(self, number):
+            self.number = number
+
+        def evaluate(self, loads, slews, shares):
+            seen.append((self.number, float(loads[0]), float(slews[0])))
+            return [SimpleNamespace(delay=(self.number + 1) * 1e-11 + 0.1 * slew + 1e3 * load,
+                                    slew=0.5 * slew + (self.number + 1) * 1e-12) for load, slew in zip(loads, slews)]
+
+    model = formula.ChainModel(kit, kit.corner("tt"), "sg13g2_mux2_1")
+    links = model.links(arc, "rise")
+    assert [link.key for link in links] == ["Sb.S", "net6.Sb.A0_nA1_S", "X.net6"]
+    monkeypatch.setattr(model, "plane", lambda key: key)
+    monkeypatch.setattr(formula.capsmod, "input_capacitance", lambda key, edge: inputs[key])
+    monkeypatch.setattr(model, "stage", lambda link, form, calibration=None: MadeUpStage(links.index(link)))
+    delays, slews = model.evaluate(arc, "rise", [5e-15], [100e-12], "extended")
+
+    # hand: each stage sees the next one's input capacitance and the slew the last one gave
+    slew, total, expected = 100e-12, 0.0, []
+    for number, load in enumerate((3e-15, 4e-15, 5e-15)):
+        expected.append((number, load, slew))
+        total += (number + 1) * 1e-11 + 0.1 * slew + 1e3 * load
+        slew = 0.5 * slew + (number + 1) * 1e-12
+    assert seen == [pytest.approx(item) for item in expected]
+    assert delays[0] == pytest.approx(total) and slews[0] == pytest.approx(slew)
+
+
+@pytest.mark.parametrize("base, error, written", [
+    (0.1, lambda value: value / (1 - 0.02749), True), (0.1, lambda value: value / (1 - 0.02751), False),
+    (0.1, lambda value: value / (1 + 0.02749), True), (0.1, lambda value: value / (1 + 0.02751), False),
+    (0.01, lambda value: value - 0.001099, True), (0.01, lambda value: value - 0.001101, False),
+    (0.01, lambda value: value + 0.001099, True), (0.01, lambda value: value + 0.001101, False),
+])
+def test_multi_state_pin_acceptance_just_inside_and_past(kit, tmp_path, monkeypatch, base, error, written):
+    # The formula gives base everywhere; SPICE differs at one point of one of B1's three states
+    print(f"variants: a21oi_1 B1 when A1&!A2 moved at 0.5 ns and 0.1 pF from {base * 1e3:g} ps")
+    flat = lambda slew, load: base
+    moved = {("B1 to Y when A1&!A2", "fall", 0.5, 0.1): error}
+    rows = cell_rows(kit, "sg13g2_a21oi_1", flat, moved)
+    stub_cell(kit, monkeypatch, "sg13g2_a21oi_1", flat, rows)
+    written_cells, left_out = variants.write(kit, "tt", ["sg13g2_a21oi_1"], "formula", tmp_path, log=print)
+    assert (written_cells == ["sg13g2_a21oi_1"]) is written
+    if not written:
+        row = left_out[0]
+        assert (row["arc"], row["table"], row["slew_ns"], row["load_pf"]) == ("B1 to Y when A1&!A2", "cell_fall", 0.5, 0.1)
+        assert 1.0 <= row["share_of_bound"] <= 1.001
