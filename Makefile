@@ -55,12 +55,13 @@ classes: stacks caps
 solve: fit caps characterise
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --form
 
-# the cells' planes, and every library cell's at the corners of the class report; the DC current
-# planes, half the cost, only where the solver's chain check reads them
+# every library cell's planes at every corner, then the DC current planes, which cost as much again,
+# only for the cells and where the solver's chain check reads them; a run without the current removes
+# an older current file, so those runs come last
 CLASS_CORNERS ?= tt
 CHAIN_CELL := sg13g2_buf_8
 caps: $(STAMP)
-	for corner in $(CLASS_CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library --no-current || exit 1; done
+	for corner in $(sort $(CORNERS) $(CLASS_CORNERS)); do $(PY) -m plumbdelay caps --corner $$corner --library --no-current || exit 1; done
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner $(CELL_ARGS) || exit 1; done
 	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
 

@@ -1,6 +1,7 @@
 # Stage capacitances and current
 import argparse
 import csv
+import itertools
 import math
 import shutil
 import sys
@@ -249,6 +250,13 @@ FREQUENCIES = (1e6, 1.5e6, 2e6)
 STACK_FREQUENCIES = (100.0, 150.0, 200.0)
 
 
+# Stage copies per AC run at most. Every copy costs its own model cards at start-up, because the
+# kit's device wrapper holds them, and the operating point of a run iterates until its slowest copy
+# has converged. At tt a state of mux2_1's net6 took 3.4 to 3.8 s with four copies and 5.1 s with 25,
+# and inv_2 took 0.7 s with either.
+COPIES = 4
+
+
 def frequencies(state):
     return STACK_FREQUENCIES if state.stage.internal else FREQUENCIES
 
@@ -316,26 +324,35 @@ def sweep_layout(vdd, copies):
     return levels[starts], starts, span, levels
 
 
+def plane_layout(count):
+    """Copies of the stage in a session and the number of blocks of input levels they take in turn."""
+    blocks = math.ceil(count / COPIES)
+    return math.ceil(count / blocks), blocks
+
+
 def plane_deck(kit, corner, target, axis_in, axis_out, sweep=False, rows="rows.dat", table="current.dat"):
     state = _state(kit, target)
     low, high = output_range(corner.vdd)
-    offsets, _, span, levels = sweep_layout(corner.vdd, axis_in.size)
+    copies, blocks = plane_layout(axis_in.size)
+    offsets, _, span, levels = sweep_layout(corner.vdd, copies)
     step_in = levels[1] - levels[0]
     step_out = (high - low) / (axis(low, high, CURRENT_STEP).size - 1)
+
+    # the last block repeats the highest level where the levels do not fill it
+    in_levels = np.concatenate([axis_in, np.full(copies * blocks - axis_in.size, axis_in[-1])])
     stages = []
-    for k, level in enumerate(axis_in):
-        stages += [f"vin{k} in{k} i dc {level:.12g}", f"vout{k} out{k} o dc 0",
+    for k in range(copies):
+        stages += [f"vin{k} in{k} i dc {in_levels[k]:.12g}", f"vout{k} out{k} o dc 0",
                    state.instance(str(k), f"in{k}", f"out{k}")]
-    copies = range(axis_in.size)
     used = frequencies(state)
     return spice.fill(spice.template("cap_plane.sp"), section=corner.section, temp=corner.temp, vdd=corner.vdd,
-                      subckt=state.stage.text(), stages="\n".join(stages), copies=axis_in.size,
-                      out_axis=_compose(axis_out), sweep_levels=_compose(offsets), frequency_count=len(used),
-                      frequency_low=f"{used[0]:g}", frequency_high=f"{used[-1]:g}", rows=rows,
-                      ports=" ".join(f"i(vout{k}) i(vin{k})" for k in copies),
+                      subckt=state.stage.text(), stages="\n".join(stages), copies=copies, blocks=blocks,
+                      out_axis=_compose(axis_out), in_levels=_compose(in_levels), sweep_levels=_compose(offsets),
+                      frequency_count=len(used), frequency_low=f"{used[0]:g}", frequency_high=f"{used[-1]:g}",
+                      rows=rows, ports=" ".join(f"i(vout{k}) i(vin{k})" for k in range(copies)),
                       sweep=int(sweep), table=table, out_low=f"{low:.12g}", out_high=f"{high:.12g}",
                       sweep_out_step=f"{step_out:.12g}", sweep_span=f"{(span - 1) * step_in:.12g}",
-                      sweep_in_step=f"{step_in:.12g}", currents=" ".join(f"i(vout{k})" for k in copies))
+                      sweep_in_step=f"{step_in:.12g}", currents=" ".join(f"i(vout{k})" for k in range(copies)))
 
 
 def _read_rows(path, deck, runs, copies, expected=FREQUENCIES):
@@ -364,22 +381,25 @@ def _run_plane(kit, corner, state, run_dir, name, axis_in, axis_out, sweep):
     for stale in (rows, "current.dat") if sweep else (rows,):
         (run_dir / stale).unlink(missing_ok=True)
     text = plane_deck(kit, corner, state, axis_in, axis_out, sweep, rows=rows)
+    copies, blocks = plane_layout(axis_in.size)
     started = time.perf_counter()
     stdout = spice.run(kit, text, run_dir, name)
     seconds = time.perf_counter() - started
     deck = run_dir / name
 
-    # check the rows against the grid they were asked for
+    # check the rows against the grid they were asked for, once per block
     levels = [row for row in spice.results(stdout, deck) if row[0] == "row"]
     echoed = np.array([row[2] for row in levels])
-    if len(levels) != axis_out.size or [int(row[1]) for row in levels] != list(range(axis_out.size)) \
-            or np.any(np.abs(echoed - axis_out) > 1e-5 * np.abs(axis_out) + 1e-9):
-        raise CapsError(f"{deck}: {len(levels)} rows of output levels do not match the {axis_out.size} asked for")
+    expected = np.tile(axis_out, blocks)
+    if len(levels) != expected.size or [int(row[1]) for row in levels] != list(range(axis_out.size)) * blocks \
+            or np.any(np.abs(echoed - expected) > 1e-5 * np.abs(expected) + 1e-9):
+        raise CapsError(f"{deck}: {len(levels)} rows of output levels do not match the {axis_out.size} asked for "
+                        f"in each of {blocks} blocks")
 
     # The change of a source current with omega is -j C for the output drive and C for the input
     # drive, which is in quadrature. Each copy's output port comes first.
     used = frequencies(state)
-    currents = _read_rows(run_dir / rows, deck, len(used) * axis_out.size, axis_in.size, used)
+    currents = _read_rows(run_dir / rows, deck, len(used) * blocks * axis_out.size, copies, used)
     low, middle, high = (currents[k::len(used)] for k in range(len(used)))
     slope = (high - low) / (2 * math.pi * (used[-1] - used[0]))
 
@@ -388,7 +408,11 @@ def _run_plane(kit, corner, state, run_dir, name, axis_in, axis_out, sweep):
     if bend.max() > BEND_LIMIT:
         raise CapsError(f"{deck}: port currents depart from a line over frequency by {bend.max():.4g} of "
                         f"their change, more than {BEND_LIMIT:g}")
-    output, input_ = slope.T[0::2], slope.T[1::2]
+
+    # lines run block by block, so each block's copies take the next input levels
+    slope = slope.reshape(blocks, axis_out.size, 2 * copies).transpose(0, 2, 1)
+    output = slope[:, 0::2].reshape(blocks * copies, axis_out.size)[:axis_in.size]
+    input_ = slope[:, 1::2].reshape(blocks * copies, axis_out.size)[:axis_in.size]
     tables = np.stack([-output.imag, output.real, -input_.imag, input_.real])
     return tables, stdout, seconds
 
@@ -420,6 +444,12 @@ def _read_current(run_dir, stdout, corner, copies):
     return Plane(axis_in, axis_out, current, name="current")
 
 
+def halves(values):
+    """The axis with the midpoint of every interval added, as split_points places them."""
+    values = np.asarray(values, dtype=float)
+    return np.union1d(values, np.round(0.5 * (values[:-1] + values[1:]), 12))
+
+
 def measure_plane(kit, corner, target, run_dir, with_current=True):
     """Capacitance plane, DC current plane (None without it) and the ngspice seconds of one stage state."""
     state = _state(kit, target)
@@ -427,19 +457,20 @@ def measure_plane(kit, corner, target, run_dir, with_current=True):
     low, high = output_range(corner.vdd)
     axis_in, axis_out = axis(0.0, corner.vdd, PLANE_STEP), axis(low, high, PLANE_STEP)
 
-    # coarse grid and current sweep
-    tables, stdout, seconds = _run_plane(kit, corner, state, run_dir, "cap_plane.sp", axis_in, axis_out,
+    # Measure every point that a split could ask for in one session. The stack stages split nearly
+    # every interval, and a second session would pay the start-up and the coarse points again.
+    fine_in, fine_out = halves(axis_in), halves(axis_out)
+    tables, stdout, seconds = _run_plane(kit, corner, state, run_dir, "cap_plane.sp", fine_in, fine_out,
                                          sweep=with_current)
-    current = _read_current(run_dir, stdout, corner, axis_in.size) if with_current else None
+    copies, _ = plane_layout(fine_in.size)
+    current = _read_current(run_dir, stdout, corner, copies) if with_current else None
 
-    # The steep intervals are split in a second session. It measures the whole refined grid,
-    # because every copy of a row is solved in any case.
-    new_in, new_out = split_points(axis_in, axis_out, tables)
-    if new_in.size or new_out.size:
-        axis_in, axis_out = np.union1d(axis_in, new_in), np.union1d(axis_out, new_out)
-        tables, _, extra = _run_plane(kit, corner, state, run_dir, "cap_plane_split.sp", axis_in, axis_out,
-                                      sweep=False)
-        seconds += extra
+    # split the coarse grid where it bends, and keep the points of the split grid only
+    coarse = np.ix_(np.isin(fine_in, axis_in), np.isin(fine_out, axis_out))
+    new_in, new_out = split_points(axis_in, axis_out, tables[:, coarse[0], coarse[1]])
+    axis_in, axis_out = np.union1d(axis_in, new_in), np.union1d(axis_out, new_out)
+    kept = np.ix_(np.isin(fine_in, axis_in), np.isin(fine_out, axis_out))
+    tables = tables[:, kept[0], kept[1]]
 
     plane = StagePlane(corner.vdd, *(Plane(axis_in, axis_out, table, name=name)
                                      for name, table in zip(ENTRIES, tables)))
@@ -507,8 +538,11 @@ def load_plane(corner, cell, build=BUILD, vdd=None, stage=None):
     path = plane_path(build, corner, cell, stage)
     if not path.exists():
         raise _not_found("plane", path, corner, cell, stage)
-    vdd = _supply(corner, vdd)
+    return read_plane(path, _supply(corner, vdd))
 
+
+def read_plane(path, vdd):
+    """The plane of one file, checked as load_plane checks it."""
     # read every point once
     points = {}
     with path.open() as handle:
@@ -641,6 +675,24 @@ def _write_caps(path, caps):
             writer.writerow([name, f"{value * 1e15:.6g}"])
 
 
+def circuit(state):
+    """The devices of a state's copy with their nets named by role and the internal nets numbered in
+    the order that sorts first, so that two states that differ only in net names compare equal."""
+    roles = {state.output: "out", state.moving: "in", "VDD": "vdd", "VSS": "vss"}
+    roles.update((net, "vdd" if level else "vss") for net, level in state.static)
+    internal = state.stage.internal
+    if len(internal) > 6:
+        return state.stage.name, state.key
+    forms = []
+    for order in itertools.permutations(range(len(internal))):
+        names = roles | {net: f"net{number}" for net, number in zip(internal, order)}
+        devices = [(device.model, *(names.get(net, net) for net in (device.drain, device.gate, device.source,
+                                                                    device.bulk)), device.params)
+                   for device in state.stage.devices]
+        forms.append(tuple(sorted(devices)))
+    return min(forms)
+
+
 def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None, with_current=True):
     corner = kit.corner(corner_name)
     build = Path(build)
@@ -659,14 +711,29 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None, with_c
             print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in pin.items())
                   + f", ngspice {time.perf_counter() - started:.2f} s", flush=True)
 
-        # one ngspice session per stage state, spread over worker processes where there are several
-        if len(states) == 1 or workers == 1:
-            measured = [measure_plane(kit, corner, state, run_dir / state.key, with_current) for state in states]
+        # One ngspice session per distinct circuit, spread over worker processes where there are several.
+        # mux2_1's net6 stage is symmetric, so half of its states are another state's circuit with the
+        # nets renamed, and they take that state's plane.
+        first = {}
+        for state in states:
+            first.setdefault(circuit(state), state)
+        unique = list(first.values())
+        if len(unique) == 1 or workers == 1:
+            results = [measure_plane(kit, corner, state, run_dir / state.key, with_current) for state in unique]
         else:
             with spice.pool(workers) as executor:
                 jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key, with_current)
-                        for state in states]
-                measured = [job.result() for job in jobs]
+                        for state in unique]
+                results = [job.result() for job in jobs]
+        found = dict(zip(unique, results))
+        measured = []
+        for state in states:
+            twin = first[circuit(state)]
+            plane, current, spent = found[twin]
+            measured.append((plane, current, spent if twin == state else 0.0))
+            if twin != state:
+                print(f"caps {corner.name} {cell} {state.key}: the circuit of {twin.key} with its nets renamed, "
+                      f"plane taken from it", flush=True)
 
         seconds = 0.0
         for state, (plane, current, spent) in zip(states, measured):
@@ -752,6 +819,78 @@ def load(corner, cell, build=BUILD):
     return caps
 
 
+# planes against reference planes
+# A change is relative to the magnitude of the reference entry. An entry below FLOOR_SHARE of the
+# largest magnitude in its table (one entry of one state over its whole plane) is judged against that
+# share instead, because C_OI and C_IO can pass near zero, where any change is large against the entry.
+# 5 % lies below the smallest entry of every plane of the library at tt, ss and ff (7.4 % of its table,
+# C_OI of nand3_1's C input at ss), so the floor acts only on an entry that approaches zero.
+COMPARE_LIMIT = 0.005
+FLOOR_SHARE = 0.05
+
+
+def compare_planes(reference, folder, vdd):
+    """The entry of largest relative change of every plane file in a folder against the file of the same
+    name in the reference folder, as rows (file stem, entry, V_IN, V_O, reference F, new F, change).
+
+    A change is relative to the reference entry's magnitude, or to FLOOR_SHARE of the largest
+    magnitude of that entry's table where the reference entry is smaller. A file in one folder and not
+    the other, a garbled file or a grid that differs raises an error naming it.
+    """
+    reference, folder = Path(reference), Path(folder)
+    names = {path.name for path in reference.glob("*.plane.csv")}
+    found = {path.name for path in folder.glob("*.plane.csv")}
+    if not names:
+        raise CapsError(f"no plane file in the reference folder {reference}")
+    for missing, present, place in ((names - found, reference, folder), (found - names, folder, reference)):
+        if missing:
+            raise CapsError(f"{', '.join(sorted(missing))} in {present} but not in {place}")
+
+    rows = []
+    for name in sorted(names):
+        stem = name.removesuffix(".plane.csv")
+        old, new = read_plane(reference / name, vdd), read_plane(folder / name, vdd)
+        for axis, label in (("axis_1", "V_IN"), ("axis_2", "V_O")):
+            before, after = getattr(old.coo, axis), getattr(new.coo, axis)
+            if before.shape != after.shape or np.any(before != after):
+                extra = np.setdiff1d(after, before)
+                lost = np.setdiff1d(before, after)
+                raise CapsError(f"{stem}: the {label} axis differs from the reference, "
+                                f"points at {lost.tolist()} V lost and at {extra.tolist()} V added")
+        worst = None
+        for entry in ENTRIES:
+            was, now = getattr(old, entry).values, getattr(new, entry).values
+            scale = np.maximum(np.abs(was), FLOOR_SHARE * np.abs(was).max())
+            change = (now - was) / scale
+            i, j = np.unravel_index(np.argmax(np.abs(change)), change.shape)
+            if worst is None or abs(change[i, j]) > abs(worst[-1]):
+                worst = (stem, entry, old.coo.axis_1[i], old.coo.axis_2[j], was[i, j], now[i, j], change[i, j])
+        rows.append(worst)
+    return rows
+
+
+def check_compare(rows, limit=COMPARE_LIMIT):
+    failed = [row for row in rows if not abs(row[-1]) <= limit]
+    if failed:
+        raise CapsError("; ".join(f"{stem} {entry} at ({vin:g}, {vout:g}) V is {now * 1e15:.6g} fF against "
+                                  f"{was * 1e15:.6g} fF, {100 * change:+.3f} %"
+                                  for stem, entry, vin, vout, was, now, change in failed)
+                        + f", more than {100 * limit:g} %")
+
+
+def compare_corner(kit, corner_name, reference, build=BUILD):
+    """Hold a corner's planes against the reference folder's planes of that corner."""
+    corner = kit.corner(corner_name)
+    rows = compare_planes(Path(reference) / corner.name, Path(build) / "cap" / corner.name, corner.vdd)
+    for stem, entry, vin, vout, was, now, change in rows:
+        print(f"compare {corner.name} {stem}: largest change {entry} at ({vin:g}, {vout:g}) V, "
+              f"{now * 1e15:.6g} fF against {was * 1e15:.6g} fF, {100 * change:+.4f} %", flush=True)
+    worst = max(rows, key=lambda row: abs(row[-1]))
+    print(f"compare {corner.name}: {len(rows)} planes, largest change {100 * worst[-1]:+.4f} % "
+          f"({worst[0]} {worst[1]} at ({worst[2]:g}, {worst[3]:g}) V), limit {100 * COMPARE_LIMIT:g} %", flush=True)
+    check_compare(rows)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay caps")
     parser.add_argument("--corner", action="append")
@@ -761,12 +900,17 @@ def main(argv):
     parser.add_argument("--no-current", action="store_true",
                         help="capacitance planes only, without the DC current plane (the 5 mV sweep)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    parser.add_argument("--compare", type=Path, metavar="REFERENCE",
+                        help="hold the built planes against REFERENCE/CORNER/*.plane.csv instead of measuring")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         cells = kit.library_cells() if args.library else tuple(args.cell or CELLS)
         for corner in args.corner or ["tt"]:
-            caps_corner(kit, corner, cells, args.build, args.jobs, not args.no_current)
+            if args.compare:
+                compare_corner(kit, corner, args.compare, args.build)
+            else:
+                caps_corner(kit, corner, cells, args.build, args.jobs, not args.no_current)
     except (CapsError, KitError, NetlistError, characterise.CharError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1

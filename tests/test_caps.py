@@ -826,3 +826,166 @@ def test_stage_without_the_current_removes_an_older_current(monkeypatch, tmp_pat
     assert not caps.current_path(tmp_path, "tt", "sg13g2_inv_2").exists()
     with pytest.raises(CapsError, match="not found"):
         caps.load_current("tt", "sg13g2_inv_2", tmp_path, VDD)
+
+
+# planes against reference planes
+COMPARE_IN, COMPARE_OUT = [0.0, 0.6, 1.2], [-0.3, 0.45, 1.2, 1.5]
+
+
+def made_plane(changes=()):
+    """A small plane whose entries all differ, in fF, with (entry, i, j, value) put in place.
+
+    C_OI runs from -2.4 fF down to near zero at (1.2, 1.5) V, so that its floor is 0.12 fF.
+    """
+    i, j = np.meshgrid(np.arange(3), np.arange(4), indexing="ij")
+    values = {"coo": 2.5 + 0.1 * i + 0.03 * j, "coi": -2.4 + 0.35 * i + 0.291 * j,
+              "cio": -1.8 + 0.04 * i - 0.01 * j, "cii": 4.7 + 0.2 * i - 0.03 * j}
+    values["coi"][2, 3] = -0.096
+    values["coi"][2, 2] = -0.15
+    for entry, row, column, value in changes:
+        values[entry][row, column] = value
+    tables = [Plane(COMPARE_IN, COMPARE_OUT, values[name] * FF) for name in caps.ENTRIES]
+    return StagePlane(VDD, *tables)
+
+
+def write_folder(folder, planes):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stem, plane in planes.items():
+        caps.write_plane(folder / f"{stem}.plane.csv", plane)
+    return folder
+
+
+def compared(tmp_path, changes, stems=("sg13g2_nand3_1.Y.A.B_C", "sg13g2_inv_2")):
+    reference = write_folder(tmp_path / "reference" / "tt", {stem: made_plane() for stem in stems})
+    new = write_folder(tmp_path / "build" / "cap" / "tt",
+                       {stem: made_plane(changes if number == 0 else ()) for number, stem in enumerate(stems)})
+    return caps.compare_planes(reference, new, VDD)
+
+
+def test_made_plane_entries_all_differ():
+    plane = made_plane()
+    values = np.concatenate([getattr(plane, name).values.ravel() for name in caps.ENTRIES])
+    print(f"made plane: {values.size} entries, {np.unique(values).size} distinct")
+    assert np.unique(values).size == values.size
+
+
+@pytest.mark.parametrize("share, passes", [(0.00499, True), (0.00501, False), (-0.00499, True), (-0.00501, False)])
+def test_compare_limit_just_inside_and_just_past(tmp_path, share, passes):
+    was = 2.5 + 0.1 + 0.03
+    rows = compared(tmp_path, [("coo", 1, 1, was * (1 + share))])
+    stem, entry, vin, vout, _, _, change = max(rows, key=lambda row: abs(row[-1]))
+    print(f"C_OO at (0.6, 0.45) V changed by {share:+.3%}: largest change {entry} at ({vin}, {vout}) V, {change:+.5%}")
+    assert (stem, entry, vin, vout) == ("sg13g2_nand3_1.Y.A.B_C", "coo", 0.6, 0.45)
+    assert change == pytest.approx(share, abs=2e-6)
+    if passes:
+        caps.check_compare(rows)
+    else:
+        with pytest.raises(CapsError, match=r"^sg13g2_nand3_1\.Y\.A\.B_C coo at \(0\.6, 0\.45\) V is .* "
+                                            rf"{re.escape(f'{100 * share:+.3f}')} %, more than 0\.5 %$"):
+            caps.check_compare(rows)
+
+
+# The floor of C_OI is 5 % of 2.4 fF, 0.12 fF. The entry at (1.2, 1.5) V lies below it and is judged
+# against 0.12 fF, the one at (1.2, 1.2) V lies above it and is judged against itself.
+@pytest.mark.parametrize("column, was, shift, passes", [
+    (3, -0.096, 0.12 * 0.0045, True), (3, -0.096, 0.12 * 0.0055, False),
+    (2, -0.15, 0.15 * 0.0045, True), (2, -0.15, 0.15 * 0.0055, False),
+])
+def test_compare_near_zero_entry_against_the_floor(tmp_path, column, was, shift, passes):
+    rows = compared(tmp_path, [("coi", 2, column, was + shift)])
+    stem, entry, vin, vout, _, _, change = max(rows, key=lambda row: abs(row[-1]))
+    scale = max(abs(was), caps.FLOOR_SHARE * 2.4)
+    print(f"C_OI {was} fF at (1.2, {COMPARE_OUT[column]}) V moved by {shift:.6f} fF: judged against {scale:.3f} fF, "
+          f"change {change:+.4%}, relative to the entry {shift / abs(was):+.4%}")
+    assert (entry, vin, vout) == ("coi", 1.2, COMPARE_OUT[column])
+    assert change == pytest.approx(shift / scale, rel=1e-3)
+    if passes:
+        caps.check_compare(rows)
+    else:
+        with pytest.raises(CapsError, match=r"coi at \(1\.2, 1\.[25]\) V .* more than 0\.5 %$"):
+            caps.check_compare(rows)
+
+
+def test_compare_below_the_floor_passes_where_the_entry_alone_would_not(tmp_path):
+    rows = compared(tmp_path, [("coi", 2, 3, -0.096 + 0.12 * 0.0045)])
+    print(f"C_OI near zero moved by {0.12 * 0.0045 / 0.096:.3%} of itself, {max(abs(r[-1]) for r in rows):.3%} "
+          f"against the floor")
+    assert 0.12 * 0.0045 / 0.096 > caps.COMPARE_LIMIT
+    caps.check_compare(rows)
+
+
+def test_compare_names_every_failing_state(tmp_path):
+    stems = ("sg13g2_nand3_1.Y.A.B_C", "sg13g2_nor2_2.Y.A.nB")
+    reference = write_folder(tmp_path / "reference", {stem: made_plane() for stem in stems})
+    new = write_folder(tmp_path / "new", {stems[0]: made_plane([("cii", 0, 0, 4.7 * 1.01)]),
+                                          stems[1]: made_plane([("cio", 2, 1, (-1.8 + 0.08 - 0.01) * 0.98)])})
+    with pytest.raises(CapsError) as failure:
+        caps.check_compare(caps.compare_planes(reference, new, VDD))
+    print(failure.value)
+    assert str(failure.value) == ("sg13g2_nand3_1.Y.A.B_C cii at (0, -0.3) V is 4.747 fF against 4.7 fF, +1.000 %; "
+                                  "sg13g2_nor2_2.Y.A.nB cio at (1.2, 0.45) V is -1.6954 fF against -1.73 fF, "
+                                  "+2.000 %, more than 0.5 %")
+
+
+@pytest.mark.parametrize("side", ["reference", "new"])
+def test_compare_state_in_one_folder_only_fails(tmp_path, side):
+    reference = write_folder(tmp_path / "reference", {"sg13g2_inv_2": made_plane()})
+    new = write_folder(tmp_path / "new", {"sg13g2_inv_2": made_plane()})
+    extra = reference if side == "reference" else new
+    caps.write_plane(extra / "sg13g2_nor2_2.Y.B.nA.plane.csv", made_plane())
+    other = new if side == "reference" else reference
+    print(f"state sg13g2_nor2_2.Y.B.nA only in the {side} folder")
+    with pytest.raises(CapsError, match=re.escape(f"sg13g2_nor2_2.Y.B.nA.plane.csv in {extra} but not in {other}")):
+        caps.compare_planes(reference, new, VDD)
+
+
+def test_compare_missing_folder_or_file_fails(tmp_path):
+    reference = write_folder(tmp_path / "reference", {"sg13g2_inv_2": made_plane()})
+    print("new folder missing, then the reference folder empty")
+    with pytest.raises(CapsError, match=re.escape(f"sg13g2_inv_2.plane.csv in {reference} but not in "
+                                                  f"{tmp_path / 'new'}")):
+        caps.compare_planes(reference, tmp_path / "new", VDD)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    with pytest.raises(CapsError, match=re.escape(f"no plane file in the reference folder {empty}")):
+        caps.compare_planes(empty, reference, VDD)
+
+
+@pytest.mark.parametrize("side", ["reference", "new"])
+def test_compare_garbled_file_fails(tmp_path, side):
+    reference = write_folder(tmp_path / "reference", {"sg13g2_inv_2": made_plane()})
+    new = write_folder(tmp_path / "new", {"sg13g2_inv_2": made_plane()})
+    path = (reference if side == "reference" else new) / "sg13g2_inv_2.plane.csv"
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace(",", ",x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"{side} plane garbled on line 5: {lines[4]}")
+    with pytest.raises(CapsError, match=re.escape(f"{path}:5: garbled row")):
+        caps.compare_planes(reference, new, VDD)
+
+
+def test_compare_moved_point_fails(tmp_path):
+    reference = write_folder(tmp_path / "reference", {"sg13g2_inv_2": made_plane()})
+    moved = StagePlane(VDD, *(Plane(COMPARE_IN, [-0.3, 0.5, 1.2, 1.5], table.values)
+                              for table in (made_plane().coo, made_plane().coi, made_plane().cio, made_plane().cii)))
+    new = write_folder(tmp_path / "new", {"sg13g2_inv_2": moved})
+    print("V_O point 0.45 V moved to 0.5 V")
+    with pytest.raises(CapsError, match=re.escape("sg13g2_inv_2: the V_O axis differs from the reference, points at "
+                                                  "[0.45] V lost and at [0.5] V added")):
+        caps.compare_planes(reference, new, VDD)
+
+
+def test_compare_command(tmp_path, capsys):
+    reference = write_folder(tmp_path / "reference" / "tt", {"sg13g2_inv_2": made_plane()})
+    build = tmp_path / "build"
+    write_folder(build / "cap" / "tt", {"sg13g2_inv_2": made_plane()})
+    arguments = ["--compare", str(reference.parent), "--corner", "tt", "--build", str(build)]
+    print("compare command on equal planes, then with C_OO off by 0.6 %")
+    assert caps.main(arguments) == 0
+    assert "compare tt: 1 planes, largest change +0.0000 %" in capsys.readouterr().out
+    write_folder(build / "cap" / "tt", {"sg13g2_inv_2": made_plane([("coo", 2, 0, 2.7 * 1.006)])})
+    assert caps.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error == ("caps: sg13g2_inv_2 coo at (1.2, -0.3) V is 2.7162 fF against 2.7 fF, +0.600 %, "
+                     "more than 0.5 %\n")
