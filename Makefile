@@ -99,6 +99,7 @@ doc: libs stacks
 	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --library || exit 1; done
 	$(PY) -m plumbdelay classes $(foreach corner,$(CORNERS),--corner $(corner)) --doc doc/method_error.md
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --doc doc/solver_gate.md
+	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) --split doc/formula_misses.md
 
 # tests and sign-off run after every stage, and the first failure stops the target
 test: $(STAMP)

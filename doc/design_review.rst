@@ -164,13 +164,15 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - The capacitance planes were not budgeted (about 560,000 AC analyses on a 25 mV grid).
      - medium
      - A 50 mV grid split to 25 mV where an entry changes by more than 2 %, stages shared by
-       states tabulated once, and a budget of 2 core-minutes. One AC run covers a whole row of the
-       plane (a copy of the stage per input level). The budget is missed: every stage state of the
-       six cells took 21.3 core-minutes at three corners, most of it in the 5 mV DC current sweep
-       (4.5 core-minutes at tt without it). CI makes every cell's capacitance planes at tt and the
-       current planes of inv_2 and buf_8 only, and the miss stands in ``signoff/pending``.
-     - the caps stage's timing, printed per stage state; ``make bench-solver``
-     - yes (missed, listed)
+       states tabulated once, and a budget of 3 core-minutes at three corners. One session per
+       distinct stage circuit measures the whole 25 mV grid with four copies of the stage a run,
+       and the split rule keeps the points it needs. mux2_1's net6 stage is symmetric, so four of
+       its states take their twin's plane. Every stage state of the six cells took 102 s of
+       ngspice at tt, ss and ff, against 354 s at ad5cd7f on the same cores. The DC current
+       planes stay with inv_2 at every corner and buf_8 at tt.
+     - the caps stage's timing, printed per stage state; ``caps --compare`` against earlier planes
+       (0.5 % an entry); ``make bench-solver``
+     - yes
    * - 17
      - A V_M bound of 0.5 mV, which is also the sweep step, costs 1.9 of the 2 ps of the solver gate
        at ss, 2.5 ns and 1 fF.
@@ -228,11 +230,15 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        corners then come to 50 to 64 minutes on 2 CPUs.
      - high
      - Calibration in the process pool (4 core-minutes for 108 fits), the caps stage at three
-       corners within 3 core-minutes, and the CI row taken as the sum of the measured rows. The
-       formula library still holds inv_2 alone, so neither cost has grown yet.
-     - ``make bench-char`` (the spice characterisation's core-minutes), the caps stage's printed
-       ngspice seconds, ``.ci/run`` pinned with ``taskset -c 0,1``
-     - spice: yes; calibration pool and caps at three corners: no (``project:step2:planes``)
+       corners within 3 core-minutes, and the CI row taken as the sum of the measured rows. Each
+       fit's Jacobian now runs in one batch with the point it starts from, and the batch
+       integrator stops Newton at an update below 10 uV, so the 108 fits took 4.3 core-minutes
+       on four busy cores. The caps stage measures each distinct stage circuit once on the 25 mV
+       grid with four copies a run, 102 s of ngspice for every stage state at tt, ss and ff, with
+       every entry within 0.044 % of the planes of ad5cd7f (``caps --compare``).
+     - ``make bench-char`` (the spice characterisation's core-minutes), the caps stage's and the
+       calibration's printed core-seconds, ``.ci/run`` pinned with ``taskset -c 0,1``
+     - yes
    * - 23
      - At a21oi_1 B1, tt, 1 fF and a falling output, the states A1&!A2 and !A1&!A2 tie in delay
        while their transitions differ by 29 to 32 %, so a default group taken from the slowest
@@ -253,9 +259,11 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        accepted at -3.5 % reads -4.1 % at a grid point and -5.6 % at a cell centre.
      - medium
      - The deck difference gets 0.15 of the bound, read from signoff's on-grid items in every CI
-       run, and the formula acceptance becomes 2.75 % or 1.1 ps.
+       run, and the formula acceptance becomes 2.75 % or 1.1 ps, which holds inv_2 at tt out
+       (fall transition +3.1 %, +1.5 ps, at 174 ps and 9.6 fF).
      - a check on signoff's on-grid items, the acceptance test at the new limits
-     - no (``project:step4:deck-difference``)
+       (``tests/test_liberty.py``, ``tests/test_variants.py`` for a pin of three states)
+     - acceptance: yes; deck difference: no (``project:step4:deck-difference``)
    * - 25
      - The step rule's test sat where the step has no effect, and the state with least margin
        (a21oi_1 B1 with A1 and A2 low) took its scale from a path that does not conduct.

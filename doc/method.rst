@@ -290,14 +290,17 @@ contains the charge of the stage it drives. MOSFET transcapacitances are not rec
 :math:`C_{IO}` is measured and never taken as :math:`C_{OI}`. The plane runs over :math:`V_{IN}`
 from 0 to :math:`V_{DD}` and :math:`V_O` from -0.3 V to :math:`V_{DD}` + 0.3 V, on a 50 mV grid
 split to 25 mV where an entry changes by more than 2 % between neighbours. One looping ngspice
-session per stage state and corner holds a copy of the stage for every input level and runs AC
-analyses at three frequencies with the input driven in quadrature with the output. The change of
-the port currents between the frequencies gives the four entries. Stages without internal nets
+session per stage circuit and corner measures the whole 25 mV grid with four copies of the stage,
+which take the input levels block by block, and runs AC analyses at three frequencies with the
+input driven in quadrature with the output. The split rule then keeps the 25 mV points it needs.
+The change of the port currents between the frequencies gives the four entries. mux2_1's net6
+stage is symmetric, so four of its states are another state's circuit with the nets renamed and
+take that state's plane. Stages without internal nets
 run at 1 to 2 MHz. Stacks run at 100 to 200 Hz, because at 1 MHz an internal net behind a weakly
 conducting channel has not settled. Their planes are therefore the quasi-static limit, and
 against 10 to 20 ps output ramps they came out 2 to 150 % high, so they are not held to the
-charge-over-swing check. The same session sweeps the stage's DC output current on a 5 mV grid,
-which the reference integration can use in place of the fitted laws.
+charge-over-swing check. Where asked, the same session sweeps the stage's DC output current on a
+5 mV grid, which the reference integration can use in place of the fitted laws.
 
 Integrating :math:`C_{OO}` over a rail-to-rail output swing at a fixed input, and
 :math:`C_{IO}` likewise, gives the charge-over-swing values that a transient measures. The caps
@@ -309,15 +312,18 @@ The form as published needs two constants. :math:`C_{GD} = -C_{OI}` and
 swings rail to rail with the output at its starting rail, then the output swings with the input
 at its final rail.
 
-The input pin capacitance written to Liberty is the input source's charge over a full input
-swing with the output free, for the rising and the falling input, and their mean.
+The input pin capacitance that both variants write to Liberty is the input source's charge over
+the input ramp in the arc runs, over the swing, for the rising and the falling input and their
+mean, each the mean over the pin's states of the median over the grid points.
 
 Calibration
 -----------
 
-The formula variant evaluates the extended form with four effective parameters per arc, input
-edge and corner. Each has a physical range, and a calibration that ends within a thousandth of
-the range of an edge has failed, which leaves the cell out of the formula library.
+The formula variant evaluates the extended form with four effective parameters per arc, state,
+input edge and corner. In a chain of stages the same four act on every stage: on the device that
+each stage's edge turns on and on each stage's plane. Each has a physical range, and a calibration
+that ends within a thousandth of the range of an edge has failed, which leaves the cell out of
+the formula library.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +347,9 @@ the range of an edge has failed, which leaves the cell out of the formula librar
 They are fitted by least squares to ngspice at nine training points, three slews by three
 loads, each a third of the way into the first, middle and last interval of the committed index
 grid, so no training point is a grid point or a cell centre. Each training error is divided by
-its allowed error (3.5 % or 1.4 ps), and a weak pull towards the nominal values keeps a
-parameter that the points do not decide where it is. The report gives the form as published,
+its allowed error (2.75 % or 1.1 ps), and a weak pull towards the nominal values keeps a
+parameter that the points do not decide where it is. The forward differences of the Jacobian are
+evaluated in one batch with the point they start from, the parameters held per point, and each
+fit is a task of the process pool. The report gives the form as published,
 the extended form and the calibrated one side by side, so the calibration never hides the
 method's own error.

@@ -327,9 +327,10 @@ class ChainModel:
             self.planes[key] = capsmod.load_plane(self.corner.name, self.cell, self.build, self.corner.vdd, stage=key)
         return self.planes[key]
 
-    def network_law(self, link, network, form):
+    def network_law(self, link, network, form, source="reduction"):
         """The law of one network of a stage: the pair's own law for a plain inverter stage, a device's
-        law for a lone device, and the stack's equivalent law otherwise."""
+        law for a lone device, and the stack's equivalent law otherwise, from the reduction of the
+        fitted devices or (source "direct") fitted to the stack's own DC sweep."""
         kind = "smooth" if form == "extended" else "hard"
         parts = [d for level in network.levels for d in level]
         label = devices.Size(parts[0].kind, parts[0].w, parts[0].l, parts[0].ng, ()).label
@@ -343,9 +344,9 @@ class ChainModel:
                 raise FormulaError(f"no fitted law for {label} of {self.cell} at {self.corner.name}")
             return laws[label]
         key = (f"{network.kind} {network.devices}", network.switching, kind)
-        if key not in self.stack_laws:
-            self.stack_laws[key] = stacks.load_law(self.corner.name, self.cell, *key, self.build)
-        return self.stack_laws[key]
+        if (key, source) not in self.stack_laws:
+            self.stack_laws[(key, source)] = stacks.load_law(self.corner.name, self.cell, *key, self.build, source)
+        return self.stack_laws[(key, source)]
 
     def stage(self, link, form, calibration=None):
         on, off = self.network_law(link, link.turning_on, form), self.network_law(link, link.turning_off, form)

@@ -80,6 +80,26 @@ def run_counts(kit, corner, cells, build=BUILD):
     return formula_points, spice_points
 
 
+def split_markdown(corners, splits):
+    text = [f"<!-- Written by python -m plumbdelay report --split (make doc) from the run of {', '.join(corners)} "
+            f"{provenance.stamp()}. -->", "", "# Formula cells left out", "",
+            "Each row is the worst point of a formula cell that the liberty stage left out. The miss against "
+            "ngspice is split into shares of the SPICE value. The calibration's share is the calibrated form "
+            "less the extended form with nominal parameters. The form's share is the extended form, stage by "
+            "stage, less the chain integrated as coupled nodes with the same laws. The equivalent device's share "
+            "is the reduction of fitted devices against a law fitted to each stack's own DC sweep. The law's "
+            "share is that law against ngspice's DC current table of each stage state, and the capacitances' "
+            "share is what the table integration leaves against ngspice.", "",
+            "| Corner | Cell | Arc | Table | Slew (ns) | Load (pF) | Error (%) | Calibration | Form | "
+            "Equivalent device | Law | Capacitance |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in splits:
+        text.append(f"| {row['corner']} | {row['cell']} | {row['arc']} | {row['table']} | {row['slew_ns']} | "
+                    f"{row['load_pf']} | {row['error_pct']:+.2f} | {row['calibration_pct']:+.2f} | "
+                    f"{row['form_pct']:+.2f} | {row['equivalent_device_pct']:+.2f} | {row['law_pct']:+.2f} | "
+                    f"{row['capacitance_pct']:+.2f} |")
+    return "\n".join(text) + "\n"
+
+
 def class_markdown(corner, lines, counts):
     text = ["| Class | Form | Quantity | Points | Median abs (%) | Worst (%) | Worst at |",
             "|---|---|---|---|---|---|---|"]
@@ -162,6 +182,90 @@ def split(kit, corner, cell, rows, form, build=BUILD):
                       "law_share_pct": round(100 * (values["law"] - values["table"]) / spice_value, 3),
                       "form_share_pct": round(100 * (worst["formula_ns"] - values["law"]) / spice_value, 3),
                       "error_pct": worst["error_pct"]})
+    return found
+
+
+SPLIT_COLUMNS = ("corner", "cell", "arc", "table", "slew_ns", "load_pf", "spice_ns", "calibrated_ns", "extended_ns",
+                 "chain_reduced_ns", "chain_direct_ns", "chain_table_ns", "calibration_pct", "form_pct",
+                 "equivalent_device_pct", "law_pct", "capacitance_pct", "error_pct")
+
+
+def _table_current(kit, corner, cell, key, build):
+    """The DC current plane of one stage state, measured once and kept beside its capacitance plane."""
+    try:
+        return caps.load_current(corner.name, cell, build, corner.vdd, stage=key)
+    except caps.CapsError:
+        state = next(s for s in caps.stage_keys(kit, cell) if s.key == key)
+        _, current, _ = caps.measure_plane(kit, corner, state, Path(build) / "run" / "split" / corner.name / key)
+        caps.write_current(caps.current_path(build, corner.name, cell, state), current)
+        return caps.load_current(corner.name, cell, build, corner.vdd, stage=key)
+
+
+def chain_split(kit, corner, cell, row, build=BUILD):
+    """A left-out arc's worst point split into the calibration, the form, the equivalent device, the
+    device law and the capacitances, each as a share of the SPICE value.
+
+    The chain is integrated as coupled nodes with the reduced stack laws, with laws fitted to each
+    stack's own DC sweep, and with ngspice's DC current table of each stage state, all on the same
+    capacitance planes. The form's share is what the stage-by-stage closed form adds to the first of
+    these, and the capacitances' share what the third leaves against ngspice."""
+    header = kit.header(corner)
+    model = formula.ChainModel(kit, corner, cell, Path(build))
+    arc = next(a for a in characterise.arcs(kit, cell) if a.label == row["arc"])
+    output_edge = "rise" if "rise" in row["table"] else "fall"
+    input_edge = "rise" if arc.edges[0] == output_edge else "fall"
+    slew, load = float(row["slew_ns"]) * header.time_unit, float(row["load_pf"]) * header.cap_unit
+    index = 0 if row["table"].startswith("cell_") else 1
+    links = model.links(arc, input_edge)
+
+    def chain(source=None):
+        stages = []
+        for number, link in enumerate(links):
+            if source is None:
+                current = _table_current(kit, corner, cell, link.key, build)
+            else:
+                on = model.network_law(link, link.turning_on, "extended", source)
+                off = model.network_law(link, link.turning_off, "extended", source)
+                nmos, pmos = (on, off) if link.turning_on.kind == "nmos" else (off, on)
+                current = solver.LawCurrent(nmos, pmos, corner.vdd)
+            stages.append(solver.ChainStage("in" if number == 0 else link.driving, link.output, current,
+                                            model.plane(link.key)))
+        return solver.Chain(corner.vdd, stages)
+
+    calibration, _ = calibrate.load(corner.name, cell, build)[(arc.label, input_edge)]
+    values = {"calibrated": model.evaluate(arc, input_edge, [load], [slew], "extended", calibration)[index][0],
+              "extended": model.evaluate(arc, input_edge, [load], [slew], "extended")[index][0]}
+    for name, source in (("chain_reduced", "reduction"), ("chain_direct", "direct"), ("chain_table", None)):
+        values[name] = solver.chain_measure(chain(source), load, slew, header, input_edge)[index]
+    values = {name: value / header.time_unit for name, value in values.items()}
+    spice_value = float(row["spice_ns"])
+
+    def share(high, low):
+        return round(100 * (values[high] - (spice_value if low == "spice" else values[low])) / spice_value, 3)
+    return {"corner": corner.name, "cell": cell, "arc": arc.label, "table": row["table"], "slew_ns": row["slew_ns"],
+            "load_pf": row["load_pf"], "spice_ns": spice_value,
+            **{f"{name}_ns": round(value, 6) for name, value in values.items()},
+            "calibration_pct": share("calibrated", "extended"), "form_pct": share("extended", "chain_reduced"),
+            "equivalent_device_pct": share("chain_reduced", "chain_direct"),
+            "law_pct": share("chain_direct", "chain_table"), "capacitance_pct": share("chain_table", "spice"),
+            "error_pct": share("calibrated", "spice")}
+
+
+def left_out_splits(kit, corner, build=BUILD, log=print):
+    """The split of every formula cell that the liberty stage left out with a measured point."""
+    path = Path(build) / "report" / f"left_out_formula_{corner.name}.csv"
+    if not path.exists():
+        raise ReportError(f"{path} not found; run make libs")
+    with path.open(newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["table"]]
+    found = []
+    for row in rows:
+        found.append(chain_split(kit, corner, row["cell"], row, build))
+        line = found[-1]
+        log(f"report {corner.name} {row['cell']} {row['arc']} {row['table']} at {row['slew_ns']} ns, "
+            f"{row['load_pf']} pF: {line['error_pct']:+.2f} % = calibration {line['calibration_pct']:+.2f}, form "
+            f"{line['form_pct']:+.2f}, equivalent device {line['equivalent_device_pct']:+.2f}, law "
+            f"{line['law_pct']:+.2f}, capacitance {line['capacitance_pct']:+.2f}")
     return found
 
 
@@ -261,11 +365,20 @@ def main(argv=None):
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", default=str(BUILD))
     parser.add_argument("--doc", help="also write the fit summary to this file, with a first line naming its run")
+    parser.add_argument("--split", help="only split the worst point of every left-out formula cell, and write the "
+                                        "result to this file with a first line naming its run")
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
         kit = Kit()
         corners = args.corner or ["tt"]
+        if args.split:
+            splits = []
+            for corner_name in corners:
+                splits += left_out_splits(kit, kit.corner(corner_name), build)
+            devices.write_rows(build / "report" / "split_left_out.csv", splits, SPLIT_COLUMNS)
+            Path(args.split).write_text(split_markdown(corners, splits))
+            return 0
         summary_text = fit_summary(corners, build)
         (build / "report").mkdir(parents=True, exist_ok=True)
         (build / "report" / "fit_summary.md").write_text(summary_text)

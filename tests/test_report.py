@@ -80,3 +80,55 @@ def test_split_against_the_solver(kit, fitted):
                 value = found[name][f"solver_{kind}_ns"] * header.time_unit
                 print(f"{name} with the {kind}: split {value * 1e12:.4f} ps, solver {reference * 1e12:.4f} ps")
                 assert not bound.misses(value, reference)
+
+
+def test_chain_split_of_one_stage_matches_the_solver(kit, fitted, monkeypatch):
+    print("report: inv_2's left-out split at 0.6408 ns and 78 fF against the node solver, nominal calibration",
+          flush=True)
+    build = fitted("sg13g2_inv_2")
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    monkeypatch.setattr(report.calibrate, "load", lambda corner, cell, build: {
+        ("A to Y", edge): (report.formula.Calibration(), "ok") for edge in ("rise", "fall")})
+    law, table = gate.nodes(kit, corner, "sg13g2_inv_2", build)
+    bound = bounds.integrator_bound()
+    for name, input_edge, index in (("cell_fall", "rise", 0), ("rise_transition", "fall", 1)):
+        row = {"arc": "A to Y", "table": name, "slew_ns": "0.6408", "load_pf": "0.078", "spice_ns": "0.3"}
+        found = report.chain_split(kit, corner, "sg13g2_inv_2", row, build)
+        print(found)
+        for column, node in (("chain_direct_ns", law), ("chain_table_ns", table)):
+            reference = solver.measure(node, 0.078 * header.cap_unit, 0.6408 * header.time_unit, header,
+                                       input_edge)[index]
+            assert not bound.misses(found[column] * header.time_unit, reference)
+
+        # one plain stage: no stack to reduce, nothing calibrated, and the form is the same equation
+        assert found["equivalent_device_pct"] == 0 and found["calibration_pct"] == 0
+        assert abs(found["form_pct"]) < 0.05
+        shares = sum(found[key] for key in ("calibration_pct", "form_pct", "equivalent_device_pct", "law_pct",
+                                            "capacitance_pct"))
+        assert shares == pytest.approx(found["error_pct"], abs=0.005)
+
+
+def class_rows(errors):
+    return [{"corner": "tt", "class": "NAND stack", "cell": "sg13g2_nand3_1", "arc": "A to Y when B&C",
+             "form": form, "calibration_ok": number != 1, "table": table, "slew_ns": 0.1 * (number + 1),
+             "load_pf": 0.01, "formula_ns": 1.0, "spice_ns": 1.0, "error_pct": error}
+            for form in ("extended", "calibrated") for table in ("cell_rise", "fall_transition")
+            for number, error in enumerate(errors)]
+
+
+@pytest.mark.parametrize("errors, worst, where", [([1.0, -6.0, 2.0], -6.0, 0.2), ([6.0, -1.0, 2.0], 6.0, 0.1)])
+def test_class_summary_keeps_the_worst_in_both_orders(errors, worst, where):
+    print(f"report: class errors {errors}, worst {worst}")
+    lines = report.class_summary(class_rows(errors))
+    assert [(line["form"], line["quantity"]) for line in lines] == [
+        ("extended", "delay"), ("extended", "transition"), ("calibrated", "delay"), ("calibrated", "transition")]
+    for line in lines:
+        assert line["worst_pct"] == worst and f"{where:g} ns" in line["worst_at"]
+        assert line["median_abs_pct"] == 2.0
+        assert line["calibration_failed"] == (1 if line["form"] == "calibrated" else 0)
+
+
+def test_class_summary_of_nothing_fails():
+    with pytest.raises(ReportError, match="no rows"):
+        report.class_summary([])

@@ -34,16 +34,16 @@ in the same 19,295,780 ngspice time points, which took 22.9 and 29.2 core-minute
 pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
 on purpose and run `make check` after it.
 
-The Makefile takes `CORNERS` (default `tt ss ff`), `SPICE_CELLS` (default all six cells) for the
-spice variant, and `CELLS` (default `sg13g2_inv_2`) for the formula variant, its calibration and
-its capacitance planes. The fit and the series stacks always cover every device of the library's
-six cells, and the class report covers all six at `CLASS_CORNERS` (default `tt`). Four targets are
-never part of CI. `make grids` probes the centre of every grid cell of the cells in `GRID_CELLS` and
-rewrites their committed grids in `grids/`. `make doc` rewrites the committed summaries
-`doc/fit_summary.md`, `doc/method_error.md` and `doc/solver_gate.md` from your build at every
-corner. `make bench-solver` prints the solver's speed and the ngspice time of a gate point and of
-the caps stage. `make bench-char` holds the characterisation's time step against a fine one and
-prints the ngspice cost of the whole spice characterisation.
+The Makefile takes `CORNERS` (default `tt ss ff`) and `CELLS` (default all six cells) for the
+characterisation, the calibration and both variants. The fit, the series stacks and the capacitance
+planes always cover every device and stage of the library's six cells, and the class report covers
+all six at `CLASS_CORNERS` (default `tt`). Four targets are never part of CI. `make grids` probes
+the centre of every grid cell of the cells in `GRID_CELLS` and rewrites their committed grids in
+`grids/`. `make doc` rewrites the committed summaries `doc/fit_summary.md`, `doc/method_error.md`,
+`doc/solver_gate.md` and `doc/formula_misses.md` (the split of every left-out formula cell's worst
+point) from your build at every corner. `make bench-solver` prints the solver's speed and the
+ngspice time of a gate point and of the caps stage. `make bench-char` holds the characterisation's
+time step against a fine one and prints the ngspice cost of the whole spice characterisation.
 
 ## Stages
 
@@ -55,15 +55,15 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve, residuals per region, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
-| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O and the DC current plane, checked against charge over swing where the stage has no internal net |
+| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; the DC current plane for sg13g2_inv_2 at every corner and sg13g2_buf_8 at tt; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, both edges per transient, with the input's charge over each ramp, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
-| `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc and input edge, fitted to ngspice at nine training points off the grid |
+| `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc, state and input edge, fitted to ngspice at nine training points off the grid, one fit a task in the process pool; prints the core-minutes of the fits and of ngspice |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell and maps a design |
 | `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
-| `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs, the split of the worst points into law and form, the calibration |
+| `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs at every grid point of every cell, by cell class in `formula_classes_CORNER.md`, the split of the one-stage cells' worst points into law and form, the calibration; with `--split FILE`, the split of every left-out formula cell's worst point |
 | `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
 
 Sensitising states come from the netlist's conducting paths. The input is a straight ramp whose
@@ -104,15 +104,25 @@ the charge matches the caps stage's charge to the settled state within 0.03 % fo
 
 The formula variant evaluates the extended form (the node equation over the ramp with the fitted
 laws and the capacitance planes, then the integral of C dV / I after it) with each arc's
-calibration. `doc/method.rst` gives the forms and what each neglects. A formula cell is written
-only when every entry of its tables lies within 3.5 % or 1.4 ps of the direct run at the same
-grid point. These figures are 0.7 of the specification's arc bound (5 % or 2 ps), which leaves
-0.3 of it (1.5 % or 0.6 ps) for interpolation between grid points. The formula's tables are
-refined on their own curvature, at most 10 added points per axis, and must then meet that share
-at every cell centre. A cell is left out and listed in `build/report/left_out_formula_CORNER.csv`
-with its reason and worst point when any arc misses the acceptance, ends its calibration at a
-range edge, keeps an interpolation miss above the share after refinement, or lacks a
-characterisation point of its committed grid.
+calibration. `doc/method.rst` gives the forms and what each neglects. An arc is evaluated stage by
+stage along the chain that its input edge switches (`chains`), each stage's output slew passed on
+as the next stage's input slew and the next stage's input capacitance as its load. A series stack
+is one equivalent device reduced from the fitted devices (`stacks`). The calibration of an arc,
+state and input edge applies to every stage of its chain: the drive and threshold of the device
+that each stage's edge turns on, its output conductance, and each stage's capacitance plane. The
+formula cells take the same timing groups, `when`, `sdf_cond` and default group as the spice
+cells, and the same pin capacitance from the arc runs.
+
+A formula cell is written only when every entry of its tables lies within 2.75 % or 1.1 ps of the
+direct run at the same grid point. These figures are 0.55 of the specification's arc bound (5 % or
+2 ps). Interpolation between grid points gets 0.3 of it (1.5 % or 0.6 ps), and the difference
+between these decks and signoff's own runs the remaining 0.15. The acceptance is taken on the
+committed grid first. A cell that passes is then refined on the formula's own curvature, one index
+per pin over its states and default group as the spice grids are, at most 10 added points per
+axis, and must meet the interpolation share at every cell centre. A cell is left out and listed in
+`build/report/left_out_formula_CORNER.csv` with its reason and worst point when any arc misses the
+acceptance, ends its calibration at a range edge, keeps an interpolation miss above the share after
+refinement, or lacks a characterisation point of its committed grid.
 
 Every characterised cell needs a committed grid in `grids/CORNER/CELL.toml` for each input pin.
 `make grids` refines one index per cell, input pin and corner, starting from the kit's grid, until
@@ -186,23 +196,48 @@ edited.
 
 ## Results
 
-The library and timed-path figures below come from `make` followed by `make signoff` on the tree
-of commit 93e39a8 on 2026-12-21, and the fit, form and solver figures from `make doc` at commit
-a4ddac5. `build/report/` holds the full tables of your own run.
+The library, formula and timed-path figures below come from `make` followed by `make test` and
+`make signoff` on the tree of commit ed85981 with this change on 2026-12-21, and the solver figures
+from `make doc` at commit a4ddac5. `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
 63 to 121 points a table (about 5,260 points over the three corners). signoff's arcs check
-re-simulated all 567 of its items within 5 % or 2 ps, the worst at -4.1 % (sg13g2_a21oi_1 A1 to
-Y, rising output, between grid points at ss), and signed the library off. Its reference check put
-the median error against the kit's tables at 3.6 % (tt), 3.0 % (ss) and 3.8 % (ff). The formula
-library holds sg13g2_inv_2 alone, with medians of 7.8 %, 6.3 % and 7.3 %, against the 25 % bound
-for plain netlists. Its other five cells stand in `signoff/pending`.
+re-simulated all 567 of its items within 5 % or 2 ps and signed the library off. Its reference
+check put the median error against the kit's tables at 3.6 % (tt), 3.0 % (ss) and 3.8 % (ff).
 
-`make bench-char` on the same tree held the step rule within 0.48 of its 0.3 % or 0.1 ps bound
-on all 24 arc-states (a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at 2,390
-to 4,256 time points a point against 23,906 to 93,487 at the fine step. The whole spice
-characterisation from an empty cache took 26.6 core-minutes of ngspice, 0.30 s a point on
-average (0.10 s for inv_2 to 0.49 s for mux2_1), while other runs shared the machine.
+The formula library holds sg13g2_inv_2 at ss and ff, with medians of 6.3 % and 7.3 % against the
+kit's tables. At tt no cell is accepted, so the corner has no lib. sg13g2_inv_2's falling-output
+slew at 174 ps and 9.6 fF lies +3.05 % (+1.48 ps) from ngspice, past the 2.75 % or 1.1 ps
+acceptance, and all but 0.27 % of it is the fitted law's share. Every other cell is left out at
+every corner, because the calibration of at least one of its arcs ends at the range edge of the
+output conductance. `doc/formula_misses.md` splits each left-out cell's worst point:
+
+| Cell | Worst point (tt) | Error at tt, ss, ff (%) | Largest share |
+|---|---|---|---|
+| sg13g2_nand3_1 | C to Y when A&B, fall transition, 1 fF | +24.7, +28.5, +19.5 | capacitance, +12.7 to +16.8 |
+| sg13g2_nor2_2 | A to Y when !B, rise transition, 1 fF | +14.0, +12.9, +7.5 | capacitance, +2.7 to +9.9 |
+| sg13g2_a21oi_1 | A2 to Y when A1&!B1, fall transition, 1 fF | +15.4, +17.7, +11.4 | capacitance, +11.6 to +20.1 |
+| sg13g2_mux2_1 | A0 to X when A1&!S, rise transition, 2.5 ns, 1 fF | -25.5, +23.8, -25.8 | capacitance and form, -20.9 and -10.9 at tt |
+| sg13g2_buf_8 | A to X, fall transition, 2.5 ns, 1 fF | -37.2, -30.0, -42.4 | form, -39.2 to -49.4 |
+
+The form's share is what evaluating the stages in turn adds to the chain integrated as coupled
+nodes with the same laws and planes. The capacitances' share is what that coupled integration with
+ngspice's own DC currents leaves against ngspice, which for a stack means its plane, measured in
+the quasi-static limit, misses the charge of the internal node at a fast edge. The equivalent
+device and the law each take under 6 % at these points.
+
+By cell class, the calibrated form's median error over every grid point lies between 0.28 and
+0.59 % in delay and 0.61 and 1.09 % in transition for the inverter, and between 0.80 and 3.38 %
+for the other classes, whose worst points are listed above. The form as published has medians of
+20 to 42 % in delay, well above the reference's stated 8 %, which is compared here and never used
+as a pass mark (`build/report/formula_classes_CORNER.md`). The formula library cost 162 ngspice
+training points a corner against about 1,700 grid points for the spice library.
+
+`make bench-char` on the tree of 93e39a8 held the step rule within 0.48 of its 0.3 % or 0.1 ps
+bound on all 24 arc-states (a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at
+2,390 to 4,256 time points a point against 23,906 to 93,487 at the fine step. The whole spice
+characterisation from an empty cache took 26.6 core-minutes of ngspice, 0.30 s a point on average
+(0.10 s for inv_2 to 0.49 s for mux2_1), while other runs shared the machine.
 
 At a21oi_1 B1, tt and a falling output, where the states A1&!A2 and !A1&!A2 tie in delay and
 differ by about 30 % in transition, signoff compares a default group with the range over the side
@@ -219,42 +254,16 @@ path delays of STA against ngspice, against the 10 % bound:
 | spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +4.0 % | -2.3 to +7.8 % |
 | spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
 | spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
-| formula, chain, input slew 0.1 ns | +1.7 to +5.9 % | +0.8 to +4.8 % | +2.6 to +6.2 % |
-| formula, chain, input slew 1 ns | +5.5 to +9.7 % | +5.7 to +8.8 % | +4.9 to +9.6 % |
+| formula, chain, input slew 0.1 ns | no lib | -4.1 to -1.2 % | +2.4 to +6.1 % |
+| formula, chain, input slew 1 ns | no lib | -0.2 to +2.6 % | +4.7 to +9.5 % |
 
 The worst delay in every library is the path from a to y at 1 ns, three sg13g2_inv_2 and a
 sg13g2_buf_8 in the spice libraries and five sg13g2_inv_2 in the formula libraries. Most of its
 error sits in the first stages, where the table was made with a linear capacitor and the real load
-is the next inverter's gate. The formula library keeps the caps stage's pin capacitance, the
-charge to the settled state (6.72 fF for inv_2 at tt), and the spice library the charge over the
-ramp (6.57 fF at tt as the median over the grid, 5.41 fF at ss, 7.10 fF at ff). With the charge to
-the settled state the spice library missed the bound at tt on the chain (+10.1 %) and on a0 to
-sum0 (+10.7 %) in a scratch run of the paths stage.
-
-The three forms against the direct runs over every point of the committed grids (240, 272 and
-255 points per table at tt, ss and ff):
-
-| Corner | Form | Delay median (%) | Delay worst (%) | Slew median (%) | Slew worst (%) |
-|---|---|---|---|---|---|
-| tt | as published | 27.7 to 35.6 | +581 | 17.5 to 19.6 | -79 |
-| tt | extended | 0.46 to 0.72 | -2.1 | 1.2 to 1.3 | +3.4 |
-| tt | calibrated | 0.50 to 0.53 | +1.3 | 0.80 to 0.92 | +3.0 |
-| ss | as published | 29.7 to 36.0 | +224 | 21.9 to 23.6 | -60 |
-| ss | extended | 0.18 to 0.31 | -1.3 | 0.98 to 0.99 | +3.7 |
-| ss | calibrated | 0.27 to 0.29 | +0.91 | 0.36 to 0.62 | +2.2 |
-| ff | as published | 30.3 to 37.7 | +2311 | 18.0 to 20.5 | -91 |
-| ff | extended | 0.58 to 0.67 | -2.4 | 1.4 to 1.7 | -2.6 |
-| ff | calibrated | 0.39 to 0.75 | +1.6 | 0.74 to 1.5 | +2.7 |
-
-Each range spans the two output edges. sg13g2_inv_2 is accepted into the formula library at all
-three corners. Its worst entry against the acceptance is the falling output's slew at 174 ps and
-small loads, at 0.86 (tt), 0.62 (ss) and 0.77 (ff) of the 3.5 % or 1.4 ps allowed. After
-refinement on the formula's own curvature every table keeps its interpolation miss within the
-1.5 % or 0.6 ps share. At the worst
-points the reference integration with ngspice's own DC currents lands within 0.3 % of ngspice,
-so nearly all of what remains is the fitted law's share. The form as published misses by far at
-slow inputs and small loads, where its output has no finite gain. Its median sits well above the
-reference's stated 8 %, which is compared here and never used as a pass mark.
+is the next inverter's gate. Both libraries write the charge over the input ramp as the pin
+capacitance (6.57 fF for inv_2 at tt as the median over the grid, 5.41 fF at ss, 7.10 fF at ff).
+With the charge to the settled state (6.72 fF at tt) the spice library missed the bound at tt on
+the chain (+10.1 %) and on a0 to sum0 (+10.7 %) in a scratch run of the paths stage.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
 of sg13g2_inv_2's template, both edges; the same run, summarised in
@@ -284,7 +293,8 @@ The extended form's worst points lie at the smallest load. For the stacks most o
 fastest slew, where their quasi-static capacitance planes were measured 2 to 150 % above the
 charge that a 10 to 20 ps output ramp moves. For the buffer and the mux they are at the slowest
 slew, where each stage is given a ramp of the previous stage's 20 to 80 % slew in place of its
-real waveform. Neither cause has been separated by a run yet. The series-stack reductions came
+real waveform. `doc/formula_misses.md` separates the two at the worst point of each left-out
+cell, where the calibrated form is split against the coupled-node integration. The series-stack reductions came
 within 16 % of a fit to each stack's own DC sweep at VGS = VDS = VDD at every corner
 (`python -m plumbdelay stacks`).
 
