@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay report --split (make doc) from the run of tt, ss, ff at commit ed85981 with uncommitted changes on 2026-12-21. -->
+<!-- Written by python -m plumbdelay report --split (make doc) from the run of tt, ss, ff at commit 951495b on 2026-12-21. -->
 
 # Formula cells left out
 
