@@ -2,7 +2,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -173,10 +173,7 @@ class Calibration:
     def per_point(cls, calibrations, count):
         """One calibration whose parameters hold a value per point: each of the given calibrations
         for count points in turn, so that one batch evaluates them all."""
-        return cls(*(np.repeat([getattr(c, name) for c in calibrations], count) for name in CALIBRATION_FIELDS))
-
-
-CALIBRATION_FIELDS = ("drive", "shift", "capacitance", "conductance")
+        return cls(*(np.repeat([getattr(c, field.name) for c in calibrations], count) for field in fields(cls)))
 
 
 class Scaled:

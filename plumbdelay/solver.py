@@ -12,8 +12,8 @@ RAMP_STEPS = 1000
 NEWTON_ITERATIONS = 8
 
 # Newton's error after an update is about the square of the update times the curvature over the
-# slope (a few per volt here), so stopping on an update below 1e-7 V leaves far under 1e-12 V and
-# saves the second solve at most steps
+# slope (a few per volt here), so stopping on an update below 10 uV leaves about a nanovolt, far
+# below what moves a crossing time, and saves the second solve at most steps
 NEWTON_UPDATE = 1e-5
 QUADRATURE_NODES = 64
 

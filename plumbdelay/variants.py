@@ -5,7 +5,6 @@ import statistics
 from pathlib import Path
 
 from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty
-from plumbdelay import caps as capsmod
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
 
@@ -198,21 +197,10 @@ def pin_capacitances(rows, pin):
 
 
 # cell models
-def cell_group(kit, corner, cell, arc_tables, senses, build=BUILD, rows=None):
-    """The Liberty cell of one variant: area, pins, capacitances, functions and timing. Pin capacitance
-    comes from the arc runs where rows are given, else from the caps stage."""
+def cell_group(kit, corner, cell, arc_tables, senses, rows):
+    """The Liberty cell of one variant: area, pins, capacitances from the arc runs, functions and timing."""
     subckt = kit.subckt(cell)
-    pins = []
-    if rows is None:
-        caps = capsmod.load(corner.name, cell, build)
-        unit = kit.header(corner).cap_unit
-    for pin in subckt.inputs():
-        if rows is None:
-            values = {"capacitance": caps["cin"] / unit, "rise_capacitance": caps["cin_rise"] / unit,
-                      "fall_capacitance": caps["cin_fall"] / unit}
-        else:
-            values = pin_capacitances(rows, pin)
-        pins.append({"name": pin, "direction": "input", **values})
+    pins = [{"name": pin, "direction": "input", **pin_capacitances(rows, pin)} for pin in subckt.inputs()]
     for output in subckt.outputs():
         pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                      "timing": timing_groups(arc_tables, senses, output)})
@@ -327,7 +315,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        group = cell_group(kit, corner, cell, chosen, senses, build, rows)
+        group = cell_group(kit, corner, cell, chosen, senses, rows)
         liberty.write_cell(path, group, variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")

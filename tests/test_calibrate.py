@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from plumbdelay import calibrate, formula
+from plumbdelay import calibrate, characterise, formula
 from plumbdelay.calibrate import CalibrationError
 
 SLEWS = (0.0186, 0.0381, 0.0576, 0.174, 0.6408, 2.5074)
@@ -135,3 +135,32 @@ def test_load_missing_or_garbled_fails(tmp_path, text, problem):
         write(tmp_path, text)
     with pytest.raises(CalibrationError, match=problem):
         calibrate.load("tt", "sg13g2_inv_2", tmp_path)
+
+
+# batched evaluation
+def test_difference_steps_turn_back_at_the_upper_edge():
+    low, high = np.array([0.7, -0.1]), np.array([1.4, 0.1])
+    steps = calibrate._steps(np.array([1.0, 0.0]), low, high)
+    assert list(steps) == pytest.approx([1e-4, 1e-4])
+    steps = calibrate._steps(np.array([1.4 - 0.5e-4, 0.1 - 0.5e-4]), low, high)
+    assert list(steps) == pytest.approx([-1e-4 * (1.4 - 0.5e-4), -1e-4])
+
+
+def test_calibrations_per_point_match_one_at_a_time(kit, fitted):
+    print("calibration: two calibrations in one batch against each on its own, inv_2 at tt", flush=True)
+    build = fitted("sg13g2_inv_2")
+    corner = kit.corner("tt")
+    model = formula.ChainModel(kit, corner, "sg13g2_inv_2", build)
+    arc = characterise.arcs(kit, "sg13g2_inv_2")[0]
+    header = model.header
+    loads = np.array([0.001, 0.05, 0.3]) * header.cap_unit
+    slews = np.array([0.0186, 0.6408, 2.5074]) * header.time_unit
+    chosen = [formula.Calibration(), formula.Calibration(1.1, 0.02, 0.9, 1.05)]
+    for input_edge in ("rise", "fall"):
+        batch = model.evaluate(arc, input_edge, np.tile(loads, 2), np.tile(slews, 2), "extended",
+                               formula.Calibration.per_point(chosen, 3))
+        alone = [model.evaluate(arc, input_edge, loads, slews, "extended", calibration) for calibration in chosen]
+        for quantity in (0, 1):
+            assert batch[quantity] == pytest.approx(np.concatenate([alone[0][quantity], alone[1][quantity]]),
+                                                    rel=1e-9)
+        assert not np.allclose(alone[0][0], alone[1][0], rtol=1e-3, atol=0)
