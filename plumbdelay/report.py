@@ -7,7 +7,7 @@ from pathlib import Path
 import pandas
 
 from plumbdelay import (calibrate, caps, chains, characterise, classes, devices, formula, indexes, provenance, solver,
-                        stacks, variants)
+                        spice, stacks, variants)
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
@@ -364,6 +364,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append")
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--doc", help="also write the fit summary to this file, with a first line naming its run")
     parser.add_argument("--split", help="only split the worst point of every left-out formula cell, and write the "
                                         "result to this file with a first line naming its run")
@@ -394,9 +395,12 @@ def main(argv=None):
             corner = kit.corner(corner_name)
             fits = fit_lines(corner.name, build)
             pairs = fit_lines(corner.name, build, "pairs.csv")
+            # every cell's forms at every grid point, a cell a task
+            with spice.pool(args.jobs) as executor:
+                jobs = [executor.submit(formula_errors, kit, corner, cell, build) for cell in cells]
+                found = [job.result() for job in jobs]
             every = []
-            for cell in cells:
-                rows = formula_errors(kit, corner, cell, build)
+            for cell, rows in zip(cells, found):
                 every += rows
                 lines = summary(rows)
                 _write(build / "report" / f"formula_{corner.name}_{cell}.csv", rows)
