@@ -67,7 +67,7 @@ caps: $(STAMP)
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
 
-calibrate: fit caps characterise
+calibrate: fit stacks caps characterise
 	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
 
 # one Liberty file per cell and corner, then one merged library per variant and corner; a formula
