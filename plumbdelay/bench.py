@@ -1,6 +1,5 @@
 # Solver benchmark
 import argparse
-import resource
 import sys
 import tempfile
 import time
@@ -14,11 +13,6 @@ from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
 EVALUATIONS = 20000
-
-
-def _children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def solver_rate(node, vdd, count=EVALUATIONS):
@@ -39,17 +33,17 @@ def gate_point_seconds(kit, corner, run_dir):
     header = kit.header(corner)
     arc = characterise.arcs(kit, gate.CELL)[0]
     text = characterise.deck_text(kit, corner, header, arc, list(gate.POINTS))
-    started = _children_seconds()
+    started = spice.child_seconds()
     spice.run(kit, text, run_dir, characterise.DECK)
-    return (_children_seconds() - started) / len(gate.POINTS)
+    return (spice.child_seconds() - started) / len(gate.POINTS)
 
 
 def caps_minutes(kit, corners, cells, build):
     """Core-minutes of ngspice for the caps stage of the cells at the corners."""
-    started = _children_seconds()
+    started = spice.child_seconds()
     for corner in corners:
         caps.caps_corner(kit, corner, cells, build)
-    return (_children_seconds() - started) / 60
+    return (spice.child_seconds() - started) / 60
 
 
 def main(argv=None):

@@ -5,7 +5,6 @@ import itertools
 import math
 import shutil
 import sys
-import time
 import zipfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -382,9 +381,9 @@ def _run_plane(kit, corner, state, run_dir, name, axis_in, axis_out, sweep):
         (run_dir / stale).unlink(missing_ok=True)
     text = plane_deck(kit, corner, state, axis_in, axis_out, sweep, rows=rows)
     copies, blocks = plane_layout(axis_in.size)
-    started = time.perf_counter()
+    started = spice.child_seconds()
     stdout = spice.run(kit, text, run_dir, name)
-    seconds = time.perf_counter() - started
+    seconds = spice.child_seconds() - started
     deck = run_dir / name
 
     # check the rows against the grid they were asked for, once per block
@@ -705,11 +704,11 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None, with_c
         # pin capacitance by charge over swing, one-input cells only
         pin = None
         if len(kit.subckt(cell).inputs()) == 1:
-            started = time.perf_counter()
+            started = spice.child_seconds()
             pin = capacitances(charges(kit, corner, cell, run_dir), corner.vdd)
             _write_caps(build / "cap" / corner.name / f"{cell}.csv", pin)
             print(f"caps {corner.name} {cell}: " + ", ".join(f"{k} {v * 1e15:.3f} fF" for k, v in pin.items())
-                  + f", ngspice {time.perf_counter() - started:.2f} s", flush=True)
+                  + f", ngspice {spice.child_seconds() - started:.2f} s", flush=True)
 
         # One ngspice session per distinct circuit, spread over worker processes where there are several.
         # mux2_1's net6 stage is symmetric, so half of its states are another state's circuit with the
@@ -786,10 +785,10 @@ def _check_state(kit, corner, state, plane, pin, build, run_dir, label):
     seconds = 0.0
     swing = pin
     if swing is None:
-        started = time.perf_counter()
+        started = spice.child_seconds()
         swing = swing_capacitances(charges(kit, corner, state, run_dir), corner.vdd)
         _positive(swing)
-        seconds = time.perf_counter() - started
+        seconds = spice.child_seconds() - started
         print(f"caps {corner.name} {label}: charge over swing, ngspice {seconds:.2f} s", flush=True)
     rows = swing_checks(plane, swing, corner.vdd)
     name = label.replace(" ", ".")

@@ -6,7 +6,6 @@ import itertools
 import json
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, wait
@@ -314,17 +313,12 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_
 
 
 # Session results
-def _children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _session(kit, text, run_dir, count):
     """One looping ngspice session; returns its deck path, RESULT rows and ngspice CPU seconds."""
     deck = Path(run_dir) / DECK
-    started = _children_seconds()
+    started = spice.child_seconds()
     stdout = spice.run(kit, text, run_dir, DECK)
-    seconds = _children_seconds() - started
+    seconds = spice.child_seconds() - started
     keys = [f"{name}{k}" for k in range(count) for name in ("rise", "fall", "pin")]
     return str(deck), spice.results(stdout, deck, keys), seconds
 

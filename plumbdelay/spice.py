@@ -2,6 +2,7 @@
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -68,6 +69,12 @@ def problems(output, known=None):
         if (failed or WARNING.search(text)) and not any(re.fullmatch(pattern, text) for pattern in known):
             found.append(text)
     return found
+
+
+def child_seconds():
+    """CPU seconds of every child process this process has waited for, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(kit, deck_text, run_dir, name="deck.sp"):
