@@ -167,8 +167,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        states tabulated once, and a budget of 3 core-minutes at three corners. One session per
        distinct stage circuit measures the whole 25 mV grid with four copies of the stage a run,
        and the split rule keeps the points it needs. mux2_1's net6 stage is symmetric, so four of
-       its states take their twin's plane. Every stage state of the six cells took 102 s of
-       ngspice at tt, ss and ff, against 354 s at ad5cd7f on the same cores. The DC current
+       its states take their twin's plane. Every stage state of the six cells took 103 s of
+       ngspice at tt, ss and ff, against 354 s at ad5cd7f on two cores. The DC current
        planes stay with inv_2 at every corner and buf_8 at tt.
      - the caps stage's timing, printed per stage state; ``caps --compare`` against earlier planes
        (0.5 % an entry); ``make bench-solver``
@@ -232,9 +232,11 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Calibration in the process pool (4 core-minutes for 108 fits), the caps stage at three
        corners within 3 core-minutes, and the CI row taken as the sum of the measured rows. Each
        fit's Jacobian now runs in one batch with the point it starts from, and the batch
-       integrator stops Newton at an update below 10 uV, so the 108 fits took 4.3 core-minutes
-       on four busy cores. The caps stage measures each distinct stage circuit once on the 25 mV
-       grid with four copies a run, 102 s of ngspice for every stage state at tt, ss and ff, with
+       integrator takes a second-order predictor and stops Newton at an update below 10 uV. In
+       the ``.ci/run`` of fcc2f2a pinned to two CPUs the 108 fits took 3.1 core-minutes and their
+       486 training points 2.8 core-minutes of ngspice. The caps stage measures each distinct
+       stage circuit once on the 25 mV grid with four copies a run. Every stage state at tt, ss
+       and ff took 103 s of ngspice CPU time (86b5ead, ``taskset -c 0,1`` with two workers), with
        every entry within 0.044 % of the planes of ad5cd7f (``caps --compare``).
      - ``make bench-char`` (the spice characterisation's core-minutes), the caps stage's and the
        calibration's printed core-seconds, ``.ci/run`` pinned with ``taskset -c 0,1``

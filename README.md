@@ -25,14 +25,16 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | `make` | installs the Python packages into `.venv` if they are missing, then runs every stage and writes the libraries and the report |
 | `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
 
-`.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when
-`python3 -m venv` cannot run) and calls `make check`. On clean clones pinned to two CPUs with
-`taskset -c 0,1` and an empty `HOME`, it passed in 34 minutes at commit 93e39a8 and in 42 minutes
-at bfe2bdb on 2026-12-21. Both runs simulated the same 5,258 points of the spice characterisation
-in the same 19,295,780 ngspice time points, which took 22.9 and 29.2 core-minutes. The Python packages are pinned in
-`pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1,
-pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a pin
-on purpose and run `make check` after it.
+`.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
+venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
+and an empty `HOME`, it passed in 32.5 minutes at commit fcc2f2a on 2026-12-21, with both variants
+over all six cells at three corners. In that run the spice characterisation took 20.6 core-minutes
+of ngspice (5,258 points, 19,295,780 time points), the 108 calibration fits 3.1 core-minutes and
+their training points 2.8. The caps stage's planes of every stage state at three corners take about
+103 s of ngspice CPU time (86b5ead, pinned to two CPUs with two workers). The Python packages are
+pinned in `pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy
+1.17.1, pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a
+pin on purpose and run `make check` after it.
 
 The Makefile takes `CORNERS` (default `tt ss ff`) and `CELLS` (default all six cells) for the
 characterisation, the calibration and both variants. The fit, the series stacks and the capacitance
@@ -196,9 +198,9 @@ edited.
 
 ## Results
 
-The library, formula and timed-path figures below come from `make` followed by `make test` and
-`make signoff` on the tree of commit ed85981 with this change on 2026-12-21, and the solver figures
-from `make doc` at commit a4ddac5. `build/report/` holds the full tables of your own run.
+The library, formula and timed-path figures below come from the `.ci/run` of commit fcc2f2a on
+2026-12-21, and the solver figures from `make doc` at commit a4ddac5. `build/report/` holds the
+full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
 63 to 121 points a table (about 5,260 points over the three corners). signoff's arcs check
