@@ -43,7 +43,7 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        off elsewhere could ship.
      - high
      - Every formula table is compared with SPICE at every committed grid point and an arc is
-       accepted within 3.5 % or 1.4 ps.
+       accepted within 2.75 % or 1.1 ps (3.5 % or 1.4 ps until row 24 split the bound).
      - ``tests/test_liberty.py`` (limits both ways, missing table), ``liberty write``
      - yes
    * - 4
@@ -60,8 +60,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Interpolation and formula error share one bound, so a formula 3.5 % off at grid points
        shows more between them.
      - high
-     - Interpolation gets 0.3 of the arc bound (refinement rule) and the formula 0.7 of it
-       (acceptance). Formula tables are refined on their own curvature. The plan's cap of 3
+     - Interpolation gets 0.3 of the arc bound (refinement rule) and the formula 0.55 of it
+       (acceptance), since row 24 gave 0.15 to the deck difference. Formula tables are refined on their own curvature. The plan's cap of 3
        added points per axis left inv_2 3.3 to 4 times over the interpolation share at every
        corner, so the cap is 10 and each round splits only the axis along which the worst cell
        bends. A formula arc whose refinement stops at the cap above its share leaves its cell out,

@@ -65,8 +65,13 @@ def cell_errors(kit, corner, cell, build=BUILD, log=print):
     return rows
 
 
-def summary(rows):
-    """Median and worst absolute error per class, form and quantity; the worst keeps its sign and place."""
+def where(row):
+    return f"{row['cell']} {row['arc']} {row['input_edge']} input, {row['slew_ns']:g} ns, {row['load_pf']:g} pF"
+
+
+def summary(rows, place=where):
+    """Median and worst absolute error per class, form and quantity; the worst keeps its sign and its
+    place, named by place(row)."""
     frame = pandas.DataFrame(rows)
     if frame.empty:
         raise ClassError("no rows to summarise")
@@ -75,8 +80,7 @@ def summary(rows):
         worst = picked.loc[picked["error_pct"].abs().idxmax()]
         lines.append({"class": group, "form": form, "quantity": quantity, "points": len(picked),
                       "median_abs_pct": round(float(picked["error_pct"].abs().median()), 2),
-                      "worst_pct": float(worst["error_pct"]), "worst_at": f"{worst['cell']} {worst['arc']} "
-                      f"{worst['input_edge']} input, {worst['slew_ns']:g} ns, {worst['load_pf']:g} pF"})
+                      "worst_pct": float(worst["error_pct"]), "worst_at": place(worst)})
     return lines
 
 

@@ -29,7 +29,7 @@ def formula_errors(kit, corner, cell, build=BUILD, log=print):
     for arc in characterise.arcs(kit, cell):
         measured = variants.spice_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin))
         for form in FORMS:
-            arc_model = variants.FormulaArc(model, arc, form, strict=False)
+            arc_model = variants.FormulaArc(model, arc, form)
             grid = measured["cell_rise"]
             tables = arc_model.tables(grid.index_1, grid.index_2)
             for name, table in measured.items():
@@ -46,21 +46,17 @@ def formula_errors(kit, corner, cell, build=BUILD, log=print):
 
 
 def class_summary(rows):
-    """Median and worst absolute error per cell class, form and quantity (delay or transition); the
-    worst keeps its sign and place."""
-    frame = pandas.DataFrame(rows)
-    if frame.empty:
+    """The class report's summary of the forms over every grid point, delay and transition as the two
+    quantities, with the points of each calibrated line that rest on a failed calibration."""
+    if not rows:
         raise ReportError("no rows to summarise")
-    frame["quantity"] = frame["table"].map(lambda name: "delay" if name.startswith("cell_") else "transition")
-    lines = []
-    for (group, form, quantity), picked in frame.groupby(["class", "form", "quantity"], sort=False):
-        worst = picked.loc[picked["error_pct"].abs().idxmax()]
-        lines.append({"class": group, "form": form, "quantity": quantity, "points": len(picked),
-                      "median_abs_pct": round(float(picked["error_pct"].abs().median()), 2),
-                      "worst_pct": float(worst["error_pct"]),
-                      "worst_at": f"{worst['cell']} {worst['arc']} {worst['table']}, {worst['slew_ns']:g} ns, "
-                                  f"{worst['load_pf']:g} pF",
-                      "calibration_failed": int((~picked["calibration_ok"]).sum()) if form == "calibrated" else 0})
+    rows = [{**row, "quantity": "delay" if row["table"].startswith("cell_") else "transition"} for row in rows]
+    lines = classes.summary(rows, lambda row: f"{row['cell']} {row['arc']} {row['table']}, {row['slew_ns']:g} ns, "
+                                              f"{row['load_pf']:g} pF")
+    for line in lines:
+        line["calibration_failed"] = sum(1 for row in rows if not row["calibration_ok"] and row["form"] == "calibrated"
+                                         and (row["class"], row["form"], row["quantity"]) ==
+                                         (line["class"], line["form"], line["quantity"]))
     return lines
 
 

@@ -19,14 +19,6 @@ class VariantError(RuntimeError):
     pass
 
 
-class CalibrationFailed(VariantError):
-    """An arc whose calibration failed, which leaves its cell out of the formula library."""
-
-    def __init__(self, arc, text):
-        super().__init__(f"{arc}: {text}")
-        self.arc = arc
-
-
 class MissingPoint(VariantError):
     """An arc whose characterisation lacks a grid point, so its formula tables cannot be accepted."""
 
@@ -73,9 +65,10 @@ class FormulaArc:
     """The closed form of one arc, as published, extended, or extended with the arc's calibration.
 
     model is the cell's formula.ChainModel, so an arc of any sense and any number of stages is
-    evaluated stage by stage along its chain."""
+    evaluated stage by stage along its chain. A calibration that ended at a range edge is still
+    evaluated, and failed holds its status by input edge, so the caller decides what it leaves out."""
 
-    def __init__(self, model, arc, form=FORM, calibrations=None, strict=True):
+    def __init__(self, model, arc, form=FORM, calibrations=None):
         if form not in FORMS:
             raise VariantError(f"form {form!r} not one of {', '.join(FORMS)}")
         self.model = model
@@ -93,8 +86,6 @@ class FormulaArc:
                 self.chosen[edge], status = calibrations[(arc.label, edge)]
                 if status != "ok":
                     self.failed[edge] = status
-                    if strict:
-                        raise CalibrationFailed(arc.label, f"calibration of the {edge} input failed ({status})")
         self.base = "published" if form == "published" else "extended"
         self.known = {}
 
@@ -242,7 +233,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
             chosen, verdicts, refinements = {}, {}, {}
             cell_model = formula.ChainModel(kit, corner, cell, Path(build))
             calibrations = calibrate.load(corner.name, cell, Path(build))
-            models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations, strict=False) for arc in arcs}
+            models = {arc: FormulaArc(cell_model, arc, calibrations=calibrations) for arc in arcs}
             unit = cell_model.header.time_unit
 
             # Hold every state against SPICE on the committed grid first. Refinement only adds points,
