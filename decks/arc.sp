@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 {dut}
 Cload out 0 {load}
 
-* input rises at t0, settles, then falls
+* input ramp, one edge a transient
 Vin in 0 PWL({pwl})
 
 .control
@@ -18,52 +18,66 @@ set num_threads = 1
 compose ramps_rise values {ramps_rise}
 compose ramps_fall values {ramps_fall}
 compose loads values {loads}
-compose windows values {windows}
-compose steps values {steps}
-compose tails values {tails}
+compose windows_rise values {windows_rise}
+compose windows_fall values {windows_fall}
+compose steps_rise values {steps_rise}
+compose steps_fall values {steps_fall}
+compose tails_rise values {tails_rise}
+compose tails_fall values {tails_fall}
 
 let k = 0
 while k < {count}
-  * times of the ramp pair, load and step
   let t0 = {lead}
-  let t1 = t0 + ramps_rise[k]
-  let t2 = t1 + windows[k]
-  let t3 = t2 + ramps_fall[k]
-  let t4 = t3 + windows[k]
   let load = loads[k]
-  let step = steps[k]
-
-  * End the run 0.618034 of a step after t4, a fraction that no round window or step lines
-  * up with. A stop time a whole number of steps after the last breakpoint is reached a few
-  * hundred ulps short, and ngspice 45 then aborts with "timestep too small" or loops on the rest.
-  * Below a 0.5 ps step the tail is 0.618034 of 0.5 ps, because ngspice ended a run at 0.07 ps
-  * steps short of t4 with 0.04 ps to go.
-  let stop = t4 + tails[k]
-
-  * apply the point and run
-  alter @vin[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} $&t2 {vdd} $&t3 0 ]
   alter cload = $&load
-  tran $&step $&stop 0 $&step
+
+  * Run each edge from the DC operating point with the input at its level before the edge. A
+  * second edge in the same transient finds a stack's inner node where the first edge left it,
+  * and only leakage moves that node on.
+
+  * End each run 0.618034 of a step after its window, a fraction that no round window or step
+  * lines up with. A stop time a whole number of steps after the last breakpoint is reached a
+  * few hundred ulps short, and ngspice 45 then aborts with "timestep too small" or loops on the
+  * rest. Below a 0.5 ps step the tail is 0.618034 of 0.5 ps, because ngspice ended a run at
+  * 0.07 ps steps short of its end with 0.04 ps to go.
 
   * rising input
+  let t1 = t0 + ramps_rise[k]
+  let t2 = t1 + windows_rise[k]
+  let step = steps_rise[k]
+  let stop = t2 + tails_rise[k]
+  alter @vin[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} ]
+  tran $&step $&stop 0 $&step
   meas tran delay_1 trig v(in) val={in_rise} rise=1 targ v(out) val={out_1} {edge_1}=1
   meas tran slew_1 trig v(out) val={slew_1_from} {edge_1}=1 targ v(out) val={slew_1_to} {edge_1}=1
   meas tran level_0 find v(out) at=$&t0
   meas tran level_1 find v(out) at=$&t2
+  meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
+  let points_1 = length(time)
+  echo RESULT rise$&k $&delay_1 $&slew_1 $&level_0 $&level_1
+
+  * Keep what the pin line needs in variables, because destroying the plot drops its vectors.
+  set charge_rise = $&charge_1
+  set points_rise = $&points_1
+  destroy $curplot
 
   * falling input
+  let t1 = t0 + ramps_fall[k]
+  let t2 = t1 + windows_fall[k]
+  let step = steps_fall[k]
+  let stop = t2 + tails_fall[k]
+  alter @vin[pwl] = [ 0 {vdd} $&t0 {vdd} $&t1 0 ]
+  tran $&step $&stop 0 $&step
   meas tran delay_2 trig v(in) val={in_fall} fall=1 targ v(out) val={out_2} {edge_2}=1
   meas tran slew_2 trig v(out) val={slew_2_from} {edge_2}=1 targ v(out) val={slew_2_to} {edge_2}=1
-  meas tran level_2 find v(out) at=$&t4
+  meas tran level_2 find v(out) at=$&t0
+  meas tran level_3 find v(out) at=$&t2
+  meas tran charge_2 integ i(vin) from=$&t0 to=$&t1
+  let points = $points_rise + length(time)
+  echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2 $&level_3
 
-  * input charge over each ramp, for the pin capacitance, and the time points
-  meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
-  meas tran charge_2 integ i(vin) from=$&t2 to=$&t3
-  let points = length(time)
-
-  echo RESULT rise$&k $&delay_1 $&slew_1 $&level_0 $&level_1
-  echo RESULT fall$&k $&delay_2 $&slew_2 $&level_1 $&level_2
-  echo RESULT pin$&k $&charge_1 $&charge_2 $&points
+  * input charge over each ramp, and the time points of both runs
+  echo RESULT pin$&k $charge_rise $&charge_2 $&points
   destroy $curplot
   let k = k + 1
 end

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from plumbdelay import characterise, liberty, variants
+from plumbdelay import characterise, liberty, states, variants
 from plumbdelay.kit import ROOT, Kit
 
 CELL = "sg13g2_a21oi_1"
@@ -28,7 +28,7 @@ def main():
     header = kit.header(corner)
 
     # simulate every arc-state at the four points
-    arcs = characterise.arcs(kit, CELL)
+    arcs = states.arcs(kit, CELL)
     points = list(itertools.product(SLEWS, LOADS))
     rows = []
     for arc in arcs:

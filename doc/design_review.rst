@@ -5,8 +5,11 @@ Before design work the plan went to a design review whose readers had only the r
 the plan (rows 1 to 12). After the first slice the capacitance, solver, left-out corner and budget
 sections changed and went to a second review of the same kind (rows 13 to 17). A reading of the
 plan and the specification added four cases (rows 18 to 21). The step rule, the interpolation
-shares and the budget then changed and went to a third review of the same kind (rows 22 to 26). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. "Exists" says
+shares and the budget then changed and went to a third review of the same kind (rows 22 to 26).
+signoff's on-grid items then showed the spice decks fast on the second edge, and the change to one
+transient per edge went to a fourth review of the same kind (row 27 is the measurement, rows 28 to
+30 the findings). Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. "Exists" says
 whether that test or run is in the repository now. Open rows also stand in ``signoff/pending``.
 
 .. list-table::
@@ -34,8 +37,9 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - CI cannot run every arc, state and corner with refinement probes inside 60 minutes on
        2 cores.
      - high
-     - Both edges in one transient, probes only in ``make grids``, CI simulates committed grids,
-       budgets in core-minutes.
+     - Probes only in ``make grids``, CI simulates committed grids, budgets in core-minutes. Both
+       edges first ran in one transient. Each edge now runs in its own transient from its DC state
+       (row 27), at about the time points of the shared one.
      - ``.ci/run`` timed with ``taskset -c 0,1``
      - yes
    * - 3
@@ -270,8 +274,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - The step rule's test sat where the step has no effect, and the state with least margin
        (a21oi_1 B1 with A1 and A2 low) took its scale from a path that does not conduct.
      - medium
-     - The scale comes from the network that turns on at the output in that arc and state, the
-       smaller of the two edges. The test runs 18.6 ps with 129.6 fF and 174 ps with 0.6 pF on
+     - The scale comes from the network that turns on at the output in that arc and state (since
+       row 30 in each input edge). The test runs 18.6 ps with 129.6 fF and 174 ps with 0.6 pF on
        a21oi_1 B1 (!A1&!A2), mux2_1 A0 and mux2_1 S (A0&!A1) at tt and ff. ``make bench-char``
        showed the floor's 2 ps cap 1.0 % (0.12 ps) off on buf_8's rising transition at ff,
        96.6 ps and 4 fF, so the cap is 1 ps. With it every delay and transition of the 24 arc-states lay within
@@ -287,3 +291,45 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - Tight keeps step 4's step and settle window and tightens only reltol, abstol and vntol.
      - the tight regression's baseline against the typical one
      - no (``project:step6:regression``)
+   * - 27
+     - The second edge of a shared transient reads a stack's inner node where the first edge left
+       it. At sg13g2_a21oi_1 A2 to Y rise (A1 high, B1 low), ss, 640.8 ps and 6.6 fF the table
+       of c8723f4 gave 320.3 ps against 328.1 ps from signoff's run, 0.48 of the arc bound
+       against the deck difference's share of 0.15.
+     - high
+     - One transient per input edge in the same looping session, each from the DC operating point
+       of the inputs before its edge, and the path deck the same way. The table now gives
+       328.2 ps there.
+     - ``tests/test_dc_start.py`` (that point and mux2_1 A0 to X fall at tt, 2.5074 ns and 1 fF
+       against a deck of the test's own, which must read both at least 1.5 % fast when the
+       falling input follows a rising one); the deck difference from signoff's on-grid items
+     - test: yes; deck difference check: no (``project:step4:deck-difference``)
+   * - 28
+     - The plan's budget rows still quoted the caps stage at 586 core-seconds for tt alone and
+       calibration at 10 s a fit, so they summed past the 45-minute trigger while CI measured
+       32.3 minutes.
+     - high
+     - The rows carry the figures measured at c8723f4, and the README gives the figures of the
+       latest ``.ci/run``.
+     - ``.ci/run`` pinned with ``taskset -c 0,1``
+     - yes
+   * - 29
+     - The per-point budget averaged the six cells equally, while points follow the tables, so a
+       point costs 0.239 s weighted by tables.
+     - medium
+     - The row is the characterisation's total ngspice CPU over its points, which the
+       characterise stage prints per cell and corner.
+     - the characterise stage's printed figures in CI
+     - yes
+   * - 30
+     - With each edge from its DC state nothing after the output's rail check is read, so the
+       settle window no longer has to cover the inner nodes.
+     - medium
+     - Each transient ends 0.35 ns plus 15 predicted output slews after its ramp, sized from a
+       scratch run of every arc-state at three corners that came no closer than 1.5 times the
+       time its output took to enter the 2 % band. The step and the window of each transient
+       follow the network that turns on in its own edge, no longer the smaller scale of the two
+       (sg13g2_nand3_1's rising input falls through a stack of 6.0 times inv_2's L/W, its falling
+       input rises through 2.0).
+     - ``make bench-char``, ``tests/test_step.py``, the rail check in ``tests/test_characterise.py``
+     - yes

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import caps, characterise, devices, gate, solver, spice
+from plumbdelay import caps, characterise, devices, gate, solver, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -31,7 +31,7 @@ def solver_rate(node, vdd, count=EVALUATIONS):
 def gate_point_seconds(kit, corner, run_dir):
     """ngspice seconds a point of the gate's list takes in one looping session, with no cache."""
     header = kit.header(corner)
-    arc = characterise.arcs(kit, gate.CELL)[0]
+    arc = states.arcs(kit, gate.CELL)[0]
     text = characterise.deck_text(kit, corner, header, arc, list(gate.POINTS))
     started = spice.child_seconds()
     spice.run(kit, text, run_dir, characterise.DECK)

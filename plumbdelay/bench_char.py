@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from plumbdelay import bounds, characterise, indexes, spice
+from plumbdelay import bounds, characterise, indexes, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import Kit, KitError
 
@@ -76,11 +76,11 @@ def selected(kit, cells=None, named=NAMED):
     cells = kit.library_cells() if cells is None else cells
     chosen = []
     for cell in cells:
-        chosen.append(characterise.arcs(kit, cell)[0])
+        chosen.append(states.arcs(kit, cell)[0])
     for cell, pin, when in named:
         if cell not in cells:
             continue
-        arc = next((a for a in characterise.arcs(kit, cell) if a.pin == pin and a.when == when), None)
+        arc = next((a for a in states.arcs(kit, cell) if a.pin == pin and a.when == when), None)
         if arc is None:
             raise BenchError(f"{cell} has no arc from {pin} when {when}")
         if arc not in chosen:
@@ -108,7 +108,7 @@ def full_characterisation(kit, corners, cells, cache, workers=None, log=print, r
     """ngspice seconds and time points of every arc-state of the cells on the committed grids."""
     totals = {}
     for corner, cell in itertools.product(corners, cells):
-        for arc in characterise.arcs(kit, cell):
+        for arc in states.arcs(kit, cell):
             grid = indexes.grid_for(kit, cell, corner, arc.pin)
             counts = {}
             characterise.simulate(kit, corner, arc, list(itertools.product(grid.slews, grid.loads)), workers,

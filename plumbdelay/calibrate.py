@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from plumbdelay import bounds, caps, chains, characterise, devices, formula, indexes, solver, spice, stacks
+from plumbdelay import bounds, caps, chains, characterise, devices, formula, indexes, solver, spice, stacks, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -184,7 +184,7 @@ def read_ahead(kit, corner, cell, build):
     before any ngspice run is spent."""
     model = _model(kit, corner, cell, build)
     header = model.header
-    for arc in characterise.arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         for input_edge in ("rise", "fall"):
             model.evaluate(arc, input_edge, [header.cap_unit], [0.1 * header.time_unit], "extended")
 
@@ -199,7 +199,7 @@ def calibrate_corner(kit, corner, cells, build=BUILD, workers=None, log=print):
     # training points
     tasks, spent = [], {"fits": 0.0, "ngspice": 0.0, "run": 0}
     for cell in cells:
-        for arc in characterise.arcs(kit, cell):
+        for arc in states.arcs(kit, cell):
             grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
             points = training_points(grid.slews, grid.loads)
             counts = {}

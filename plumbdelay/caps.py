@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import chains, characterise, spice, stacks
+from plumbdelay import chains, spice, stacks, states
 from plumbdelay.cells import NetlistError, Stage
 from plumbdelay.kit import ROOT, Kit, KitError
 from plumbdelay.tables import Plane
@@ -82,7 +82,7 @@ def stage_states(kit, cell):
     subckt = kit.subckt(cell)
     order = {stage.output: number for number, stage in enumerate(subckt.stages())}
     found = {}
-    for arc in characterise.arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         for input_edge in ("rise", "fall"):
             try:
                 links = chains.chain(kit, cell, arc, input_edge)
@@ -910,7 +910,7 @@ def main(argv):
                 compare_corner(kit, corner, args.compare, args.build)
             else:
                 caps_corner(kit, corner, cells, args.build, args.jobs, not args.no_current)
-    except (CapsError, KitError, NetlistError, characterise.CharError, spice.SpiceError) as error:
+    except (CapsError, KitError, NetlistError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,7 @@
 # Stage chains of arcs
 from dataclasses import dataclass
 
-from plumbdelay import characterise, stacks
+from plumbdelay import stacks, states
 
 
 class ChainError(RuntimeError):
@@ -62,8 +62,8 @@ def chain(kit, cell, arc, input_edge):
     """
     subckt = kit.subckt(cell)
     start = 0 if input_edge == "rise" else 1
-    before = characterise.logic(subckt, {**arc.side, arc.pin: start})
-    after = characterise.logic(subckt, {**arc.side, arc.pin: 1 - start})
+    before = states.logic(subckt, {**arc.side, arc.pin: start})
+    after = states.logic(subckt, {**arc.side, arc.pin: 1 - start})
     links, edges = [], {arc.pin: input_edge}
     for stage in subckt.stages():
         if None in (before.get(stage.output), after.get(stage.output)):

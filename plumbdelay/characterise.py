@@ -9,10 +9,9 @@ import os
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, wait
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from plumbdelay import indexes, spice
+from plumbdelay import chains, indexes, spice, stacks, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -25,16 +24,14 @@ DECK = "arc.sp"
 COLUMNS = ("cell", "pin", "output", "when", "input_edge", "output_edge",
            "slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
 NUMBERS = ("slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
-SENSES = ("negative_unate", "positive_unate")
 
 # Start the input ramp a little after the operating point
 LEAD = 50e-12
 
-# The window after each ramp must cover the output tail at the largest load. inv_2 at tt
-# with 0.6 pF needs 2.8 ns to come within 2 % of the rail, so 0.5 ns + 8 ns/pF gives 5.3 ns.
-# Other cells scale the per-farad part by their weakest output path against inv_2's.
-SETTLE_FLOOR = 0.5e-9
-SETTLE_PER_FARAD = 8e-9 / 1e-12
+# Each transient runs until its output has settled: a floor for the stages before the output, and
+# a number of predicted output slews (below) of the network that turns on at the output
+SETTLE_FLOOR = 0.35e-9
+SETTLE_SLEWS = 15
 SETTLE_REFERENCE = "sg13g2_inv_2"
 
 # Result checks, which are part of every cache key
@@ -75,87 +72,6 @@ class CharError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Arc:
-    cell: str
-    pin: str
-    output: str
-    sense: str
-    side: dict = field(default_factory=dict, hash=False)
-    when: str = ""
-
-    def __post_init__(self):
-        if self.sense not in SENSES:
-            raise CharError(f"{self.cell} {self.pin}: sense {self.sense!r} is not one of {', '.join(SENSES)}")
-
-    @property
-    def edges(self):
-        """Output edge for the rising input and for the falling input."""
-        return ("fall", "rise") if self.sense == "negative_unate" else ("rise", "fall")
-
-    @property
-    def label(self):
-        text = f"{self.pin} to {self.output}"
-        return f"{text} when {self.when}" if self.when else text
-
-    @property
-    def folder(self):
-        if not self.when:
-            return self.pin
-        return self.pin + "." + self.when.replace("&", "_").replace("!", "n")
-
-
-# Arcs from the netlist
-def logic(subckt, levels):
-    """Static net levels for given input levels, from conducting paths to the rails."""
-    nets = {"VDD": 1, "VSS": 0, **levels}
-    while True:
-        on = [d for d in subckt.devices if nets.get(d.gate) == (1 if d.kind == "nmos" else 0)]
-        found = {}
-        for rail in ("VDD", "VSS"):
-            reached, pending = set(), [rail]
-            while pending:
-                net = pending.pop()
-                for device in on:
-                    if net not in (device.drain, device.source):
-                        continue
-                    other = device.source if net == device.drain else device.drain
-                    if other in reached or other in ("VDD", "VSS") or other in levels:
-                        continue
-                    reached.add(other)
-                    pending.append(other)
-            for net in reached:
-                if net in found and found[net] != nets[rail]:
-                    raise CharError(f"{subckt.name}: {net} is driven to both rails at {levels}")
-                found[net] = nets[rail]
-        if all(nets.get(net) == level for net, level in found.items()):
-            return nets
-        nets.update(found)
-
-
-def arcs(kit, cell):
-    """Every sensitised arc of a cell, one per state of the other inputs."""
-    subckt = kit.subckt(cell)
-    inputs, outputs = subckt.inputs(), subckt.outputs()
-    found = []
-    for output, pin in itertools.product(outputs, inputs):
-        others = [p for p in inputs if p != pin]
-        for state in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, state))
-            low = logic(subckt, {**side, pin: 0}).get(output)
-            high = logic(subckt, {**side, pin: 1}).get(output)
-            if low is None or high is None:
-                raise CharError(f"{cell}: {output} floats with {pin} and {side}")
-            if low == high:
-                continue
-            sense = "negative_unate" if high == 0 else "positive_unate"
-            when = "&".join(p if level else "!" + p for p, level in side.items())
-            found.append(Arc(cell, pin, output, sense, side, when))
-    if not found:
-        raise CharError(f"{cell}: no input switches an output")
-    return found
-
-
 # Deck
 def ramp(slew, header, edge):
     """Full-swing time in seconds of a straight input ramp with the given table slew."""
@@ -187,50 +103,43 @@ def conducting_resistance(stack):
 
 
 @functools.lru_cache(maxsize=None)
-def path_scale(kit, arc):
-    """L/W of the network that turns on at the arc's output in its state, against inv_2's network of
-    the same polarity; the smaller of the two input edges, since one transient runs both."""
-    from plumbdelay import chains, stacks
+def edge_scale(kit, arc, input_edge):
+    """L/W of the network that turns on at the arc's output for one input edge, against inv_2's
+    network of the same polarity."""
     reference = kit.subckt(SETTLE_REFERENCE)
-    scales = []
-    for input_edge in ("rise", "fall"):
-        try:
-            stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
-        except (chains.ChainError, stacks.StackError) as error:
-            raise CharError(f"{arc.cell} {arc.label}: no conducting path for the step ({error})") from None
-        base = path_resistance(reference, reference.outputs()[0], stack.rail, stack.kind)
-        scales.append(conducting_resistance(stack) / base)
-    return min(scales)
+    try:
+        stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
+    except (chains.ChainError, stacks.StackError) as error:
+        raise CharError(f"{arc.cell} {arc.label}: no conducting path for the {input_edge} input ({error})") from None
+    base = path_resistance(reference, reference.outputs()[0], stack.rail, stack.kind)
+    return conducting_resistance(stack) / base
 
 
-@functools.lru_cache(maxsize=None)
-def drive_scale(kit, arc):
-    """Weakest output path of the cell over that of the reference cell, the worse of both rails."""
-    cell, reference = kit.subckt(arc.cell), kit.subckt(SETTLE_REFERENCE)
-    scales = []
-    for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
-        own = path_resistance(cell, arc.output, rail, kind)
-        base = path_resistance(reference, reference.outputs()[0], rail, kind)
-        if own is None or base is None:
-            raise CharError(f"{arc.cell}: no {kind} path from {arc.output} to {rail}")
-        scales.append(own / base)
-    return max(scales)
+def predicted_slew(load, scale):
+    """Output slew in seconds predicted from the load in farads and the path scale."""
+    return SLEW_PER_FARAD * load * scale
 
 
-def settle_window(load, scale=1.0):
-    return SETTLE_FLOOR + SETTLE_PER_FARAD * load * scale
+def settle_window(load, scale):
+    """Time after the input ramp that a transient runs, in seconds."""
+    return SETTLE_FLOOR + SETTLE_SLEWS * predicted_slew(load, scale)
 
 
 def max_step(ramp_time, load=0.0, scale=0.0):
     """Largest time step: a fiftieth of the ramp up to 1 ps, or a fortieth of the predicted output
     slew at the load (farads) and path scale where that is larger, times the skew factor."""
     floor = min(ramp_time / STEP_FRACTION, STEP_CAP)
-    return max(floor, SLEW_PER_FARAD * load * scale / SLEW_STEPS) * STEP_SKEW
+    return max(floor, predicted_slew(load, scale) / SLEW_STEPS) * STEP_SKEW
 
 
 def fine_step(ramp_time, load=0.0, scale=0.0):
     """The reference step of make bench-char: a four-hundredth of the ramp up to 0.5 ps."""
     return min(ramp_time / FINE_FRACTION, FINE_CAP) * STEP_SKEW
+
+
+def tail(step):
+    """Time a run goes on after its last window, in seconds."""
+    return TAIL * max(step, TAIL_FLOOR)
 
 
 def _number(value):
@@ -280,16 +189,14 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_
     rises = [ramp(s, header, "rise") for s, _ in points]
     falls = [ramp(s, header, "fall") for s, _ in points]
     loads = [c * header.cap_unit for _, c in points]
-    scale = drive_scale(kit, arc)
-    windows = [settle_window(c, scale) for c in loads]
-    path = path_scale(kit, arc)
-    steps = [step(min(r, f), c, path) for r, f, c in zip(rises, falls, loads)]
+    windows, steps = {}, {}
+    for edge, ramps in (("rise", rises), ("fall", falls)):
+        scale = edge_scale(kit, arc, edge)
+        windows[edge] = [settle_window(c, scale) for c in loads]
+        steps[edge] = [step(r, c, scale) for r, c in zip(ramps, loads)]
     first, second = arc.edges
     start = {"rise": 0, "fall": 1}
-
-    t1 = LEAD + rises[0]
-    t2 = t1 + windows[0]
-    pwl = _vector([0, 0, LEAD, 0, t1, vdd, t2, vdd, t2 + falls[0], 0])
+    pwl = _vector([0, 0, LEAD, 0, LEAD + rises[0], vdd])
     threshold = header.delay_threshold
     first_levels = header.slew_levels(first)
     second_levels = header.slew_levels(second)
@@ -301,7 +208,9 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_
         dut=f"Xdut {nets(kit.subckt(arc.cell), arc)} {arc.cell}" if dut is None else dut,
         load=_number(loads[0]), pwl=pwl, lead=_number(LEAD),
         ramps_rise=_vector(rises), ramps_fall=_vector(falls), loads=_vector(loads),
-        windows=_vector(windows), steps=_vector(steps), tails=_vector(TAIL * max(step, TAIL_FLOOR) for step in steps),
+        windows_rise=_vector(windows["rise"]), windows_fall=_vector(windows["fall"]),
+        steps_rise=_vector(steps["rise"]), steps_fall=_vector(steps["fall"]),
+        tails_rise=_vector(map(tail, steps["rise"])), tails_fall=_vector(map(tail, steps["fall"])),
         count=len(points),
         in_rise=_number(threshold["in_rise"] * vdd), in_fall=_number(threshold["in_fall"] * vdd),
         edge_1=first, edge_2=second,
@@ -595,7 +504,7 @@ def characterise(kit, corner, cell, selected=None, workers=None, log=print):
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     lines = []
     totals = {"run": 0, "cached": 0, "time_points": 0, "seconds": 0.0}
-    for arc in selected or arcs(kit, cell):
+    for arc in selected or states.arcs(kit, cell):
         grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = list(itertools.product(grid.slews, grid.loads))
         counts, pins = {}, {}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pandas
 
-from plumbdelay import caps, chains, characterise, devices, formula, provenance, spice, stacks
+from plumbdelay import caps, chains, characterise, devices, formula, provenance, spice, stacks, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -39,7 +39,7 @@ def cell_errors(kit, corner, cell, build=BUILD, log=print):
     model = formula.ChainModel(kit, corner, cell, build)
     grid = kit.grid(cell, corner)
     points = sample(grid.slews, grid.loads)
-    arcs = characterise.arcs(kit, cell)
+    arcs = states.arcs(kit, cell)
 
     # read the laws and planes of every arc before any ngspice run is spent
     slew, load = points[0]

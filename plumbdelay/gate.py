@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-from plumbdelay import bounds, caps, characterise, devices, formula, playback, provenance, solver, spice
+from plumbdelay import bounds, caps, characterise, devices, formula, playback, provenance, solver, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
@@ -65,7 +65,7 @@ def run_gate(kit, corner, cell=CELL, build=BUILD, points=POINTS, workers=None, l
         if slew not in grid.slews or load not in grid.loads:
             raise GateError(f"gate point {slew:g} ns, {load:g} pF is not on the kit's template of {cell}")
     law, table = nodes(kit, corner, cell, build)
-    arc = characterise.arcs(kit, cell)[0]
+    arc = states.arcs(kit, cell)[0]
     measured = characterise.simulate(kit, corner, arc, points, log=log)
     played = playback.transient(kit, corner, cell, points, Path(build) / "run" / "playback_tran" / corner.name,
                                 build, workers)
@@ -134,7 +134,7 @@ def run_chain(kit, corner, cell=CHAIN_CELL, build=BUILD, points=CHAIN_POINTS, wo
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
     law, table = chain_of(kit, corner, cell, build)
-    arc = characterise.arcs(kit, cell)[0]
+    arc = states.arcs(kit, cell)[0]
     measured = characterise.simulate(kit, corner, arc, points, log=log)
     jobs = [(slew, load, input_edge, output_edge) for slew, load in points
             for input_edge, output_edge in zip(("rise", "fall"), arc.edges)]
@@ -178,7 +178,7 @@ def form_check(kit, corner, cell=CELL, build=BUILD, points=POINTS):
     header = kit.header(corner)
     bound = bounds.integrator_bound()
     law, _ = nodes(kit, corner, cell, build)
-    arc = characterise.arcs(kit, cell)[0]
+    arc = states.arcs(kit, cell)[0]
     stages = formula.CellModel(kit, corner, cell, build).stages("extended")
     rows = []
     for input_edge, output_edge in zip(("rise", "fall"), arc.edges):

@@ -4,7 +4,7 @@ import itertools
 import sys
 from dataclasses import dataclass, field
 
-from plumbdelay import bounds, characterise, spice
+from plumbdelay import bounds, characterise, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.indexes import GridError, grid_for, grid_path
 from plumbdelay.kit import Kit, KitError
@@ -199,7 +199,7 @@ def refine_cell(kit, corner, cell, workers=None, log=print):
     unit = kit.header(corner).time_unit
     bound = bounds.grid_bound()
     by_pin = {}
-    for arc in characterise.arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         by_pin.setdefault(arc.pin, []).append(arc)
     refined = {}
     for pin, pin_arcs in by_pin.items():

@@ -414,7 +414,8 @@ def spice_netlist(kit, module, design):
 
 
 def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
-    """The path deck: the mapped netlist, the start input's ramp pair, other inputs held, outputs loaded."""
+    """The path deck: the mapped netlist, a transient for each edge of the start input, other inputs held,
+    outputs loaded."""
     vdd = corner.vdd
     inputs = [p for p, e in module["ports"].items() if e["direction"] == "input"]
     outputs = [p for p, e in module["ports"].items() if e["direction"] == "output"]
@@ -428,8 +429,7 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
     rise, fall = characterise.ramp(slew, header, "rise"), characterise.ramp(slew, header, "fall")
     step = characterise.max_step(min(rise, fall))
     t0 = characterise.LEAD
-    t1, t2 = t0 + rise, t0 + rise + settle
-    t3, t4 = t2 + fall, t2 + fall + settle
+    end_rise, end_fall = t0 + rise + settle, t0 + fall + settle
     threshold = header.delay_threshold
     number = characterise._number
     return spice.fill(
@@ -442,8 +442,10 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
         loads="\n".join(f"C{port.lower()} {port.lower()} 0 {number(design.load * header.cap_unit)}"
                         for port in outputs),
         start=timed.start.lower(), end=timed.end.lower(),
-        pwl=" ".join(number(v) for v in (0, 0, t0, 0, t1, vdd, t2, vdd, t3, 0)),
-        step=number(step), stop=number(t4 + 0.618034 * step), t0=number(t0), t2=number(t2), t4=number(t4),
+        pwl_rise=" ".join(number(v) for v in (0, 0, t0, 0, t0 + rise, vdd)),
+        pwl_fall=" ".join(number(v) for v in (0, vdd, t0, vdd, t0 + fall, 0)),
+        step=number(step), t0=number(t0), end_rise=number(end_rise), end_fall=number(end_fall),
+        stop_rise=number(end_rise + characterise.tail(step)), stop_fall=number(end_fall + characterise.tail(step)),
         in_rise=number(threshold["in_rise"] * vdd), in_fall=number(threshold["in_fall"] * vdd),
         edge_1=edges[0], edge_2=edges[1],
         out_1=number(threshold[edges[0]] * vdd), out_2=number(threshold[edges[1]] * vdd))

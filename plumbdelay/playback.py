@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import caps, characterise, devices, spice
+from plumbdelay import caps, characterise, devices, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.devices import FitError
 from plumbdelay.kit import Kit, KitError
@@ -280,7 +280,7 @@ def transient(kit, corner, cell, points, run_dir, build=BUILD, workers=None):
     pair = pairs[0]
     laws = pair_laws(corner.name, pair, build)
     plane = caps.load_plane(corner.name, cell, build, corner.vdd)
-    arc = characterise.arcs(kit, cell)[0]
+    arc = states.arcs(kit, cell)[0]
     points = sorted(set((float(s), float(c)) for s, c in points))
     tables = {filename: table_text(getattr(plane, name), f"{cell} {name} at {corner.name}")
               for name, filename in TABLES.items()}

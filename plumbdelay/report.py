@@ -7,7 +7,8 @@ from pathlib import Path
 import pandas
 
 from plumbdelay import (calibrate, caps, chains, characterise, classes, devices, formula, indexes, provenance, solver,
-                        spice, stacks, variants)
+                        spice, stacks, states, variants)
+from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 
 BUILD = ROOT / "build"
@@ -26,7 +27,7 @@ def formula_errors(kit, corner, cell, build=BUILD, log=print):
     rows = characterise.load(corner.name, cell, Path(build) / "char")
     model = formula.ChainModel(kit, corner, cell, Path(build))
     found = []
-    for arc in characterise.arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         measured = variants.spice_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin))
         for form in FORMS:
             arc_model = variants.FormulaArc(model, arc, form)
@@ -70,7 +71,7 @@ def run_counts(kit, corner, cells, build=BUILD):
             if row["arc"] not in seen:
                 seen.add(row["arc"])
                 formula_points += int(row["training_points"])
-        for arc in characterise.arcs(kit, cell):
+        for arc in states.arcs(kit, cell):
             grid = indexes.grid_for(kit, cell, corner, arc.pin)
             spice_points += len(grid.slews) * len(grid.loads)
     return formula_points, spice_points
@@ -152,7 +153,7 @@ def split(kit, corner, cell, rows, form, build=BUILD):
             continue
         worst = max(picked, key=lambda r: abs(r["error_pct"]))
         output_edge = "rise" if "rise" in table else "fall"
-        arc = next(a for a in characterise.arcs(kit, cell) if a.label == worst["arc"])
+        arc = next(a for a in states.arcs(kit, cell) if a.label == worst["arc"])
         input_edge = "rise" if arc.edges[0] == output_edge else "fall"
         shares = formula.shares(header, input_edge)
         ramp = worst["slew_ns"] * header.time_unit * shares["derate"] / shares["span_in"]
@@ -207,7 +208,7 @@ def chain_split(kit, corner, cell, row, build=BUILD):
     these, and the capacitances' share what the third leaves against ngspice."""
     header = kit.header(corner)
     model = formula.ChainModel(kit, corner, cell, Path(build))
-    arc = next(a for a in characterise.arcs(kit, cell) if a.label == row["arc"])
+    arc = next(a for a in states.arcs(kit, cell) if a.label == row["arc"])
     output_edge = "rise" if "rise" in row["table"] else "fall"
     input_edge = "rise" if arc.edges[0] == output_edge else "fall"
     slew, load = float(row["slew_ns"]) * header.time_unit, float(row["load_pf"]) * header.cap_unit
@@ -418,7 +419,7 @@ def main(argv=None):
             text = class_markdown(corner.name, lines, run_counts(kit, corner.name, cells, build))
             (build / "report" / f"formula_classes_{corner.name}.md").write_text(text)
             print(f"report {corner.name}: the forms against the spice tables by cell class\n\n{text}", flush=True)
-    except (ReportError, KitError, calibrate.CalibrationError, caps.CapsError, characterise.CharError,
+    except (ReportError, KitError, NetlistError, calibrate.CalibrationError, caps.CapsError, characterise.CharError,
             chains.ChainError, devices.FitError, formula.FormulaError, indexes.GridError, solver.SolverError,
             stacks.StackError, variants.VariantError) as error:
         print(f"report: {error}", file=sys.stderr)

@@ -12,9 +12,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import elementwise, least_squares
 
-from plumbdelay import devices, spice
+from plumbdelay import devices, spice, states
 from plumbdelay.cells import NetlistError
-from plumbdelay.characterise import CharError, arcs, logic
 from plumbdelay.devices import FitError, Law, SmoothLaw
 from plumbdelay.kit import Kit, KitError
 
@@ -141,11 +140,11 @@ def uses(kit, cell):
     subckt = kit.subckt(cell)
     outputs = stage_outputs(subckt)
     found = []
-    for arc in arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
             start = 0 if input_edge == "rise" else 1
-            before = logic(subckt, {**arc.side, arc.pin: start})
-            after = logic(subckt, {**arc.side, arc.pin: 1 - start})
+            before = states.logic(subckt, {**arc.side, arc.pin: start})
+            after = states.logic(subckt, {**arc.side, arc.pin: 1 - start})
             for net in outputs:
                 if before.get(net) == after.get(net):
                     continue
@@ -613,7 +612,7 @@ def main(argv):
         kit = Kit()
         for corner in args.corner or ["tt"]:
             check_corner(kit, corner, tuple(args.cell or kit.library_cells()), args.build, args.jobs)
-    except (StackError, FitError, KitError, NetlistError, CharError, spice.SpiceError) as error:
+    except (StackError, FitError, KitError, NetlistError, spice.SpiceError) as error:
         # one line for each arc that misses, so every arc is named at the start of a line
         for line in str(error).splitlines():
             print(f"stacks: {line}", file=sys.stderr)

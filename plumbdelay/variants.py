@@ -4,7 +4,7 @@ import math
 import statistics
 from pathlib import Path
 
-from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty
+from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty, states
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
 
@@ -214,7 +214,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
     interpolation = bounds.interpolation_bound()
     for cell in cells:
         rows = characterise.load(corner.name, cell, Path(build) / "char")
-        arcs = characterise.arcs(kit, cell)
+        arcs = states.arcs(kit, cell)
         senses = {arc: arc.sense for arc in arcs}
 
         # SPICE tables; a gap stops the spice variant and leaves a formula cell out

@@ -1,7 +1,7 @@
 # Step rule benchmark
 import pytest
 
-from plumbdelay import bench_char
+from plumbdelay import bench_char, states
 from plumbdelay.bench_char import BenchError
 
 BOUND = bench_char.STEP_BOUND
@@ -104,7 +104,7 @@ def test_compare_runs_both_steps_and_refuses_cached_points(kit, monkeypatch, tmp
         return {point: {"cell_rise": 0.1 * shift} for point in points}
 
     monkeypatch.setattr(bench_char.characterise, "simulate", simulate)
-    arc = bench_char.characterise.arcs(kit, "sg13g2_inv_2")[0]
+    arc = states.arcs(kit, "sg13g2_inv_2")[0]
     if cached:
         with pytest.raises(BenchError, match="came from the scratch cache"):
             bench_char.compare(kit, "tt", arc, [NEAR, FAR], tmp_path / "cache", runs=tmp_path / "run")

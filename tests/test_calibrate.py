@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from plumbdelay import calibrate, characterise, formula
+from plumbdelay import calibrate, formula, states
 from plumbdelay.calibrate import CalibrationError
 
 SLEWS = (0.0186, 0.0381, 0.0576, 0.174, 0.6408, 2.5074)
@@ -151,7 +151,7 @@ def test_calibrations_per_point_match_one_at_a_time(kit, fitted):
     build = fitted("sg13g2_inv_2")
     corner = kit.corner("tt")
     model = formula.ChainModel(kit, corner, "sg13g2_inv_2", build)
-    arc = characterise.arcs(kit, "sg13g2_inv_2")[0]
+    arc = states.arcs(kit, "sg13g2_inv_2")[0]
     header = model.header
     loads = np.array([0.001, 0.05, 0.3]) * header.cap_unit
     slews = np.array([0.0186, 0.6408, 2.5074]) * header.time_unit

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from plumbdelay import caps, characterise, spice
+from plumbdelay import caps, spice, states
 from plumbdelay.caps import RAMP_LONG, RAMP_SHORT, SWING_LIMIT_PCT, CapsError, StagePlane
 from plumbdelay.tables import Plane
 
@@ -690,7 +690,7 @@ def test_stage_state_levels(kit):
     assert nand["Y.A.B_C"].static == (("B", 1), ("C", 1))
     mux = {state.key: state for state in caps.stage_keys(kit, "sg13g2_mux2_1")}
     assert mux["net6.A0.nA1_nS_Sb"].levels == {"A1": 0, "S": 0, "Sb": 1}
-    assert mux["X.net6"].arcs == tuple(arc.label for arc in characterise.arcs(kit, "sg13g2_mux2_1"))
+    assert mux["X.net6"].arcs == tuple(arc.label for arc in states.arcs(kit, "sg13g2_mux2_1"))
     assert caps.sole_state(kit, "sg13g2_inv_2").key == "Y.A"
     assert caps.sole_state(kit, "sg13g2_buf_8") is None
 

@@ -1,7 +1,7 @@
 # Stage chains of arcs
 import pytest
 
-from plumbdelay import bounds, chains, characterise, formula, gate, solver
+from plumbdelay import bounds, chains, formula, gate, solver, states
 
 # (cell, arc, input edge): plane keys of the chain in signal order, and the turning-on network of
 # each stage as kind, device names by level and the switching position
@@ -31,7 +31,7 @@ EXPECTED = {
 
 
 def arc_named(kit, cell, label):
-    return next(arc for arc in characterise.arcs(kit, cell) if arc.label == label)
+    return next(arc for arc in states.arcs(kit, cell) if arc.label == label)
 
 
 @pytest.mark.parametrize("case", list(EXPECTED), ids=[" ".join(case) for case in EXPECTED])
@@ -48,7 +48,7 @@ def test_chain_against_the_netlist(kit, case):
 def test_every_arc_of_the_six_cells_has_a_chain(kit):
     print("chains: every arc and edge of the library ends at its output, each stage's networks switch together")
     for cell in kit.library_cells():
-        for arc in characterise.arcs(kit, cell):
+        for arc in states.arcs(kit, cell):
             for edge in ("rise", "fall"):
                 links = chains.chain(kit, cell, arc, edge)
                 assert links[-1].output == arc.output
@@ -72,7 +72,7 @@ def test_chain_model_against_the_coupled_chain(kit, fitted):
     corner = kit.corner("tt")
     header = kit.header(corner)
     law, _ = gate.chain_of(kit, corner, "sg13g2_buf_8", buf_8)
-    arc = characterise.arcs(kit, "sg13g2_buf_8")[0]
+    arc = states.arcs(kit, "sg13g2_buf_8")[0]
     model = formula.ChainModel(kit, corner, "sg13g2_buf_8", buf_8)
     load, slew = 2.4 * header.cap_unit, 0.0186 * header.time_unit
     bound = bounds.integrator_bound()

@@ -6,8 +6,10 @@ from dataclasses import dataclass
 
 import pytest
 
-from plumbdelay import characterise, spice
-from plumbdelay.characterise import Arc, CharError
+from plumbdelay import chains, characterise, spice, states
+from plumbdelay.cells import NetlistError
+from plumbdelay.characterise import CharError
+from plumbdelay.states import Arc
 
 INV = Arc("sg13g2_inv_2", "A", "Y", "negative_unate", {}, "")
 POINT = (0.0186, 0.001)
@@ -73,21 +75,44 @@ def test_deck_ties_side_inputs_in_port_order(kit):
 
 def test_arcs_from_the_netlist(kit):
     print("arcs: inv_2, nand3_1 and mux2_1")
-    assert characterise.arcs(kit, "sg13g2_inv_2") == [INV]
-    nand = characterise.arcs(kit, "sg13g2_nand3_1")
+    assert states.arcs(kit, "sg13g2_inv_2") == [INV]
+    nand = states.arcs(kit, "sg13g2_nand3_1")
     assert [(a.pin, a.when) for a in nand] == [("A", "B&C"), ("B", "A&C"), ("C", "A&B")]
-    select = [a for a in characterise.arcs(kit, "sg13g2_mux2_1") if a.pin == "S"]
+    select = [a for a in states.arcs(kit, "sg13g2_mux2_1") if a.pin == "S"]
     assert sorted(a.sense for a in select) == ["negative_unate", "positive_unate"]
-    with pytest.raises(CharError, match="sense"):
+    with pytest.raises(NetlistError, match="sense"):
         Arc("sg13g2_inv_2", "A", "Y", "non_unate")
 
 
-@pytest.mark.parametrize("cell, scale", [("sg13g2_inv_2", 1.0), ("sg13g2_nand3_1", 6.0), ("sg13g2_nor2_2", 2.0)])
-def test_settle_window_scales_with_the_weakest_output_path(kit, cell, scale):
-    print(f"settle: {cell} against inv_2")
-    arc = characterise.arcs(kit, cell)[0]
-    assert characterise.drive_scale(kit, arc) == pytest.approx(scale)
-    assert characterise.settle_window(0.6e-12, scale) == pytest.approx(0.5e-9 + 4.8e-9 * scale)
+@pytest.mark.parametrize("load, scale", [(0.0, 1.0), (0.6e-12, 1.0), (0.3e-12, 2.0), (0.001e-12, 3.0)])
+def test_settle_window_follows_the_predicted_slew(load, scale):
+    expected = 0.35e-9 + 15 * 0.7e-9 / 1e-12 * load * scale
+    print(f"settle: {load * 1e15:g} fF at path scale {scale:g}: {expected * 1e12:.1f} ps after the ramp")
+    assert characterise.settle_window(load, scale) == pytest.approx(expected, rel=1e-12)
+
+
+def test_deck_windows_of_each_input_edge(kit):
+    print("deck: a21oi_1 B1 when !A1&!A2 at 0.3 pF, rising input through XN0, falling through XP2 and XP1|XP0")
+    arc = arc_of(kit, "sg13g2_a21oi_1", "B1", "!A1&!A2")
+    assert characterise.edge_scale(kit, arc, "rise") == pytest.approx(2.0)
+    assert characterise.edge_scale(kit, arc, "fall") == pytest.approx(3.0)
+    text = characterise.deck_text(kit, "tt", kit.header("tt"), arc, [(0.0186, 0.3)])
+    found = {f"{name}_{edge}": float(re.search(rf"compose {name}_{edge} values (\S+) ", text).group(1))
+             for name in ("windows", "steps", "tails") for edge in ("rise", "fall")}
+    print(f"deck: {found}")
+
+    # a fortieth of 0.21 ns/pF times the scale, skewed, for the step
+    assert found["windows_rise"] == pytest.approx(0.35e-9 + 15 * 0.21e-9 * 2.0)
+    assert found["windows_fall"] == pytest.approx(0.35e-9 + 15 * 0.21e-9 * 3.0)
+    assert found["steps_rise"] == pytest.approx(0.21e-9 * 2.0 / 40 * SKEW)
+    assert found["steps_fall"] == pytest.approx(0.21e-9 * 3.0 / 40 * SKEW)
+    assert found["tails_fall"] == pytest.approx(0.618034 * found["steps_fall"])
+
+
+@pytest.mark.parametrize("step, expected", [(0.4e-12, 0.309017e-12), (0.5e-12, 0.309017e-12), (2e-12, 1.236068e-12)])
+def test_tail_after_the_window(step, expected):
+    print(f"tail: step {step * 1e12:g} ps")
+    assert characterise.tail(step) == pytest.approx(expected, rel=1e-9)
 
 
 # 6.72 fF times 1.2 V, the charge inv_2's input takes on each edge
@@ -339,9 +364,9 @@ def test_failing_deck_names_the_deck_and_caches_nothing(kit, build, monkeypatch)
 
 @pytest.mark.parametrize("fault, old, new, error", [
     ("failed run", "tran $&step", "trann $&step", spice.SpiceError),
-    ("unparsed measure", "echo RESULT pin$&k $&charge_1", "echo RESULT pin$&k charge", spice.SpiceError),
-    ("missing measure", "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_1 $&level_2",
-     "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_1", CharError),
+    ("unparsed measure", "echo RESULT pin$&k $charge_rise", "echo RESULT pin$&k charge", spice.SpiceError),
+    ("missing measure", "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2 $&level_3",
+     "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2", CharError),
 ])
 def test_stage_raises_and_writes_nothing(kit, build, monkeypatch, fault, old, new, error):
     print(f"characterise: inv_2 on a 2 x 1 grid with a {fault} in its deck")
@@ -356,6 +381,21 @@ def test_stage_raises_and_writes_nothing(kit, build, monkeypatch, fault, old, ne
     monkeypatch.setattr(characterise, "deck_text", faulty)
     with pytest.raises(error, match="arc.sp"):
         characterise.characterise(kit, "tt", "sg13g2_inv_2", workers=2, log=print)
+    assert not list((build / "cache").rglob("*.json"))
+    assert not (build / "char" / "tt" / "sg13g2_inv_2.csv").exists()
+
+
+def test_output_short_of_its_rail_at_the_window_end_raises_and_writes_nothing(kit, build, monkeypatch):
+    # The falling output crosses 20 % about 1.1 ns after the ramp and 2 % about 1.9 ns after it, and
+    # the rising output crosses 80 % about 1.4 ns after it, so every measure succeeds.
+    print("characterise: inv_2 at tt, 18.6 ps and 0.6 pF with each window cut to 1.65 ns")
+    from plumbdelay.kit import Grid
+    monkeypatch.setattr(characterise.indexes, "grid_for", lambda *args: Grid((0.0186,), (0.6,), "t"))
+    monkeypatch.setattr(characterise, "SETTLE_FLOOR", 1.65e-9)
+    monkeypatch.setattr(characterise, "SETTLE_SLEWS", 0)
+    with pytest.raises(CharError, match=r"arc.sp: A to Y at slew 0.0186, load 0.6: output at .* V after the rise "
+                                        r"input, not settled within 2% of the rail"):
+        characterise.characterise(kit, "tt", "sg13g2_inv_2", workers=1, log=print)
     assert not list((build / "cache").rglob("*.json"))
     assert not (build / "char" / "tt" / "sg13g2_inv_2.csv").exists()
 
@@ -508,20 +548,21 @@ def test_fine_step(ramp, load, scale, expected):
 
 
 def arc_of(kit, cell, pin, when):
-    return next(a for a in characterise.arcs(kit, cell) if a.pin == pin and a.when == when)
+    return next(a for a in states.arcs(kit, cell) if a.pin == pin and a.when == when)
 
 
-@pytest.mark.parametrize("cell, pin, when, path, drive", [
-    ("sg13g2_a21oi_1", "B1", "!A1&!A2", 2.0, 4.0),
+@pytest.mark.parametrize("cell, pin, when, rise, fall", [
+    ("sg13g2_a21oi_1", "B1", "!A1&!A2", 2.0, 3.0),
     ("sg13g2_inv_2", "A", "", 1.0, 1.0),
+    ("sg13g2_nand3_1", "A", "B&C", 6.0, 2.0),
+    ("sg13g2_nor2_2", "A", "!B", 1.0, 2.0),
     ("sg13g2_buf_8", "A", "", 0.25, 0.25),
 ])
-def test_path_scale_of_the_conducting_network(kit, cell, pin, when, path, drive):
+def test_edge_scale_of_the_conducting_network(kit, cell, pin, when, rise, fall):
     arc = arc_of(kit, cell, pin, when)
-    found = characterise.path_scale(kit, arc)
-    print(f"path scale: {cell} {arc.label}: {found:.4f}, weakest output path {characterise.drive_scale(kit, arc):.4f}")
-    assert found == pytest.approx(path)
-    assert characterise.drive_scale(kit, arc) == pytest.approx(drive)
+    found = {edge: characterise.edge_scale(kit, arc, edge) for edge in ("rise", "fall")}
+    print(f"path scale: {cell} {arc.label}: {found}")
+    assert found == pytest.approx({"rise": rise, "fall": fall})
 
 
 @pytest.mark.parametrize("input_edge, names, scale", [
@@ -530,7 +571,6 @@ def test_path_scale_of_the_conducting_network(kit, cell, pin, when, path, drive)
 ])
 def test_a21oi_b1_network_of_each_input_edge(kit, input_edge, names, scale):
     print(f"path scale: a21oi_1 B1 when !A1&!A2, {input_edge} input")
-    from plumbdelay import chains
     arc = arc_of(kit, "sg13g2_a21oi_1", "B1", "!A1&!A2")
     stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
     reference = kit.subckt("sg13g2_inv_2")
@@ -540,6 +580,7 @@ def test_a21oi_b1_network_of_each_input_edge(kit, input_edge, names, scale):
           f"{found:.4f} of inv_2's")
     assert [sorted(device.name for device in level) for level in stack.levels] == [sorted(level) for level in names]
     assert found == pytest.approx(scale)
+    assert characterise.edge_scale(kit, arc, input_edge) == pytest.approx(found)
 
 
 # Input charge rows

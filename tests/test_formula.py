@@ -1,7 +1,7 @@
 # Closed form
 import pytest
 
-from plumbdelay import caps, characterise, devices, formula, solver
+from plumbdelay import caps, characterise, devices, formula, solver, states
 from plumbdelay.kit import Kit
 
 CELL = "sg13g2_inv_2"
@@ -120,7 +120,7 @@ def test_published_slew_with_device_linear_before_ramp_end(built):
     kit, _ = built
     corner = kit.corner("tt")
     header = kit.header(corner)
-    arc = characterise.arcs(kit, CELL)[0]
+    arc = states.arcs(kit, CELL)[0]
     measured = characterise.simulate(kit, corner, arc, [(1.263, 0.0468)], workers=1)
     spice = measured[(1.263, 0.0468)]["fall_transition"]
     stage = stages(built, "published")["rise"]
@@ -170,7 +170,7 @@ def test_reference_integration_with_the_dc_table_against_ngspice(built):
     header = kit.header(corner)
     plane = caps.load_plane("tt", CELL, build, corner.vdd)
     node = solver.Node(corner.vdd, caps.load_current("tt", CELL, build, corner.vdd), plane.coo, plane.coi)
-    arc = characterise.arcs(kit, CELL)[0]
+    arc = states.arcs(kit, CELL)[0]
     point = (0.6408, 0.01245)
     measured = characterise.simulate(kit, corner, arc, [point], workers=1)[point]
     for input_edge, output_edge in zip(("rise", "fall"), arc.edges):

@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from plumbdelay import bounds, calibrate, characterise, grids, indexes
+from plumbdelay import bounds, calibrate, characterise, grids, indexes, states
 from plumbdelay.grids import Miss, Refinement
 from plumbdelay.indexes import GridError
 
@@ -137,8 +137,8 @@ def test_refine_adds_nothing_to_a_plane():
 
 
 # Default group tables
-SELECT = [characterise.Arc("sg13g2_mux2_1", "S", "X", "positive_unate", {"A0": 0, "A1": 1}, "!A0&A1"),
-          characterise.Arc("sg13g2_mux2_1", "S", "X", "negative_unate", {"A0": 1, "A1": 0}, "A0&!A1")]
+SELECT = [states.Arc("sg13g2_mux2_1", "S", "X", "positive_unate", {"A0": 0, "A1": 1}, "!A0&A1"),
+          states.Arc("sg13g2_mux2_1", "S", "X", "negative_unate", {"A0": 1, "A1": 0}, "A0&!A1")]
 
 
 def state_values(delays):
@@ -148,7 +148,7 @@ def state_values(delays):
 
 def test_one_state_gets_no_default():
     print("grids: inv_2 A, one state")
-    inverter = characterise.Arc("sg13g2_inv_2", "A", "Y", "negative_unate")
+    inverter = states.Arc("sg13g2_inv_2", "A", "Y", "negative_unate")
     values = {"A to Y": state_values((0.1, 0.2))}
     assert grids.with_default(values, [inverter]) == values
 
@@ -166,7 +166,7 @@ def test_two_states_get_their_pointwise_maximum(first, second):
 
 def crossing_states(kit):
     """A characterise.simulate stand-in: each state of a pin a plane, the two crossing at 0.444 ns."""
-    first = {pin: next(a for a in characterise.arcs(kit, "sg13g2_mux2_1") if a.pin == pin) for pin in ("A0", "A1", "S")}
+    first = {pin: next(a for a in states.arcs(kit, "sg13g2_mux2_1") if a.pin == pin) for pin in ("A0", "A1", "S")}
 
     def simulate(kit, corner, arc, points, workers=None, log=print):
         slope, offset = (0.05, 0.30) if arc == first[arc.pin] else (0.5, 0.10)

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from plumbdelay import bounds, characterise, liberty, paths
+from plumbdelay import bounds, liberty, paths, states
 from plumbdelay.liberty import Table
 from plumbdelay.paths import PathError
 from plumbdelay.tables import bilinear
@@ -51,7 +51,7 @@ def made_up_library(kit, build, cells, corner_name="tt", variant="spice", state_
             timing = [{"related_pin": arc.pin, "timing_sense": arc.sense, "timing_type": "combinational",
                        "when": arc.when, "tables": made_up_tables(cell, state_scale(arc) if state_scale else 1,
                                                                   slew_scale(arc) if slew_scale else 1)}
-                      for arc in characterise.arcs(kit, cell) if arc.output == output]
+                      for arc in states.arcs(kit, cell) if arc.output == output]
             pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                          "timing": timing})
         files.append(liberty.write_cell(folder / f"{cell}.lib", {"name": cell, "area": kit.area(cell), "pins": pins},
@@ -246,6 +246,12 @@ def test_deck_needs_every_input_held(kit, designs):
     text = paths.deck_text(kit, corner, kit.header(corner), module(ports, cells), design,
                            paths.TimedPath("chain", "a", "y", {"b": 1}), 0.1, ("fall", "rise"), 1e-9)
     assert "Vb b 0 1.2" in text and "Cy y 0 5e-14" in text and "targ v(y) val=0.6 fall=1" in text
+
+    # each edge in a transient of its own, from the input's level before it
+    print("paths: the rising input starts low and the falling input high, each with its own transient")
+    assert "Vin a 0 PWL(0 0 5e-11 0 2.16666667e-10 1.2)" in text
+    assert "alter @vin[pwl] = [ 0 1.2 5e-11 1.2 2.16666667e-10 0 ]" in text
+    assert text.count("\ntran ") == 2
 
 
 @pytest.mark.parametrize("levels, match", [

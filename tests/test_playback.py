@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from plumbdelay import devices, playback, spice
+from plumbdelay import devices, playback, spice, states
 from plumbdelay.devices import SmoothLaw
 from plumbdelay.playback import PlaybackError
 
@@ -229,8 +229,7 @@ def test_playback_against_the_solver_at_one_point(kit, pair, laws, fitted, tmp_p
 def test_playback_that_leaves_its_table_fails(kit, pair, laws, tmp_path):
     corner = kit.corner("tt")
     header = kit.header(corner)
-    from plumbdelay import characterise
-    arc = characterise.arcs(kit, "sg13g2_inv_2")[0]
+    arc = states.arcs(kit, "sg13g2_inv_2")[0]
 
     # V_O from 0.1 V up leaves the output's low rail outside the table
     plane = synthetic_plane(corner.vdd, shift=0.4)

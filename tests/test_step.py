@@ -1,7 +1,7 @@
 # Step rule against the fine step
 import pytest
 
-from plumbdelay import bench_char, characterise
+from plumbdelay import bench_char, characterise, states
 
 # The two points of the spread where coarser steps failed
 POINTS = [(0.0186, 0.1296), (0.174, 0.6)]
@@ -19,8 +19,9 @@ def scratch(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("corner, cell, pin, when", CASES, ids=[f"{c}-{cell}-{pin}" for c, cell, pin, _ in CASES])
 def test_step_rule_holds_to_the_fine_step(kit, scratch, corner, cell, pin, when):
-    arc = next(a for a in characterise.arcs(kit, cell) if a.pin == pin and a.when == when)
-    print(f"step: {corner} {cell} {arc.label}, path scale {characterise.path_scale(kit, arc):g}", flush=True)
+    arc = next(a for a in states.arcs(kit, cell) if a.pin == pin and a.when == when)
+    scales = {edge: characterise.edge_scale(kit, arc, edge) for edge in ("rise", "fall")}
+    print(f"step: {corner} {cell} {arc.label}, path scale of each input edge {scales}", flush=True)
 
     # one session a step
     runs, pins = {}, {}

@@ -3,8 +3,8 @@ import itertools
 
 import pytest
 
-from plumbdelay import characterise, liberty, variants
-from plumbdelay.characterise import Arc
+from plumbdelay import characterise, liberty, states, variants
+from plumbdelay.states import Arc
 from plumbdelay.kit import Grid
 from plumbdelay.liberty import Table
 
@@ -138,7 +138,7 @@ def test_pin_capacitance_without_both_edges_fails(rows, pin):
 def test_spice_cell_writes_states_default_and_pin_caps(kit, tmp_path, monkeypatch):
     print("spice variant: a21oi_1 from made-up rows on a 2 x 2 grid")
     rows = []
-    arcs = characterise.arcs(kit, "sg13g2_a21oi_1")
+    arcs = states.arcs(kit, "sg13g2_a21oi_1")
     for number, state in enumerate(arcs):
         for (slew, load), (input_edge, output_edge) in itertools.product(
                 itertools.product(SLEWS, LOADS), zip(("rise", "fall"), state.edges)):

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from plumbdelay import bounds, characterise, formula, grids, variants
+from plumbdelay import bounds, characterise, formula, grids, states, variants
 from plumbdelay.grids import Miss, Refinement
 from plumbdelay.kit import Grid
 
@@ -99,7 +99,7 @@ def test_cell_just_under_the_share_after_refinement_is_written(kit, tmp_path, mo
     stub_inputs(monkeypatch, bent(0.3))
     cell_model = formula.ChainModel(kit, kit.corner("tt"), CELL, tmp_path)
     calibrations = variants.calibrate.load("tt", CELL, tmp_path)
-    arc = characterise.arcs(kit, CELL)[0]
+    arc = states.arcs(kit, CELL)[0]
     model = variants.FormulaArc(cell_model, arc, calibrations=calibrations)
     refinement = grids.refine(SLEWS, LOADS, lambda points: {arc.label: model.points(points)}, SHARE,
                               log=lambda text: None)
@@ -236,7 +236,7 @@ def cell_rows(kit, cell, delay, moved=None):
     """Characterisation rows of every arc of a cell on the stub grid; moved maps (arc label, output
     edge, slew, load) to a function of the delay there."""
     rows = []
-    for arc in characterise.arcs(kit, cell):
+    for arc in states.arcs(kit, cell):
         for slew, load in itertools.product(SLEWS, LOADS):
             for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
                 value = delay(slew, load)
@@ -251,7 +251,7 @@ def cell_rows(kit, cell, delay, moved=None):
 def stub_cell(kit, monkeypatch, cell, delay, rows):
     stub_inputs(monkeypatch, delay, rows)
     calibrations = {(arc.label, edge): (formula.Calibration(), "ok")
-                    for arc in characterise.arcs(kit, cell) for edge in ("rise", "fall")}
+                    for arc in states.arcs(kit, cell) for edge in ("rise", "fall")}
     monkeypatch.setattr(variants.calibrate, "load", lambda corner, cell, build: calibrations)
 
 
@@ -284,7 +284,7 @@ def test_positive_unate_arc_takes_each_output_edge_from_its_own_input_edge(kit, 
 
 def test_three_stage_arc_adds_its_stages_in_order(kit, monkeypatch):
     print("variants: mux2_1 S in A0&!A1 through S, Sb, net6 and X, each stage made up")
-    arc = next(a for a in characterise.arcs(kit, "sg13g2_mux2_1") if a.label == "S to X when A0&!A1")
+    arc = next(a for a in states.arcs(kit, "sg13g2_mux2_1") if a.label == "S to X when A0&!A1")
     inputs = {"Sb.S": 2e-15, "net6.Sb.A0_nA1_S": 3e-15, "X.net6": 4e-15}
     seen = []
 

@@ -59,7 +59,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; the DC current plane for sg13g2_inv_2 at every corner and sg13g2_buf_8 at tt; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
-| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, both edges per transient, with the input's charge over each ramp, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
+| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, with the input's charge over each ramp, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc, state and input edge, fitted to ngspice at nine training points off the grid, one fit a task in the process pool; prints the core-minutes of the fits and of ngspice |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
@@ -75,16 +75,29 @@ thresholds. Delay and slew are measured at the header's thresholds.
 ## The spice library
 
 Each arc and sensitising state runs in one ngspice session per worker, which loops over its share
-of the grid points with `alter`, so the models load once. Each point runs a rising and a falling
-input in one transient, each followed by a settle window of 0.5 ns plus 8 ns/pF times the load,
-scaled by the cell's weakest output path against sg13g2_inv_2's. A point is refused, and nothing
-is cached, when the output is not within 2 % of its rail before or after an edge.
+of the grid points with `alter`, so the models load once. Each point runs two transients, one for
+the rising and one for the falling input, and each starts from the DC operating point with the
+input at its level before the edge, as signoff's runs and the kit's tables do. A falling input run
+right after a rising one in the same transient finds a stack's inner node where the rising edge
+left it, because the device that passes the far rail stops near its threshold and only leakage
+moves the node on. At sg13g2_a21oi_1 A2 to Y rise (A1 high, B1 low), ss, 640.8 ps and 6.6 fF that
+read the delay 2.3 % fast, and at sg13g2_mux2_1 A0 to X fall (A1 and S low), tt, 2.5074 ns and
+1 fF the transition 8.1 % fast (`tests/test_dc_start.py`, against a deck of the test's own).
+
+Each transient ends a settle window after its ramp: 0.35 ns plus 15 predicted output slews of the
+network that turns on at the output for that edge (the predicted slew is given below). The output
+must then be within 2 % of its rail, and before the edge too, or the point is refused and nothing
+is cached. The window was sized from a scratch run of every arc-state at tt, ss and ff at the
+corners and centre of its committed grid, which measured when the output last entered the 2 % band.
+The slowest was sg13g2_a21oi_1's rising output at ss, 18.6 ps and 0.3 pF, 8.65 ns after the ramp
+against a window of 12.95 ns, and no point came closer than 1.5 times its need. At the largest
+loads the measured slew lies 1.5 to 5 times above the prediction, which the factor of 15 covers.
 
 The largest time step of a point is a fiftieth of the ramp, capped at 1 ps, or a fortieth of the
 predicted output slew where that is larger, times 0.927051 to keep steps off the ramp's corners.
 The predicted slew is 0.7 ns/pF times the load times the path scale, which is the L/W of the network
-that turns on at the output in that arc and state against sg13g2_inv_2's, the smaller of the two
-edges because one transient runs both. sg13g2_a21oi_1 B1 with A1 and A2 low falls through XN0
+that turns on at the output in that arc, state and input edge against sg13g2_inv_2's, so each of
+the two transients of a point has its own step and window. sg13g2_a21oi_1 B1 with A1 and A2 low falls through XN0
 alone, so its scale is 2.0 although the cell's weakest path has 4.0. `make bench-char` runs the
 first arc-state of every cell and the states a21oi_1 B1 (!A1&!A2) and mux2_1 S (A0&!A1) at a
 spread of 20 points from 18.6 ps to 2.5 ns and 1 fF to 0.6 pF (2.4 pF for buf_8), with this step
