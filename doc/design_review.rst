@@ -39,7 +39,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - high
      - Probes only in ``make grids``, CI simulates committed grids, budgets in core-minutes. Both
        edges first ran in one transient. Each edge now runs in its own transient from its DC state
-       (row 27), at about the time points of the shared one.
+       (row 27), in 14 % fewer time points than the shared one (16.66 against 19.30 million over
+       the three corners in the ``.ci/run`` of 3e21541 and c8723f4).
      - ``.ci/run`` timed with ``taskset -c 0,1``
      - yes
    * - 3

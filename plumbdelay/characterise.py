@@ -28,8 +28,10 @@ NUMBERS = ("slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
 # Start the input ramp a little after the operating point
 LEAD = 50e-12
 
-# Each transient runs until its output has settled: a floor for the stages before the output, and
-# a number of predicted output slews (below) of the network that turns on at the output
+# Run each transient until its output has settled. The floor covers the stages before the output,
+# and the slews are predicted ones (below) of the network that turns on in that edge. A scratch run
+# of every arc-state at tt, ss and ff came no closer than 1.5 times the time its output took to
+# enter the rail check's band.
 SETTLE_FLOOR = 0.35e-9
 SETTLE_SLEWS = 15
 SETTLE_REFERENCE = "sg13g2_inv_2"

@@ -27,14 +27,17 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
 venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
-and an empty `HOME`, it passed in 32.5 minutes at commit fcc2f2a on 2026-12-21, with both variants
-over all six cells at three corners. In that run the spice characterisation took 20.6 core-minutes
-of ngspice (5,258 points, 19,295,780 time points), the 108 calibration fits 3.1 core-minutes and
-their training points 2.8. The caps stage's planes of every stage state at three corners take about
-103 s of ngspice CPU time (86b5ead, pinned to two CPUs with two workers). The Python packages are
-pinned in `pyproject.toml` to the versions that `make` installed on 2026-12-20 (numpy 2.4.6, scipy
-1.17.1, pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4, liberty-parser 0.0.29, pytest 9.2.0). Change a
-pin on purpose and run `make check` after it.
+and an empty `HOME`, it passed in 52.3 minutes at commit 3e21541 on 2026-12-21, with both variants
+over all six cells at three corners. In that run the spice characterisation took 27.7 core-minutes
+of ngspice (5,230 points, 16,660,530 time points), the 108 calibration fits 5.8 core-minutes and
+their training points 4.8. Run times vary by up to 2 times from day to day on these machines, so
+compare time points or runs of one day. The `.ci/run` of c8723f4, with both edges in one transient,
+took 58.7 minutes right after it on the same machine, with 35.3 core-minutes for 19,295,780 time
+points, where it had passed in 32.3 minutes on an earlier run. The caps stage's planes of every
+stage state at three corners take about 103 s of ngspice CPU time (86b5ead, pinned to two CPUs with
+two workers). The Python packages are pinned in `pyproject.toml` to the versions that `make`
+installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4,
+liberty-parser 0.0.29, pytest 9.2.0). Change a pin on purpose and run `make check` after it.
 
 The Makefile takes `CORNERS` (default `tt ss ff`) and `CELLS` (default all six cells) for the
 characterisation, the calibration and both variants. The fit, the series stacks and the capacitance
@@ -77,12 +80,13 @@ thresholds. Delay and slew are measured at the header's thresholds.
 Each arc and sensitising state runs in one ngspice session per worker, which loops over its share
 of the grid points with `alter`, so the models load once. Each point runs two transients, one for
 the rising and one for the falling input, and each starts from the DC operating point with the
-input at its level before the edge, as signoff's runs and the kit's tables do. A falling input run
-right after a rising one in the same transient finds a stack's inner node where the rising edge
-left it, because the device that passes the far rail stops near its threshold and only leakage
-moves the node on. At sg13g2_a21oi_1 A2 to Y rise (A1 high, B1 low), ss, 640.8 ps and 6.6 fF that
-read the delay 2.3 % fast, and at sg13g2_mux2_1 A0 to X fall (A1 and S low), tt, 2.5074 ns and
-1 fF the transition 8.1 % fast (`tests/test_dc_start.py`, against a deck of the test's own).
+input at its level before the edge. A falling input run right after a rising one in the same
+transient finds a stack's inner node where the rising edge left it, because the device that passes
+the far rail stops near its threshold and only leakage moves the node on. At sg13g2_a21oi_1 A2 to Y
+rise (A1 high, B1 low), ss, 640.8 ps and 6.6 fF that read the delay 2.3 % fast, and at
+sg13g2_mux2_1 A0 to X fall (A1 and S low), tt, 2.5074 ns and 1 fF the transition 8.1 % fast
+(`tests/test_dc_start.py`, against a deck of the test's own). From the DC state the first point
+reads 328.2 ps, where signoff's own run read 328.1 ps and the shared transient 320.3 ps.
 
 Each transient ends a settle window after its ramp: 0.35 ns plus 15 predicted output slews of the
 network that turns on at the output for that edge (the predicted slew is given below). The output
@@ -93,12 +97,14 @@ The slowest was sg13g2_a21oi_1's rising output at ss, 18.6 ps and 0.3 pF, 8.65 n
 against a window of 12.95 ns, and no point came closer than 1.5 times its need. At the largest
 loads the measured slew lies 1.5 to 5 times above the prediction, which the factor of 15 covers.
 
-The largest time step of a point is a fiftieth of the ramp, capped at 1 ps, or a fortieth of the
-predicted output slew where that is larger, times 0.927051 to keep steps off the ramp's corners.
-The predicted slew is 0.7 ns/pF times the load times the path scale, which is the L/W of the network
-that turns on at the output in that arc, state and input edge against sg13g2_inv_2's, so each of
-the two transients of a point has its own step and window. sg13g2_a21oi_1 B1 with A1 and A2 low falls through XN0
-alone, so its scale is 2.0 although the cell's weakest path has 4.0. `make bench-char` runs the
+The largest time step of a transient is a fiftieth of the ramp, capped at 1 ps, or a fortieth of
+the predicted output slew where that is larger, times 0.927051 to keep steps off the ramp's
+corners. The predicted slew is 0.7 ns/pF times the load times the path scale, which is the L/W of
+the network that turns on at the output in that arc, state and input edge against sg13g2_inv_2's,
+so each of the two transients of a point has its own step and window. sg13g2_a21oi_1 B1 with A1
+and A2 low falls through XN0 alone, so its rising input's scale is 2.0 although the cell's weakest
+path has 4.0, and sg13g2_nand3_1's rising input falls through a stack of 6.0 while its falling
+input rises through 2.0. `make bench-char` runs the
 first arc-state of every cell and the states a21oi_1 B1 (!A1&!A2) and mux2_1 S (A0&!A1) at a
 spread of 20 points from 18.6 ps to 2.5 ns and 1 fF to 0.6 pF (2.4 pF for buf_8), with this step
 and with a four-hundredth of the ramp capped at 0.5 ps. It fails past 0.3 % or 0.1 ps on any delay
@@ -211,14 +217,16 @@ edited.
 
 ## Results
 
-The library, formula and timed-path figures below come from the `.ci/run` of commit fcc2f2a on
-2026-12-21, and the solver figures from `make doc` at commit a4ddac5. `build/report/` holds the
-full tables of your own run.
+The library, formula and timed-path figures below come from the `.ci/run` of commit 3e21541 on
+2026-12-21, and the solver and class figures from the commands of `make doc` at commit 136c048 on
+the same day. `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
-63 to 121 points a table (about 5,260 points over the three corners). signoff's arcs check
-re-simulated all 567 of its items within 5 % or 2 ps and signed the library off. Its reference
-check put the median error against the kit's tables at 3.6 % (tt), 3.0 % (ss) and 3.8 % (ff).
+63 to 272 points a table (5,230 points over the three corners). signoff's arcs check re-simulated
+all 567 of its items within 5 % or 2 ps and signed the library off. Its reference check put the
+median error against the kit's tables at 3.5 % (tt), 2.9 % (ss) and 3.7 % (ff). At the grid points
+that signoff simulates, the tables' delays lie a median of 0.00 % and at most 0.49 % from signoff's
+own runs, and their slews a median of 0.34 to 0.41 % and at most 0.82 % (0.29 ps) below them.
 
 The formula library holds sg13g2_inv_2 at ss and ff, with medians of 6.3 % and 7.3 % against the
 kit's tables. At tt no cell is accepted, so the corner has no lib. sg13g2_inv_2's falling-output
@@ -230,29 +238,31 @@ output conductance. `doc/formula_misses.md` splits each left-out cell's worst po
 | Cell | Worst point (tt) | Error at tt, ss, ff (%) | Largest share |
 |---|---|---|---|
 | sg13g2_nand3_1 | C to Y when A&B, fall transition, 1 fF | +24.7, +28.5, +19.5 | capacitance, +12.7 to +16.8 |
-| sg13g2_nor2_2 | A to Y when !B, rise transition, 1 fF | +14.0, +12.9, +7.5 | capacitance, +2.7 to +9.9 |
-| sg13g2_a21oi_1 | A2 to Y when A1&!B1, fall transition, 1 fF | +15.4, +17.7, +11.4 | capacitance, +11.6 to +20.1 |
-| sg13g2_mux2_1 | A0 to X when A1&!S, rise transition, 2.5 ns, 1 fF | -25.5, +23.8, -25.8 | capacitance and form, -20.9 and -10.9 at tt |
+| sg13g2_nor2_2 | A to Y when !B, rise transition, 1 fF | +22.1, +21.1, +10.8 | capacitance, +5.6 to +18.0 |
+| sg13g2_a21oi_1 | A1 to Y when A2&!B1, rise transition, 1 fF | +21.0, +18.5, +18.5 | capacitance, +11.8 to +17.6 |
+| sg13g2_mux2_1 | A1 to X when !A0&S, fall transition, 2.5 ns, 1 fF | -28.4, +24.9, -25.8 | capacitance and form, -22.5 and -12.6 at tt |
 | sg13g2_buf_8 | A to X, fall transition, 2.5 ns, 1 fF | -37.2, -30.0, -42.4 | form, -39.2 to -49.4 |
 
 The form's share is what evaluating the stages in turn adds to the chain integrated as coupled
 nodes with the same laws and planes. The capacitances' share is what that coupled integration with
 ngspice's own DC currents leaves against ngspice, which for a stack means its plane, measured in
 the quasi-static limit, misses the charge of the internal node at a fast edge. The equivalent
-device and the law each take under 6 % at these points.
+device and the law each take under 6 % at these points. Since each edge runs from its DC state,
+the rising outputs of the nor2_2 and a21oi_1 stacks at 1 fF read up to 7 % later and 8 % sharper
+in the spice tables than with the shared transient. The capacitances' share of nor2_2's worst point
+grew with them, from +8.5, +9.9 and +2.7 % to +15.9, +18.0 and +5.6 % at tt, ss and ff.
 
 By cell class, the calibrated form's median error over every grid point lies between 0.28 and
-0.59 % in delay and 0.61 and 1.09 % in transition for the inverter, and between 0.80 and 3.38 %
+0.59 % in delay and 0.61 and 1.09 % in transition for the inverter, and between 0.78 and 3.38 %
 for the other classes, whose worst points are listed above. The form as published has medians of
 20 to 42 % in delay, well above the reference's stated 8 %, which is compared here and never used
 as a pass mark (`build/report/formula_classes_CORNER.md`). The formula library cost 162 ngspice
 training points a corner against about 1,700 grid points for the spice library.
 
-`make bench-char` on the tree of 93e39a8 held the step rule within 0.48 of its 0.3 % or 0.1 ps
-bound on all 24 arc-states (a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at
-2,390 to 4,256 time points a point against 23,906 to 93,487 at the fine step. The whole spice
-characterisation from an empty cache took 26.6 core-minutes of ngspice, 0.30 s a point on average
-(0.10 s for inv_2 to 0.49 s for mux2_1), while other runs shared the machine.
+`python -m plumbdelay bench-char --no-full` on the tree of 136c048 (2026-12-21) held the step rule
+of the per-edge decks within 0.48 of its 0.3 % or 0.1 ps bound on all 24 arc-states at tt, ss and ff
+(a21oi_1 B1 with A1 and A2 low, ff, 18.6 ps and 0.6 pF, -0.144 %), at 2,510 to 3,003 time points a
+point against 27,111 to 81,906 at the fine step.
 
 At a21oi_1 B1, tt and a falling output, where the states A1&!A2 and !A1&!A2 tie in delay and
 differ by about 30 % in transition, signoff compares a default group with the range over the side
@@ -265,8 +275,8 @@ path delays of STA against ngspice, against the 10 % bound:
 
 | Library and design | tt | ss | ff |
 |---|---|---|---|
-| spice, slice, input slew 0.1 ns | -0.5 to +5.9 % | -2.7 to +3.0 % | -0.8 to +7.8 % |
-| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +4.0 % | -2.3 to +7.8 % |
+| spice, slice, input slew 0.1 ns | -0.3 to +5.9 % | -2.3 to +3.0 % | -0.8 to +7.8 % |
+| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +5.0 % | -2.3 to +7.8 % |
 | spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
 | spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
 | formula, chain, input slew 0.1 ns | no lib | -4.1 to -1.2 % | +2.4 to +6.1 % |
@@ -284,7 +294,7 @@ The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equat
 of sg13g2_inv_2's template, both edges; the same run, summarised in
 `doc/solver_gate.md`) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 % (ff) of ngspice
 against the 5 % or 2 ps bound. The transient playback of the same equation in ngspice came within
-0.04 ps of the solver at tt and ff and 0.12 ps (0.01 %) at ss, so the integrators add nearly
+0.05 ps of the solver at tt, 0.07 ps at ss and 0.04 ps at ff, so the integrators add nearly
 nothing, and the playback against the transistors (the fit's share) is within 2.7, 3.4 and 2.5 %.
 With ngspice's own DC current planes in place of the laws the integration lands within about
 0.1 % of ngspice, and sg13g2_buf_8 as two coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 %
@@ -297,12 +307,12 @@ in percent, at tt, ss and ff:
 
 | Class | Extended delay | Extended slew | Published delay | Published slew |
 |---|---|---|---|---|
-| inverter | 0.7/-2, 0.2/-1, 0.8/-2 | 1.2/+3, 0.8/+3, 1.3/-2 | 35/+581, 38/+224, 36/+2311 | 22/-79, 24/-60, 22/-91 |
-| NAND stack | 1.6/+15, 3.2/-18, 1.7/+36 | 3.3/+22, 5.0/+21, 4.0/+18 | 23/+194, 23/+79, 23/+1818 | 12/-53, 12/+49, 12/-74 |
-| NOR stack | 1.8/+11, 1.7/+14, 1.6/+9 | 4.1/+17, 2.3/+20, 2.6/-12 | 24/+242, 24/+119, 24/+816 | 13/-67, 15/-50, 16/-84 |
-| AOI | 1.8/+17, 2.5/+16, 1.7/+16 | 4.3/+20, 5.4/+23, 4.1/+13 | 20/+182, 22/+87, 22/+522 | 15/-58, 16/-47, 13/-80 |
-| mux | 2.8/+11, 3.0/+11, 3.0/+11 | 2.9/-33, 2.9/-31, 4.4/-32 | 36/+77, 35/+51, 38/+209 | 23/-58, 23/-52, 22/-67 |
-| buffer | 4.4/+11, 4.6/+13, 3.4/+11 | 4.2/-46, 2.4/-39, 4.7/-49 | 44/+81, 41/+67, 45/+209 | 26/-71, 26/-62, 24/-81 |
+| inverter | 0.7/-2, 0.3/-1, 0.8/-2 | 1.2/+3, 0.8/+3, 1.3/-2 | 35/+581, 38/+224, 37/+2311 | 22/-79, 24/-60, 22/-91 |
+| NAND stack | 1.6/+15, 3.2/-18, 1.7/+36 | 3.3/+22, 5.0/+21, 4.0/+18 | 23/+194, 23/+79, 23/+1816 | 12/-53, 12/+49, 12/-74 |
+| NOR stack | 1.8/+11, 1.8/+14, 1.6/-12 | 4.1/+17, 2.3/+20, 2.6/-12 | 24/+242, 23/+119, 24/+816 | 13/-67, 15/-50, 16/-84 |
+| AOI | 1.8/+17, 2.5/+16, 1.8/+16 | 4.3/+20, 5.4/+23, 4.1/+13 | 20/+182, 21/+87, 22/+522 | 15/-58, 16/-47, 13/-80 |
+| mux | 2.7/+10, 2.7/+10, 2.8/+9 | 3.0/-37, 2.8/-31, 4.4/-34 | 35/+74, 34/+49, 37/+204 | 23/-61, 22/-52, 22/-69 |
+| buffer | 4.4/+11, 4.6/+13, 3.4/+11 | 4.2/-46, 2.4/-39, 4.7/-49 | 44/+81, 40/+67, 45/+209 | 26/-71, 26/-62, 24/-81 |
 
 The extended form's worst points lie at the smallest load. For the stacks most of them are at the
 fastest slew, where their quasi-static capacitance planes were measured 2 to 150 % above the
