@@ -34,7 +34,6 @@ LEAD = 50e-12
 # enter the rail check's band.
 SETTLE_FLOOR = 0.35e-9
 SETTLE_SLEWS = 15
-SETTLE_REFERENCE = "sg13g2_inv_2"
 
 # Result checks, which are part of every cache key
 SETTLED = 0.02
@@ -48,11 +47,12 @@ STEP_FRACTION = 50
 STEP_CAP = 1e-12
 
 # Above the floor the step follows the output: a fortieth of the predicted output slew, which is
-# 0.7 ns/pF times the load times the path scale of the network that conducts in the arc and state
+# 0.7 ns/pF times the load times the path scale of the network that conducts in the arc, state and edge
 # (its L/W against inv_2's). A 2 ps cap at every point spent 7,000 to 17,000 time points on a
 # grid point of nand3_1 and mux2_1, almost all in the output's tail at large loads.
 SLEW_PER_FARAD = 0.7e-9 / 1e-12
 SLEW_STEPS = 40
+SCALE_REFERENCE = "sg13g2_inv_2"
 
 # The reference step that make bench-char holds the step rule to
 FINE_FRACTION = 400
@@ -108,7 +108,7 @@ def conducting_resistance(stack):
 def edge_scale(kit, arc, input_edge):
     """L/W of the network that turns on at the arc's output for one input edge, against inv_2's
     network of the same polarity."""
-    reference = kit.subckt(SETTLE_REFERENCE)
+    reference = kit.subckt(SCALE_REFERENCE)
     try:
         stack = chains.chain(kit, arc.cell, arc, input_edge)[-1].turning_on
     except (chains.ChainError, stacks.StackError) as error:

@@ -430,6 +430,7 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
     step = characterise.max_step(min(rise, fall))
     t0 = characterise.LEAD
     end_rise, end_fall = t0 + rise + settle, t0 + fall + settle
+    tail = characterise.tail(step)
     threshold = header.delay_threshold
     number = characterise._number
     return spice.fill(
@@ -445,7 +446,7 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
         pwl_rise=" ".join(number(v) for v in (0, 0, t0, 0, t0 + rise, vdd)),
         pwl_fall=" ".join(number(v) for v in (0, vdd, t0, vdd, t0 + fall, 0)),
         step=number(step), t0=number(t0), end_rise=number(end_rise), end_fall=number(end_fall),
-        stop_rise=number(end_rise + characterise.tail(step)), stop_fall=number(end_fall + characterise.tail(step)),
+        stop_rise=number(end_rise + tail), stop_fall=number(end_fall + tail),
         in_rise=number(threshold["in_rise"] * vdd), in_fall=number(threshold["in_fall"] * vdd),
         edge_1=edges[0], edge_2=edges[1],
         out_1=number(threshold[edges[0]] * vdd), out_2=number(threshold[edges[1]] * vdd))
