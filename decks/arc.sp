@@ -53,11 +53,15 @@ while k < {count}
   meas tran level_0 find v(out) at=$&t0
   meas tran level_1 find v(out) at=$&t2
   meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
+  meas tran supply_1 integ i(vdd) from=$&t0 to=$&t2
+  meas tran idle_1 find i(vdd) at=$&t0
   let points_1 = length(time)
   echo RESULT rise$&k $&delay_1 $&slew_1 $&level_0 $&level_1
 
-  * Keep what the pin line needs in variables, because destroying the plot drops its vectors.
+  * Keep what the later lines need in variables, because destroying the plot drops its vectors.
   set charge_rise = $&charge_1
+  set supply_rise = $&supply_1
+  set idle_rise = $&idle_1
   set points_rise = $&points_1
   destroy $curplot
 
@@ -73,11 +77,16 @@ while k < {count}
   meas tran level_2 find v(out) at=$&t0
   meas tran level_3 find v(out) at=$&t2
   meas tran charge_2 integ i(vin) from=$&t0 to=$&t1
+  meas tran supply_2 integ i(vdd) from=$&t0 to=$&t2
+  meas tran idle_2 find i(vdd) at=$&t0
   let points = $points_rise + length(time)
   echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2 $&level_3
 
   * input charge over each ramp, and the time points of both runs
   echo RESULT pin$&k $charge_rise $&charge_2 $&points
+
+  * supply charge from the ramp's start to the window's end, and the supply current before each edge
+  echo RESULT supply$&k $supply_rise $idle_rise $&supply_2 $&idle_2
   destroy $curplot
   let k = k + 1
 end

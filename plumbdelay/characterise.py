@@ -22,8 +22,8 @@ RUNS = BUILD / "run" / "char"
 DECK = "arc.sp"
 
 COLUMNS = ("cell", "pin", "output", "when", "input_edge", "output_edge",
-           "slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
-NUMBERS = ("slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf")
+           "slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf", "internal_pj")
+NUMBERS = ("slew_ns", "load_pf", "delay_ns", "transition_ns", "input_cap_pf", "internal_pj")
 
 # Start the input ramp a little after the operating point
 LEAD = 50e-12
@@ -230,7 +230,7 @@ def _session(kit, text, run_dir, count):
     started = spice.child_seconds()
     stdout = spice.run(kit, text, run_dir, DECK)
     seconds = spice.child_seconds() - started
-    keys = [f"{name}{k}" for k in range(count) for name in ("rise", "fall", "pin")]
+    keys = [f"{name}{k}" for k in range(count) for name in ("rise", "fall", "pin", "supply")]
     return str(deck), spice.results(stdout, deck, keys), seconds
 
 
@@ -281,6 +281,51 @@ def pin_capacitance(source, arc, vdd, point, pin):
     return found
 
 
+def supply_readings(deck, rows, points):
+    """Charge in coulombs through the supply source from each input ramp's start to its window's end,
+    and the source's current before each edge, per point, from the arc deck's 'supply' RESULT rows.
+    ngspice counts a source's current into its positive node, so a supply that gives charge reads
+    negative."""
+    rows = {row[0]: row[1:] for row in rows}
+    found = {}
+    for k, point in enumerate(points):
+        name = f"supply{k}"
+        row = rows.get(name)
+        if row is None or len(row) != 4 or not all(math.isfinite(v) for v in row):
+            raise CharError(f"{deck}: result {name} missing or not a number ({row})")
+        found[point] = {"rise": [row[0], row[1]], "fall": [row[2], row[3]]}
+    return found
+
+
+def internal_energy(source, kit, arc, vdd, header, point, measured, supply):
+    """Internal energy in joules per input edge: the supply's energy over the edge's window, less the
+    leakage of the state before the edge until the output crosses and of the state after it from
+    then, less the load's C V^2 where the supply charges the load.
+
+    The state after one edge is the state before the other, so each edge's leakage current is read
+    at the start of its own run. A supply that takes current at DC is refused."""
+    slew, load = point
+    capacitance = load * header.cap_unit
+    idle = {edge: -supply[edge][1] for edge in ("rise", "fall")}
+    for edge, current in idle.items():
+        if current < 0:
+            raise CharError(f"{source}: {arc.label} at slew {slew:g}, load {load:g}: the supply takes "
+                            f"{-current:g} A at DC before the {edge} input")
+    other = {"rise": "fall", "fall": "rise"}
+    found = {}
+    for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
+        ramp_time = ramp(slew, header, input_edge)
+        window = ramp_time + settle_window(capacitance, edge_scale(kit, arc, input_edge))
+        threshold = header.delay_threshold["in_" + input_edge]
+        before = min(max(ramp_time * threshold + measured[input_edge][0], 0.0), window)
+        leakage = idle[input_edge] * before + idle[other[input_edge]] * (window - before)
+        energy = vdd * (-supply[input_edge][0] - leakage)
+        if output_edge == "rise":
+            energy -= capacitance * vdd ** 2
+        found[input_edge] = energy
+    return found
+
+
 def check(source, arc, vdd, point, reading):
     """Delay and slew in seconds per input edge of one point, once its rail levels and slews pass.
 
@@ -309,13 +354,16 @@ def parse(deck, rows, points, arc, vdd):
     return {point: check(deck, arc, vdd, point, reading) for point, reading in readings(deck, rows, points).items()}
 
 
-def table_values(arc, header, measured):
-    """Delay and transition in Liberty units from the measured seconds of one point."""
+def table_values(arc, header, measured, energy=None):
+    """Delay and transition in Liberty units from the measured seconds of one point, and the internal
+    energy from the joules where they are given."""
     values = {}
     for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
         delay, slew = measured[input_edge]
         values["cell_" + output_edge] = delay / header.time_unit
         values[output_edge + "_transition"] = slew / header.derate / header.time_unit
+        if energy is not None:
+            values[output_edge + "_power"] = energy[input_edge] / header.energy_unit
     return values
 
 
@@ -337,8 +385,8 @@ def _pair(values):
 
 
 def cached(key, arc, vdd, point, folder=None):
-    """Delay and slew in seconds per input edge of a cached point and its input capacitance in farads
-    per input edge, or None if there is no entry."""
+    """Delay and slew in seconds per input edge of a cached point, its input capacitance in farads per
+    input edge and its supply reading, or None if there is no entry."""
     path = _cache_path(key, folder)
     if not path.exists():
         return None
@@ -359,6 +407,7 @@ def cached(key, arc, vdd, point, folder=None):
             if not isinstance(time_points, int) or isinstance(time_points, bool) or time_points < 1:
                 raise ValueError
             pin = {"charge": {"rise": charge[0], "fall": charge[1]}, "time_points": time_points}
+            supply = {edge: _pair(entry["supply"][edge]) for edge in ("rise", "fall")}
     except (ValueError, KeyError, TypeError, AttributeError):
         raise CharError(f"cache entry {path} is garbled; delete it to simulate the point again") from None
 
@@ -369,17 +418,17 @@ def cached(key, arc, vdd, point, folder=None):
                         f"delete it to simulate the point again")
 
     source = f"{deck} (cache entry {path})"
-    return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin)
+    return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin), supply
 
 
-def store(key, deck, point, reading, pin, folder=None):
+def store(key, deck, point, reading, pin, supply, folder=None):
     path = _cache_path(key, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
     entry = {"deck": deck, "slew": point[0], "load": point[1],
              "measured": {edge: values[:2] for edge, values in reading.items()},
              "levels": {edge: values[2:] for edge, values in reading.items()},
-             "charge": pin["charge"], "time_points": pin["time_points"]}
+             "charge": pin["charge"], "time_points": pin["time_points"], "supply": supply}
     temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
     os.replace(temporary, path)
 
@@ -392,7 +441,7 @@ def chunks(points, count):
 
 def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pins=None, step=max_step,
              cache=None, runs=None):
-    """Table values in ns per (slew, load) point, from the cache or from new ngspice runs.
+    """Table values in Liberty units per (slew, load) point, from the cache or from new ngspice runs.
 
     counts, where given, receives the points run and taken from the cache, the time points and the
     ngspice CPU seconds of the points run; pins, where given, receives each point's input
@@ -413,7 +462,9 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pin
         if hit is None:
             missing.append(point)
         else:
-            values[point] = table_values(arc, header, hit[0])
+            source = f"cache entry {_cache_path(keys[point], cache)}"
+            energy = internal_energy(source, kit, arc, corner.vdd, header, point, hit[0], hit[2])
+            values[point] = table_values(arc, header, hit[0], energy)
             capacitances[point] = hit[1]
 
     # Run the rest, one looping session per worker
@@ -441,15 +492,18 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pin
                 try:
                     found = readings(deck, rows, group)
                     extra = pin_readings(deck, rows, group)
+                    supplies = supply_readings(deck, rows, group)
                     measured = {point: check(deck, arc, corner.vdd, point, reading) for point, reading in found.items()}
                     inputs = {point: pin_capacitance(deck, arc, corner.vdd, point, extra[point]) for point in group}
+                    energies = {point: internal_energy(deck, kit, arc, corner.vdd, header, point, measured[point],
+                                                       supplies[point]) for point in group}
                 except CharError as error:
                     failure = failure or error
                     continue
                 seconds += spent
                 for point, reading in found.items():
-                    store(keys[point], deck, point, reading, extra[point], cache)
-                    values[point] = table_values(arc, header, measured[point])
+                    store(keys[point], deck, point, reading, extra[point], supplies[point], cache)
+                    values[point] = table_values(arc, header, measured[point], energies[point])
                     capacitances[point] = inputs[point]
                     time_points += extra[point]["time_points"]
             if failure is not None:
@@ -497,7 +551,8 @@ def rows(arc, values, pins):
                           "slew_ns": repr(slew), "load_pf": repr(load),
                           "delay_ns": f"{entry['cell_' + output_edge]:.6g}",
                           "transition_ns": f"{entry[output_edge + '_transition']:.6g}",
-                          "input_cap_pf": f"{pins[(slew, load)][input_edge]:.6g}"})
+                          "input_cap_pf": f"{pins[(slew, load)][input_edge]:.6g}",
+                          "internal_pj": f"{entry[output_edge + '_power']:.6g}"})
     return lines
 
 

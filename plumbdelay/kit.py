@@ -64,7 +64,16 @@ class Header:
 
     @property
     def time_unit(self):
-        return _unit_seconds(self.attributes["time_unit"], "s")
+        return _unit_value(self.attributes["time_unit"], "s")
+
+    @property
+    def voltage_unit(self):
+        return _unit_value(self.attributes["voltage_unit"], "V")
+
+    @property
+    def energy_unit(self):
+        """Liberty's unit of internal power, an energy: the capacitance unit times the voltage unit squared."""
+        return self.cap_unit * self.voltage_unit ** 2
 
     @property
     def cap_unit(self):
@@ -94,7 +103,7 @@ def _prefix(text, key):
     return _PREFIX[text]
 
 
-def _unit_seconds(text, base):
+def _unit_value(text, base):
     match = re.fullmatch(r'"?\s*([0-9.]+)\s*([munpf]?)' + base + r'\s*"?', str(text).strip())
     if not match:
         raise KitError(f"unit {text!r} not understood")
@@ -272,7 +281,7 @@ def read_header(library, path):
         for edge in ("rise", "fall"):
             if header.slew_span(edge) <= 0:
                 raise ValueError(f"slew thresholds of {edge} are not ordered")
-        header.time_unit, header.cap_unit
+        header.time_unit, header.cap_unit, header.voltage_unit
     except (TypeError, ValueError, KitError) as error:
         raise KitError(f"{path}: garbled Liberty header: {error}") from None
     for template in library.get_groups("lu_table_template") + library.get_groups("power_lut_template"):

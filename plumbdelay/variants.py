@@ -60,6 +60,30 @@ def spice_tables(rows, arc, grid=None):
     return tables
 
 
+def power_tables(rows, arc, grid=None):
+    """rise_power and fall_power of one arc from the characterisation rows' internal energy, by output
+    edge, on the grid where one is given."""
+    picked = [r for r in rows if r["pin"] == arc.pin and r["output"] == arc.output and r["when"] == arc.when]
+    timing = spice_tables(rows, arc, grid)["cell_rise"]
+    values = {(r["output_edge"], r["slew_ns"], r["load_pf"]): r["internal_pj"] for r in picked}
+    return {f"{edge}_power": Table(timing.index_1, timing.index_2,
+                                   [[values[(edge, s, c)] for c in timing.index_2] for s in timing.index_1])
+            for edge in ("rise", "fall")}
+
+
+def mean_power_tables(tables):
+    """Power tables of a default group: each entry's mean over the states."""
+    if not tables:
+        raise VariantError("no states to take the default power group from")
+    first = tables[0][liberty.POWER_TABLES[0]]
+    if len({(table.index_1, table.index_2) for state in tables for table in state.values()}) != 1:
+        raise VariantError("the states' power tables do not share their index")
+    return {name: Table(first.index_1, first.index_2,
+                        [[statistics.fmean(state[name].values[i][j] for state in tables)
+                          for j in range(len(first.index_2))] for i in range(len(first.index_1))])
+            for name in liberty.POWER_TABLES}
+
+
 # tables from the closed form
 class FormulaArc:
     """The closed form of one arc, as published, extended, or extended with the arc's calibration.
@@ -170,6 +194,24 @@ def timing_groups(arc_tables, senses, output):
     return groups
 
 
+def power_groups(power, output):
+    """internal_power groups of one output, laid out as its timing groups: one group without `when` for
+    a pin pair with one sensitising state, else one per state and a default group of their mean."""
+    by_pin = {}
+    for arc in power:
+        if arc.output == output:
+            by_pin.setdefault(arc.pin, []).append(arc)
+    groups = []
+    for pin, arcs in by_pin.items():
+        if len(arcs) == 1:
+            groups.append({"related_pin": pin, "tables": power[arcs[0]]})
+            continue
+        for arc in arcs:
+            groups.append({"related_pin": pin, "when": arc.when, "tables": power[arc]})
+        groups.append({"related_pin": pin, "tables": mean_power_tables([power[arc] for arc in arcs])})
+    return groups
+
+
 # pin capacitance from the arc runs
 def pin_capacitances(rows, pin):
     """rise_capacitance, fall_capacitance and capacitance of an input in pF, each edge the mean over the
@@ -188,13 +230,15 @@ def pin_capacitances(rows, pin):
 
 
 # cell models
-def cell_group(kit, corner, cell, arc_tables, senses, rows):
-    """The Liberty cell of one variant: area, pins, capacitances from the arc runs, functions and timing."""
+def cell_group(kit, corner, cell, arc_tables, senses, rows, power):
+    """The Liberty cell of one variant: area, pins, capacitances from the arc runs, functions, timing and
+    internal power. Both variants carry the power tables of the direct runs."""
     subckt = kit.subckt(cell)
     pins = [{"name": pin, "direction": "input", **pin_capacitances(rows, pin)} for pin in subckt.inputs()]
     for output in subckt.outputs():
         pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
-                     "timing": timing_groups(arc_tables, senses, output)})
+                     "timing": timing_groups(arc_tables, senses, output),
+                     "internal_power": power_groups(power, output)})
     return {"name": cell, "area": kit.area(cell), "pins": pins}
 
 
@@ -221,6 +265,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
         try:
             measured = {arc: spice_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin))
                         for arc in arcs}
+            power = {arc: power_tables(rows, arc, indexes.grid_for(kit, cell, corner.name, arc.pin)) for arc in arcs}
         except MissingPoint as missing:
             if variant == "spice":
                 raise
@@ -306,7 +351,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        group = cell_group(kit, corner, cell, chosen, senses, rows)
+        group = cell_group(kit, corner, cell, chosen, senses, rows, power)
         liberty.write_cell(path, group, variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")

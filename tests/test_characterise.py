@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from plumbdelay import chains, characterise, spice, states
+from plumbdelay import chains, characterise, liberty, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.characterise import CharError
 from plumbdelay.states import Arc
@@ -119,13 +119,18 @@ def test_tail_after_the_window(step, expected):
 CHARGE = 8.064e-15
 
 
+# supply charge over each edge and the supply current before it, as ngspice signs them
+SUPPLY = (2.3e-15, -6.7e-11, -7.3e-15, -5.9e-8)
+
+
 def session_rows(level_after=0.0, delay=1.5e-11, count=1, start=1.2, end=1.2, slews=(7e-12, 8e-12),
-                 charges=(-CHARGE, CHARGE), time_points=1200):
+                 charges=(-CHARGE, CHARGE), time_points=1200, supply=SUPPLY):
     rows = []
     for k in range(count):
         rows.append([f"rise{k}", delay, slews[0], start, level_after])
         rows.append([f"fall{k}", delay + 1e-12, slews[1], level_after, end])
         rows.append([f"pin{k}", *charges, time_points])
+        rows.append([f"supply{k}", *supply])
     return rows
 
 
@@ -133,7 +138,8 @@ def plant(key, deck, point, rows, folder=None):
     """Write a cache entry from one point's RESULT rows, as simulate does after a run."""
     reading = characterise.readings(deck, rows, [point])[point]
     pin = characterise.pin_readings(deck, rows, [point])[point]
-    characterise.store(key, deck, point, reading, pin, folder)
+    supply = characterise.supply_readings(deck, rows, [point])[point]
+    characterise.store(key, deck, point, reading, pin, supply, folder)
 
 
 def checked(source, rows):
@@ -367,6 +373,10 @@ def test_failing_deck_names_the_deck_and_caches_nothing(kit, build, monkeypatch)
     ("unparsed measure", "echo RESULT pin$&k $charge_rise", "echo RESULT pin$&k charge", spice.SpiceError),
     ("missing measure", "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2 $&level_3",
      "echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2", CharError),
+    ("missing integ measure", "echo RESULT supply$&k $supply_rise $idle_rise $&supply_2 $&idle_2",
+     "echo RESULT supply$&k $supply_rise $idle_rise $&idle_2", CharError),
+    ("garbled integ measure", "meas tran supply_2 integ i(vdd)", "meas tran supply_2 integ i(vnone)",
+     spice.SpiceError),
 ])
 def test_stage_raises_and_writes_nothing(kit, build, monkeypatch, fault, old, new, error):
     print(f"characterise: inv_2 on a 2 x 1 grid with a {fault} in its deck")
@@ -420,8 +430,8 @@ def test_real_points_then_cache(kit, build):
 
     # Check the values against each other and a rough hand estimate
     point = first[(0.0966, 0.0468)]
-    for value in point.values():
-        assert 0.02 < value < 0.5
+    for name in liberty.TABLES:
+        assert 0.02 < point[name] < 0.5
     assert point["cell_fall"] < point["cell_rise"]
     assert first[(0.174, 0.0468)]["cell_fall"] > point["cell_fall"]
 
@@ -467,8 +477,8 @@ def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):
     def simulate(kit, corner, arc, points, *rest, counts=None, pins=None):
         counts.update(run=len(points), cached=0, time_points=500 * len(points), seconds=0.25 * len(points))
         pins.update({point: {"rise": 0.0067, "fall": 0.0068} for point in points})
-        return {point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04}
-                for point in points}
+        return {point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04,
+                        "fall_power": -0.002, "rise_power": 0.007} for point in points}
 
     # write the CSV and read the summary line
     monkeypatch.setattr(characterise, "simulate", simulate)
@@ -482,8 +492,8 @@ def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):
     # load it back
     rows = characterise.load("tt", "sg13g2_inv_2")
     assert len(rows) == 4
-    assert [(r["input_edge"], r["output_edge"], r["delay_ns"], r["input_cap_pf"]) for r in rows[:2]] == [
-        ("rise", "fall", 0.01, 0.0067), ("fall", "rise", 0.03, 0.0068)]
+    assert [(r["input_edge"], r["output_edge"], r["delay_ns"], r["input_cap_pf"], r["internal_pj"]) for r in rows[:2]] == [
+        ("rise", "fall", 0.01, 0.0067, -0.002), ("fall", "rise", 0.03, 0.0068, 0.007)]
     assert rows[0]["slew_ns"] == 0.1 and rows[0]["load_pf"] == 0.01
 
 

@@ -1,6 +1,7 @@
 # Liberty writer, merge, functions and acceptance against SPICE
 import csv
 import math
+import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -447,3 +448,56 @@ def test_write_acceptance(tmp_path):
     assert float(rows[1]["error_pct"]) == pytest.approx(6.0)
     with pytest.raises(LibertyError, match="columns"):
         acceptance.write_acceptance(tmp_path / "bad.csv", [{"cell": "sg13g2_nor2_2"}])
+
+
+# Power and leakage groups
+def power_tables(base):
+    return {name: table(base + 0.001 * k) for k, name in enumerate(liberty.POWER_TABLES)}
+
+
+def powered_cell():
+    cell = sample_cell()
+    cell["leakage"] = {"cell": 150.0, "states": [("!A&!B", 200.0), ("!A&B", 120.0), ("A&!B", 130.0), ("A&B", 150.0)]}
+    output = cell["pins"][2]
+    output["internal_power"] = [{"related_pin": "A", "when": "!B", "tables": power_tables(0.004)},
+                                {"related_pin": "A", "tables": power_tables(0.005)},
+                                {"related_pin": "B", "tables": power_tables(0.006)}]
+    return cell
+
+
+def test_power_and_leakage_round_trip(kit, tmp_path):
+    print("liberty: internal power and leakage of a nor2 through the parser")
+    library = parse_liberty(build_library(kit, tmp_path, [powered_cell()]).read_text())
+    template = groups(library, "power_lut_template")["power_3x3"]
+    assert str(template["variable_1"]) == "input_transition_time"
+    assert str(template["variable_2"]) == "total_output_net_capacitance"
+    cell = groups(library, "cell")["sg13g2_nor2_2"]
+    assert float(cell["cell_leakage_power"]) == 150.0
+    leakage = [(str(g["when"]).strip('"'), float(g["value"])) for g in cell.get_groups("leakage_power")]
+    assert leakage == [("!A&!B", 200.0), ("!A&B", 120.0), ("A&!B", 130.0), ("A&B", 150.0)]
+    output = groups(cell, "pin")["Y"]
+    found = output.get_groups("internal_power")
+    assert [(str(g["related_pin"]).strip('"'), str(g["when"] or "").strip('"')) for g in found] == [
+        ("A", "!B"), ("A", ""), ("B", "")]
+    rise = found[0].get_groups("rise_power")[0]
+    assert str(rise.args[0]) == "power_3x3"
+    assert floats(rise["values"][0]) == pytest.approx([0.004, 0.104, 0.204])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c["leakage"].update(states=[]), "leakage has no states"),
+    (lambda c: c["leakage"].update(cell=-1.0), "cell_leakage_power -1.0 is not a number at or above 0"),
+    (lambda c: c["leakage"]["states"].append(("A&B", 1.0)), "state given twice"),
+    (lambda c: c["leakage"]["states"].__setitem__(0, ("!A&!B", float("nan"))), "nan is not a number"),
+    (lambda c: c["leakage"]["states"].__setitem__(0, ("!A&!C", 1.0)), "when must name inputs of the cell only"),
+    (lambda c: c["pins"][2]["internal_power"][0].update(when="!A"), "must name other inputs of the cell only"),
+    (lambda c: c["pins"][2]["internal_power"][0]["tables"].pop("fall_power"), "are not rise_power, fall_power"),
+    (lambda c: c["pins"][2]["internal_power"][0].update(related_pin="C"), "related_pin is not an input"),
+    (lambda c: c.update(power=1), "unknown keys ['power']"),
+])
+def test_writer_refuses_bad_power_and_leakage(change, message):
+    print(f"liberty: refuses {message}")
+    cell = powered_cell()
+    change(cell)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.cell_text(cell, "spice", "tt")

@@ -52,6 +52,11 @@ def stub_model(delay):
     return StubModel
 
 
+def energy(output_edge, slew, load):
+    """Internal energy in pJ that differs by edge, slew and load."""
+    return (0.004 if output_edge == "rise" else -0.002) + 0.01 * slew + 0.001 * load
+
+
 def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
     """Characterisation rows of inv_2 A to Y on a grid; scale maps (output edge, slew, load) to a factor."""
     rows = []
@@ -61,7 +66,7 @@ def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
             rows.append({"cell": CELL, "pin": "A", "output": "Y", "when": "", "input_edge": input_edge,
                          "output_edge": output_edge, "slew_ns": slew, "load_pf": load,
                          "delay_ns": delay(slew, load) * factor, "transition_ns": plane(slew, load),
-                         "input_cap_pf": 0.0067})
+                         "input_cap_pf": 0.0067, "internal_pj": energy(output_edge, slew, load)})
     return rows
 
 
@@ -244,7 +249,8 @@ def cell_rows(kit, cell, delay, moved=None):
                 rows.append({"cell": cell, "pin": arc.pin, "output": arc.output, "when": arc.when,
                              "input_edge": input_edge, "output_edge": output_edge, "slew_ns": slew,
                              "load_pf": load, "delay_ns": change(value) if change else value,
-                             "transition_ns": plane(slew, load), "input_cap_pf": 0.002})
+                             "transition_ns": plane(slew, load), "input_cap_pf": 0.002,
+                             "internal_pj": energy(output_edge, slew, load)})
     return rows
 
 
