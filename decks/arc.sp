@@ -54,7 +54,7 @@ while k < {count}
   meas tran level_1 find v(out) at=$&t2
   meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
   meas tran supply_1 integ i(vdd) from=$&t0 to=$&t2
-  meas tran idle_1 find i(vdd) at=$&t0
+  let idle_1 = i(vdd)[0]
   let points_1 = length(time)
   echo RESULT rise$&k $&delay_1 $&slew_1 $&level_0 $&level_1
 
@@ -78,14 +78,16 @@ while k < {count}
   meas tran level_3 find v(out) at=$&t2
   meas tran charge_2 integ i(vin) from=$&t0 to=$&t1
   meas tran supply_2 integ i(vdd) from=$&t0 to=$&t2
-  meas tran idle_2 find i(vdd) at=$&t0
+  let idle_2 = i(vdd)[0]
   let points = $points_rise + length(time)
   echo RESULT fall$&k $&delay_2 $&slew_2 $&level_2 $&level_3
 
   * input charge over each ramp, and the time points of both runs
   echo RESULT pin$&k $charge_rise $&charge_2 $&points
 
-  * supply charge from the ramp's start to the window's end, and the supply current before each edge
+  * Give the supply charge from the ramp's start to the window's end, and the supply current of the
+  * operating point. The transient's current before the ramp rings by some hundred pA at the first
+  * steps, as large as a cold corner's leakage, so the leakage is read at the operating point.
   echo RESULT supply$&k $supply_rise $idle_rise $&supply_2 $&idle_2
   destroy $curplot
   let k = k + 1
