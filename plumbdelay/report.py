@@ -1,7 +1,11 @@
 # Error report
 import argparse
 import csv
+import math
+import re
+import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 import pandas
@@ -9,7 +13,7 @@ import pandas
 from plumbdelay import (calibrate, caps, chains, characterise, classes, devices, formula, indexes, provenance, solver,
                         spice, stacks, states, variants)
 from plumbdelay.cells import NetlistError
-from plumbdelay.kit import ROOT, Kit, KitError
+from plumbdelay.kit import ROOT, SPEC, Kit, KitError
 
 BUILD = ROOT / "build"
 FORMS = variants.FORMS
@@ -356,6 +360,166 @@ def markdown(corner, cell, fits, pairs, lines, splits, calibrations):
     return "\n".join(text) + "\n"
 
 
+# Kit table listing
+REFERENCE_HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+REFERENCE_CORNERS = ("tt", "ss", "ff")
+REFERENCE_ARC_COLUMNS = ("variant", "corner", "cell", "arc", "timing_type", "table", "points", "median_abs_pct",
+                         "median_pct", "worst_pct", "worst_index", "above_limit")
+REFERENCE_CELL_COLUMNS = ("variant", "corner", "cell", "points", "arcs", "arcs_above", "median_abs_pct",
+                          "median_pct")
+
+
+def reference_limit(spec=SPEC):
+    """The bar on the median error against the kit's tables for plain netlists, from the specification."""
+    spec = Path(spec)
+    try:
+        limits = tomllib.loads(spec.read_text()).get("limits", {})
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{spec}: not readable: {error}") from None
+    value = limits.get("reference_plain_pct")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ReportError(f"{spec}: [limits] reference_plain_pct is {value!r}, not a positive number")
+    return float(value)
+
+
+def _reference_row(fields, where):
+    if len(fields) != len(REFERENCE_HEADER):
+        raise ReportError(f"{where}: {len(fields)} fields, not {len(REFERENCE_HEADER)}")
+    row = dict(zip(REFERENCE_HEADER, fields))
+    for name in ("cell", "arc", "timing_type"):
+        if not row[name].strip():
+            raise ReportError(f"{where}: {name} is empty")
+    if row["table"] not in TABLE_NAMES:
+        raise ReportError(f"{where}: table {row['table']!r} is not one of {', '.join(TABLE_NAMES)}")
+    if not re.fullmatch(r"[0-9]+ [0-9]+", row["index"]):
+        raise ReportError(f"{where}: index {row['index']!r} is not two positions")
+    for name in ("own_ps", "kit_ps"):
+        try:
+            row[name] = float(row[name])
+        except ValueError:
+            raise ReportError(f"{where}: {name} {row[name]!r} is not a number") from None
+        if not math.isfinite(row[name]):
+            raise ReportError(f"{where}: {name} is {row[name]}")
+    if row["kit_ps"] <= 0:
+        raise ReportError(f"{where}: kit_ps {row['kit_ps']:g} is not positive")
+    row["index"] = tuple(int(part) for part in row["index"].split())
+    row["error_pct"] = (row["own_ps"] - row["kit_ps"]) / row["kit_ps"] * 100
+    return row
+
+
+def read_reference(path):
+    """The rows of one signoff reference CSV, each with its error against the kit in percent.
+
+    index is "i j", the position in our own table, i along index_1 (input slew) and j along index_2
+    (load). kit_ps is the kit's table at that slew and load, interpolated off its grid.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    rows, seen = [], {}
+    try:
+        with path.open(newline="") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header is None:
+                raise ReportError(f"{path}: empty")
+            if tuple(header) != REFERENCE_HEADER:
+                raise ReportError(f"{path} line 1: header {','.join(header)!r} is not {','.join(REFERENCE_HEADER)!r}")
+            for fields in reader:
+                where = f"{path} line {reader.line_num}"
+                row = _reference_row(fields, where)
+                key = (row["cell"], row["arc"], row["timing_type"], row["table"], row["index"])
+                if key in seen:
+                    raise ReportError(f"{where}: the same entry as line {seen[key]}")
+                seen[key] = reader.line_num
+                rows.append(row)
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{path}: not text ({error.reason})") from None
+    except csv.Error as error:
+        raise ReportError(f"{path} line {reader.line_num}: {error}") from None
+    if not rows:
+        raise ReportError(f"{path}: a header and no rows")
+    return rows
+
+
+def arc_medians(rows, limit):
+    """Median error of every arc, an arc being one table of one timing group, in the order of the rows.
+
+    An arc is listed when its median absolute error is strictly above the limit, so an arc exactly at
+    the limit is not, as it meets an 'at most' bar."""
+    arcs = {}
+    for row in rows:
+        arcs.setdefault((row["cell"], row["arc"], row["timing_type"], row["table"]), []).append(row)
+    found = []
+    for (cell, arc, timing_type, table), picked in arcs.items():
+        errors = [row["error_pct"] for row in picked]
+        median_abs = statistics.median(abs(error) for error in errors)
+        worst = max(picked, key=lambda row: abs(row["error_pct"]))
+        found.append({"cell": cell, "arc": arc, "timing_type": timing_type, "table": table, "points": len(picked),
+                      "median_abs_pct": median_abs, "median_pct": statistics.median(errors),
+                      "worst_pct": worst["error_pct"], "worst_index": " ".join(map(str, worst["index"])),
+                      "above_limit": median_abs > limit})
+    return found
+
+
+def cell_medians(rows, arcs):
+    """Median error of every cell over all its rows, with the count of its arcs above the limit."""
+    cells = {}
+    for row in rows:
+        cells.setdefault(row["cell"], []).append(row["error_pct"])
+    found = []
+    for cell, errors in cells.items():
+        own = [arc for arc in arcs if arc["cell"] == cell]
+        found.append({"cell": cell, "points": len(errors), "arcs": len(own),
+                      "arcs_above": sum(arc["above_limit"] for arc in own),
+                      "median_abs_pct": statistics.median(abs(error) for error in errors),
+                      "median_pct": statistics.median(errors)})
+    return found
+
+
+def _rounded(rows, variant, corner, columns):
+    return [{column: round(value, 3) if isinstance(value, float) else value for column, value in
+             {"variant": variant, "corner": corner, **row}.items() if column in columns} for row in rows]
+
+
+def reference_listing(folders, corners, limit, build=BUILD, log=print):
+    """Medians per cell and the arcs above the limit, for every signoff folder and corner.
+
+    Every file is read before anything is printed or written, so a bad one leaves no partial listing."""
+    variants_read = {}
+    for folder in map(Path, folders):
+        variant = folder.name.removeprefix("plumbdelay-")
+        if variant in variants_read:
+            raise ReportError(f"two folders named {folder.name}; their listings would overwrite each other")
+        variants_read[variant] = {}
+        for corner in corners:
+            path = folder / "models" / f"reference.{corner}.csv"
+            variants_read[variant][corner] = (path, read_reference(path))
+    found = {}
+    for variant, read in variants_read.items():
+        for corner, (path, rows) in read.items():
+            arcs = arc_medians(rows, limit)
+            cells = cell_medians(rows, arcs)
+            log(f"reference {variant} {corner}: {len(rows)} rows of {path}")
+            for line in cells:
+                log(f"reference {variant} {corner} {line['cell']}: median {line['median_abs_pct']:.2f} % "
+                    f"(signed {line['median_pct']:+.2f} %) over {line['points']} points, {line['arcs_above']} of "
+                    f"{line['arcs']} arcs above {limit:g} %")
+            above = [arc for arc in arcs if arc["above_limit"]]
+            for arc in above:
+                log(f"reference {variant} {corner} {arc['cell']} {arc['arc']} {arc['table']}: median "
+                    f"{arc['median_abs_pct']:.2f} % (signed {arc['median_pct']:+.2f} %), worst "
+                    f"{arc['worst_pct']:+.2f} % at {arc['worst_index']}")
+            if not above:
+                log(f"reference {variant} {corner}: no arc above {limit:g} %")
+            devices.write_rows(Path(build) / "report" / f"reference_{variant}_{corner}.csv",
+                               _rounded(arcs, variant, corner, REFERENCE_ARC_COLUMNS), REFERENCE_ARC_COLUMNS)
+            devices.write_rows(Path(build) / "report" / f"reference_cells_{variant}_{corner}.csv",
+                               _rounded(cells, variant, corner, REFERENCE_CELL_COLUMNS), REFERENCE_CELL_COLUMNS)
+            found[(variant, corner)] = (cells, arcs)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay report")
     parser.add_argument("--corner", action="append")
@@ -365,9 +529,17 @@ def main(argv=None):
     parser.add_argument("--doc", help="also write the fit summary to this file, with a first line naming its run")
     parser.add_argument("--split", help="only split the worst point of every left-out formula cell, and write the "
                                         "result to this file with a first line naming its run")
+    parser.add_argument("--reference", action="append", metavar="FOLDER",
+                        help="only list, from a signoff output folder, the median error against the kit's tables "
+                             "per cell and every arc above the bar (default corners tt ss ff)")
     args = parser.parse_args(argv)
+    if args.reference and (args.split or args.doc or args.cell):
+        parser.error("--reference takes only --corner and --build")
     build = Path(args.build)
     try:
+        if args.reference:
+            reference_listing(args.reference, args.corner or REFERENCE_CORNERS, reference_limit(), build)
+            return 0
         kit = Kit()
         corners = args.corner or ["tt"]
         if args.split:
