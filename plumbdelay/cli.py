@@ -12,6 +12,8 @@ STAGES = {
     "solve": ("plumbdelay.gate", "the solver against ngspice at the gate's points"),
     "formula": ("plumbdelay.formula", "closed-form delay and slew tables"),
     "characterise": ("plumbdelay.characterise", "direct ngspice runs over the grid"),
+    "leakage": ("plumbdelay.leakage", "supply leakage of every input state"),
+    "pins": ("plumbdelay.pins", "input capacitance over every state of the other inputs"),
     "calibrate": ("plumbdelay.calibrate", "per-arc effective parameters"),
     "liberty": ("plumbdelay.liberty_stage", "Liberty files per cell and corner, and the merge"),
     "paths": ("plumbdelay.paths", "designs mapped onto each library, STA paths against ngspice"),
