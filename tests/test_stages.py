@@ -23,6 +23,7 @@ STAGES = [
     ("solve", ["solve", "--corner", "tt", "--build", "{build}"], "build"),
     ("playback", ["playback", "--corner", "tt", "--build", "{build}"], "build"),
     ("stacks", ["stacks", "--corner", "tt", "--build", "{build}"], "build"),
+    ("energy", ["energy", "--corner", "tt", "--build", "{build}"], "build"),
     ("classes", ["classes", "--corner", "tt", "--cell", "sg13g2_inv_2", "--build", "{build}"], "build"),
     ("bench-char", ["bench-char", "--corner", "tt", "--no-full"], "kit"),
 ]
