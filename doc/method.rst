@@ -353,3 +353,50 @@ evaluated in one batch with the point they start from, the parameters held per p
 fit is a task of the process pool. The report gives the form as published,
 the extended form and the calibrated one side by side, so the calibration never hides the
 method's own error.
+
+Short-circuit energy
+--------------------
+
+``python -m plumbdelay energy`` sets the method's energy of a full cycle of sg13g2_inv_2 beside the
+spice variant's ``rise_power`` plus ``fall_power`` at every point of the committed grid. The
+method's cycle is :math:`P_S` of both input edges from the form as published with the hard law,
+plus :math:`(C_O + 2 C_{GD}) V_{DD}^2` with the mean of the two edges' trajectory constants. The
+table is from
+``python -m plumbdelay energy --corner tt --corner ss --corner ff --build /work/main/build --out build/report``
+at commit 441d28a on 2026-12-22, each difference taken against the magnitude of the spice figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - Cycle, median
+     - Cycle, range
+     - Points with :math:`P_S = 0` at both edges
+     - Rising input's :math:`P_S` against ``fall_power`` at 2.5074 ns, 1 fF
+   * - tt
+     - 240
+     - +7.8 %
+     - -29.1 to +63.2 %
+     - 80
+     - 19.21 against 17.51 fJ (+9.7 %)
+   * - ss
+     - 272
+     - +12.9 %
+     - -24.4 to +59.7 %
+     - 128
+     - 5.693 against 5.805 fJ (-1.9 %)
+   * - ff
+     - 255
+     - +8.7 %
+     - -29.5 to +67.2 %
+     - 51
+     - 100.8 against 58.35 fJ (+72.8 %)
+
+At fast inputs the coupling holds the form's output at or above :math:`V_{DD}` through the whole
+short-circuit window, so :math:`P_S` is zero and the cycle is the capacitive term alone, 57 % above
+spice at 18.6 ps and 1 fF and 2.9 % above at 18.6 ps and 0.6 pF (tt). At the slowest slew and
+smallest load the rising input's :math:`P_S` comes within 10 % of ``fall_power`` at tt and ss and
+73 % above it at ff, so the 15 % that the reference states for its earlier short-circuit formula
+is met there at two corners of three. The falling input's spice energy also holds the capacitive
+charge, so only the cycle compares the whole energy, and the comparison is never a pass mark.
