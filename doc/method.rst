@@ -316,6 +316,117 @@ The input pin capacitance that both variants write to Liberty is the input sourc
 the input ramp in the arc runs, over the swing, for the rising and the falling input and their
 mean, each the mean over the pin's states of the median over the grid points.
 
+Characterisation decks
+----------------------
+
+The spice variant's tables are direct ngspice runs of ``decks/arc.sp``, which ``characterise``
+fills for each arc, sensitising state and corner. Each grid point runs one transient per input edge
+from its DC state with a straight input ramp, and ``meas`` takes delay and slew at the header's
+thresholds. The tables have converged at the step rule. At the six on-grid slew points of
+sg13g2_inv_2 in the table below, runs at the fine step of ``make bench-char`` (a four-hundredth of
+the ramp, at most 0.5 ps) and at a quarter of it came within 0.05 % of the table.
+
+``python -m plumbdelay deckdiff build/signoff/plumbdelay-spice/report.json`` holds these decks to
+signoff's own runs at the same grid points. It reads every on-grid delay and slew item of the
+report and compares ``table_ps`` with the largest value in ``ngspice_ps``. Signoff lists one value
+per side state that the arc's ``when`` allows, and both a delay and our default group's tables are
+those of the slowest state. The bound is 0.15 of the arc bound (0.75 % or 0.3 ps, whichever is
+larger). The command prints the count, median and worst difference per corner and kind, and every
+item beyond the bound with both values. It writes ``build/report/deck_difference.csv`` and exits
+with 1 when any item is beyond the bound. A formula report is refused, because its ``table_ps``
+holds the formula's values. On the build of commit 42d614a the spice report read as follows
+(ours less signoff's, worst as a share of the bound):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay median
+     - Delay worst
+     - Slew median
+     - Slew worst
+   * - tt
+     - -0.01 %
+     - +0.30 % (0.40)
+     - -0.44 %
+     - -0.78 % (1.03)
+   * - ss
+     - 0.00 %
+     - +0.33 % (0.44)
+     - -0.36 %
+     - -0.72 % (0.96)
+   * - ff
+     - -0.01 %
+     - -0.49 % (0.65)
+     - -0.43 %
+     - -0.81 % (1.08)
+
+Two slews were beyond the bound, so the check fails on that build. They are sg13g2_mux2_1 S to X
+rise at tt (81.35 ps against 81.99 ps) and sg13g2_a21oi_1 B1 to Y rise with A1 and A2 low at ff
+(586.35 ps against 591.14 ps).
+
+The slew offset comes from the time points of signoff's runs. Its decks in
+``build/signoff/plumbdelay-spice/models/`` run the same netlist and device models with
+``.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and ``abstol`` of 1e-9 times VDD,
+and a largest step of ten times (10 ps plus a hundredth of the ramp), of which a tenth is the
+``tran`` command's own step. Their logs show 78 to 224 time points a transient (median 137). The
+table gives runs of our deck with one change at a time at sg13g2_inv_2's six on-grid slew points at
+tt, ss and ff. The decks were filled by ``characterise.deck_text`` and run through
+``characterise._session`` from a scratch script at commit 42d614a on 2026-12-22. Where signoff's
+options were used, ``abstol`` was 1.2e-9 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Time points a transient
+     - Slew against signoff
+   * - none (the step rule)
+     - 700 to 3,460
+     - -0.70 to -0.55 %
+   * - the fine step
+     - 1,390 to 37,600
+     - -0.73 to -0.55 %
+   * - a quarter of the fine step
+     - 5,510 to 150,300
+     - -0.74 to -0.55 %
+   * - ``method=gear``
+     - 700 to 3,460
+     - -0.66 to -0.55 %
+   * - ``reltol=1e-4``
+     - 700 to 3,460
+     - -0.69 to -0.55 %
+   * - ``abstol=1e-15 vntol=1e-9 chgtol=1e-17``
+     - 700 to 3,460
+     - -0.70 to -0.55 %
+   * - ``trtol=0.15``
+     - 700 to 3,460
+     - -0.70 to -0.55 %
+   * - signoff's options at our step
+     - 700 to 3,460
+     - -0.67 to -0.55 %
+   * - signoff's largest step, our options
+     - 25 to 46
+     - +2.1 to +183 %
+   * - signoff's largest step with ``method=gear trtol=0.15``
+     - 48 to 79
+     - +0.24 to +4.7 %
+   * - signoff's options and largest step
+     - 106 to 133
+     - -0.17 to +0.04 %
+
+Only signoff's step control as a whole moved the slews onto its values. With its options, its
+largest step and its lead before the ramp (40 ps plus half the ramp), the 60 single-state on-grid
+slews of sg13g2_nand3_1, sg13g2_mux2_1 and sg13g2_buf_8 at the three corners moved from a median of
+-0.39 % (-0.82 to -0.16 %) to -0.02 % (-0.29 to +0.19 %), and their delays from -0.02 % to 0.00 %.
+A sixth to two fifths of the offset is signoff's measure between sparse points. Our finest
+waveform, sampled at the time points of the run with signoff's step control and interpolated
+linearly, read 0.09 to 0.29 % longer than at its own points, out of the 0.46 to 0.73 % between the
+two runs. The rest is the waveform that the integration at the large step gives. The decks keep
+their converged step. Signoff's step control would remove the offset, but it would put the tables
+0.47 to 0.73 % from the runs at a quarter of the fine step, past the 0.3 % or 0.1 ps that
+``make bench-char`` holds the step rule to.
+
 Calibration
 -----------
 

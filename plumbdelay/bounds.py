@@ -5,11 +5,12 @@ from dataclasses import dataclass
 from plumbdelay.kit import SPEC
 
 # Split the arc bound three ways: the formula's own error at the grid points, interpolation
-# between them, and the difference between these decks and signoff's runs (0.15). The formula
+# between them, and the difference between these decks and signoff's runs. The formula
 # tables are refined on their own curvature to the formula share; the committed grids, whose
 # values are ngspice runs, to the spice share (Step 4 of the architecture)
 MODEL_SHARE = 0.55
 INTERPOLATION_SHARE = 0.3
+DECK_SHARE = 0.15
 SPICE_INTERPOLATION_SHARE = 0.6
 
 # Two integrations of one equation may differ by their integrators alone, which are given a
@@ -57,6 +58,11 @@ def interpolation_bound(spec=SPEC):
 def grid_bound(spec=SPEC):
     """The share the committed grids are refined to: interpolation of the spice tables."""
     return _share(SPICE_INTERPOLATION_SHARE, spec)
+
+
+def deck_bound(spec=SPEC):
+    """Our decks against signoff's own runs at the same grid point, in both variants."""
+    return _share(DECK_SHARE, spec)
 
 
 def integrator_bound(spec=SPEC):

@@ -18,6 +18,7 @@ STAGES = {
     "config": ("plumbdelay.config", "signoff/formula.toml from the corners with an accepted cell that map a design"),
     "grids": ("plumbdelay.grids", "refined index grids (probe centres)"),
     "report": ("plumbdelay.report", "short report of errors"),
+    "deckdiff": ("plumbdelay.deckdiff", "our decks against signoff's own runs at the grid points"),
     "classes": ("plumbdelay.classes", "the method's error per cell class at a fixed sample of every arc"),
     "bench": ("plumbdelay.bench", "solver speed, ngspice time of a gate point and of the caps stage"),
     "bench-char": ("plumbdelay.bench_char", "the step rule against a fine step, and the spice characterisation's cost"),

@@ -25,6 +25,7 @@ STAGES = [
     ("stacks", ["stacks", "--corner", "tt", "--build", "{build}"], "build"),
     ("classes", ["classes", "--corner", "tt", "--cell", "sg13g2_inv_2", "--build", "{build}"], "build"),
     ("bench-char", ["bench-char", "--corner", "tt", "--no-full"], "kit"),
+    ("deckdiff", ["deckdiff", "{build}/signoff/plumbdelay-spice/report.json", "--csv", "{build}/deck.csv"], "build"),
 ]
 
 
