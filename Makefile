@@ -18,9 +18,9 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise calibrate libs paths config report doc check test signoff grids clean
+.PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise statics calibrate libs paths config report energy doc check test signoff grids clean
 
-all: libs paths config playback stacks solve classes report
+all: libs paths config playback stacks solve classes report energy
 
 # project environment
 $(STAMP): pyproject.toml
@@ -67,12 +67,19 @@ caps: $(STAMP)
 characterise: $(STAMP)
 	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
 
+# leakage of every input state, and pin capacitance over every state of the other inputs
+statics: characterise
+	for corner in $(CORNERS); do \
+	  $(PY) -m plumbdelay leakage --corner $$corner $(CELL_ARGS) || exit 1; \
+	  $(PY) -m plumbdelay pins --corner $$corner $(CELL_ARGS) || exit 1; \
+	done
+
 calibrate: fit stacks caps characterise
 	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
 
 # one Liberty file per cell and corner, then one merged library per variant and corner; a formula
 # cell that misses its acceptance is left out and listed in build/report
-libs: calibrate characterise
+libs: calibrate characterise statics
 	for corner in $(CORNERS); do \
 	  $(PY) -m plumbdelay liberty write --variant spice --corner $$corner $(CELL_ARGS) || exit 1; \
 	  $(PY) -m plumbdelay liberty write --variant formula --corner $$corner $(CELL_ARGS) || exit 1; \
@@ -93,6 +100,10 @@ config: paths
 report: libs
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)
 
+# the published form's cycle energy of inv_2 beside the spice variant's internal energy, reported
+energy: fit caps characterise
+	$(PY) -m plumbdelay energy $(foreach corner,$(CORNERS),--corner $(corner))
+
 # the committed summary of the fits (never run in CI)
 doc: libs stacks
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS) --doc doc/fit_summary.md
@@ -105,11 +116,14 @@ doc: libs stacks
 test: $(STAMP)
 	$(VENV)/bin/pytest -q
 
-# runs on the libraries already built; check builds them first
+# runs on the libraries already built; check builds them first. The spice tables are then held to
+# signoff's runs at the grid points, and the arcs far from the kit's tables are listed.
 signoff:
 	@status=0; \
 	signoff run signoff/plumbdelay.toml -D variant=formula || status=1; \
 	signoff run signoff/plumbdelay.toml -D variant=spice || status=1; \
+	$(PY) -m plumbdelay deckdiff build/signoff/plumbdelay-spice/report.json || status=1; \
+	$(PY) -m plumbdelay report --reference build/signoff/plumbdelay-spice $(foreach corner,$(CORNERS),--corner $(corner)) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

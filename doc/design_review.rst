@@ -8,7 +8,8 @@ plan and the specification added four cases (rows 18 to 21). The step rule, the 
 shares and the budget then changed and went to a third review of the same kind (rows 22 to 26).
 signoff's on-grid items then showed the spice decks fast on the second edge, and the change to one
 transient per edge went to a fourth review of the same kind (row 27 is the measurement, rows 28 to
-30 the findings). Each row gives the failing case, its severity, the fix or the reason for none,
+30 the findings). The deck difference check, leakage, internal power and pin capacitance per state
+then went to a fifth review of the same kind (rows 31 to 33). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. "Exists" says
 whether that test or run is in the repository now. Open rows also stand in ``signoff/pending``.
 
@@ -270,7 +271,8 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        (fall transition +3.1 %, +1.5 ps, at 174 ps and 9.6 fF).
      - a check on signoff's on-grid items, the acceptance test at the new limits
        (``tests/test_liberty.py``, ``tests/test_variants.py`` for a pin of three states)
-     - acceptance: yes; deck difference: no (``project:step4:deck-difference``)
+     - yes (``plumbdelay/deckdiff.py``, ``tests/test_deckdiff.py``); two slews stand in
+       ``signoff/pending`` (row 31)
    * - 25
      - The step rule's test sat where the step has no effect, and the state with least margin
        (a21oi_1 B1 with A1 and A2 low) took its scale from a path that does not conduct.
@@ -304,7 +306,7 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
      - ``tests/test_dc_start.py`` (that point and mux2_1 A0 to X fall at tt, 2.5074 ns and 1 fF
        against a deck of the test's own, which must read both at least 1.5 % fast when the
        falling input follows a rising one); the deck difference from signoff's on-grid items
-     - test: yes; deck difference check: no (``project:step4:deck-difference``)
+     - yes
    * - 28
      - The plan's budget rows still quoted the caps stage at 586 core-seconds for tt alone and
        calibration at 10 s a fit, so they summed past the 45-minute trigger while CI measured
@@ -333,4 +335,36 @@ whether that test or run is in the repository now. Open rows also stand in ``sig
        (sg13g2_nand3_1's rising input falls through a stack of 6.0 times inv_2's L/W, its falling
        input rises through 2.0).
      - ``make bench-char``, ``tests/test_step.py``, the rail check in ``tests/test_characterise.py``
+     - yes
+   * - 31
+     - signoff's own runs take a largest step of ten times (10 ps plus a hundredth of the ramp) with
+       ``method=gear trtol=0.15`` and measure between 78 to 224 time points, so they read slews
+       0.4 % above converged runs of the same netlist, and up to 0.81 % (sg13g2_a21oi_1 B1 to Y
+       rise at ff), past the deck difference's 0.75 %. Taking that step control into the decks
+       would move the tables 0.47 to 0.73 % from runs at a quarter of the fine step.
+     - medium
+     - The decks keep their converged step. ``deckdiff`` fails on every item past the bound that
+       ``signoff/pending`` does not list with a ``tool:`` reason and on every such row with no item
+       past the bound under it, and the step rule's check against the fine step stands in.
+     - ``tests/test_deckdiff.py``, ``tests/test_step.py``, ``make bench-char``, the runs in
+       ``doc/method.rst`` (Characterisation decks)
+     - yes
+   * - 32
+     - Leakage taken from the VDD source alone leaves out the gate current that a high input's
+       source drives through the cell to VSS, 502 of 515 pW for sg13g2_nor2_2 A&B at ff, where
+       signoff's runs and the kit's Liberty count every source.
+     - medium
+     - Leakage is the power of every source at the state's operating point: the supply's current
+       times VDD plus each high input's current times VDD.
+     - ``tests/test_leakage.py`` (inv_2 at tt against the off device's current from the fit's DC
+       sweep plus the on device's gate current), signoff's leakage items
+     - yes
+   * - 33
+     - The supply current read in the transient just before the ramp rings by some hundred pA at
+       the first time steps (sg13g2_nand3_1 at ff: +38 pA against -242 pA at the operating point),
+       so the leakage taken off the internal energy had the wrong sign.
+     - low
+     - The arc deck reads the supply current of the operating point (the transient's first
+       point), and a supply that takes current there is refused.
+     - ``tests/test_power.py``
      - yes

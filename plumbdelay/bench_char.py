@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from plumbdelay import bounds, characterise, indexes, spice, states
+from plumbdelay import bounds, characterise, indexes, liberty, spice, states
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import Kit, KitError
 
@@ -47,16 +47,17 @@ class Difference:
 
 
 def differences(values, reference, bound=STEP_BOUND, unit=1e-9):
-    """Every table value against the reference run at the same point, as a share of the bound, worst
-    first; a point or table missing on either side is an error."""
+    """Every delay and transition against the reference run at the same point, as a share of the bound,
+    worst first; a point or table missing on either side is an error. The internal energy is not held
+    to the step bound, which is a time."""
     if set(values) != set(reference):
         raise BenchError(f"the runs do not share their points ({len(values)} against {len(reference)})")
     found = []
     for point in sorted(values):
         if set(values[point]) != set(reference[point]):
             raise BenchError(f"the runs do not share their tables at {point}")
-        for table, value in values[point].items():
-            expected = reference[point][table]
+        for table in (name for name in values[point] if name in liberty.TABLES):
+            value, expected = values[point][table], reference[point][table]
             share = abs(value - expected) * unit / bound.allowed(expected * unit)
             found.append(Difference(share, table, point[0], point[1], value, expected))
     if not found:

@@ -12,6 +12,8 @@ from plumbdelay import bounds
 from plumbdelay.kit import ROOT
 
 CSV = ROOT / "build" / "report" / "deck_difference.csv"
+PENDING = ROOT / "signoff" / "pending"
+PENDING_KEY = "project:deck-difference:"
 KINDS = ("delay", "slew")
 COLUMNS = ("report", "cell", "corner", "kind", "arc", "edge", "ours_ps", "signoff_ps", "signoff_runs_ps",
            "difference_ps", "difference_pct", "allowed_ps", "share")
@@ -176,14 +178,40 @@ def write_csv(items, bound, path):
                              f"{item.pct:.4g}", f"{item.allowed_ps(bound):.4g}", f"{item.share(bound):.4f}"])
 
 
+def pending_items(path):
+    """Item names that signoff/pending lists as deck differences, each with its reason.
+
+    Only a cause on signoff's side may stand there, so a row's reason must start with 'tool:'.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise DeckError(f"{path} not found")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith(PENDING_KEY):
+            continue
+        key, _, reason = line.partition(" ")
+        name, reason = key[len(PENDING_KEY):], reason.strip()
+        if not name or not reason:
+            raise DeckError(f"{path}:{number}: a deck difference row needs an item name and a reason")
+        if not reason.startswith("tool:"):
+            raise DeckError(f"{path}:{number}: the reason of {name} does not start with 'tool:'")
+        if name in found:
+            raise DeckError(f"{path}:{number}: {name} is listed twice")
+        found[name] = reason
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plumbdelay deckdiff")
     parser.add_argument("reports", nargs="+", help="signoff report.json of the spice variant")
     parser.add_argument("--csv", default=str(CSV), help="table of every on-grid item (default: %(default)s)")
+    parser.add_argument("--pending", default=str(PENDING), help="list of unmet figures (default: %(default)s)")
     args = parser.parse_args(argv)
     bound = bounds.deck_bound()
     try:
         items = collect(args.reports)
+        listed = pending_items(args.pending)
     except DeckError as error:
         print(f"deckdiff: {error}", file=sys.stderr)
         return 1
@@ -193,8 +221,19 @@ def main(argv=None):
     write_csv(items, bound, args.csv)
     print(f"deckdiff: wrote {args.csv}")
 
+    # Print every item beyond the bound; one that the pending list names stays open without failing
     beyond = [item for item in items if item.beyond(bound)]
+    failed = 0
     for item in beyond:
-        print(f"deckdiff: beyond {bound}: {describe(item, bound)}")
-    print(f"deckdiff: {len(items)} on-grid items, {len(beyond)} beyond {bound}")
-    return 1 if beyond else 0
+        state = "pending" if item.name in listed else "beyond"
+        failed += state == "beyond"
+        print(f"deckdiff: {state} {bound}: {describe(item, bound)}")
+
+    # A row under which nothing fails must go
+    names = {item.name for item in beyond}
+    for name in sorted(set(listed) - names):
+        failed += 1
+        print(f"deckdiff: {args.pending} lists {name}, which is not beyond {bound}; remove the row")
+    print(f"deckdiff: {len(items)} on-grid items, {len(beyond)} beyond {bound}, "
+          f"{sum(item.name in listed for item in beyond)} of them pending")
+    return 1 if failed else 0

@@ -126,15 +126,21 @@ def currents(source, cell, states, rows):
 
 
 def leakage_rows(cell, states, found, vdd, header):
-    """CSV rows of one cell: the supply current times VDD in the kit's leakage_power_unit.
+    """CSV rows of one cell: the power that every source gives at DC, in the kit's leakage_power_unit.
 
-    The gate current that a high input's source gives is left out. It flows to VSS through the cell
-    and is most of some states at ff (nor2_2 A&B), whose values in the kit's Liberty match the supply's
-    only with it added.
+    That is the supply's current times VDD plus each high input's current times VDD. A high input's
+    gate current flows to VSS through the cell, and in a netlist the driving cell's supply gives it.
+    It is most of some states at ff (nor2_2 A&B: 502 of 515 pW), and signoff's runs and the kit's
+    Liberty both count it.
     """
     unit, watts = power_unit(header)
-    return [{"cell": cell, "when": when(state), "leakage": f"{entry['supply'] * vdd / watts:.6g}", "unit": unit}
-            for state, entry in zip(states, found)]
+    found_rows = []
+    for state, entry in zip(states, found):
+        power = vdd * (entry["supply"] + sum(entry["inputs"][pin] for pin, level in state.items() if level))
+        if not power > 0:
+            raise LeakageError(f"{cell} {when(state)}: the sources give {power:g} W, not a positive leakage")
+        found_rows.append({"cell": cell, "when": when(state), "leakage": f"{power / watts:.6g}", "unit": unit})
+    return found_rows
 
 
 # Cache

@@ -4,7 +4,8 @@ import math
 import statistics
 from pathlib import Path
 
-from plumbdelay import acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, liberty, states
+from plumbdelay import (acceptance, bounds, calibrate, characterise, devices, formula, grids, indexes, leakage, liberty,
+                        pins, states)
 from plumbdelay.kit import ROOT
 from plumbdelay.liberty import Table
 
@@ -212,34 +213,33 @@ def power_groups(power, output):
     return groups
 
 
-# pin capacitance from the arc runs
-def pin_capacitances(rows, pin):
-    """rise_capacitance, fall_capacitance and capacitance of an input in pF, each edge the mean over the
-    pin's states of the median over its points of the charge over the input ramp in the arc runs."""
-    by_state = {}
-    for row in rows:
-        if row["pin"] == pin:
-            by_state.setdefault(row["when"], {"rise": [], "fall": []})[row["input_edge"]].append(row["input_cap_pf"])
-    if not by_state or any(not values for state in by_state.values() for values in state.values()):
-        raise VariantError(f"{pin}: no input charge of both edges in the characterisation")
-    found = {}
-    for edge in ("rise", "fall"):
-        found[edge] = sum(statistics.median(state[edge]) for state in by_state.values()) / len(by_state)
-    return {"rise_capacitance": found["rise"], "fall_capacitance": found["fall"],
-            "capacitance": 0.5 * (found["rise"] + found["fall"])}
-
-
 # cell models
-def cell_group(kit, corner, cell, arc_tables, senses, rows, power):
-    """The Liberty cell of one variant: area, pins, capacitances from the arc runs, functions, timing and
-    internal power. Both variants carry the power tables of the direct runs."""
+def statics(kit, corner, cell, build=BUILD):
+    """Pin capacitances over every state of the other inputs, and the leakage of every input state in
+    the library's leakage unit, from the pins and leakage stages."""
+    folder = Path(build) / "char"
+    capacitances = pins.liberty_pins(corner.name, cell, folder)
+    rows = leakage.load(corner.name, cell, folder)
+    unit, _ = leakage.power_unit(kit.header(corner))
+    if rows[0]["unit"] != unit:
+        raise VariantError(f"{cell} at {corner.name}: leakage in {rows[0]['unit']}, the library's unit is {unit}")
+    return capacitances, {"cell": leakage.cell_leakage(rows), "states": [(row["when"], row["leakage"]) for row in rows]}
+
+
+def cell_group(kit, corner, cell, arc_tables, senses, power, build=BUILD):
+    """The Liberty cell of one variant: area, leakage, pins with their capacitances, functions, timing
+    and internal power. Both variants carry the power, leakage and capacitances of the direct runs."""
     subckt = kit.subckt(cell)
-    pins = [{"name": pin, "direction": "input", **pin_capacitances(rows, pin)} for pin in subckt.inputs()]
+    capacitances, cell_leakage = statics(kit, corner, cell, build)
+    missing = [pin for pin in subckt.inputs() if pin not in capacitances]
+    if missing:
+        raise VariantError(f"{cell} at {corner.name}: no pin capacitance of {', '.join(missing)}")
+    pins = [{"name": pin, "direction": "input", **capacitances[pin]} for pin in subckt.inputs()]
     for output in subckt.outputs():
         pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                      "timing": timing_groups(arc_tables, senses, output),
                      "internal_power": power_groups(power, output)})
-    return {"name": cell, "area": kit.area(cell), "pins": pins}
+    return {"name": cell, "area": kit.area(cell), "leakage": cell_leakage, "pins": pins}
 
 
 def left_out_row(variant, corner, cell, arc, reason, **figures):
@@ -351,7 +351,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        group = cell_group(kit, corner, cell, chosen, senses, rows, power)
+        group = cell_group(kit, corner, cell, chosen, senses, power, build)
         liberty.write_cell(path, group, variant, corner)
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")

@@ -26,9 +26,11 @@ def write(tmp_path, content, file="report.json"):
     return path
 
 
-def run(tmp_path, *paths):
+def run(tmp_path, *paths, pending=""):
     table = tmp_path / "deck_difference.csv"
-    code = deckdiff.main([str(path) for path in paths] + ["--csv", str(table)])
+    listed = tmp_path / "pending"
+    listed.write_text(pending)
+    code = deckdiff.main([str(path) for path in paths] + ["--csv", str(table), "--pending", str(listed)])
     print(f"deckdiff exit {code}", flush=True)
     return code, table
 
@@ -169,3 +171,55 @@ def test_missing_and_garbled_files_fail(tmp_path, capsys):
         err = capsys.readouterr().err
         print(err.strip())
         assert code == 1 and says in err and not table.exists()
+
+
+# Items that the pending list names
+BEYOND = "sg13g2_inv_2/tt/slew/A-Y/rise"
+ROW = f"project:deck-difference:{BEYOND}  tool: signoff's coarse step reads the slew 0.8 % high\n"
+
+
+def pending_report(tmp_path):
+    return write(tmp_path, report([item(BEYOND, 99.2, [100.0]), item("sg13g2_inv_2/tt/delay/A-Y/rise", 50.0, [50.1])]))
+
+
+def test_listed_item_beyond_the_bound_stays_open(tmp_path, capsys):
+    print("deckdiff: an item beyond the bound that the pending list names")
+    code, _ = run(tmp_path, pending_report(tmp_path), pending="other:row  reason\n" + ROW)
+    out = capsys.readouterr().out
+    assert code == 0 and f"pending 0.75 % or 0.3 ps: plumbdelay-spice {BEYOND}" in out
+
+
+def test_unlisted_item_beyond_the_bound_fails(tmp_path, capsys):
+    print("deckdiff: the same item with no pending row")
+    code, _ = run(tmp_path, pending_report(tmp_path))
+    assert code == 1 and f"beyond 0.75 % or 0.3 ps: plumbdelay-spice {BEYOND}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending, message", [
+    (ROW.replace("rise", "fall", 1), "lists sg13g2_inv_2/tt/slew/A-Y/fall, which is not beyond"),
+    (ROW + "project:deck-difference:sg13g2_inv_2/tt/delay/A-Y/rise  tool: within\n",
+     "lists sg13g2_inv_2/tt/delay/A-Y/rise, which is not beyond"),
+])
+def test_row_under_which_nothing_fails_fails(tmp_path, capsys, pending, message):
+    print(f"deckdiff: a pending row with nothing beyond the bound under it ({message})")
+    code, _ = run(tmp_path, pending_report(tmp_path), pending=pending)
+    assert code == 1 and message in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pending, message", [
+    (ROW.replace("tool: ", ""), "does not start with 'tool:'"),
+    (ROW + ROW, "listed twice"),
+    ("project:deck-difference:\n", "needs an item name and a reason"),
+    (f"project:deck-difference:{BEYOND}\n", "needs an item name and a reason"),
+])
+def test_garbled_pending_row_fails(tmp_path, capsys, pending, message):
+    print(f"deckdiff: pending row {pending.strip()!r}")
+    code, _ = run(tmp_path, pending_report(tmp_path), pending=pending)
+    assert code == 1 and message in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    print("deckdiff: no pending list")
+    table = tmp_path / "deck_difference.csv"
+    code = deckdiff.main([str(pending_report(tmp_path)), "--csv", str(table), "--pending", str(tmp_path / "none")])
+    assert code == 1 and "none not found" in capsys.readouterr().err

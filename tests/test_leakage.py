@@ -181,12 +181,15 @@ def test_inv_leakage_with_input_low_is_the_off_nmos_and_the_pmos_gate(inv_leakag
     assert rows["!A"] == pytest.approx(expected, rel=0.05)
 
 
-def test_inv_leakage_with_input_high_is_the_off_pmos(inv_leakage):
-    # The nMOS gate current comes from the input source, not the supply, so the off pMOS alone is
-    # compared. Swapped states miss by about 30 %.
+def test_inv_leakage_with_input_high_is_the_off_pmos_and_the_nmos_gate(inv_leakage):
+    # The on nMOS's gate current comes from the high input's source, which the leakage counts, so it
+    # is added to the off pMOS's current. Swapped states miss by about 30 %.
     rows, found, off, vdd = inv_leakage
-    expected = off["pmos"] * vdd / 1e-12
-    print(f"inv_2 A: {rows['A']:.2f} pW; off pMOS {off['pmos'] * 1e12:.2f} pA at {vdd} V gives {expected:.2f} pW")
+    gate = found[1]["inputs"]["A"]
+    expected = (off["pmos"] + gate) * vdd / 1e-12
+    print(f"inv_2 A: {rows['A']:.2f} pW; off pMOS {off['pmos'] * 1e12:.2f} pA and nMOS gate "
+          f"{gate * 1e12:.2f} pA at {vdd} V give {expected:.2f} pW")
+    assert gate > 0
     assert rows["A"] == pytest.approx(expected, rel=0.05)
     assert leakage.cell_leakage(list({"leakage": v} for v in rows.values())) == pytest.approx(
         (rows["A"] + rows["!A"]) / 2)

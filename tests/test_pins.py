@@ -171,7 +171,7 @@ def characterisation(build, kit, sensitising):
                     writer.writerow({"cell": NAND, "pin": pin, "output": "Y", "when": when, "input_edge": edge,
                                      "output_edge": "fall" if edge == "rise" else "rise", "slew_ns": 0.1,
                                      "load_pf": 0.001 * (number + 1), "delay_ns": 0.05, "transition_ns": 0.03,
-                                     "input_cap_pf": value})
+                                     "input_cap_pf": value, "internal_pj": 0.004})
 
 
 def fake_measure(values):

@@ -33,7 +33,7 @@ def test_step_rule_holds_to_the_fine_step(kit, scratch, corner, cell, pin, when)
         assert counts["run"] == len(POINTS), "a point came from the scratch cache"
         print(f"step: {name}, {counts['time_points'] / counts['run']:.0f} time points and "
               f"{counts['seconds'] / counts['run']:.2f} s of ngspice a point", flush=True)
-    assert all(set(values) == TABLES for values in runs["rule"].values())
+    assert all(set(values) == TABLES | {"rise_power", "fall_power"} for values in runs["rule"].values())
 
     # The input capacitance is printed only; bench-char holds the tables alone to the step bound.
     for point in POINTS:

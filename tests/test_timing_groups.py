@@ -103,37 +103,6 @@ def test_written_cell_carries_when_and_sdf_cond(kit):
     assert text.count("when :") == 3
 
 
-# Pin capacitance from the arc runs
-def cap_rows(pin, by_state):
-    rows = []
-    for when, (rise, fall) in by_state.items():
-        for edge, values in (("rise", rise), ("fall", fall)):
-            rows += [{"pin": pin, "when": when, "input_edge": edge, "input_cap_pf": value} for value in values]
-    return rows
-
-
-@pytest.mark.parametrize("order", ["as listed", "reversed"])
-def test_pin_capacitance_is_the_state_mean_of_point_medians(order):
-    print(f"pin capacitance: two states with unequal charges, {order}")
-    by_state = {"!A1&!A2": ([0.0030, 0.0031, 0.0090], [0.0029, 0.0030, 0.0031]),
-                "A1&!A2": ([0.0040, 0.0041, 0.0042], [0.0039, 0.0040, 0.0041])}
-    if order == "reversed":
-        by_state = dict(reversed(list(by_state.items())))
-    rows = cap_rows("B1", by_state) + cap_rows("A1", {"A2&!B1": ([0.01], [0.01])})
-    found = variants.pin_capacitances(rows, "B1")
-    assert found["rise_capacitance"] == pytest.approx((0.0031 + 0.0041) / 2)
-    assert found["fall_capacitance"] == pytest.approx((0.0030 + 0.0040) / 2)
-    assert found["capacitance"] == pytest.approx((0.0036 + 0.0035) / 2)
-
-
-@pytest.mark.parametrize("rows, pin", [([], "A"), (cap_rows("A", {"": ([0.003], [])}), "A"),
-                                       (cap_rows("B", {"": ([0.003], [0.003])}), "A")])
-def test_pin_capacitance_without_both_edges_fails(rows, pin):
-    print(f"pin capacitance: {len(rows)} rows, none with both edges of {pin}")
-    with pytest.raises(variants.VariantError, match=f"{pin}: no input charge of both edges"):
-        variants.pin_capacitances(rows, pin)
-
-
 # The spice variant of a multi-state cell
 def test_spice_cell_writes_states_default_and_pin_caps(kit, tmp_path, monkeypatch):
     print("spice variant: a21oi_1 from made-up rows on a 2 x 2 grid")
@@ -146,11 +115,23 @@ def test_spice_cell_writes_states_default_and_pin_caps(kit, tmp_path, monkeypatc
                          "input_edge": input_edge, "output_edge": output_edge, "slew_ns": slew, "load_pf": load,
                          "delay_ns": 0.05 + slew * 0.1 + load + 0.001 * number,
                          "transition_ns": 0.04 + slew * 0.2 + 2 * load - 0.001 * number,
-                         "input_cap_pf": 0.003 + 0.0001 * number})
+                         "input_cap_pf": 0.003 + 0.0001 * number,
+                         "internal_pj": (0.004 if output_edge == "rise" else -0.001) + 0.001 * number})
     monkeypatch.setattr(characterise, "load", lambda corner, cell, folder: rows)
     monkeypatch.setattr(variants.indexes, "grid_for", lambda kit, cell, corner, pin: Grid(SLEWS, LOADS, "stub"))
+
+    # capacitances and leakage of the statics stages
+    capacitances = {pin: {"capacitance": 0.0031, "rise_capacitance": 0.0032, "fall_capacitance": 0.003}
+                    for pin in ("A1", "A2", "B1")}
+    leakage = {"cell": 60.0, "states": [(f"{'' if a else '!'}A1&{'' if b else '!'}A2&{'' if c else '!'}B1", 40.0 + 5 * k)
+                                        for k, (a, b, c) in enumerate(itertools.product((0, 1), repeat=3))]}
+    monkeypatch.setattr(variants, "statics", lambda kit, corner, cell, build: (capacitances, leakage))
     written, left_out = variants.write(kit, "tt", ["sg13g2_a21oi_1"], "spice", tmp_path, log=print)
     assert written == ["sg13g2_a21oi_1"] and left_out == []
     text = (tmp_path / "lib" / "spice" / "tt" / "sg13g2_a21oi_1.lib").read_text()
-    assert text.count("timing () {") == 6 and text.count("when :") == 3
-    assert "capacitance : 0.003" in text
+
+    # timing and internal power both with three states of B1 and a default, leakage with eight
+    assert text.count("timing () {") == 6 and text.count("internal_power () {") == 6
+    assert text.count("leakage_power () {") == 8 and "cell_leakage_power : 60;" in text
+    assert text.count("when :") == 3 + 3 + 8
+    assert "rise_capacitance : 0.0032;" in text

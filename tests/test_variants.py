@@ -70,6 +70,19 @@ def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
     return rows
 
 
+@pytest.fixture(autouse=True)
+def stub_statics(monkeypatch):
+    """Pin capacitances and leakage of the statics stages, made up for every input of the cell."""
+    def statics(kit, corner, cell, build):
+        inputs = kit.subckt(cell).inputs()
+        capacitances = {pin: {"capacitance": 0.003, "rise_capacitance": 0.0031, "fall_capacitance": 0.0029}
+                        for pin in inputs}
+        states = [("&".join(("" if level else "!") + pin for pin, level in zip(inputs, levels)), 50.0 + k)
+                  for k, levels in enumerate(itertools.product((0, 1), repeat=len(inputs)))]
+        return capacitances, {"cell": 60.0, "states": states}
+    monkeypatch.setattr(variants, "statics", statics)
+
+
 def stub_inputs(monkeypatch, delay, rows=None, status="ok"):
     rows = spice_rows(delay) if rows is None else rows
     monkeypatch.setattr(characterise, "load", lambda corner, cell, folder: rows)

@@ -62,13 +62,18 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; the DC current plane for sg13g2_inv_2 at every corner and sg13g2_buf_8 at tt; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
-| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, with the input's charge over each ramp, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
+| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, with the input's charge over each ramp and the internal energy of each edge, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
+| `leakage` | `build/char/CORNER/CELL.leakage.csv` | one ngspice session per cell with an operating point for every input state, the power that the supply and the high inputs' sources give, in the kit's `leakage_power_unit` |
+| `pins` | `build/char/CORNER/CELL.pins.csv` | the input charge over the ramp over the swing in every state of the other inputs: a state that switches no output runs at the first, middle and last slew of the pin's grid with its smallest load, and a sensitising state takes the median of the characterisation |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc, state and input edge, fitted to ngspice at nine training points off the grid, one fit a task in the process pool; prints the core-minutes of the fits and of ngspice |
 | `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell and maps a design |
 | `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
 | `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs at every grid point of every cell, by cell class in `formula_classes_CORNER.md`, the split of the one-stage cells' worst points into law and form, the calibration; with `--split FILE`, the split of every left-out formula cell's worst point |
+| `energy` | `build/report/energy_inv_2_CORNER.csv` | sg13g2_inv_2 at every grid point: the published form's short-circuit energy P_S of each input edge and its cycle energy (both P_S plus (C_O + 2 C_GD) V² from the planes) beside the spice variant's internal energy, reported and never a pass mark |
+| `deckdiff` | `build/report/deck_difference.csv` | signoff's on-grid delay and slew items of the spice library against the tables, failing past 0.15 of the arc bound (0.75 % or 0.3 ps) unless `signoff/pending` lists the item with a `tool:` reason |
+| `report --reference FOLDER` | `build/report/reference_VARIANT_CORNER.csv`, `reference_cells_VARIANT_CORNER.csv` | from signoff's `models/reference.CORNER.csv`, the median error against the kit's tables per cell and corner, and every arc (one table of one timing group) whose median is above 25 % |
 | `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
 
 Sensitising states come from the netlist's conducting paths. The input is a straight ramp whose
@@ -117,11 +122,38 @@ whose four tables are each the pointwise maximum over the states, so the default
 two states swap rank. Its `timing_sense` is the states' own, or `non_unate` where they differ
 (mux2_1 S). Pin `capacitance` is the charge that the source gives over the input ramp, over the
 swing, with `rise_capacitance` and `fall_capacitance` beside it. For each edge it is the mean over
-the pin's sensitising states of the median over the points of the committed grid. The charge is
-taken over the ramp alone, because at a fast input the driven cell switches after the ramp, and the
+every state of the other inputs. A sensitising state gives the median over the points of the
+committed grid in the arc runs, and a state that switches no output (sg13g2_nand3_1 A with B low)
+the median of the `pins` stage's runs at three slews. A pin of a multi-input cell reads 2 to 22 %
+less than the mean over its sensitising states alone, because the output does not move and the
+Miller charge is absent. The charge is taken over the ramp alone, because at a fast input the driven cell switches after the ramp, and the
 Miller charge that follows reaches the driver only after its own output has crossed. At a slow ramp
 the charge matches the caps stage's charge to the settled state within 0.03 % for sg13g2_inv_2
 (`tests/test_characterise.py`), and at 18.6 ps with 0.3 pF it is about 28 % lower.
+
+Each transient integrates the supply's current from the start of the ramp to the end of the
+settle window. The internal energy of an edge is that energy, less the leakage of the state before
+the edge until the output crosses and of the state after it from then, less C V² of the load when
+the output rises, since that charge comes from the supply and STA counts it as switching power.
+It is written in `internal_power` groups per related pin, `rise_power` for the rising output and
+`fall_power` for the falling one, in the energy unit of the header (capacitance unit times voltage
+unit squared, 1 pJ), laid out as the timing groups: one group where the pin pair has one state, else
+one per state with `when` and a default group of the mean over the states. The energy of a
+falling output is often negative at fast inputs (sg13g2_inv_2 at 18.6 ps and 1 fF: -2.87 fJ),
+because the input's edge pushes the pMOS gate's charge back into the supply. The leakage current
+is read at the transient's operating point, because the current just before the ramp rings by some
+hundred pA in the first time steps. `tests/test_power.py` holds sg13g2_inv_2 at tt, 18.6 ps and
+1 fF against one transient of both edges of its own deck (7.302 against 7.302 fJ rising, -2.872
+against -2.872 fJ falling) and recomputes one entry from the supply charge in its cache entry.
+
+Leakage is the power that every source gives at the operating point of each input state, the
+supply's current times VDD plus each high input's current times VDD, written as one
+`leakage_power` group per state with `when` over the inputs. A high input's gate current flows to
+VSS through the cell and comes from the driving cell's supply, and at ff it is most of some states
+(sg13g2_nor2_2 A&B, 502 of 515 pW), so it is counted as signoff's runs and the kit's Liberty count
+it. `cell_leakage_power` is the mean over the states, as the kit's Liberty gives it (sg13g2_inv_2
+at tt: 126.0 pW, the mean of 164.8 and 87.1). `tests/test_leakage.py` holds sg13g2_inv_2 at tt
+against the off device's current from the fit's DC sweep plus the on device's gate current.
 
 The formula variant evaluates the extended form (the node equation over the ramp with the fitted
 laws and the capacitance planes, then the integral of C dV / I after it) with each arc's
@@ -132,7 +164,8 @@ is one equivalent device reduced from the fitted devices (`stacks`). The calibra
 state and input edge applies to every stage of its chain: the drive and threshold of the device
 that each stage's edge turns on, its output conductance, and each stage's capacitance plane. The
 formula cells take the same timing groups, `when`, `sdf_cond` and default group as the spice
-cells, and the same pin capacitance from the arc runs.
+cells, and the same pin capacitance, leakage and internal power, because the method under test is a
+delay method.
 
 A formula cell is written only when every entry of its tables lies within 2.75 % or 1.1 ps of the
 direct run at the same grid point. These figures are 0.55 of the specification's arc bound (5 % or
@@ -195,7 +228,9 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 or `formula`). It reads every library in OpenSTA and Yosys, runs ngspice again on and between
 grid points and compares the tables with the kit's. Its reports are in `build/signoff/NAME/`.
 It does not map designs, time whole paths or read SDF, so the `paths` stage above is the project's
-own check of those. The last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+own check of those. The last line decides: only `SIGNOFF PASS` is signed off. After both runs, `make check` holds the
+spice tables to signoff's own runs at the grid points (`deckdiff`) and lists the arcs whose median
+error against the kit's tables is above 25 % (`report --reference`). `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, a row each with its reason, and no release is cut while
 that list holds a row.
 
