@@ -421,16 +421,20 @@ def cached(key, arc, vdd, point, folder=None):
     return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin), supply
 
 
-def store(key, deck, point, reading, pin, supply, folder=None):
+def write_entry(key, entry, folder=None):
+    """Write a cache entry whole or not at all, since workers of one pool share the folder."""
     path = _cache_path(key, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    entry = {"deck": deck, "slew": point[0], "load": point[1],
-             "measured": {edge: values[:2] for edge, values in reading.items()},
-             "levels": {edge: values[2:] for edge, values in reading.items()},
-             "charge": pin["charge"], "time_points": pin["time_points"], "supply": supply}
     temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
     os.replace(temporary, path)
+
+
+def store(key, deck, point, reading, pin, supply, folder=None):
+    write_entry(key, {"deck": deck, "slew": point[0], "load": point[1],
+                      "measured": {edge: values[:2] for edge, values in reading.items()},
+                      "levels": {edge: values[2:] for edge, values in reading.items()},
+                      "charge": pin["charge"], "time_points": pin["time_points"], "supply": supply}, folder)
 
 
 def chunks(points, count):

@@ -4,7 +4,6 @@ import csv
 import itertools
 import json
 import math
-import os
 import re
 import sys
 import time
@@ -166,12 +165,7 @@ def cached(key, cell, states, folder=None):
 
 
 def store(key, deck, rows, folder=None):
-    path = characterise._cache_path(key, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    entry = {"deck": str(deck), "rows": {row[0]: row[1:] for row in rows}}
-    temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
-    os.replace(temporary, path)
+    characterise.write_entry(key, {"deck": str(deck), "rows": {row[0]: row[1:] for row in rows}}, folder)
 
 
 # Runs

@@ -180,12 +180,13 @@ def _timing_lines(cell_name, pin_name, timing, inputs):
     return lines
 
 
-def _when_lines(label, when, related, inputs, indent):
+def _when_lines(label, when, related, inputs, indent, sdf=True):
     names = variables(parse_function(when))
     if not names <= set(inputs) or related in names:
         raise LibertyError(f"{label}: when {when!r} must name other inputs of the cell only")
     pad = " " * indent
-    return [f"{pad}when : {_quoted(when)};", f"{pad}sdf_cond : {_quoted(sdf_cond(when))};"]
+    lines = [f"{pad}when : {_quoted(when)};"]
+    return lines + [f"{pad}sdf_cond : {_quoted(sdf_cond(when))};"] if sdf else lines
 
 
 def _power_lines(cell_name, pin_name, group, inputs):
@@ -202,7 +203,7 @@ def _power_lines(cell_name, pin_name, group, inputs):
         raise LibertyError(f"{label}: related_pin is not an input of the cell")
     lines = ["      internal_power () {", f"        related_pin : {_quoted(related)};"]
     if group.get("when"):
-        lines += _when_lines(label, group["when"], related, inputs, 8)[:1]
+        lines += _when_lines(label, group["when"], related, inputs, 8, sdf=False)
     tables = group["tables"]
     if set(tables) != set(POWER_TABLES):
         raise LibertyError(f"{label}: tables {sorted(tables)} are not {', '.join(POWER_TABLES)}")

@@ -207,11 +207,7 @@ def cached(key, point, vdd, folder=None):
 
 
 def store(key, deck, row, folder=None):
-    path = characterise._cache_path(key, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps({"deck": deck, "row": row}, indent=1))
-    os.replace(temporary, path)
+    characterise.write_entry(key, {"deck": deck, "row": row}, folder)
 
 
 # Runs
