@@ -336,7 +336,8 @@ item beyond the bound with both values. It writes ``build/report/deck_difference
 with 1 when any item is beyond the bound, unless ``signoff/pending`` lists that item under
 ``project:deck-difference:ITEM`` with a reason that starts with ``tool:``. Such an item is printed
 as pending, and a row under which no item is beyond the bound fails the check. A formula report is refused, because its ``table_ps``
-holds the formula's values. On the build of commit 42d614a the spice report read as follows
+holds the formula's values. In the ``.ci/run`` of commit fcd8478, as on the build of 42d614a, the
+spice report read as follows
 (ours less signoff's, worst as a share of the bound):
 
 .. list-table::
@@ -476,9 +477,9 @@ Short-circuit energy
 spice variant's ``rise_power`` plus ``fall_power`` at every point of the committed grid. The
 method's cycle is :math:`P_S` of both input edges from the form as published with the hard law,
 plus :math:`(C_O + 2 C_{GD}) V_{DD}^2` with the mean of the two edges' trajectory constants. The
-table is from
-``python -m plumbdelay energy --corner tt --corner ss --corner ff --build /work/main/build --out build/report``
-at commit 441d28a on 2026-12-22, each difference taken against the magnitude of the spice figure.
+table is from the ``energy`` stage of ``make`` (``python -m plumbdelay energy --corner tt --corner ss
+--corner ff``) in the ``.ci/run`` of commit fcd8478 on 2026-12-22, each difference taken against the
+magnitude of the spice figure.
 
 .. list-table::
    :header-rows: 1

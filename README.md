@@ -27,13 +27,14 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
 venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
-and an empty `HOME`, it passed in 52.3 minutes at commit 3e21541 on 2026-12-21, with both variants
-over all six cells at three corners. In that run the spice characterisation took 27.7 core-minutes
-of ngspice (5,230 points, 16,660,530 time points), the 108 calibration fits 5.8 core-minutes and
-their training points 4.8. Run times vary by up to 2 times from day to day on these machines, so
-compare time points or runs of one day. The `.ci/run` of c8723f4, with both edges in one transient,
-took 58.7 minutes right after it on the same machine, with 35.3 core-minutes for 19,295,780 time
-points, where it had passed in 32.3 minutes on an earlier run. The caps stage's planes of every
+and an empty `HOME`, it passed in 56.4 minutes at commit fcd8478 on 2026-12-22, with both variants
+over all six cells at three corners, and the tests took 10.9 minutes of it. In that run the spice
+characterisation took 28.7 core-minutes of ngspice (5,230 points, 16,660,530 time points), and the
+leakage and pin stages under 20 core-seconds together. Run times vary by up to 2 times from day to
+day on these machines, so compare time points or runs of one day. The `.ci/run` of 3e21541 took
+52.3 minutes on 2026-12-21 for the same time points (27.7 core-minutes), and that of c8723f4, with
+both edges in one transient, 58.7 minutes right after it with 35.3 core-minutes for 19,295,780
+time points, where it had passed in 32.3 minutes on an earlier run. The caps stage's planes of every
 stage state at three corners take about 103 s of ngspice CPU time (86b5ead, pinned to two CPUs with
 two workers). The Python packages are pinned in `pyproject.toml` to the versions that `make`
 installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4,
@@ -252,16 +253,35 @@ edited.
 
 ## Results
 
-The library, formula and timed-path figures below come from the `.ci/run` of commit 3e21541 on
-2026-12-21, and the solver and class figures from the commands of `make doc` at commit 136c048 on
-the same day. `build/report/` holds the full tables of your own run.
+The library, power, formula and timed-path figures below come from the `.ci/run` of commit fcd8478
+on 2026-12-22, and the solver and class figures from the commands of `make doc` at commit 136c048
+on 2026-12-21. `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
 63 to 272 points a table (5,230 points over the three corners). signoff's arcs check re-simulated
-all 567 of its items within 5 % or 2 ps and signed the library off. Its reference check put the
-median error against the kit's tables at 3.5 % (tt), 2.9 % (ss) and 3.7 % (ff). At the grid points
-that signoff simulates, the tables' delays lie a median of 0.00 % and at most 0.49 % from signoff's
-own runs, and their slews a median of 0.34 to 0.41 % and at most 0.82 % (0.29 ps) below them.
+all 646 of its items and signed the library off: every delay and slew within 5 % or 2 ps, and every
+pin capacitance, leakage state and pin energy within its factor of 1.35. Every leakage state it ran
+matched the library to four figures, and the rise plus fall energy of one pin a cell at 18.6 ps
+and 1 fF came within 0.3 % of its runs for sg13g2_inv_2, sg13g2_nor2_2 and sg13g2_buf_8, within 1.9 %
+for sg13g2_a21oi_1 and sg13g2_mux2_1, and within 4.5 % for sg13g2_nand3_1 (pin C at tt). Its reference check put the median
+error against the kit's tables at 3.5 % (tt), 2.9 % (ss) and 3.7 % (ff), and no arc of any cell
+has a median above 25 % (`report --reference`):
+
+| Cell | tt | ss | ff |
+|---|---|---|---|
+| sg13g2_inv_2 | 7.6 % | 6.3 % | 7.4 % |
+| sg13g2_nand3_1 | 3.5 % | 3.1 % | 4.0 % |
+| sg13g2_nor2_2 | 4.7 % | 5.0 % | 4.5 % |
+| sg13g2_a21oi_1 | 4.6 % | 3.3 % | 4.8 % |
+| sg13g2_mux2_1 | 1.7 % | 1.5 % | 2.1 % |
+| sg13g2_buf_8 | 6.2 % | 6.0 % | 5.6 % |
+
+Every cell's signed median lies below the kit's tables, sg13g2_buf_8's at every point. The worst
+arc is sg13g2_inv_2's fall transition at tt, 9.8 %. At the grid points that signoff simulates, the
+tables' delays lie a median of 0.00 % and at most 0.49 % from signoff's own runs, and their slews a
+median of 0.36 to 0.44 % and at most 0.81 % (4.8 ps) below them (`deckdiff`). Two slews are past
+the deck difference's 0.75 % or 0.3 ps and stand in `signoff/pending`, because signoff's own step
+control reads them high (`doc/method.rst`, Characterisation decks).
 
 The formula library holds sg13g2_inv_2 at ss and ff, with medians of 6.3 % and 7.3 % against the
 kit's tables. At tt no cell is accepted, so the corner has no lib. sg13g2_inv_2's falling-output
@@ -310,8 +330,8 @@ path delays of STA against ngspice, against the 10 % bound:
 
 | Library and design | tt | ss | ff |
 |---|---|---|---|
-| spice, slice, input slew 0.1 ns | -0.3 to +5.9 % | -2.3 to +3.0 % | -0.8 to +7.8 % |
-| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +5.0 % | -2.3 to +7.8 % |
+| spice, slice, input slew 0.1 ns | -4.2 to +5.9 % | -6.7 to +1.0 % | -3.4 to +7.8 % |
+| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +2.8 % | -2.3 to +6.6 % |
 | spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
 | spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
 | formula, chain, input slew 0.1 ns | no lib | -4.1 to -1.2 % | +2.4 to +6.1 % |
