@@ -18,7 +18,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 CELL_ARGS := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise statics calibrate libs paths config report energy doc check test signoff grids clean
+.PHONY: bench-solver bench-char all venv fit playback stacks solve classes caps characterise statics calibrate libs paths config report energy doc check test test-first test-second signoff grids clean
 
 all: libs paths config playback stacks solve classes report energy
 
@@ -112,9 +112,20 @@ doc: libs stacks
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --doc doc/solver_gate.md
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) --split doc/formula_misses.md
 
-# tests and sign-off run after every stage, and the first failure stops the target
-test: $(STAMP)
-	$(VENV)/bin/pytest -q
+# Tests and sign-off run after every stage. The tests run in two shares of about equal time, the
+# files that run ngspice longest in the first and every other file in the second, so that check can
+# run both shares and sign-off side by side on two cores.
+TESTS_FIRST := tests/test_step.py tests/test_chains.py tests/test_gate.py tests/test_caps.py tests/test_stages.py \
+	tests/test_devices.py tests/test_dc_start.py tests/test_grids.py
+TESTS_SECOND := $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
+
+test: test-first test-second
+
+test-first: $(STAMP)
+	$(VENV)/bin/pytest -q $(TESTS_FIRST)
+
+test-second: $(STAMP)
+	$(VENV)/bin/pytest -q $(TESTS_SECOND)
 
 # runs on the libraries already built; check builds them first. The spice tables are then held to
 # signoff's runs at the grid points, and the arcs far from the kit's tables are listed.
@@ -128,8 +139,7 @@ signoff:
 	exit $$status
 
 check: all
-	$(MAKE) test
-	$(MAKE) signoff
+	$(MAKE) -k -j3 --output-sync=target test-first test-second signoff
 
 # solver speed and ngspice budgets (a benchmark, never part of CI)
 bench-solver: fit caps

@@ -23,7 +23,7 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages into `.venv` if they are missing, then runs every stage and writes the libraries and the report |
-| `make check` | runs `make`, then the tests (`pytest`) and `signoff run` for both variants |
+| `make check` | runs `make`, then the tests (`pytest`, in two shares) and `signoff run` for both variants side by side (`make test` runs the tests alone) |
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
 venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
