@@ -27,10 +27,13 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
 venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
-and an empty `HOME`, it passed in 56.4 minutes at commit fcd8478 on 2026-12-22, with both variants
-over all six cells at three corners, and the tests took 10.9 minutes of it. In that run the spice
-characterisation took 28.7 core-minutes of ngspice (5,230 points, 16,660,530 time points), and the
-leakage and pin stages under 20 core-seconds together. Run times vary by up to 2 times from day to
+and an empty `HOME`, it passed in 50.8 minutes at commit 77879b2 on 2026-12-22, with both variants
+over all six cells at three corners. Its two test shares took 7.1 and 5.7 minutes side by side with
+signoff. In that run the spice characterisation took 30.1 core-minutes of ngspice (5,230 points,
+16,660,530 time points), and the leakage and pin stages under 20 core-seconds together. Earlier the
+same day, fcd8478 passed in 56.4 minutes with its tests and signoff one after the other (tests 10.9
+minutes), and 89e56b2 in 61.9 minutes, past the specification's 60, with 36.2 core-minutes for the
+same time points. Run times vary by up to 2 times from day to
 day on these machines, so compare time points or runs of one day. The `.ci/run` of 3e21541 took
 52.3 minutes on 2026-12-21 for the same time points (27.7 core-minutes), and that of c8723f4, with
 both edges in one transient, 58.7 minutes right after it with 35.3 core-minutes for 19,295,780
