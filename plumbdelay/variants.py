@@ -234,12 +234,12 @@ def cell_group(kit, corner, cell, arc_tables, senses, power, build=BUILD):
     missing = [pin for pin in subckt.inputs() if pin not in capacitances]
     if missing:
         raise VariantError(f"{cell} at {corner.name}: no pin capacitance of {', '.join(missing)}")
-    pins = [{"name": pin, "direction": "input", **capacitances[pin]} for pin in subckt.inputs()]
+    pin_groups = [{"name": pin, "direction": "input", **capacitances[pin]} for pin in subckt.inputs()]
     for output in subckt.outputs():
-        pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
+        pin_groups.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                      "timing": timing_groups(arc_tables, senses, output),
                      "internal_power": power_groups(power, output)})
-    return {"name": cell, "area": kit.area(cell), "leakage": cell_leakage, "pins": pins}
+    return {"name": cell, "area": kit.area(cell), "leakage": cell_leakage, "pins": pin_groups}
 
 
 def left_out_row(variant, corner, cell, arc, reason, **figures):
