@@ -32,8 +32,9 @@ $(STAMP): pyproject.toml
 venv: $(STAMP)
 
 # stages, in the order the data flows
-# every device and stage pair of the library's cells, whatever CELLS holds
-fit: $(STAMP)
+# every device and stage pair of the library's cells, whatever CELLS holds, held to the current
+# planes of the plain stages along the grid's switching trajectories
+fit: caps
 	for corner in $(CORNERS); do $(PY) -m plumbdelay fit --corner $$corner || exit 1; done
 
 # the fitted laws as B sources against the transistors, every stage pair
@@ -53,15 +54,12 @@ classes: stacks caps
 solve: fit caps characterise
 	$(PY) -m plumbdelay solve $(foreach corner,$(CORNERS),--corner $(corner)) --chain --form
 
-# every library cell's planes at every corner, then the DC current planes, which cost as much again,
-# only for inv_2 and where the solver's chain check reads them; a run without the current removes
-# an older current file, so those runs come last
+# every library cell's planes at every corner, with the DC current planes of the plain inverter
+# stages, which the fit holds its pair laws to along the switching trajectories and the solver's
+# chain check reads; the stacks' current planes cost as much again and only the split in doc reads them
 CLASS_CORNERS ?= tt
-CHAIN_CELL := sg13g2_buf_8
 caps: $(STAMP)
-	for corner in $(sort $(CORNERS) $(CLASS_CORNERS)); do $(PY) -m plumbdelay caps --corner $$corner --library --no-current || exit 1; done
-	for corner in $(CORNERS); do $(PY) -m plumbdelay caps --corner $$corner --cell sg13g2_inv_2 || exit 1; done
-	$(PY) -m plumbdelay caps --corner tt --cell $(CHAIN_CELL)
+	for corner in $(sort $(CORNERS) $(CLASS_CORNERS)); do $(PY) -m plumbdelay caps --corner $$corner --library --plain-current || exit 1; done
 
 # every cell of the spice library on its committed grids
 characterise: $(STAMP)

@@ -74,6 +74,30 @@ output follows this curve, and 1 mV of input costs 3.5 ps at tt (3.9 ps at ss), 
 to the current alone misses those points. Residuals are reported per region (cut-off, linear,
 saturation and reverse) relative to the full current, and the V_M and gain errors per pair.
 
+The node equation integrates the net current only where the output moves, so the pair is also held
+to the currents that its stages conduct while they switch (``plumbdelay/trajectory.py``). The caps
+stage measures the DC current plane (5 mV steps) of every plain inverter stage, one nMOS and one
+pMOS: inv_2's Y, buf_8's net1 and X, and mux2_1's Sb and X, at every corner. For each such stage
+state the node equation is integrated with that current plane and the stage's capacitance plane at
+every slew and load of the cell's committed grid, for both input edges; a stage that drives another
+stage takes the grid's slews with the following stage's input capacitance as its load. A trajectory
+runs from where the output has moved 1 % of :math:`V_{DD}` until it passes the last threshold that
+the tables measure, the time spent is binned on a 10 mV grid over (:math:`V_{IN}`, :math:`V_O`), and
+every trajectory weighs the same. Each bin adds the square root of its weight times the relative
+error of the pair's net current to the residual, relative to the plane's current there and floored
+at 2 % of its full current, over a tolerance of 0.05 %. The law's form and parameters stay as
+they are, and so does the hard law of the method as published. With this weight the V_M and gain
+tolerances were halved (0.025 mV and 0.5 %), so that every pair keeps its bounds at every corner.
+No transient ngspice value enters the fit: the trajectories come from the integration with
+ngspice's DC current plane, at the grid's slews and loads.
+
+The time-weighted RMS error of the pair's net current along its trajectories fell from 2.0 to
+3.1 % to 0.93 to 1.25 % over the five plain stages at tt, ss and ff, and the worst residual of
+inv_2's pair laws at tt from 3.88 % (nMOS saturation) and 2.98 % (pMOS linear) to 1.07 and 1.03 %
+(``doc/fit_summary.md``). At inv_2's worst point at tt (fall transition, 174 ps, 9.59 fF) the law's
+share fell from +3.33 % to +0.89 %. The RMS error along the trajectories stops falling near 1 %
+however strongly it is weighted, which is as close as this law family comes to the DC table there.
+
 ``python -m plumbdelay playback`` writes the fitted smooth laws of every pair as ngspice B sources
 and sweeps the inverter they form beside the pair's own transistors. The playback must agree with
 the Python law within 1 uV of output over the whole sweep (it did within 21 nV at tt, ss and ff for
@@ -253,7 +277,10 @@ both edges, at tt, ss and ff, and fails past the specification's 5 % or 2 ps, wh
 larger. The fits are made to DC sweeps alone, so no transient point enters any fit's residuals.
 The points are not unseen by the choice of the fit's targets, though. The bounds on V_M (0.1 mV)
 and on the peak gain (3 %) were set from this gate's own result at ss, 2.5 ns and 1 fF (design
-review rows 1 and 17). The run with the DC plane shows how much of a miss is the law's.
+review rows 1 and 17). The pair fit is also held to ngspice's DC current plane along trajectories
+at the grid's slews and loads, which include the gate's points; those trajectories are integrated
+with the DC plane, not taken from a transient, so the gate's ngspice transients still enter no fit.
+The run with the DC plane shows how much of a miss is the law's.
 
 The transient playback puts the same equation into ngspice. The fitted laws are B sources, and
 :math:`C_{OO}` and :math:`C_{OI}` are XSPICE ``table2d`` models of the capacitance planes, whose

@@ -665,6 +665,19 @@ def checked(state):
     return not state.stage.internal
 
 
+def plain(stage):
+    """True for a stage of one nMOS and one pMOS, whose pull-up and pull-down are the laws of one pair."""
+    return len(stage.devices) == 2 and {device.kind for device in stage.devices} == {"nmos", "pmos"}
+
+
+def wants_current(state, with_current):
+    """Whether a state's DC current plane is measured: every state (True), none (False), or the plain
+    inverter stages only ("plain"), whose planes the fit stage reads."""
+    if with_current == "plain":
+        return plain(state.stage)
+    return bool(with_current)
+
+
 def _write_caps(path, caps):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -718,10 +731,12 @@ def caps_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None, with_c
             first.setdefault(circuit(state), state)
         unique = list(first.values())
         if len(unique) == 1 or workers == 1:
-            results = [measure_plane(kit, corner, state, run_dir / state.key, with_current) for state in unique]
+            results = [measure_plane(kit, corner, state, run_dir / state.key, wants_current(state, with_current))
+                       for state in unique]
         else:
             with spice.pool(workers) as executor:
-                jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key, with_current)
+                jobs = [executor.submit(measure_plane, kit, corner, state, run_dir / state.key,
+                                        wants_current(state, with_current))
                         for state in unique]
                 results = [job.result() for job in jobs]
         found = dict(zip(unique, results))
@@ -896,8 +911,11 @@ def main(argv):
     parser.add_argument("--cell", action="append")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--library", action="store_true", help="every cell of the library")
-    parser.add_argument("--no-current", action="store_true",
-                        help="capacitance planes only, without the DC current plane (the 5 mV sweep)")
+    currents = parser.add_mutually_exclusive_group()
+    currents.add_argument("--no-current", action="store_true",
+                          help="capacitance planes only, without the DC current plane (the 5 mV sweep)")
+    currents.add_argument("--plain-current", action="store_true",
+                          help="the DC current plane of the plain inverter stages only, which the fit reads")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--compare", type=Path, metavar="REFERENCE",
                         help="hold the built planes against REFERENCE/CORNER/*.plane.csv instead of measuring")
@@ -909,7 +927,8 @@ def main(argv):
             if args.compare:
                 compare_corner(kit, corner, args.compare, args.build)
             else:
-                caps_corner(kit, corner, cells, args.build, args.jobs, not args.no_current)
+                with_current = "plain" if args.plain_current else not args.no_current
+                caps_corner(kit, corner, cells, args.build, args.jobs, with_current)
     except (CapsError, KitError, NetlistError, spice.SpiceError) as error:
         print(f"caps: {error}", file=sys.stderr)
         return 1

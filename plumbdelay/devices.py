@@ -33,9 +33,20 @@ LOCAL_WEIGHT = 0.3
 # where 1 mV of input costs about 3.5 ps, so it is held to a fraction of a millivolt.
 VM_BOUND = 0.1e-3
 GAIN_BOUND = 0.03
-VM_TOLERANCE = 0.05e-3
-GAIN_TOLERANCE = 0.01
+VM_TOLERANCE = 0.025e-3
+GAIN_TOLERANCE = 0.005
 CURVE_TOLERANCE = 0.2e-3
+
+# The pair fit also holds the net current of both laws to each plain stage's DC current plane along
+# the grid's switching trajectories (plumbdelay.trajectory). A region adds its time-weighted RMS error
+# over this tolerance to the residual, so at 0.05 % an RMS error of 1 % weighs as much as a V_M miss of
+# 20 tolerances. Law share of inv_2's worst point at tt (the fall transition at 0.174 ns and 9.59 fF),
+# from fits at the tolerances for V_M and the gain of 0.05 mV and 1 %: unweighted +3.33 %, 0.5 %
+# +2.33 %, 0.2 % +1.33 %, 0.1 % +1.01 %, 0.05 % +0.87 %, 0.02 % +0.80 % with V_M +0.141 mV past its
+# bound. At 0.05 % the ff fit of nmos_w550_l130_ng1+pmos_w840_l130_ng1 missed V_M by +0.101 mV and the
+# gain by +3.06 %, so the V_M and gain tolerances above were halved: then every pair met both bounds at
+# tt, ss and ff (V_M within +0.038 mV, the gain within +2.24 %) and the share was +0.89 %.
+TRAJECTORY_TOLERANCE = 0.5e-3
 CURVE_LEVELS = np.linspace(0.05, 0.95, 19)
 
 
@@ -456,8 +467,9 @@ def fit_smooth(vgs, vds, current, vdd, start):
     return _law(result.params.valuesdict(), "")
 
 
-def fit_pair(sweeps, pair, measured, vdd, start):
-    """Both laws of an output pair at once, also held to the pair's transfer curve."""
+def fit_pair(sweeps, pair, measured, vdd, start, regions=()):
+    """Both laws of an output pair at once, also held to the pair's transfer curve and to the DC current
+    of the stages it forms along their switching trajectories (regions)."""
     targets = {}
     for kind, size in (("nmos", pair.nmos), ("pmos", pair.pmos)):
         vgs, vds, current = sweeps[size.label]
@@ -474,11 +486,13 @@ def fit_pair(sweeps, pair, measured, vdd, start):
             model = model_curve(nmos, pmos, vdd)
         except FitError:
             model = Curve(0.0, 0.0, np.zeros(levels.shape))
+        net = _net(nmos, pmos, vdd)
         return np.concatenate([
             targets["nmos"](nmos), targets["pmos"](pmos),
             [(model.vm - measured.vm) / VM_TOLERANCE,
              (model.gain - measured.gain) / (GAIN_TOLERANCE * measured.gain)],
-            (model.inputs - measured.inputs) / CURVE_TOLERANCE])
+            (model.inputs - measured.inputs) / CURVE_TOLERANCE,
+            *(np.sqrt(region.weight) * region.errors(net) / TRAJECTORY_TOLERANCE for region in regions)])
 
     result = lmfit.minimize(residual, params, method="least_squares")
     if not result.success:
@@ -517,30 +531,74 @@ def _fit_device(vgs, vds, current, vdd):
     return hard, fit_smooth(vgs, vds, current, vdd, hard)
 
 
+def pair_regions(kit, corner, cells, build):
+    """The switching regions of every plain stage of the cells, by pair label; a missing or garbled
+    current or capacitance plane fails the fit naming the cell and stage state."""
+    from plumbdelay import trajectory
+    try:
+        return trajectory.pair_regions(kit, corner, cells, build)
+    except trajectory.TrajectoryError as error:
+        raise FitError(f"switching regions at {corner.name}: {error}") from None
+
+
+def trajectory_errors(regions, nmos, pmos, vdd):
+    """Time-weighted RMS and worst error (%) over the regions of one pair, each region weighing the same."""
+    if not regions:
+        return {"trajectory_states": 0, "trajectory_rms_pct": "", "trajectory_worst_pct": ""}
+    net = _net(nmos, pmos, vdd)
+    rms = np.sqrt(np.mean([region.weighted_rms(net) ** 2 for region in regions]))
+    return {"trajectory_states": len(regions), "trajectory_rms_pct": round(100 * float(rms), 4),
+            "trajectory_worst_pct": round(100 * max(region.worst(net) for region in regions), 4)}
+
+
+def _timed(function, *args):
+    """A function's result and the CPU seconds it took in the process that ran it."""
+    started = time.process_time()
+    result = function(*args)
+    return result, time.process_time() - started
+
+
 def fit_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
     corner = kit.corner(corner_name)
     sizes = device_sizes(kit, cells)
     pairs = output_pairs(kit, cells, stages=True)
     run_dir = Path(build) / "run" / "fit" / corner.name
-    started = time.time()
+
+    # the switching regions come first, so a missing plane fails before ngspice runs
+    started = time.process_time()
+    regions = pair_regions(kit, corner, cells, build)
+    region_seconds = time.process_time() - started
+    print(f"fit {corner.name}: switching regions of {sum(len(found) for found in regions.values())} stage states "
+          f"in {region_seconds:.1f} CPU s", flush=True)
+    started, ngspice = time.time(), spice.child_seconds()
     sweeps, transfer = run_sweeps(kit, corner, sizes, pairs, run_dir)
-    seconds = time.time() - started
+    seconds, ngspice = time.time() - started, spice.child_seconds() - ngspice
     vdd = corner.vdd
 
     # each device alone, then each output pair together, spread over worker processes
     measured = {pair.label: measured_curve(*transfer[pair.label], vdd) for pair in pairs}
+    cpu = {"devices": 0.0, "pairs": 0.0}
     with spice.pool(workers) as executor:
-        jobs = {size.label: executor.submit(_fit_device, *sweeps[size.label], vdd) for size in sizes}
-        fitted = {label: job.result() for label, job in jobs.items()}
+        jobs = {size.label: executor.submit(_timed, _fit_device, *sweeps[size.label], vdd) for size in sizes}
+        fitted = {}
+        for label, job in jobs.items():
+            fitted[label], spent = job.result()
+            cpu["devices"] += spent
         hard = {label: laws[0] for label, laws in fitted.items()}
         alone = {label: laws[1] for label, laws in fitted.items()}
         jobs = {pair.label: executor.submit(
-            fit_pair, {size.label: sweeps[size.label] for size in (pair.nmos, pair.pmos)}, pair,
-            measured[pair.label], vdd, {"nmos": alone[pair.nmos.label], "pmos": alone[pair.pmos.label]})
+            _timed, fit_pair, {size.label: sweeps[size.label] for size in (pair.nmos, pair.pmos)}, pair,
+            measured[pair.label], vdd, {"nmos": alone[pair.nmos.label], "pmos": alone[pair.pmos.label]},
+            regions.get(pair.label, ()))
             for pair in pairs}
-        together = {label: job.result() for label, job in jobs.items()}
+        together = {}
+        for label, job in jobs.items():
+            together[label], spent = job.result()
+            cpu["pairs"] += spent
     print(f"fit {corner.name}: {len(sizes)} devices and {len(pairs)} pairs fitted in "
-          f"{time.time() - started - seconds:.1f} s", flush=True)
+          f"{time.time() - started - seconds:.1f} s wall; {cpu['devices'] / 60:.2f} core-minutes for the devices, "
+          f"{cpu['pairs'] / 60:.2f} for the pairs and {region_seconds / 60:.2f} for their switching regions, "
+          f"{ngspice / 60:.2f} of ngspice", flush=True)
 
     laws = [(size.label, "hard", "", hard[size.label]) for size in sizes]
     laws += [(size.label, "smooth", "", alone[size.label]) for size in sizes]
@@ -558,10 +616,16 @@ def fit_corner(kit, corner_name, cells=CELLS, build=BUILD, workers=None):
                            "vm_error_mv": misses["vm_error"] * 1e3, "vm_ok": misses["vm_ok"],
                            "gain_spice": measured[pair.label].gain, "gain_model": model.gain,
                            "gain_error_pct": misses["gain_error"] * 100, "gain_ok": misses["gain_ok"],
-                           "curve_worst_mv": float(np.max(np.abs(model.inputs - measured[pair.label].inputs))) * 1e3})
+                           "curve_worst_mv": float(np.max(np.abs(model.inputs - measured[pair.label].inputs))) * 1e3,
+                           **trajectory_errors(regions.get(pair.label, ()), n_law, p_law, vdd)})
+            along = curves[-1]
+            switching = (f", switching current RMS {along['trajectory_rms_pct']:.2f} % worst "
+                         f"{along['trajectory_worst_pct']:.2f} % over {along['trajectory_states']} stage states"
+                         if along["trajectory_states"] else "")
             print(f"fit {corner.name} {pair.label} {form}: V_M {model.vm:.5f} V against "
                   f"{measured[pair.label].vm:.5f} V ({misses['vm_error'] * 1e3:+.3f} mV), peak gain {model.gain:.2f} "
-                  f"against {measured[pair.label].gain:.2f} ({misses['gain_error'] * 100:+.2f} %)", flush=True)
+                  f"against {measured[pair.label].gain:.2f} ({misses['gain_error'] * 100:+.2f} %){switching}",
+                  flush=True)
         plot = Path(build) / "report" / f"transfer_{corner.name}_{pair.label}.png"
         plot_curves(plot, pair.label, *transfer[pair.label], {
             "hard": (hard[pair.nmos.label], hard[pair.pmos.label]),

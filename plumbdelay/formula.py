@@ -331,7 +331,7 @@ class ChainModel:
         kind = "smooth" if form == "extended" else "hard"
         parts = [d for level in network.levels for d in level]
         label = devices.Size(parts[0].kind, parts[0].w, parts[0].l, parts[0].ng, ()).label
-        plain = len(link.stage.devices) == 2 and {d.kind for d in link.stage.devices} == {"nmos", "pmos"}
+        plain = capsmod.plain(link.stage)
         if plain and form == "extended":
             sizes = {d.kind: devices.Size(d.kind, d.w, d.l, d.ng, ()).label for d in link.stage.devices}
             return self._device_laws("smooth", f"{sizes['nmos']}+{sizes['pmos']}")[label]

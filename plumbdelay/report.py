@@ -308,12 +308,16 @@ def fit_summary(corners, build=BUILD):
             text.append(f"| {corner} | {line['form']} | "
                         + " | ".join(f"{line[region][0]:.2f} ({line[region][1]})" for region in devices.REGIONS)
                         + " |")
-    text += ["", "| Corner | Pair | Form | V_M error (mV) | peak gain error (%) | worst curve error (mV) |",
-             "|---|---|---|---|---|---|"]
+    text += ["", "| Corner | Pair | Form | V_M error (mV) | peak gain error (%) | worst curve error (mV) | "
+                 "switching current RMS (%) | switching current worst (%) |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for row in fit_lines(corner, build, "pairs.csv"):
+            # a pair of no plain stage has no switching region
+            switching = (f"{float(row['trajectory_rms_pct']):.2f} | {float(row['trajectory_worst_pct']):.2f}"
+                         if row.get("trajectory_rms_pct") else "none | none")
             text.append(f"| {corner} | {row['pair']} | {row['form']} | {float(row['vm_error_mv']):+.3f} | "
-                        f"{float(row['gain_error_pct']):+.2f} | {float(row['curve_worst_mv']):.3f} |")
+                        f"{float(row['gain_error_pct']):+.2f} | {float(row['curve_worst_mv']):.3f} | {switching} |")
     return "\n".join(text) + "\n"
 
 
@@ -558,7 +562,10 @@ def main(argv=None):
                 f"{', '.join(corners)} {provenance.stamp()}. -->\n\n# Device fit summary\n\n"
                 "The worst residual per region is in percent of the device's full current, with the device that "
                 "gave it. The pairs are the stage pairs of the library's cells, held to their ngspice transfer "
-                "curves.\n\n" + summary_text)
+                "curves. The switching current columns give each form's net current against the DC current plane "
+                "of the pair's plain stages, time-weighted along the trajectories of the cells' committed grids "
+                "(every trajectory weighing the same) and relative to the plane's current, floored at 2 % of its "
+                "full current; the smooth pair is fitted towards it, the other forms are not.\n\n" + summary_text)
         cells = args.cell or kit.library_cells()
         for corner_name in args.corner or ["tt"]:
             corner = kit.corner(corner_name)

@@ -52,8 +52,9 @@ def fitted(kit, tmp_path_factory):
             from plumbdelay import caps, devices
             folder = tmp_path_factory.mktemp(f"fitted_{cell}")
             print(f"fitting and measuring {cell} at tt", flush=True)
-            devices.fit_corner(kit, "tt", (cell,), folder)
+            # the fit reads the current planes of the plain stages, so caps comes first
             caps.caps_corner(kit, "tt", (cell,), folder)
+            devices.fit_corner(kit, "tt", (cell,), folder)
             made[cell] = folder
         return made[cell]
     return build

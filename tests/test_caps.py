@@ -989,3 +989,22 @@ def test_compare_command(tmp_path, capsys):
     print(error, end="")
     assert error == ("caps: sg13g2_inv_2 coo at (1.2, -0.3) V is 2.7162 fF against 2.7 fF, +0.600 %, "
                      "more than 0.5 %\n")
+
+
+@pytest.mark.parametrize("cell, plain_keys", [
+    ("sg13g2_inv_2", {"Y.A"}),
+    ("sg13g2_buf_8", {"net1.A", "X.net1"}),
+    ("sg13g2_nand3_1", set()),
+])
+def test_plain_current_picks_the_plain_inverter_stages(kit, cell, plain_keys):
+    print(f"caps --plain-current: {cell} measures the current plane of {sorted(plain_keys) or 'no state'}")
+    found = caps.stage_states(kit, cell)
+    assert {state.key for state in found if caps.wants_current(state, "plain")} == plain_keys
+    assert all(caps.wants_current(state, True) for state in found)
+    assert not any(caps.wants_current(state, False) for state in found)
+
+
+def test_plain_and_no_current_exclude_each_other(capsys):
+    with pytest.raises(SystemExit):
+        caps.main(["--no-current", "--plain-current"])
+    assert "not allowed with argument" in capsys.readouterr().err

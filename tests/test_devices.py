@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from plumbdelay import devices
+from plumbdelay import caps, devices
 from plumbdelay.devices import FitError, Law, Size
 
 VDD = 1.2
@@ -182,7 +182,8 @@ def test_residual_report_needs_every_region():
 
 # one real fit
 def test_fit_inverter_at_typical(kit, tmp_path):
-    print("fitting sg13g2_inv_2's devices and output pair at tt", flush=True)
+    print("measuring sg13g2_inv_2's planes, then fitting its devices and output pair at tt", flush=True)
+    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), tmp_path, with_current="plain")
     rows = devices.fit_corner(kit, "tt", ("sg13g2_inv_2",), build=tmp_path)
     hard = [row for row in rows if row["form"] == "hard"]
     assert [row["device"] for row in hard] == ["nmos_w1480_l130_ng2", "pmos_w2240_l130_ng2"]

@@ -1,4 +1,6 @@
 # Closed form
+import shutil
+
 import pytest
 
 from plumbdelay import caps, characterise, devices, formula, solver, states
@@ -13,8 +15,8 @@ def built(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     kit = Kit()
     print("fitting and measuring sg13g2_inv_2 at tt", flush=True)
-    devices.fit_corner(kit, "tt", (CELL,), build)
     caps.caps_corner(kit, "tt", (CELL,), build)
+    devices.fit_corner(kit, "tt", (CELL,), build)
     return kit, build
 
 
@@ -104,9 +106,11 @@ def test_missing_fit_file_fails(tmp_path):
         formula.inverter_stages(kit, kit.corner("tt"), CELL, tmp_path)
 
 
-def test_missing_caps_file_fails(tmp_path):
+def test_missing_caps_file_fails(built, tmp_path):
+    # the fit needs the planes, so the fit folder comes from a build that has them
+    _, build = built
     kit = Kit()
-    devices.fit_corner(kit, "tt", (CELL,), tmp_path)
+    shutil.copytree(build / "fit", tmp_path / "fit")
     with pytest.raises(caps.CapsError, match=r"sg13g2_inv_2\.plane\.csv"):
         formula.inverter_stages(kit, kit.corner("tt"), CELL, tmp_path)
 

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from plumbdelay import devices, playback, spice, states
+from plumbdelay import caps, devices, playback, spice, states
 from plumbdelay.devices import SmoothLaw
 from plumbdelay.playback import PlaybackError
 
@@ -24,7 +24,8 @@ SUPPLY = 1.2
 def fitted(kit, tmp_path_factory):
     """sg13g2_inv_2's devices and pair fitted at tt in a folder of the module's own."""
     build = tmp_path_factory.mktemp("fit")
-    print(f"fitting sg13g2_inv_2 at tt into {build}", flush=True)
+    print(f"measuring the planes of sg13g2_inv_2 and fitting it at tt into {build}", flush=True)
+    caps.caps_corner(kit, "tt", ("sg13g2_inv_2",), build)
     devices.fit_corner(kit, "tt", ("sg13g2_inv_2",), build)
     return build / "fit" / "tt" / "devices.csv"
 

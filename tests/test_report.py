@@ -132,3 +132,74 @@ def test_class_summary_keeps_the_worst_in_both_orders(errors, worst, where):
 def test_class_summary_of_nothing_fails():
     with pytest.raises(ReportError, match="no rows"):
         report.class_summary([])
+
+
+def test_law_share_at_the_worst_point_against_an_integration_of_its_own(kit, fitted, tmp_path):
+    # inv_2's worst point at tt in doc/formula_misses.md: the fall transition at 0.174 ns and
+    # 9.5875 fF. The second calculation takes its DC table from the two devices' own ngspice sweeps
+    # (not the stage's current plane), and integrates the node equation with scipy's LSODA from the
+    # DC level where that table's current vanishes. Both edges are held, so a swapped edge (+0.89
+    # against +0.79 % when this test was written) or a share off by a factor of 2 fails.
+    from pathlib import Path
+
+    import numpy as np
+    from scipy.integrate import solve_ivp
+    from scipy.interpolate import RegularGridInterpolator
+    from scipy.optimize import brentq
+
+    from plumbdelay import caps, devices, formula
+
+    print("report: the law's share at inv_2's worst point against an integration of the test's own", flush=True)
+    build = fitted("sg13g2_inv_2")
+    cell = "sg13g2_inv_2"
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    vdd = corner.vdd
+    slew, load = 0.174, 0.0095875
+    rows = [{"corner": "tt", "cell": cell, "arc": "A to Y", "form": "extended", "table": table, "slew_ns": slew,
+             "load_pf": load, "formula_ns": 0.05, "spice_ns": 0.05, "error_pct": 0.0}
+            for table in ("fall_transition", "rise_transition")]
+    found = {row["table"]: row for row in report.split(kit, corner, cell, rows, "extended", build)}
+
+    # the test's own DC table and the pair's laws, as net current into the output
+    pair = formula.output_pair(kit, cell)
+    sweeps, _ = devices.run_sweeps(kit, corner, [pair.nmos, pair.pmos], [], Path(tmp_path))
+    nmos, pmos = (RegularGridInterpolator(sweeps[size.label][:2], sweeps[size.label][2])
+                  for size in (pair.nmos, pair.pmos))
+    laws = devices.load_laws("tt", build, "smooth", pair.label)
+
+    def table(vin, vout):
+        return float(pmos([[vdd - vin, vdd - vout]])[0] - nmos([[vin, vout]])[0])
+
+    def law(vin, vout):
+        return float(laws[pair.pmos.label].current(vdd - vin, vdd - vout) - laws[pair.nmos.label].current(vin, vout))
+
+    plane = caps.load_plane("tt", cell, build, vdd)
+    for input_edge, name in (("rise", "fall_transition"), ("fall", "rise_transition")):
+        shares = formula.shares(header, input_edge)
+        ramp = slew * header.time_unit * shares["derate"] / shares["span_in"]
+        rising = input_edge == "rise"
+        rate = vdd / ramp if rising else -vdd / ramp
+        levels = [shares[key] * vdd if rising else (1 - shares[key]) * vdd for key in ("first", "second")]
+
+        def level_in(t):
+            share = min(max(t / ramp, 0.0), 1.0)
+            return vdd * share if rising else vdd * (1.0 - share)
+
+        spent = {}
+        for kind, current in (("table", table), ("law", law)):
+            def slope(t, y, current=current):
+                vin = level_in(t)
+                moving = rate if t < ramp else 0.0
+                return [(current(vin, y[0]) - plane.coi(vin, y[0]) * moving)
+                        / (load * header.cap_unit + plane.coo(vin, y[0]))]
+            start = brentq(lambda v, current=current: current(0.0 if rising else vdd, v), -0.2, vdd + 0.2)
+            events = [lambda t, y, level=level: y[0] - level for level in levels]
+            solution = solve_ivp(slope, (0.0, 20 * ramp + 2e-9), [start], method="LSODA", rtol=1e-9, atol=1e-10,
+                                 max_step=ramp / 400, events=events)
+            spent[kind] = abs(solution.t_events[1][0] - solution.t_events[0][0]) / shares["derate"]
+        own = 100 * (spent["law"] - spent["table"]) / spent["table"]
+        row = found[name]
+        split = 100 * (row["solver_law_ns"] - row["solver_table_ns"]) / row["solver_table_ns"]
+        print(f"{name}: law's share {split:+.3f} % in the split, {own:+.3f} % by the test's own integration")
+        assert split == pytest.approx(own, abs=0.05)

@@ -61,11 +61,11 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | Stage | Writes | What it does |
 |---|---|---|
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
-| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve, residuals per region, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
+| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve and to the DC current planes of its plain stages along the switching trajectories of the cells' grids, residuals per region and along those trajectories, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
-| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; the DC current plane for sg13g2_inv_2 at every corner and sg13g2_buf_8 at tt; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
-| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps alone, but the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
+| `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; with `--plain-current` (as `make` runs it) the DC current plane of every plain inverter stage (one nMOS and one pMOS), which the fit reads, and without it of every stage state; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
+| `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps and DC current planes alone, the latter along trajectories at the grid's slews and loads, which include these points, and the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
 | `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, with the input's charge over each ramp and the internal energy of each edge, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
 | `leakage` | `build/char/CORNER/CELL.leakage.csv` | one ngspice session per cell with an operating point for every input state, the power that the supply and the high inputs' sources give, in the kit's `leakage_power_unit` |
 | `pins` | `build/char/CORNER/CELL.pins.csv` | the input charge over the ramp over the swing in every state of the other inputs: a state that switches no output runs at the first, middle and last slew of the pin's grid with its smallest load, and a sensitising state takes the median of the characterisation |

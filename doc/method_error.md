@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay classes --doc (make doc) from the run of tt, ss, ff at commit 136c048 on 2026-12-21. -->
+<!-- Written by python -m plumbdelay classes --doc (make doc) from the run of tt, ss, ff at commit 8887891 with uncommitted changes on 2026-12-22. -->
 
 # Method error per cell class
 
@@ -8,8 +8,8 @@ Both forms of the method against the project's own ngspice runs at a three by th
 |---|---|---|---|---|---|---|---|
 | tt | inverter | published | delay | 18 | 34.86 | +581.4 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
 | tt | inverter | published | slew | 18 | 21.57 | -79.0 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
-| tt | inverter | extended | delay | 18 | 0.66 | -2.1 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.001 pF |
-| tt | inverter | extended | slew | 18 | 1.22 | +2.9 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.1296 pF |
+| tt | inverter | extended | delay | 18 | 0.2 | +1.0 | sg13g2_inv_2 A to Y rise input, 0.0186 ns, 0.001 pF |
+| tt | inverter | extended | slew | 18 | 0.49 | +0.9 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.6 pF |
 | tt | NAND stack | published | delay | 54 | 22.52 | +193.9 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | tt | NAND stack | published | slew | 54 | 11.81 | -52.8 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | tt | NAND stack | extended | delay | 54 | 1.55 | +14.7 | sg13g2_nand3_1 C to Y when A&B fall input, 0.0186 ns, 0.001 pF |
@@ -24,16 +24,16 @@ Both forms of the method against the project's own ngspice runs at a three by th
 | tt | AOI | extended | slew | 90 | 4.34 | +20.2 | sg13g2_a21oi_1 A2 to Y when A1&!B1 rise input, 0.3294 ns, 0.001 pF |
 | tt | mux | published | delay | 108 | 35.11 | +73.9 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 2.5074 ns, 0.001 pF |
 | tt | mux | published | slew | 108 | 22.79 | -61.2 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 2.5074 ns, 0.001 pF |
-| tt | mux | extended | delay | 108 | 2.74 | +9.7 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 0.0186 ns, 0.001 pF |
-| tt | mux | extended | slew | 108 | 2.95 | -36.6 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 2.5074 ns, 0.001 pF |
+| tt | mux | extended | delay | 108 | 2.76 | +9.7 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 0.0186 ns, 0.001 pF |
+| tt | mux | extended | slew | 108 | 1.75 | -37.3 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 2.5074 ns, 0.001 pF |
 | tt | buffer | published | delay | 18 | 43.66 | +81.0 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | tt | buffer | published | slew | 18 | 25.67 | -71.2 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
-| tt | buffer | extended | delay | 18 | 4.39 | +11.3 | sg13g2_buf_8 A to X fall input, 0.0186 ns, 0.001 pF |
-| tt | buffer | extended | slew | 18 | 4.17 | -46.0 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
+| tt | buffer | extended | delay | 18 | 5.03 | +12.3 | sg13g2_buf_8 A to X rise input, 0.0186 ns, 0.001 pF |
+| tt | buffer | extended | slew | 18 | 2.45 | -46.2 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ss | inverter | published | delay | 18 | 37.83 | +224.0 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
 | ss | inverter | published | slew | 18 | 24.26 | -60.0 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
-| ss | inverter | extended | delay | 18 | 0.27 | -1.2 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.001 pF |
-| ss | inverter | extended | slew | 18 | 0.79 | +3.2 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.1296 pF |
+| ss | inverter | extended | delay | 18 | 0.19 | +1.2 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
+| ss | inverter | extended | slew | 18 | 0.49 | +1.3 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.1296 pF |
 | ss | NAND stack | published | delay | 54 | 22.8 | +79.0 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | ss | NAND stack | published | slew | 54 | 12.13 | +48.7 | sg13g2_nand3_1 C to Y when A&B fall input, 0.0186 ns, 0.001 pF |
 | ss | NAND stack | extended | delay | 54 | 3.21 | -17.5 | sg13g2_nand3_1 C to Y when A&B rise input, 0.0186 ns, 0.3 pF |
@@ -48,16 +48,16 @@ Both forms of the method against the project's own ngspice runs at a three by th
 | ss | AOI | extended | slew | 90 | 5.41 | +22.7 | sg13g2_a21oi_1 B1 to Y when A1&!A2 rise input, 0.0186 ns, 0.001 pF |
 | ss | mux | published | delay | 108 | 34.3 | +49.3 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 0.0186 ns, 0.001 pF |
 | ss | mux | published | slew | 108 | 22.48 | -52.3 | sg13g2_mux2_1 A1 to X when !A0&S fall input, 2.5074 ns, 0.001 pF |
-| ss | mux | extended | delay | 108 | 2.67 | +9.5 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 2.5074 ns, 0.001 pF |
-| ss | mux | extended | slew | 108 | 2.84 | -31.1 | sg13g2_mux2_1 A0 to X when A1&!S rise input, 0.0186 ns, 0.001 pF |
+| ss | mux | extended | delay | 108 | 2.73 | +10.1 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 2.5074 ns, 0.001 pF |
+| ss | mux | extended | slew | 108 | 2.49 | -30.6 | sg13g2_mux2_1 A0 to X when A1&!S rise input, 0.0186 ns, 0.001 pF |
 | ss | buffer | published | delay | 18 | 40.47 | +66.7 | sg13g2_buf_8 A to X fall input, 0.0186 ns, 0.001 pF |
 | ss | buffer | published | slew | 18 | 25.52 | -61.9 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
-| ss | buffer | extended | delay | 18 | 4.57 | +12.7 | sg13g2_buf_8 A to X rise input, 0.0186 ns, 0.001 pF |
-| ss | buffer | extended | slew | 18 | 2.35 | -38.7 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
+| ss | buffer | extended | delay | 18 | 4.71 | +13.2 | sg13g2_buf_8 A to X rise input, 0.0186 ns, 0.001 pF |
+| ss | buffer | extended | slew | 18 | 1.54 | -39.3 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ff | inverter | published | delay | 18 | 36.55 | +2311.3 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
 | ff | inverter | published | slew | 18 | 22.15 | -90.7 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
-| ff | inverter | extended | delay | 18 | 0.83 | -2.2 | sg13g2_inv_2 A to Y rise input, 0.0186 ns, 0.6 pF |
-| ff | inverter | extended | slew | 18 | 1.27 | -2.5 | sg13g2_inv_2 A to Y fall input, 0.0186 ns, 0.1296 pF |
+| ff | inverter | extended | delay | 18 | 0.46 | -1.5 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
+| ff | inverter | extended | slew | 18 | 0.53 | +1.3 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.6 pF |
 | ff | NAND stack | published | delay | 54 | 22.75 | +1816.5 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | ff | NAND stack | published | slew | 54 | 11.68 | -74.1 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | ff | NAND stack | extended | delay | 54 | 1.66 | +35.7 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
@@ -72,9 +72,9 @@ Both forms of the method against the project's own ngspice runs at a three by th
 | ff | AOI | extended | slew | 90 | 4.13 | +13.2 | sg13g2_a21oi_1 A2 to Y when A1&!B1 fall input, 0.3294 ns, 0.001 pF |
 | ff | mux | published | delay | 108 | 37.22 | +204.5 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 2.5074 ns, 0.001 pF |
 | ff | mux | published | slew | 108 | 21.67 | -68.9 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
-| ff | mux | extended | delay | 108 | 2.75 | +9.4 | sg13g2_mux2_1 A1 to X when !A0&S rise input, 2.5074 ns, 0.0648 pF |
-| ff | mux | extended | slew | 108 | 4.43 | -34.2 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
+| ff | mux | extended | delay | 108 | 2.39 | +9.2 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 0.3294 ns, 0.001 pF |
+| ff | mux | extended | slew | 108 | 2.3 | -34.7 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
 | ff | buffer | published | delay | 18 | 44.91 | +209.4 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ff | buffer | published | slew | 18 | 24.34 | -80.9 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
-| ff | buffer | extended | delay | 18 | 3.38 | +10.6 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.5184 pF |
-| ff | buffer | extended | slew | 18 | 4.72 | -49.3 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
+| ff | buffer | extended | delay | 18 | 3.88 | +10.8 | sg13g2_buf_8 A to X rise input, 0.0186 ns, 0.001 pF |
+| ff | buffer | extended | slew | 18 | 2.91 | -49.8 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |

@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check at commit 136c048 on 2026-12-21. -->
+<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check at commit 8887891 with uncommitted changes on 2026-12-22. -->
 
 # Solver gate
 
@@ -12,18 +12,18 @@ solver with the fitted laws against the solver with ngspice's own DC current pla
 
 | Corner | Input edge | Quantity | Worst error | At | Allowed | Solver against playback (ps) | Playback against ngspice (%) | Law against DC table (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | rise | delay | -2.09 % (-2.33 ps) | 2.5074 ns, 0.001 pF | 5.58 ps | +0.048 | -2.09 | -2.07 |
-| tt | rise | slew | +2.67 % (+6.12 ps) | 0.6408 ns, 0.078 pF | 11.45 ps | -0.032 | +2.67 | +2.67 |
-| tt | fall | delay | -2.05 % (-1.43 ps) | 2.5074 ns, 0.001 pF | 3.48 ps | -0.002 | -2.05 | -2.07 |
-| tt | fall | slew | -1.29 % (-15.54 ps) | 0.0186 ns, 0.6 pF | 60.20 ps | -0.023 | -1.29 | -1.29 |
-| ss | rise | delay | -1.23 % (-2.03 ps) | 2.5074 ns, 0.001 pF | 8.24 ps | +0.070 | -1.23 | -1.22 |
-| ss | rise | slew | +3.34 % (+1.23 ps) | 0.174 ns, 0.001 pF | 2.00 ps | -0.020 | +3.35 | +3.35 |
-| ss | fall | delay | +0.53 % (+7.00 ps) | 0.0186 ns, 0.6 pF | 65.75 ps | +0.001 | +0.53 | +0.49 |
-| ss | fall | slew | -1.30 % (-24.18 ps) | 0.0186 ns, 0.6 pF | 93.04 ps | -0.016 | -1.41 | -1.35 |
-| ff | rise | delay | -2.23 % (-10.04 ps) | 0.0186 ns, 0.6 pF | 22.56 ps | +0.032 | -2.23 | -2.33 |
-| ff | rise | slew | +2.26 % (+4.48 ps) | 0.6408 ns, 0.078 pF | 9.93 ps | -0.038 | +2.26 | +2.26 |
-| ff | fall | delay | -1.66 % (-0.47 ps) | 2.5074 ns, 0.001 pF | 2.00 ps | +0.003 | -1.66 | -1.70 |
-| ff | fall | slew | -2.48 % (-19.17 ps) | 0.0186 ns, 0.6 pF | 38.59 ps | -0.027 | -2.48 | -2.48 |
+| tt | rise | delay | +0.55 % (+3.72 ps) | 0.0186 ns, 0.6 pF | 33.63 ps | +0.045 | +1.03 | +0.82 |
+| tt | rise | slew | +1.19 % (+2.73 ps) | 0.6408 ns, 0.078 pF | 11.45 ps | -0.032 | +1.19 | +1.19 |
+| tt | fall | delay | +0.45 % (+0.31 ps) | 2.5074 ns, 0.001 pF | 3.48 ps | -0.003 | +0.45 | +0.43 |
+| tt | fall | slew | +0.69 % (+1.85 ps) | 0.6408 ns, 0.078 pF | 13.43 ps | -0.023 | +0.73 | +0.69 |
+| ss | rise | delay | +0.80 % (+9.00 ps) | 0.0186 ns, 0.6 pF | 55.97 ps | +0.072 | +0.96 | +0.93 |
+| ss | rise | slew | +1.23 % (+3.39 ps) | 0.6408 ns, 0.078 pF | 13.74 ps | -0.017 | +1.24 | +1.23 |
+| ss | fall | delay | +1.23 % (+1.52 ps) | 2.5074 ns, 0.001 pF | 6.14 ps | +0.005 | +1.23 | +1.23 |
+| ss | fall | slew | +0.74 % (+0.31 ps) | 0.174 ns, 0.001 pF | 2.06 ps | -0.020 | +0.76 | +0.70 |
+| ff | rise | delay | -1.00 % (-0.61 ps) | 1.263 ns, 0.001 pF | 3.06 ps | +0.027 | +1.23 | -0.98 |
+| ff | rise | slew | +1.34 % (+2.67 ps) | 0.6408 ns, 0.078 pF | 9.93 ps | -0.032 | +1.35 | +1.35 |
+| ff | fall | delay | -1.24 % (-0.43 ps) | 1.263 ns, 0.001 pF | 2.00 ps | -0.008 | -1.50 | -1.54 |
+| ff | fall | slew | +1.35 % (+3.02 ps) | 0.6408 ns, 0.078 pF | 11.21 ps | -0.024 | +1.35 | +1.35 |
 
 ## Chain check
 
@@ -31,27 +31,27 @@ Each cell's stages in signal order as coupled nodes, with the fitted laws and wi
 
 | Cell | Corner | Point | Input edge | Quantity | ngspice (ns) | Laws (%) | DC tables (%) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | rise | delay | 0.04436 | -0.21 | +0.052 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | rise | slew | 0.01137 | +1.11 | -0.133 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | fall | delay | 0.05172 | +0.14 | +0.066 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | fall | slew | 0.01275 | +0.81 | +0.030 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | rise | delay | 0.18412 | -0.65 | -0.006 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | rise | slew | 0.03575 | +2.49 | -0.010 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | fall | delay | 0.18730 | -0.30 | +0.013 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | fall | slew | 0.03658 | +2.95 | +0.040 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | rise | delay | 0.33206 | -1.48 | -0.004 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | rise | slew | 0.07887 | +0.23 | +0.037 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | fall | delay | 0.30980 | -1.26 | +0.007 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | fall | slew | 0.07954 | +0.03 | +0.003 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | rise | delay | 0.87604 | +0.29 | +0.049 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | rise | slew | 1.20647 | -1.25 | +0.001 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | fall | delay | 0.72015 | -1.48 | +0.072 |
-| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | fall | slew | 0.89925 | -1.13 | +0.001 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | rise | delay | 1.03057 | +0.26 | -0.003 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | rise | slew | 1.20660 | -1.26 | -0.004 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | fall | delay | 0.87248 | -1.04 | -0.003 |
-| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | fall | slew | 0.89976 | -1.12 | -0.004 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | rise | delay | 1.21974 | +0.08 | -0.002 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | rise | slew | 1.21039 | -1.16 | +0.002 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | fall | delay | 1.03827 | -0.85 | -0.001 |
-| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | fall | slew | 0.90610 | -0.81 | +0.003 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | rise | delay | 0.04436 | +0.45 | +0.052 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | rise | slew | 0.01137 | +1.22 | -0.133 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | fall | delay | 0.05172 | +0.08 | +0.066 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 0.001 pF | fall | slew | 0.01275 | +0.24 | +0.030 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | rise | delay | 0.18412 | -0.06 | -0.006 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | rise | slew | 0.03575 | +0.94 | -0.010 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | fall | delay | 0.18730 | +0.09 | +0.013 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 0.001 pF | fall | slew | 0.03658 | +0.99 | +0.040 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | rise | delay | 0.33206 | -0.15 | -0.004 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | rise | slew | 0.07887 | +0.22 | +0.037 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | fall | delay | 0.30980 | +0.09 | +0.007 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 0.001 pF | fall | slew | 0.07954 | +0.14 | +0.003 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | rise | delay | 0.87604 | +0.08 | +0.049 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | rise | slew | 1.20647 | -0.22 | +0.001 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | fall | delay | 0.72015 | +0.69 | +0.072 |
+| sg13g2_buf_8 | tt | 0.0186 ns, 2.4 pF | fall | slew | 0.89925 | +0.77 | +0.001 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | rise | delay | 1.03057 | +0.07 | -0.003 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | rise | slew | 1.20660 | -0.23 | -0.004 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | fall | delay | 0.87248 | +0.74 | -0.003 |
+| sg13g2_buf_8 | tt | 0.6408 ns, 2.4 pF | fall | slew | 0.89976 | +0.77 | -0.004 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | rise | delay | 1.21974 | +0.14 | -0.002 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | rise | slew | 1.21039 | -0.13 | +0.002 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | fall | delay | 1.03827 | +0.93 | -0.001 |
+| sg13g2_buf_8 | tt | 2.5074 ns, 2.4 pF | fall | slew | 0.90610 | +1.13 | +0.003 |
