@@ -98,6 +98,49 @@ inv_2's pair laws at tt from 3.88 % (nMOS saturation) and 2.98 % (pMOS linear) t
 share fell from +3.33 % to +0.89 %. The RMS error along the trajectories stops falling near 1 %
 however strongly it is weighted, which is as close as this law family comes to the DC table there.
 
+The weighting reaches the pairs of plain stages only. A stage with a series stack takes the stack's
+law fitted to the stack's own DC sweep and a lone device's own smooth law, and neither is held to
+the stage's current. At the worst points of the stack cells in ``doc/formula_misses.md`` the law's
+share is still +4.0, +5.7 and +1.7 % for nand3_1 (tt, ss, ff) and +1.2 % for a21oi_1 (ff), and
+mux2_1's -1.6 to -2.2 % lies almost wholly in its net6 stage (the chain with only that stage's laws
+in place of ngspice's DC plane gives -2.3 % at tt and -2.2 % at ff, the plain X stage +0.3 and
+-0.4 %). ``doc/law_reach_probe.py`` asks what weighting could do there: it refits both laws of the
+stage to the stage's DC current plane along the trajectories of every grid slew and load, both
+edges, every trajectory weighing the same, with nothing else in the residual. Run after ``make
+doc`` at commit c5220a3 on 2026-12-22, the law's share against ngspice's DC table at each point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - As fitted
+     - Refitted to the grid's trajectories
+     - Refitted to the point's own trajectory
+   * - nand3_1 C to Y when A&B, fall transition, tt, 0.3294 ns, 1 fF
+     - +3.40 %
+     - +3.75 % (RMS 9.64 to 2.09 %)
+     - -0.21 %
+   * - the same at ss, 0.6408 ns
+     - +4.92 %
+     - +1.38 % (RMS 10.31 to 1.80 %)
+     - -0.35 %
+   * - the same at ff, 0.174 ns
+     - +1.50 %
+     - +5.89 % (RMS 11.47 to 2.46 %)
+     - -0.08 %
+   * - a21oi_1 A1 to Y when A2&!B1, rise transition, ff, 0.174 ns, 1 fF
+     - +1.10 %
+     - +3.04 % (RMS 18.89 to 2.18 %)
+     - -0.23 %
+
+(The split's shares are of the SPICE value, these of the DC table's, which lies 12 to 17 % above
+it at these points.) Held to the point's own trajectory the law family comes within 0.35 %; held to
+every trajectory of the grid at once it leaves 1.4 to 5.9 %, and at two of the four points more
+than as fitted. With one pair of laws per stage state and corner, the law family cannot follow these
+stages' current over the whole grid closely enough at these points, so time-weighting the stacks'
+laws as the pairs' are would not bring these shares to 1 %. The probe fits the stage's current
+alone, without the stack's sweep or a transfer curve, so it is the weighting's best case.
+
 ``python -m plumbdelay playback`` writes the fitted smooth laws of every pair as ngspice B sources
 and sweeps the inverter they form beside the pair's own transistors. The playback must agree with
 the Python law within 1 uV of output over the whole sweep (it did within 21 nV at tt, ss and ff for

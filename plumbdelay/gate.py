@@ -250,8 +250,10 @@ def summary(rows, chain_rows=()):
 DOC_TEXT = """# Solver gate
 
 The node equation of sg13g2_inv_2's stage, integrated with the fitted smooth laws and the stage's
-capacitance planes, against the kit netlist in ngspice at nine points of the kit template that no
-fit has seen, both input edges. The bound is {bound}. Each row gives the worst point of its corner,
+capacitance planes, against the kit netlist in ngspice at nine points of the kit template, both
+input edges, whose transients enter no fit. The pair fit is held to ngspice's DC current plane of
+the stage along trajectories integrated at the grid's slews and loads, which include these points.
+The bound is {bound}. Each row gives the worst point of its corner,
 edge and quantity, then the largest part of the miss found at any point of that row: the
 integrators (the solver against the transient playback, where ngspice integrates the same laws
 and planes, bound {integrator}), the fit (the playback against the transistors) and the law (the

@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay report --split (make doc) from the run of tt, ss, ff at commit 8887891 with uncommitted changes on 2026-12-22. -->
+<!-- Written by python -m plumbdelay report --split (make doc) from the run of tt, ss, ff at commit c5220a3 with uncommitted changes on 2026-12-22. -->
 
 # Formula cells left out
 
