@@ -61,7 +61,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | Stage | Writes | What it does |
 |---|---|---|
 | `kit` | `build/kit/` | corners from `cornerMOSlv.lib` and the specification, the kit Liberty header, index grids, LEF areas and netlist topology |
-| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve and to the DC current planes of its plain stages along the switching trajectories of the cells' grids, residuals per region and along those trajectories, V_M and gain errors, and a plot of each pair's transfer curves in `build/report/` |
+| `fit` | `build/fit/CORNER/devices.csv`, `pairs.csv` | one ngspice DC session per corner for every device of the library's cells, the hard-threshold law per device, the smooth law per stage pair held to its transfer curve and to the DC current planes of its plain stages along the switching trajectories of the cells' grids, residuals per region and along those trajectories, V_M and gain errors, the core-minutes of the fits, and a plot of each pair's transfer curves in `build/report/` |
 | `playback` | `build/report/playback_CORNER.csv` | every stage pair's inverter with the fitted laws as B sources, against its transistors and the Python law |
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; with `--plain-current` (as `make` runs it) the DC current plane of every plain inverter stage (one nMOS and one pMOS), which the fit reads, and without it of every stage state; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
@@ -256,9 +256,11 @@ edited.
 
 ## Results
 
-The library, power, formula and timed-path figures below come from the `.ci/run` of commit fcd8478
-on 2026-12-22, and the solver and class figures from the commands of `make doc` at commit 136c048
-on 2026-12-21. `build/report/` holds the full tables of your own run.
+The spice library and power figures below come from the `.ci/run` of commit fcd8478 on
+2026-12-22. The formula library, its timed paths and the class figures come from `make doc` at
+commit c5220a3 on 2026-12-22, the formula library's medians against the kit's tables from `make
+signoff` on that build, and the solver figures from `solve --doc` at ffbc2e3 (the same code).
+`build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
 63 to 272 points a table (5,230 points over the three corners). signoff's arcs check re-simulated
@@ -286,32 +288,39 @@ median of 0.36 to 0.44 % and at most 0.81 % (4.8 ps) below them (`deckdiff`). Tw
 the deck difference's 0.75 % or 0.3 ps and stand in `signoff/pending`, because signoff's own step
 control reads them high (`doc/method.rst`, Characterisation decks).
 
-The formula library holds sg13g2_inv_2 at ss and ff, with medians of 6.3 % and 7.3 % against the
-kit's tables. At tt no cell is accepted, so the corner has no lib. sg13g2_inv_2's falling-output
-slew at 174 ps and 9.6 fF lies +3.05 % (+1.48 ps) from ngspice, past the 2.75 % or 1.1 ps
-acceptance, and all but 0.27 % of it is the fitted law's share. Every other cell is left out at
-every corner, because the calibration of at least one of its arcs ends at the range edge of the
-output conductance. `doc/formula_misses.md` splits each left-out cell's worst point:
+The formula library holds sg13g2_inv_2 at tt, ss and ff, with medians of 7.8, 6.2 and 7.2 %
+against the kit's tables. Its worst point against ngspice takes 0.31 (tt), 0.35 (ss) and 0.53 (ff)
+of the 2.75 % or 1.1 ps acceptance (+0.86 % at tt, 1.885 ns and 216 fF). At tt it had been left out:
+its falling-output slew at 174 ps and 9.6 fF lay +3.05 % (+1.48 ps) from ngspice, +3.33 % of it the
+fitted law's share, and lies +0.56 % since the pair's laws are held to the stage's DC current along
+its switching trajectories (`doc/method.rst`, Device law), with the law's share there +0.89 % of
+the DC table's value. Every other cell is left out at every corner, because the calibration of at
+least one of its arcs ends at the range edge of the output conductance. `doc/formula_misses.md`
+splits each left-out cell's worst point:
 
 | Cell | Worst point (tt) | Error at tt, ss, ff (%) | Largest share |
 |---|---|---|---|
 | sg13g2_nand3_1 | C to Y when A&B, fall transition, 1 fF | +24.7, +28.5, +19.5 | capacitance, +12.7 to +16.8 |
 | sg13g2_nor2_2 | A to Y when !B, rise transition, 1 fF | +22.1, +21.1, +10.8 | capacitance, +5.6 to +18.0 |
 | sg13g2_a21oi_1 | A1 to Y when A2&!B1, rise transition, 1 fF | +21.0, +18.5, +18.5 | capacitance, +11.8 to +17.6 |
-| sg13g2_mux2_1 | A1 to X when !A0&S, fall transition, 2.5 ns, 1 fF | -28.4, +24.9, -25.8 | capacitance and form, -22.5 and -12.6 at tt |
-| sg13g2_buf_8 | A to X, fall transition, 2.5 ns, 1 fF | -37.2, -30.0, -42.4 | form, -39.2 to -49.4 |
+| sg13g2_mux2_1 | A1 to X when !A0&S, fall transition, 2.5 ns, 1 fF | -28.4, +25.5, -25.8 | capacitance and form, -22.5 and -12.7 at tt |
+| sg13g2_buf_8 | A to X, fall transition, 2.5 ns, 1 fF | -37.2, -29.9, -42.9 | form, -39.9 to -49.4 |
 
 The form's share is what evaluating the stages in turn adds to the chain integrated as coupled
 nodes with the same laws and planes. The capacitances' share is what that coupled integration with
 ngspice's own DC currents leaves against ngspice, which for a stack means its plane, measured in
 the quasi-static limit, misses the charge of the internal node at a fast edge. The equivalent
-device and the law each take under 6 % at these points. Since each edge runs from its DC state,
+device and the law each take under 6 % at these points. The law's share stays above 1 % for
+nand3_1 (+4.0, +5.7, +1.7 %), a21oi_1 at ff (+1.2 %) and mux2_1 at tt and ff (-1.6, -2.2 %, in its
+net6 stage), whose stack and lone-device laws are not held to the stages' switching currents;
+`doc/method.rst` (Device law) gives the probe that shows time-weighting them would not bring the
+stack cells' shares to 1 %. Since each edge runs from its DC state,
 the rising outputs of the nor2_2 and a21oi_1 stacks at 1 fF read up to 7 % later and 8 % sharper
 in the spice tables than with the shared transient. The capacitances' share of nor2_2's worst point
 grew with them, from +8.5, +9.9 and +2.7 % to +15.9, +18.0 and +5.6 % at tt, ss and ff.
 
-By cell class, the calibrated form's median error over every grid point lies between 0.28 and
-0.59 % in delay and 0.61 and 1.09 % in transition for the inverter, and between 0.78 and 3.38 %
+By cell class, the calibrated form's median error over every grid point lies between 0.08 and
+0.32 % in delay and 0.19 and 0.41 % in transition for the inverter, and between 0.78 and 3.24 %
 for the other classes, whose worst points are listed above. The form as published has medians of
 20 to 42 % in delay, well above the reference's stated 8 %, which is compared here and never used
 as a pass mark (`build/report/formula_classes_CORNER.md`). The formula library cost 162 ngspice
@@ -337,8 +346,8 @@ path delays of STA against ngspice, against the 10 % bound:
 | spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +2.8 % | -2.3 to +6.6 % |
 | spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
 | spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
-| formula, chain, input slew 0.1 ns | no lib | -4.1 to -1.2 % | +2.4 to +6.1 % |
-| formula, chain, input slew 1 ns | no lib | -0.2 to +2.6 % | +4.7 to +9.5 % |
+| formula, chain, input slew 0.1 ns | +0.6 to +4.7 % | -4.3 to -1.3 % | +2.2 to +6.0 % |
+| formula, chain, input slew 1 ns | +4.6 to +8.3 % | -0.2 to +2.4 % | +4.3 to +8.8 % |
 
 The worst delay in every library is the path from a to y at 1 ns, three sg13g2_inv_2 and a
 sg13g2_buf_8 in the spice libraries and five sg13g2_inv_2 in the formula libraries. Most of its
@@ -349,28 +358,29 @@ With the charge to the settled state (6.72 fF at tt) the spice library missed th
 the chain (+10.1 %) and on a0 to sum0 (+10.7 %) in a scratch run of the paths stage.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
-of sg13g2_inv_2's template, both edges; the same run, summarised in
-`doc/solver_gate.md`) came within 2.7 % (tt), 3.3 % or 1.2 ps (ss) and 2.5 % (ff) of ngspice
-against the 5 % or 2 ps bound. The transient playback of the same equation in ngspice came within
-0.05 ps of the solver at tt, 0.07 ps at ss and 0.04 ps at ff, so the integrators add nearly
-nothing, and the playback against the transistors (the fit's share) is within 2.7, 3.4 and 2.5 %.
-With ngspice's own DC current planes in place of the laws the integration lands within about
-0.1 % of ngspice, and sg13g2_buf_8 as two coupled stages within 0.13 % at 1 fF and 2.4 pF (3.0 %
-with the laws).
+of sg13g2_inv_2's template, both edges; `solve --doc` at commit ffbc2e3 on 2026-12-22, summarised
+in `doc/solver_gate.md`) came within 1.19 % (tt), 1.23 % (ss) and 1.35 % (ff) of ngspice against
+the 5 % or 2 ps bound, where the laws before the pair fit was held to the switching currents came
+within 2.7 %, 3.3 % or 1.2 ps and 2.5 % (136c048). The transient playback of the same equation in
+ngspice came within 0.05 ps of the solver at tt, 0.07 ps at ss and 0.03 ps at ff, so the
+integrators add nearly nothing, and the playback against the transistors (the fit's share) is
+within 1.2, 1.2 and 1.5 %. With ngspice's own DC current planes in place of the laws the
+integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two coupled stages within
+0.13 % at 1 fF and 2.4 pF (1.2 % with the laws).
 
-The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from the same run,
-summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
+The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from `make doc` at
+commit c5220a3, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
 arc, state and edge. Each entry is the median absolute error and, after the slash, the worst error
 in percent, at tt, ss and ff:
 
 | Class | Extended delay | Extended slew | Published delay | Published slew |
 |---|---|---|---|---|
-| inverter | 0.7/-2, 0.3/-1, 0.8/-2 | 1.2/+3, 0.8/+3, 1.3/-2 | 35/+581, 38/+224, 37/+2311 | 22/-79, 24/-60, 22/-91 |
+| inverter | 0.2/+1, 0.2/+1, 0.5/-2 | 0.5/+1, 0.5/+1, 0.5/+1 | 35/+581, 38/+224, 37/+2311 | 22/-79, 24/-60, 22/-91 |
 | NAND stack | 1.6/+15, 3.2/-18, 1.7/+36 | 3.3/+22, 5.0/+21, 4.0/+18 | 23/+194, 23/+79, 23/+1816 | 12/-53, 12/+49, 12/-74 |
 | NOR stack | 1.8/+11, 1.8/+14, 1.6/-12 | 4.1/+17, 2.3/+20, 2.6/-12 | 24/+242, 23/+119, 24/+816 | 13/-67, 15/-50, 16/-84 |
 | AOI | 1.8/+17, 2.5/+16, 1.8/+16 | 4.3/+20, 5.4/+23, 4.1/+13 | 20/+182, 21/+87, 22/+522 | 15/-58, 16/-47, 13/-80 |
-| mux | 2.7/+10, 2.7/+10, 2.8/+9 | 3.0/-37, 2.8/-31, 4.4/-34 | 35/+74, 34/+49, 37/+204 | 23/-61, 22/-52, 22/-69 |
-| buffer | 4.4/+11, 4.6/+13, 3.4/+11 | 4.2/-46, 2.4/-39, 4.7/-49 | 44/+81, 40/+67, 45/+209 | 26/-71, 26/-62, 24/-81 |
+| mux | 2.8/+10, 2.7/+10, 2.4/+9 | 1.8/-37, 2.5/-31, 2.3/-35 | 35/+74, 34/+49, 37/+204 | 23/-61, 22/-52, 22/-69 |
+| buffer | 5.0/+12, 4.7/+13, 3.9/+11 | 2.5/-46, 1.5/-39, 2.9/-50 | 44/+81, 40/+67, 45/+209 | 26/-71, 26/-62, 24/-81 |
 
 The extended form's worst points lie at the smallest load. For the stacks most of them are at the
 fastest slew, where their quasi-static capacitance planes were measured 2 to 150 % above the

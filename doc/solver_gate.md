@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check at commit c5220a3 with uncommitted changes on 2026-12-22. -->
+<!-- Written by python -m plumbdelay solve --doc (make doc) from the run of tt, ss, ff with the chain check at commit ffbc2e3 on 2026-12-22. -->
 
 # Solver gate
 
