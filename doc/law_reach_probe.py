@@ -54,9 +54,8 @@ def main(cell, arc_label, table_name, slew_ns, load_pf, corner_name):
     node = solver.Node(vdd, table, plane.coo, plane.coi)
 
     def last_level(edge):
-        shares = formula.shares(header, edge)
-        levels = [shares[key] * vdd for key in ("first", "second", "delay_out")]
-        return min(levels) if edge == "rise" else max(vdd - level for level in levels)
+        levels = formula.output_levels(vdd, formula.shares(header, edge), edge == "rise")
+        return min(levels) if edge == "rise" else max(levels)
 
     def region(points):
         """The stage's region over (input edge, slews in s, loads in F) sets."""
@@ -76,7 +75,7 @@ def main(cell, arc_label, table_name, slew_ns, load_pf, corner_name):
         shares = formula.shares(header, input_edge)
         ramp = slew_ns * header.time_unit * shares["derate"] / shares["span_in"]
         rising = input_edge == "rise"
-        levels = [(shares[key] if rising else 1 - shares[key]) * vdd for key in ("first", "second", "delay_out")]
+        levels = list(formula.output_levels(vdd, shares, rising))
         found = {}
         for name, where in (("table", node), ("law", law_node)):
             times = solver.transient(where, load_pf * header.cap_unit, ramp, rising, levels)

@@ -140,6 +140,14 @@ def shares(header, input_edge):
             "delay_out": delay_out, "first": first, "second": second}
 
 
+def output_levels(vdd, shares, rising):
+    """Output levels in volts of the first slew threshold, the second and the delay threshold of an
+    edge; the shares are levels of a falling output, so a rising input's output falls through them."""
+    def level(share):
+        return share * vdd if rising else (1.0 - share) * vdd
+    return level(shares["first"]), level(shares["second"]), level(shares["delay_out"])
+
+
 def evaluate(stage, load, slew, shares, short_circuit=True, form="published"):
     """Delay and output slew for one edge; slew and results in s, load in F."""
     if form == "extended":
@@ -206,9 +214,7 @@ class Extended:
 
     def levels(self, shares):
         """Output levels in volts of the first slew threshold, the second and the delay threshold."""
-        def level(share):
-            return share * self.vdd if self.rising else (1.0 - share) * self.vdd
-        return level(shares["first"]), level(shares["second"]), level(shares["delay_out"])
+        return output_levels(self.vdd, shares, self.rising)
 
     def evaluate(self, loads, slews, shares):
         """Results for many points of one edge; loads in F, slews in s."""

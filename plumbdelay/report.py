@@ -163,10 +163,7 @@ def split(kit, corner, cell, rows, form, build=BUILD):
         ramp = worst["slew_ns"] * header.time_unit * shares["derate"] / shares["span_in"]
         load = worst["load_pf"] * header.cap_unit
         rising = input_edge == "rise"
-
-        def level(share):
-            return share * corner.vdd if rising else (1.0 - share) * corner.vdd
-        levels = [level(shares["first"]), level(shares["second"]), level(shares["delay_out"])]
+        levels = list(formula.output_levels(corner.vdd, shares, rising))
         values = {}
         for name, node in (("table", table_node), ("law", law_node)):
             times = solver.transient(node, load, ramp, rising, levels)

@@ -239,11 +239,10 @@ def ramp_crossings(ramp, level, rising):
 _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(QUADRATURE_NODES)
 
 
-def settle_time(node, loads, start, level, rising):
-    """Time after the ramp for the output to go from start to level with the input at its final rail.
-
-    With the input still, dt = (C_L + C_OO) dV / I, so the time is that integral.
-    """
+def settle_terms(node, loads, start, level, rising):
+    """Gauss-Legendre nodes of the settle integral from start to level with the input at its final
+    rail: the output level at each node (nodes by points), half the swing per point, and each node's
+    weight times (C_L + C_OO) / I, so that half times a node's term is the time spent near it."""
     vin = node.vdd if rising else 0.0
     loads = np.asarray(loads, dtype=float)
     start = np.asarray(start, dtype=float)
@@ -254,7 +253,16 @@ def settle_time(node, loads, start, level, rising):
     capacitance = loads[None, :] + node.coo(vin, volts)
     if np.any(np.sign(current) != (-1.0 if rising else 1.0)):
         raise SolverError("the output current does not drive the output towards its final rail")
-    return half * np.sum(_WEIGHTS[:, None] * capacitance / current, axis=0)
+    return volts, half, _WEIGHTS[:, None] * capacitance / current
+
+
+def settle_time(node, loads, start, level, rising):
+    """Time after the ramp for the output to go from start to level with the input at its final rail.
+
+    With the input still, dt = (C_L + C_OO) dV / I, so the time is that integral.
+    """
+    _, half, terms = settle_terms(node, loads, start, level, rising)
+    return half * np.sum(terms, axis=0)
 
 
 # delay and slew by the Liberty header

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from plumbdelay import caps, chains, formula, indexes, solver, states
+from plumbdelay import caps, chains, devices, formula, indexes, solver, states
 
 # Fixed steps of the batch integrator over the ramp. The region only needs where the output runs,
 # not its crossing times to a tenth of a picosecond, so fewer steps than the solver's own serve.
@@ -28,10 +28,6 @@ BIN = 0.01
 # not dominate the residual.
 FLOOR_SHARE = 0.02
 
-# Gauss-Legendre nodes of the settle integral after the ramp
-SETTLE_NODES = 32
-
-
 class TrajectoryError(RuntimeError):
     pass
 
@@ -40,10 +36,8 @@ def pair_label(stage):
     """The label of a plain stage's device pair, as the fit stage names it (nMOS+pMOS)."""
     if not caps.plain(stage):
         raise TrajectoryError(f"stage {stage.output} of {stage.cell} is not one nMOS and one pMOS")
-    label = {}
-    for device in stage.devices:
-        label[device.kind] = f"{device.kind}_w{round(device.w * 1e9)}_l{round(device.l * 1e9)}_ng{device.ng}"
-    return f"{label['nmos']}+{label['pmos']}"
+    sizes = {device.kind: devices.Size(device.kind, device.w, device.l, device.ng, ()) for device in stage.devices}
+    return devices.Pair(sizes["nmos"], sizes["pmos"]).label
 
 
 def samples(node, loads, ramps, rising, last_level, steps=RAMP_STEPS):
@@ -74,24 +68,16 @@ def samples(node, loads, ramps, rising, last_level, steps=RAMP_STEPS):
     found_dt = [np.broadcast_to(ramps / steps, volts.shape)[keep]]
     found_point = [point[keep]]
 
-    # after the ramp, the points that have not yet passed the last level
+    # after the ramp, the points that have not yet passed the last level, at the settle integral's nodes
     end = batch.volts[-1]
     rest = sign * (end - last_level) < 0
     if rest.any():
-        nodes, weights = np.polynomial.legendre.leggauss(SETTLE_NODES)
-        start = np.maximum(end[rest], batch.volts[0][rest] + START_SHARE * vdd) if not rising else \
-            np.minimum(end[rest], batch.volts[0][rest] - START_SHARE * vdd)
-        middle, half = 0.5 * (start + last_level), 0.5 * (last_level - start)
-        settle = middle[None, :] + half[None, :] * nodes[:, None]
-        final = vdd if rising else 0.0
-        current = np.asarray(node.current(final, settle))
-        capacitance = loads[rest][None, :] + np.asarray(node.coo(final, settle))
-        if np.any(sign * current <= 0):
-            raise TrajectoryError("the output current does not drive the output towards its final rail")
-        spent = np.abs(half)[None, :] * weights[:, None] * capacitance / np.abs(current)
-        found_vin.append(np.full(settle.size, final))
+        first = batch.volts[0][rest] + sign * START_SHARE * vdd
+        start = np.minimum(end[rest], first) if rising else np.maximum(end[rest], first)
+        settle, half, terms = solver.settle_terms(node, loads[rest], start, last_level, rising)
+        found_vin.append(np.full(settle.size, vdd if rising else 0.0))
         found_vout.append(settle.ravel())
-        found_dt.append(spent.ravel())
+        found_dt.append((half[None, :] * terms).ravel())
         found_point.append(np.broadcast_to(np.nonzero(rest)[0][None, :], settle.shape).ravel())
     return (np.concatenate(found_vin), np.concatenate(found_vout), np.concatenate(found_dt),
             np.concatenate(found_point))
@@ -204,9 +190,7 @@ def cell_regions(kit, corner, cell, build):
                 continue
             shares = formula.shares(header, input_edge)
             rising = input_edge == "rise"
-            levels = [shares[name] * corner.vdd for name in ("first", "second", "delay_out")]
-            # the shares are levels of the model's falling output; a rising output is measured from VDD
-            levels = levels if rising else [corner.vdd - level for level in levels]
+            levels = formula.output_levels(corner.vdd, shares, rising)
             last = min(levels) if rising else max(levels)
             ramps = np.array([slew for _, slew, _ in picked]) * shares["derate"] / shares["span_in"]
             loads = np.array([load for _, _, load in picked])
