@@ -107,7 +107,7 @@ in place of ngspice's DC plane gives -2.3 % at tt and -2.2 % at ff, the plain X 
 -0.4 %). ``doc/law_reach_probe.py`` asks what weighting could do there: it refits both laws of the
 stage to the stage's DC current plane along the trajectories of every grid slew and load, both
 edges, every trajectory weighing the same, with nothing else in the residual. Run after ``make
-doc`` at commit c5220a3 on 2026-12-22, the law's share against ngspice's DC table at each point:
+doc`` at commit 7143c5f on 2026-12-22, the law's share against ngspice's DC table at each point:
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ doc`` at commit c5220a3 on 2026-12-22, the law's share against ngspice's DC tabl
      - -0.21 %
    * - the same at ss, 0.6408 ns
      - +4.92 %
-     - +1.38 % (RMS 10.31 to 1.80 %)
+     - +1.38 % (RMS 10.32 to 1.80 %)
      - -0.35 %
    * - the same at ff, 0.174 ns
      - +1.50 %

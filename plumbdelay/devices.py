@@ -45,7 +45,7 @@ CURVE_TOLERANCE = 0.2e-3
 # +2.33 %, 0.2 % +1.33 %, 0.1 % +1.01 %, 0.05 % +0.87 %, 0.02 % +0.80 % with V_M +0.141 mV past its
 # bound. At 0.05 % the ff fit of nmos_w550_l130_ng1+pmos_w840_l130_ng1 missed V_M by +0.101 mV and the
 # gain by +3.06 %, so the V_M and gain tolerances above were halved: then every pair met both bounds at
-# tt, ss and ff (V_M within +0.038 mV, the gain within +2.24 %) and the share was +0.89 %.
+# tt, ss and ff (V_M within +0.038 mV, the gain within +2.25 %) and the share was +0.89 %.
 TRAJECTORY_TOLERANCE = 0.5e-3
 CURVE_LEVELS = np.linspace(0.05, 0.95, 19)
 

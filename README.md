@@ -257,9 +257,9 @@ edited.
 ## Results
 
 The spice library and power figures below come from the `.ci/run` of commit fcd8478 on
-2026-12-22. The formula library, its timed paths and the class figures come from `make doc` at
-commit c5220a3 on 2026-12-22, the formula library's medians against the kit's tables from `make
-signoff` on that build, and the solver figures from `solve --doc` at ffbc2e3 (the same code).
+2026-12-22. The formula library, its timed paths, the solver and the class figures come from `make doc` at
+commit 7143c5f on 2026-12-22, and the formula library's medians against the kit's tables from `make
+signoff` on that build.
 `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
@@ -358,8 +358,8 @@ With the charge to the settled state (6.72 fF at tt) the spice library missed th
 the chain (+10.1 %) and on a0 to sum0 (+10.7 %) in a scratch run of the paths stage.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
-of sg13g2_inv_2's template, both edges; `solve --doc` at commit ffbc2e3 on 2026-12-22, summarised
-in `doc/solver_gate.md`) came within 1.19 % (tt), 1.23 % (ss) and 1.35 % (ff) of ngspice against
+of sg13g2_inv_2's template, both edges; `make doc` at commit 7143c5f on 2026-12-22, summarised
+in `doc/solver_gate.md`) came within 1.19 % (tt), 1.24 % (ss) and 1.35 % (ff) of ngspice against
 the 5 % or 2 ps bound, where the laws before the pair fit was held to the switching currents came
 within 2.7 %, 3.3 % or 1.2 ps and 2.5 % (136c048). The transient playback of the same equation in
 ngspice came within 0.05 ps of the solver at tt, 0.07 ps at ss and 0.03 ps at ff, so the
@@ -369,7 +369,7 @@ integration lands within about 0.1 % of ngspice, and sg13g2_buf_8 as two coupled
 0.13 % at 1 fF and 2.4 pF (1.2 % with the laws).
 
 The method over all six cells (`python -m plumbdelay classes` at tt, ss and ff, from `make doc` at
-commit c5220a3, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
+commit 7143c5f, summarised in `doc/method_error.md`) at a three by three sample of every kit index, every
 arc, state and edge. Each entry is the median absolute error and, after the slash, the worst error
 in percent, at tt, ss and ff:
 

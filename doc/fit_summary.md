@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of tt, ss, ff at commit c5220a3 with uncommitted changes on 2026-12-22. -->
+<!-- Written by python -m plumbdelay report --doc (make doc) from the fit of tt, ss, ff at commit 7143c5f on 2026-12-22. -->
 
 # Device fit summary
 
@@ -26,13 +26,13 @@ The worst residual per region is in percent of the device's full current, with t
 | tt | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth pair | +0.025 | +0.26 | 0.438 | 0.94 | 5.03 |
 | tt | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | hard | +2.110 | +83.53 | 21.260 | 22.17 | 64.20 |
 | tt | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth | -0.233 | +9.99 | 2.102 | 2.66 | 6.93 |
-| tt | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.035 | +0.72 | 0.359 | 0.93 | 3.13 |
+| tt | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.035 | +0.72 | 0.359 | 0.93 | 3.12 |
 | tt | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | hard | +2.879 | +88.34 | 23.840 | none | none |
 | tt | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth | -0.314 | +10.17 | 2.513 | none | none |
 | tt | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth pair | +0.019 | +0.04 | 0.308 | none | none |
 | tt | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | hard | +2.235 | +86.47 | 22.075 | 15.68 | 73.47 |
 | tt | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth | -0.345 | +10.03 | 2.434 | 2.67 | 12.74 |
-| tt | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth pair | +0.026 | +0.25 | 0.431 | 0.94 | 6.35 |
+| tt | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth pair | +0.026 | +0.25 | 0.430 | 0.94 | 6.35 |
 | tt | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | hard | +2.235 | +86.47 | 22.075 | 18.35 | 61.69 |
 | tt | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth | -0.345 | +10.03 | 2.434 | 2.69 | 7.73 |
 | tt | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth pair | +0.025 | +0.45 | 0.505 | 0.99 | 4.64 |
@@ -41,28 +41,28 @@ The worst residual per region is in percent of the device's full current, with t
 | ss | nmos_w1480_l130_ng2+pmos_w2240_l130_ng2 | smooth pair | +0.036 | -0.14 | 0.487 | 0.97 | 5.69 |
 | ss | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | hard | +1.631 | +112.45 | 22.441 | 10.07 | 57.27 |
 | ss | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth | -0.113 | +11.98 | 5.015 | 2.39 | 10.61 |
-| ss | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth pair | +0.033 | -0.24 | 0.523 | 0.95 | 6.24 |
+| ss | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth pair | +0.034 | -0.24 | 0.522 | 0.95 | 6.24 |
 | ss | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | hard | +1.544 | +107.82 | 21.845 | 14.05 | 49.82 |
 | ss | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth | -0.034 | +11.16 | 3.886 | 2.50 | 7.83 |
-| ss | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.038 | -0.07 | 0.541 | 0.99 | 4.43 |
+| ss | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.038 | -0.08 | 0.544 | 0.99 | 4.43 |
 | ss | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | hard | +2.298 | +114.77 | 23.904 | none | none |
 | ss | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth | -0.014 | +12.21 | 5.082 | none | none |
 | ss | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth pair | +0.022 | -0.17 | 0.373 | none | none |
 | ss | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | hard | +1.631 | +112.45 | 22.441 | 11.75 | 60.73 |
 | ss | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth | -0.113 | +11.98 | 5.015 | 2.58 | 11.32 |
-| ss | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth pair | +0.036 | -0.08 | 0.480 | 0.99 | 5.59 |
+| ss | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth pair | +0.036 | -0.08 | 0.480 | 1.00 | 5.59 |
 | ss | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | hard | +1.631 | +112.45 | 22.441 | 13.52 | 49.99 |
-| ss | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth | -0.113 | +11.98 | 5.015 | 2.82 | 10.03 |
-| ss | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth pair | +0.030 | +0.07 | 0.756 | 1.04 | 4.52 |
+| ss | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth | -0.113 | +11.98 | 5.015 | 2.83 | 10.03 |
+| ss | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth pair | +0.030 | +0.06 | 0.759 | 1.04 | 4.52 |
 | ff | nmos_w1480_l130_ng2+pmos_w2240_l130_ng2 | hard | +1.168 | +42.82 | 14.805 | 18.26 | 72.48 |
 | ff | nmos_w1480_l130_ng2+pmos_w2240_l130_ng2 | smooth | +0.086 | +6.57 | 3.997 | 3.93 | 12.67 |
-| ff | nmos_w1480_l130_ng2+pmos_w2240_l130_ng2 | smooth pair | +0.029 | +1.64 | 0.368 | 1.18 | 4.06 |
+| ff | nmos_w1480_l130_ng2+pmos_w2240_l130_ng2 | smooth pair | +0.029 | +1.64 | 0.369 | 1.18 | 4.06 |
 | ff | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | hard | +1.168 | +42.82 | 14.805 | 16.02 | 65.37 |
 | ff | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth | +0.086 | +6.57 | 3.997 | 3.69 | 12.67 |
-| ff | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth pair | +0.025 | +1.37 | 0.435 | 1.13 | 4.53 |
+| ff | nmos_w740_l130_ng1+pmos_w1120_l130_ng1 | smooth pair | +0.026 | +1.38 | 0.436 | 1.13 | 4.49 |
 | ff | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | hard | +1.023 | +42.19 | 14.222 | 22.11 | 60.65 |
 | ff | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth | +0.117 | +7.16 | 4.924 | 4.88 | 15.42 |
-| ff | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.038 | +2.24 | 0.432 | 1.25 | 3.60 |
+| ff | nmos_w550_l130_ng1+pmos_w840_l130_ng1 | smooth pair | +0.038 | +2.25 | 0.433 | 1.25 | 3.60 |
 | ff | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | hard | +1.572 | +43.73 | 16.685 | none | none |
 | ff | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth | -0.062 | +6.45 | 4.374 | none | none |
 | ff | nmos_w740_l130_ng1+pmos_w1000_l130_ng1 | smooth pair | +0.016 | +0.47 | 0.400 | none | none |
@@ -71,4 +71,4 @@ The worst residual per region is in percent of the device's full current, with t
 | ff | nmos_w5920_l130_ng8+pmos_w8960_l130_ng8 | smooth pair | +0.025 | +1.15 | 0.459 | 1.09 | 4.66 |
 | ff | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | hard | +1.168 | +42.82 | 14.805 | 18.93 | 61.64 |
 | ff | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth | +0.086 | +6.57 | 3.997 | 4.03 | 12.67 |
-| ff | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth pair | +0.028 | +1.81 | 0.342 | 1.19 | 3.92 |
+| ff | nmos_w2220_l130_ng3+pmos_w3360_l130_ng3 | smooth pair | +0.028 | +1.82 | 0.341 | 1.19 | 3.91 |

@@ -1,4 +1,4 @@
-<!-- Written by python -m plumbdelay classes --doc (make doc) from the run of tt, ss, ff at commit c5220a3 with uncommitted changes on 2026-12-22. -->
+<!-- Written by python -m plumbdelay classes --doc (make doc) from the run of tt, ss, ff at commit 7143c5f on 2026-12-22. -->
 
 # Method error per cell class
 
@@ -32,7 +32,7 @@ Both forms of the method against the project's own ngspice runs at a three by th
 | tt | buffer | extended | slew | 18 | 2.45 | -46.2 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ss | inverter | published | delay | 18 | 37.83 | +224.0 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
 | ss | inverter | published | slew | 18 | 24.26 | -60.0 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
-| ss | inverter | extended | delay | 18 | 0.19 | +1.2 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
+| ss | inverter | extended | delay | 18 | 0.2 | +1.2 | sg13g2_inv_2 A to Y fall input, 2.5074 ns, 0.001 pF |
 | ss | inverter | extended | slew | 18 | 0.49 | +1.3 | sg13g2_inv_2 A to Y rise input, 2.5074 ns, 0.1296 pF |
 | ss | NAND stack | published | delay | 54 | 22.8 | +79.0 | sg13g2_nand3_1 A to Y when B&C fall input, 2.5074 ns, 0.001 pF |
 | ss | NAND stack | published | slew | 54 | 12.13 | +48.7 | sg13g2_nand3_1 C to Y when A&B fall input, 0.0186 ns, 0.001 pF |
@@ -73,7 +73,7 @@ Both forms of the method against the project's own ngspice runs at a three by th
 | ff | mux | published | delay | 108 | 37.22 | +204.5 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 2.5074 ns, 0.001 pF |
 | ff | mux | published | slew | 108 | 21.67 | -68.9 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
 | ff | mux | extended | delay | 108 | 2.39 | +9.2 | sg13g2_mux2_1 S to X when A0&!A1 fall input, 0.3294 ns, 0.001 pF |
-| ff | mux | extended | slew | 108 | 2.3 | -34.7 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
+| ff | mux | extended | slew | 108 | 2.31 | -34.7 | sg13g2_mux2_1 A0 to X when !A1&!S fall input, 2.5074 ns, 0.001 pF |
 | ff | buffer | published | delay | 18 | 44.91 | +209.4 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ff | buffer | published | slew | 18 | 24.34 | -80.9 | sg13g2_buf_8 A to X fall input, 2.5074 ns, 0.001 pF |
 | ff | buffer | extended | delay | 18 | 3.88 | +10.8 | sg13g2_buf_8 A to X rise input, 0.0186 ns, 0.001 pF |
