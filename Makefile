@@ -75,8 +75,8 @@ statics: characterise
 calibrate: fit stacks caps characterise
 	for corner in $(CORNERS); do $(PY) -m plumbdelay calibrate --corner $$corner $(CELL_ARGS) || exit 1; done
 
-# one Liberty file per cell and corner, then one merged library per variant and corner; a formula
-# cell that misses its acceptance is left out and listed in build/report
+# one Liberty library per cell and corner, then one merged library per variant and corner, each read
+# in OpenSTA on its own; a formula cell that misses its acceptance is left out and listed in build/report
 libs: calibrate characterise statics
 	for corner in $(CORNERS); do \
 	  $(PY) -m plumbdelay liberty write --variant spice --corner $$corner $(CELL_ARGS) || exit 1; \
@@ -84,6 +84,7 @@ libs: calibrate characterise statics
 	  for variant in $(VARIANTS); do \
 	    $(PY) -m plumbdelay liberty header --variant $$variant --corner $$corner || exit 1; \
 	    $(PY) -m plumbdelay liberty merge --variant $$variant --corner $$corner || exit 1; \
+	    $(PY) -m plumbdelay liberty read --variant $$variant --corner $$corner || exit 1; \
 	  done; \
 	done
 

@@ -14,7 +14,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("write", "write one Liberty file per cell from the variant's values"),
                        ("header", "write header.lib.part from the kit header and the cells' templates"),
-                       ("merge", "merge the header and the cell files into one library")):
+                       ("merge", "merge the header and the cell files into one library"),
+                       ("read", "read every per-cell library and the merged library in OpenSTA, one at a time")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--variant", required=True, choices=VARIANTS)
         command.add_argument("--corner", required=True)
@@ -34,14 +35,23 @@ def main(argv=None):
             return 0
         cells = cell_files(folder, args.variant, corner.name)
         header = folder / "header.lib.part"
+        merged = folder / f"plumbdelay_{args.variant}_{corner.name}.lib"
+        if args.command == "read":
+            if not merged.exists():
+                raise LibertyError(f"{merged} not found; run '{GENERATOR} merge' first")
+            for path in cells + [merged]:
+                liberty.sta_read(path, Path(args.build) / "sta_read" / args.variant / corner.name)
+            files = f"{len(cells)} per-cell file{'' if len(cells) == 1 else 's'}"
+            print(f"liberty read {args.variant} {corner.name}: OpenSTA read {files} and {merged.name} on their own, "
+                  f"with no error or warning")
+            return 0
         if args.command == "header":
             templates = templates_in(cells)
             liberty.write_header(header, kit.header(corner), corner, args.variant, templates)
             print(f"liberty header: {len(templates)} templates from {len(cells)} cell files, wrote {header}")
         else:
-            out = folder / f"plumbdelay_{args.variant}_{corner.name}.lib"
-            liberty.merge(header, cells, out)
-            print(f"liberty merge: {len(cells)} cells, wrote {out}")
+            liberty.merge(header, cells, merged)
+            print(f"liberty merge: {len(cells)} cells, wrote {merged}")
     except (LibertyError, KitError, NetlistError, variants.VariantError, calibrate.CalibrationError, caps.CapsError,
             characterise.CharError, devices.FitError, formula.FormulaError, indexes.GridError,
             solver.SolverError) as error:

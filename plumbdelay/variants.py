@@ -352,7 +352,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
 
         path = folder / f"{cell}.lib"
         group = cell_group(kit, corner, cell, chosen, senses, power, build)
-        liberty.write_cell(path, group, variant, corner)
+        liberty.write_cell(path, group, variant, corner, kit.header(corner))
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")
     report = Path(build) / "report"

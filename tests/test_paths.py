@@ -55,7 +55,7 @@ def made_up_library(kit, build, cells, corner_name="tt", variant="spice", state_
             pins.append({"name": output, "direction": "output", "function": liberty.function_of(kit, cell, output),
                          "timing": timing})
         files.append(liberty.write_cell(folder / f"{cell}.lib", {"name": cell, "area": kit.area(cell), "pins": pins},
-                                        variant, corner))
+                                        variant, corner, kit.header(corner)))
     header = liberty.write_header(folder / "header.lib.part", kit.header(corner), corner, variant,
                                   liberty.templates_in(files))
     return liberty.merge(header, files, folder / f"plumbdelay_{variant}_{corner.name}.lib")

@@ -70,7 +70,7 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `leakage` | `build/char/CORNER/CELL.leakage.csv` | one ngspice session per cell with an operating point for every input state, the power that the supply and the high inputs' sources give, in the kit's `leakage_power_unit` |
 | `pins` | `build/char/CORNER/CELL.pins.csv` | the input charge over the ramp over the swing in every state of the other inputs: a state that switches no output runs at the first, middle and last slew of the pin's grid with its smallest load, and a sensitising state takes the median of the characterisation |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc, state and input edge, fitted to ngspice at nine training points off the grid, one fit a task in the process pool; prints the core-minutes of the fits and of ngspice |
-| `liberty` | `build/lib/VARIANT/CORNER/` | one file per cell, the header and the merged library `plumbdelay_VARIANT_CORNER.lib` |
+| `liberty` | `build/lib/VARIANT/CORNER/` | `CELL.lib`, one Liberty library per cell and corner (library `plumbdelay_VARIANT_CORNER_CELL`: the corner's header with the templates of that cell's tables, then the cell), the header `header.lib.part`, and the merged library `plumbdelay_VARIANT_CORNER.lib`, which holds the same cell groups under one header; `liberty read` then reads every one of these files in OpenSTA on its own and fails on a crash, an error or a warning |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the two designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path of the mapped netlist run in ngspice; fails past 10 % on any path delay, on any OpenSTA warning and on an SDF that reads back differently |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell and maps a design |
 | `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
