@@ -135,8 +135,16 @@ Miller charge that follows reaches the driver only after its own output has cros
 the charge matches the caps stage's charge to the settled state within 0.03 % for sg13g2_inv_2
 (`tests/test_characterise.py`), and at 18.6 ps with 0.3 pF it is about 28 % lower.
 
-Each transient integrates the supply's current from the start of the ramp to the end of the
-settle window. The internal energy of an edge is that energy, less the leakage of the state before
+Each transient integrates the current of the one supply source from the start of the ramp to the
+end of the settle window. The arc deck ties the cell's VDD and every side input held high to that
+source, as the leakage does. On an arc whose stack has internal nodes, the charge that those nodes
+exchange with the gates of the high side inputs is therefore booked to the edges: the falling
+output's energy takes it and the rising output's gives it back, so only the sum of the two edges is
+the cell's own (sg13g2_nand3_1 C to Y with A&B at tt, 18.6 ps and 1 fF: 4.598 fJ falling and
+5.294 fJ rising, 9.892 fJ for both, in `build/char/tt/sg13g2_nand3_1.csv` of `make` at a3034ed on
+2026-12-23), and `rise_power` or `fall_power` of a stacked arc alone is not the energy that the
+cell's own supply gives in that edge. The internal energy of an edge is that energy, less the
+leakage of the state before
 the edge until the output crosses and of the state after it from then, less C V² of the load when
 the output rises, since that charge comes from the supply and STA counts it as switching power.
 It is written in `internal_power` groups per related pin, `rise_power` for the rising output and
