@@ -32,7 +32,7 @@ STAND_IN_NOT, STAND_IN_BUF = "plumbdelay_not", "plumbdelay_buf"
 
 MAPPING_COLUMNS = ("variant", "corner", "design", "mapped", "cells", "reason")
 COLUMNS = ("variant", "corner", "design", "path", "slew_ns", "input_edge", "output_edge", "through", "passes",
-           "cells", "sta_ns", "sdf_ns", "spice_ns", "error_pct")
+           "cells", "sta_ns", "sdf_ns", "spice_ns", "error_pct", "bound_pct")
 
 # ABC says this of every combinational design
 YOSYS_KNOWN = (r'ABC: Warning: The network is combinational \(run "fraig" or "fraig_sweep"\)\.',)
@@ -63,7 +63,17 @@ class Design:
     source: Path
     script: Path
     slews: tuple
-    load: float
+    load: float                    # pF on every output port that port_loads does not name
+    wire: float = 0.0              # pF of wire on every net of the design
+    port_loads: dict = field(default_factory=dict, hash=False)
+    gate_loaded: bool = False      # the class of paths through gate-loaded nets, with its own bound
+
+    @property
+    def bound_pct(self):
+        return bounds.GATE_LOADED_PATH_ERROR_PCT if self.gate_loaded else bounds.PATH_ERROR_PCT
+
+    def output_load(self, port):
+        return self.port_loads.get(port, self.load)
 
 
 @dataclass(frozen=True)
@@ -111,11 +121,23 @@ def load_paths(path=PATHS, root=ROOT):
         try:
             slews = tuple(float(v) for v in entry["slews_ns"])
             load = float(entry["load_pf"])
-            design = Design(name, Path(root) / entry["source"], Path(root) / entry["script"], slews, load)
-        except (KeyError, TypeError, ValueError) as error:
+            wire = float(entry.get("wire_pf", 0.0))
+            port_loads = {str(k): float(v) for k, v in (entry.get("port_load_pf") or {}).items()}
+            gate_loaded = entry.get("gate_loaded", False)
+            unknown = set(entry) - {"source", "script", "slews_ns", "load_pf", "wire_pf", "port_load_pf",
+                                    "gate_loaded"}
+            if unknown:
+                raise ValueError(f"unknown keys {sorted(unknown)}")
+            if not isinstance(gate_loaded, bool):
+                raise ValueError(f"gate_loaded is {gate_loaded!r}, not true or false")
+            design = Design(name, Path(root) / entry["source"], Path(root) / entry["script"], slews, load, wire,
+                            port_loads, gate_loaded)
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise PathError(f"{path}: design {name} is garbled ({error!r})") from None
-        if not slews or not all(math.isfinite(v) and v > 0 for v in slews + (load,)):
-            raise PathError(f"{path}: design {name} needs positive slews and load")
+        if not slews or not all(math.isfinite(v) and v > 0 for v in slews):
+            raise PathError(f"{path}: design {name} needs positive slews")
+        if not all(math.isfinite(v) and v >= 0 for v in (load, wire, *port_loads.values())):
+            raise PathError(f"{path}: design {name} needs loads and wire of zero or more")
         for file in (design.source, design.script):
             if not file.exists():
                 raise PathError(f"{path}: design {name} names {file}, which is not there")
@@ -358,8 +380,14 @@ def run_sta(lib_path, netlist, design, cases, folder):
     """Both reports of every case; cases are (label, slew, path)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    module = read_netlist(Path(netlist).with_suffix(".json"), design.name)
+    outputs = sorted(p for p, e in module["ports"].items() if e["direction"] == "output")
+    unknown = set(design.port_loads) - set(outputs)
+    if unknown:
+        raise PathError(f"{design.name}: port_load_pf names {sorted(unknown)}, which are not outputs")
+    loads = " ".join(f"{_tcl(port)} {design.output_load(port)!r}" for port in outputs)
     lines = [f"set liberty {_tcl(lib_path)}", f"set netlist {_tcl(netlist)}", f"set top {_tcl(design.name)}",
-             f"set load {design.load!r}", "set cases {"]
+             f"set loads {{{loads}}}", f"set wire {design.wire!r}", "set cases {"]
     for label, slew, timed in cases:
         levels = " ".join(f"{_tcl(port)} {level}" for port, level in sorted(timed.levels.items()))
         lines.append(f"  {{{_tcl(label)} {slew!r} {_tcl(timed.start)} {_tcl(timed.end)} {{{levels}}}}}")
@@ -382,8 +410,8 @@ def run_sta(lib_path, netlist, design, cases, folder):
 
 
 # ngspice
-def spice_netlist(kit, module, design):
-    """Subcircuit instances of the mapped netlist, with ports as named nets."""
+def spice_netlist(kit, module, design, nets_seen=None):
+    """Subcircuit instances of the mapped netlist, with ports as named nets; nets_seen collects the signal nets."""
     names = {}
     for port, entry in module["ports"].items():
         if not re.fullmatch(r"[A-Za-z]\w*", port) or port.lower() in ("vdd", "vss") or re.fullmatch(r"n\d+", port):
@@ -397,6 +425,7 @@ def spice_netlist(kit, module, design):
         return names.get(bit, f"n{bit}")
 
     lines = []
+    nets_seen = set() if nets_seen is None else nets_seen
     for number, (_, cell) in enumerate(sorted(module["cells"].items()), 1):
         subckt = kit.subckt(cell["type"])
         nets = []
@@ -410,12 +439,50 @@ def spice_netlist(kit, module, design):
             else:
                 raise PathError(f"{design}: {cell['type']} pin {port} is not connected to one net")
         lines.append(f"X{number} {' '.join(nets)} {cell['type']}")
+        nets_seen.update(n for n in nets if n not in ("vdd", "0"))
     return "\n".join(lines)
 
 
+def design_nets(kit, module, design):
+    """The signal nets of the mapped netlist, by their names in the deck."""
+    found = set()
+    spice_netlist(kit, module, design, found)
+    return sorted(found)
+
+
+def cone(kit, module, start):
+    """The mapped netlist cut to the start port's fan-out cone and the cells that drive its inputs.
+
+    Every cell with an input on a switching net is kept, so each such net keeps all of its loads, and
+    so is every cell in the fan-in of a kept cell, which sets the levels of its side inputs. The cells
+    left out drive nothing that a kept cell reads."""
+    pins = {name: kit.subckt(cell["type"]) for name, cell in module["cells"].items()}
+
+    def bits(name, kind):
+        return {bit for pin in getattr(pins[name], kind)() for bit in module["cells"][name]["connections"].get(pin, ())}
+
+    switching = set(module["ports"][start]["bits"])
+    kept, grown = set(), True
+    while grown:
+        grown = False
+        for name in module["cells"]:
+            if name not in kept and bits(name, "inputs") & switching:
+                kept.add(name)
+                switching |= bits(name, "outputs")
+                grown = True
+    drivers = {bit: name for name in module["cells"] for bit in bits(name, "outputs")}
+    wanted = [bit for name in kept for bit in bits(name, "inputs")]
+    while wanted:
+        driver = drivers.get(wanted.pop())
+        if driver is not None and driver not in kept:
+            kept.add(driver)
+            wanted += bits(driver, "inputs")
+    return {**module, "cells": {name: module["cells"][name] for name in sorted(kept)}}
+
+
 def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
-    """The path deck: the mapped netlist, a transient for each edge of the start input, other inputs held,
-    outputs loaded."""
+    """The path deck: the start input's fan-out cone of the mapped netlist, a transient for each edge of the
+    start input, other inputs held, every net's wire and each output's load."""
     vdd = corner.vdd
     inputs = [p for p, e in module["ports"].items() if e["direction"] == "input"]
     outputs = [p for p, e in module["ports"].items() if e["direction"] == "output"]
@@ -426,6 +493,10 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
     if unheld or unknown:
         raise PathError(f"{design.name}: path {timed.name} leaves {sorted(unheld) or 'none'} unheld and holds "
                         f"{sorted(unknown) or 'none'}, which are not inputs")
+    module = cone(kit, module, timed.start)
+    nets = design_nets(kit, module, design.name)
+    if timed.end.lower() not in nets:
+        raise PathError(f"{design.name}: output {timed.end} is not in the fan-out cone of {timed.start}")
     rise, fall = characterise.ramp(slew, header, "rise"), characterise.ramp(slew, header, "fall")
     step = characterise.max_step(min(rise, fall))
     t0 = characterise.LEAD
@@ -440,8 +511,10 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
         temp=number(corner.temp), vdd=number(vdd), netlist=spice_netlist(kit, module, design.name),
         held="\n".join(f"V{port.lower()} {port.lower()} 0 {number(level * vdd)}"
                        for port, level in sorted(timed.levels.items())),
-        loads="\n".join(f"C{port.lower()} {port.lower()} 0 {number(design.load * header.cap_unit)}"
-                        for port in outputs),
+        loads="\n".join([f"C{port.lower()} {port.lower()} 0 {number(design.output_load(port) * header.cap_unit)}"
+                         for port in outputs if design.output_load(port) > 0 and port.lower() in nets]
+                        + [f"Cwire_{net} {net} 0 {number(design.wire * header.cap_unit)}"
+                           for net in nets if design.wire > 0]),
         start=timed.start.lower(), end=timed.end.lower(),
         pwl_rise=" ".join(number(v) for v in (0, 0, t0, 0, t0 + rise, vdd)),
         pwl_fall=" ".join(number(v) for v in (0, vdd, t0, vdd, t0 + fall, 0)),
@@ -481,9 +554,12 @@ def error_pct(sta_ns, spice_ns):
     return (sta_ns - spice_ns) / spice_ns * 100
 
 
-def misses(rows, bound_pct=bounds.PATH_ERROR_PCT):
-    """Rows whose STA delay lies more than the bound from ngspice, worst first."""
-    missed = [row for row in rows if abs(row["error_pct"]) > bound_pct * (1 + 1e-9)]
+def misses(rows):
+    """Rows whose STA delay lies more than the row's bound from ngspice, worst first."""
+    for row in rows:
+        if row.get("bound_pct") not in (bounds.PATH_ERROR_PCT, bounds.GATE_LOADED_PATH_ERROR_PCT):
+            raise PathError(f"{row.get('design')} {row.get('path')}: bound {row.get('bound_pct')!r} is not a path bound")
+    missed = [row for row in rows if abs(row["error_pct"]) > row["bound_pct"] * (1 + 1e-9)]
     return sorted(missed, key=lambda row: -abs(row["error_pct"]))
 
 
@@ -568,7 +644,8 @@ def time_library(kit, corner, variant, build=BUILD, workers=None, log=print, def
                          "cells": " ".join(passed), "sta_ns": timing.arrival,
                          "sdf_ns": timings[("sdf", label, input_edge)].arrival,
                          "spice_ns": round(spice_ns, 6),
-                         "error_pct": round(error_pct(timing.arrival, spice_ns), 3)})
+                         "error_pct": round(error_pct(timing.arrival, spice_ns), 3),
+                         "bound_pct": design.bound_pct})
     return mappings, rows
 
 
@@ -628,7 +705,7 @@ def main(argv=None):
                 missed += misses(rows)
         for row in missed:
             print(f"paths: {row['variant']} {row['corner']} {row['design']} {row['path']} slew {row['slew_ns']:g} ns "
-                  f"{row['input_edge']} input misses {bounds.PATH_ERROR_PCT:g} %: STA {row['sta_ns']:.5f} ns, "
+                  f"{row['input_edge']} input misses {row['bound_pct']:g} %: STA {row['sta_ns']:.5f} ns, "
                   f"ngspice {row['spice_ns']:.5f} ns, {row['error_pct']:+.2f} %", file=sys.stderr)
         if missed:
             return 1

@@ -1,12 +1,18 @@
 # Timed paths of one mapped design, from the Liberty tables and again from the SDF written from them
-# The caller sets liberty, netlist, top, load and cases, each case {label slew start end levels}.
+# The caller sets liberty, netlist, top, loads {port pF ...}, wire (pF on every net) and cases, each
+# case {label slew start end levels}.
 read_liberty $liberty
 read_verilog $netlist
 link_design $top
 
 # time only the state that the ngspice run holds
 set sta_cond_default_arcs_enabled 0
-set_load $load [all_outputs]
+foreach {port cap} $loads {
+  set_load $cap [get_ports $port]
+}
+if {$wire > 0} {
+  set_load $wire [get_nets *]
+}
 
 # OpenSTA 3.1.0 leaves the arcs that the constants disable in its slew merge, so the output of
 # a21oi_1 B1 with A1 and A2 low took the transition of the A1&!A2 group. Disable those arcs

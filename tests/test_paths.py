@@ -1,4 +1,5 @@
 # Timed paths: mapping, STA reports, SDF, decks and the gate
+import dataclasses
 import re
 import shutil
 
@@ -88,32 +89,72 @@ def test_garbled_or_missing_definitions_fail(tmp_path):
     with pytest.raises(PathError, match="never its start"):
         paths.load_paths(broken)
     broken.write_text(text + text[text.rindex("[[path]]"):])
-    with pytest.raises(PathError, match="repeats chain b_to_z"):
+    with pytest.raises(PathError, match="repeats fanout a_to_y"):
         paths.load_paths(broken)
 
 
+def test_gate_loaded_designs_and_their_loads(designs):
+    print("paths: loaded and fanout are the gate-loaded class, with 3 fF on every net and their port loads")
+    found, timed = designs
+    assert [name for name, d in found.items() if d.gate_loaded] == ["loaded", "fanout"]
+    for name in ("loaded", "fanout"):
+        assert found[name].wire == 0.003 and found[name].bound_pct == bounds.GATE_LOADED_PATH_ERROR_PCT
+    assert found["loaded"].output_load("y5") == 0.01 and found["loaded"].output_load("y6") == 0.3
+    assert found["loaded"].output_load("y1") == 0.0
+    assert found["slice"].bound_pct == found["chain"].bound_pct == bounds.PATH_ERROR_PCT == 10
+    assert found["slice"].wire == 0.0
+    assert len([t for t in timed if t.design == "loaded"]) == 7
+
+
+def test_garbled_design_keys_fail(tmp_path):
+    print("paths: negative wire, an unknown design key and gate_loaded that is not a truth value fail")
+    text = paths.PATHS.read_text()
+    broken = tmp_path / "broken.toml"
+    for old, new, match in (("wire_pf = 0.003", "wire_pf = -0.003", "zero or more"),
+                            ("wire_pf = 0.003", "wires_pf = 0.003", "unknown keys"),
+                            ("gate_loaded = true", 'gate_loaded = "yes"', "not true or false"),
+                            ("port_load_pf = { y5 = 0.01", "port_load_pf = { y5 = -0.01", "zero or more")):
+        broken.write_text(text.replace(old, new, 1))
+        with pytest.raises(PathError, match=match):
+            paths.load_paths(broken)
+
+
 # The gate
-@pytest.mark.parametrize("error, missed", [(9.99, False), (10.01, True), (-9.99, False), (-10.01, True)])
-def test_gate_at_its_bound(error, missed):
-    print(f"paths: an error of {error:+} % against the {bounds.PATH_ERROR_PCT} % bound")
-    assert bounds.PATH_ERROR_PCT == 10
-    rows = [{"error_pct": error}, {"error_pct": 1.0}]
+@pytest.mark.parametrize("bound, error, missed", [(10, 9.99, False), (10, 10.01, True), (10, -9.99, False),
+                                                   (10, -10.01, True), (15, 14.99, False), (15, 15.01, True),
+                                                   (15, -14.99, False), (15, -15.01, True)])
+def test_gate_at_its_bound(bound, error, missed):
+    print(f"paths: an error of {error:+} % against the {bound} % bound")
+    assert bounds.PATH_ERROR_PCT == 10 and bounds.GATE_LOADED_PATH_ERROR_PCT == 15
+    rows = [{"error_pct": error, "bound_pct": bound}, {"error_pct": 1.0, "bound_pct": bound}]
     assert (paths.misses(rows) == [rows[0]]) is missed
+
+
+def test_gate_takes_each_rows_bound():
+    print("paths: 12 % misses on a plain path and passes on a gate-loaded one, in both orders")
+    plain = {"error_pct": 12.0, "bound_pct": 10}
+    loaded = {"error_pct": -12.0, "bound_pct": 15}
+    assert paths.misses([plain, loaded]) == [plain]
+    assert paths.misses([loaded, plain]) == [plain]
+    for garbled in ({"error_pct": 1.0}, {"error_pct": 1.0, "bound_pct": 20}):
+        with pytest.raises(PathError, match="not a path bound"):
+            paths.misses([garbled])
 
 
 def test_gate_from_delays_just_past():
     print("paths: STA 110.01 ps against 100 ps misses, 109.99 ps passes, and the same below")
     for sta_ns, missed in ((0.11001, True), (0.10999, False), (0.08999, True), (0.09001, False)):
-        row = {"error_pct": paths.error_pct(sta_ns, 0.1)}
+        row = {"error_pct": paths.error_pct(sta_ns, 0.1), "bound_pct": bounds.PATH_ERROR_PCT}
         assert bool(paths.misses([row])) is missed
 
 
 def test_worst_path_in_both_orders():
     print("paths: the worst path is the largest error whatever the order or sign")
-    small, large = {"error_pct": 3.0}, {"error_pct": -7.5}
+    small, large = {"error_pct": 3.0, "bound_pct": 10}, {"error_pct": -7.5, "bound_pct": 10}
     assert paths.worst([small, large]) is large
     assert paths.worst([large, small]) is large
-    assert paths.misses([small, {"error_pct": 12.0}, {"error_pct": -15.0}])[0]["error_pct"] == -15.0
+    assert paths.misses([small, {"error_pct": 12.0, "bound_pct": 10},
+                         {"error_pct": -15.0, "bound_pct": 10}])[0]["error_pct"] == -15.0
     with pytest.raises(PathError, match="no timed path"):
         paths.worst([])
 
@@ -172,14 +213,19 @@ def test_sdf_read_back_must_agree(cases):
 
 # Mapping
 # Without nor2_2 the slice does not map: ABC builds no two-input AND or OR from nand3_1, a21oi_1 and
-# mux2_1, whose spare inputs it never ties
+# mux2_1, whose spare inputs it never ties. loaded and fanout are written in the kit's cells, so
+# loaded needs all six and fanout needs inv_2.
+def expected_maps(left):
+    found = {"chain"} | ({"slice"} if left != "sg13g2_nor2_2" else set())
+    return found | ({"fanout"} if left != "sg13g2_inv_2" else set())
+
+
 MAPS = [
-    (("sg13g2_inv_2",), {"chain"}),
+    (("sg13g2_inv_2",), {"chain", "fanout"}),
     (("sg13g2_buf_8",), set()),
-    (("sg13g2_inv_2", "sg13g2_buf_8"), {"chain"}),
-    (SIX, {"slice", "chain"}),
-] + [(tuple(c for c in SIX if c != left), {"chain"} if left == "sg13g2_nor2_2" else {"slice", "chain"})
-     for left in SIX]
+    (("sg13g2_inv_2", "sg13g2_buf_8"), {"chain", "fanout"}),
+    (SIX, {"slice", "chain", "loaded", "fanout"}),
+] + [(tuple(c for c in SIX if c != left), expected_maps(left)) for left in SIX]
 
 
 @pytest.mark.parametrize("cells, expected", MAPS, ids=lambda value: "+".join(c[7:] for c in value)
@@ -229,6 +275,42 @@ def test_netlist_refuses_bad_names(kit):
     with pytest.raises(PathError, match="not connected"):
         paths.spice_netlist(kit, module({"a": {"direction": "input", "bits": [2]}},
                                         {"u1": {"type": "sg13g2_inv_2", "connections": {"A": [2]}}}), "test")
+
+
+def test_cone_keeps_switching_cells_and_their_side_drivers(kit):
+    print("paths: the deck keeps the start's fan-out cone and the drivers of its side inputs, nothing else")
+    ports = {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+             "y": {"direction": "output", "bits": [4]}, "z": {"direction": "output", "bits": [5]}}
+    cells = {"u1": {"type": "sg13g2_inv_2", "connections": {"A": [2], "Y": [6]}},
+             "u2": {"type": "sg13g2_inv_2", "connections": {"A": [3], "Y": [7]}},
+             "u3": {"type": "sg13g2_nor2_2", "connections": {"A": [6], "B": [7], "Y": [4]}},
+             "u4": {"type": "sg13g2_inv_2", "connections": {"A": [3], "Y": [5]}},
+             "u5": {"type": "sg13g2_inv_2", "connections": {"A": [4], "Y": [8]}}}
+    kept = paths.cone(kit, module(ports, cells), "a")["cells"]
+    # u1, u3 and u5 switch; u2 sets u3's side input B; u4 reads only b and drives nothing kept
+    assert sorted(kept) == ["u1", "u2", "u3", "u5"]
+    assert sorted(paths.cone(kit, module(ports, cells), "b")["cells"]) == ["u1", "u2", "u3", "u4", "u5"]
+
+
+def test_deck_loads_every_net_of_the_cone(kit, designs):
+    print("paths: every net of the cone gets the wire, each output in the cone its port load, once")
+    corner = kit.corner("tt")
+    header = kit.header(corner)
+    design = paths.Design("test", designs[0]["chain"].source, designs[0]["chain"].script, (0.1,), 0.0, 0.002,
+                          {"y": 0.05, "z": 0.02}, True)
+    ports = {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+             "y": {"direction": "output", "bits": [4]}, "z": {"direction": "output", "bits": [5]}}
+    cells = {"u1": {"type": "sg13g2_inv_2", "connections": {"A": [2], "Y": [6]}},
+             "u2": {"type": "sg13g2_inv_2", "connections": {"A": [6], "Y": [4]}},
+             "u3": {"type": "sg13g2_inv_2", "connections": {"A": [3], "Y": [5]}}}
+    timed = paths.TimedPath("test", "a", "y", {"b": 0})
+    text = paths.deck_text(kit, corner, header, module(ports, cells), design, timed, 0.1, ("rise", "fall"), 1e-9)
+    caps = sorted(line for line in text.splitlines() if line.startswith("C"))
+    assert caps == ["Cwire_a a 0 2e-15", "Cwire_n6 n6 0 2e-15", "Cwire_y y 0 2e-15", "Cy y 0 5e-14"]
+    assert "X3" not in text and "sg13g2_inv_2" in text
+    with pytest.raises(PathError, match="not in the fan-out cone"):
+        paths.deck_text(kit, corner, header, module(ports, cells), design, paths.TimedPath("test", "a", "z", {"b": 0}),
+                        0.1, ("rise", "fall"), 1e-9)
 
 
 def test_deck_needs_every_input_held(kit, designs):
@@ -324,11 +406,11 @@ def test_sta_warning_fails(kit, tmp_path, designs):
         paths.run_sta(lib, mapping.netlist, designs[0]["chain"], chain_cases(designs)[1], tmp_path / "sta")
 
 
-def hand_chain(slew):
+def hand_chain(slew, wire=0.0):
     """Arrival at w and the slews on the way, a to w through three inv_2, read from the tables by hand.
 
-    Loads: n1 carries one inverter input, n2 three, and w the design's 0.05 pF. A net's load is the
-    capacitance of its receivers for the net's own edge.
+    Loads: n1 carries one inverter input, n2 three, and w the design's 0.05 pF, each net the wire
+    besides. A net's load is the capacitance of its receivers for the net's own edge.
     """
     tables = made_up_tables("sg13g2_inv_2")
     caps = {"rise": RISE_CAP, "fall": FALL_CAP}
@@ -337,7 +419,7 @@ def hand_chain(slew):
         edge, arrival, slew_in, stages = input_edge, 0.0, slew, []
         for receivers, port_load in ((1, 0.0), (3, 0.0), (0, 0.05)):
             edge = "fall" if edge == "rise" else "rise"
-            load = receivers * caps[edge] + port_load
+            load = receivers * caps[edge] + port_load + wire
             delay = bilinear(SLEWS, LOADS, tables[f"cell_{edge}"].values, slew_in, load)
             stages.append((edge, slew_in, load, delay))
             slew_in = bilinear(SLEWS, LOADS, tables[f"{edge}_transition"].values, slew_in, load)
@@ -380,6 +462,23 @@ def test_chain_against_hand_sum(kit, tmp_path, designs):
           f"fall {last['fall']:.6f}")
     assert rise_out == pytest.approx(last["rise"], abs=2e-6)
     assert fall_out == pytest.approx(last["fall"], abs=2e-6)
+
+
+def test_chain_with_wire_against_hand_sum(kit, tmp_path, designs):
+    print("paths: with 4 fF of wire on every net, STA's a-to-w arrival is the hand sum with the wire on each net once")
+    lib = made_up_library(kit, tmp_path, ("sg13g2_inv_2",))
+    design = dataclasses.replace(designs[0]["chain"], wire=0.004)
+    mapping = paths.map_design(design, lib, tmp_path / "chain", "spice", "tt")
+    _, cases = chain_cases(designs)
+    label = cases[0][0]
+    timings = paths.run_sta(lib, mapping.netlist, design, cases, tmp_path / "sta")
+    hand, bare = hand_chain(0.3, wire=0.004), hand_chain(0.3)
+    for input_edge in ("rise", "fall"):
+        arrival = timings[("liberty", label, input_edge)].arrival
+        print(f"  {input_edge} input: STA {arrival:.6f} ns, hand {hand[input_edge][0]:.6f} ns, "
+              f"without the wire {bare[input_edge][0]:.6f} ns")
+        assert arrival == pytest.approx(hand[input_edge][0], rel=1e-4)
+        assert hand[input_edge][0] - bare[input_edge][0] > 0.01 * bare[input_edge][0]
 
 
 @pytest.mark.parametrize("scaled, slew", [("delay", 0.3), ("transition", 0.1)])
