@@ -1,20 +1,6 @@
 // Six sg13g2_inv_2 at a fan-out of four, the one cell that both libraries hold at every corner.
-// Every net also carries the wire capacitance of sta/paths.toml. A fan-out gate is an
-// sg13g2_inv_2 that drives one more sg13g2_inv_2, so that no gate switches unloaded.
-
-module fanout_gate (A);
-  input A;
-  wire mid, tail;
-  sg13g2_inv_2 first (.A(A), .Y(mid));
-  sg13g2_inv_2 second (.A(mid), .Y(tail));
-endmodule
-
-module fanout3 (A);
-  input A;
-  fanout_gate f1 (.A(A));
-  fanout_gate f2 (.A(A));
-  fanout_gate f3 (.A(A));
-endmodule
+// Every net also carries the wire capacitance of sta/paths.toml; the fan-out gates are in
+// synth/fanout_gates.v.
 
 module fanout (a, y);
   input a;

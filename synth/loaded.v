@@ -1,20 +1,6 @@
 // Timed paths through gate-loaded nets, in the kit's cells as instances (no mapping).
-// Every net also carries the wire capacitance of sta/paths.toml. A fan-out gate is an
-// sg13g2_inv_2 that drives one more sg13g2_inv_2, so that no gate switches unloaded.
-
-module fanout_gate (A);
-  input A;
-  wire mid, tail;
-  sg13g2_inv_2 first (.A(A), .Y(mid));
-  sg13g2_inv_2 second (.A(mid), .Y(tail));
-endmodule
-
-module fanout3 (A);
-  input A;
-  fanout_gate f1 (.A(A));
-  fanout_gate f2 (.A(A));
-  fanout_gate f3 (.A(A));
-endmodule
+// Every net also carries the wire capacitance of sta/paths.toml; the fan-out gates are in
+// synth/fanout_gates.v.
 
 module loaded (hi, lo, i1, i2, i3, i4, i5, i6, i7, y1, y2, y3, y4, y5, y6, y7);
   input hi, lo, i1, i2, i3, i4, i5, i6, i7;
