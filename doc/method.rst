@@ -586,3 +586,198 @@ smallest load the rising input's :math:`P_S` comes within 10 % of ``fall_power``
 73 % above it at ff, so the 15 % that the reference states for its earlier short-circuit formula
 is met there at two corners of three. The falling input's spice energy also holds the capacitive
 charge, so only the cycle compares the whole energy, and the comparison is never a pass mark.
+
+Timed paths through gate-loaded nets
+------------------------------------
+
+The designs ``loaded`` and ``fanout`` of ``sta/paths.toml`` put 3 fF of wire on every net and end
+their paths in switching gates rather than in a linear load (README, Timed paths). STA with the
+spice library reads their two-stage paths slow at tt and ff (up to +14.6 %, sg13g2_a21oi_1 B1) and
+their many-stage paths fast at ss (down to -11.5 %). Two effects of a gate load pull the two kinds of
+path in opposite senses:
+
+- most of a gate's Miller charge reaches it after its driver's 50 % crossing, so a driver is faster
+  into gates than into a linear capacitor of their whole charge, which the two-stage paths show;
+- the late charge stretches the net's edge, whose 20 to 80 % time is longer than the table's slew
+  into that capacitor and whose tail is longer than a ramp's, so the next stage is slower than its
+  table, which adds up along the many-stage paths.
+
+``doc/path_nldm_probe.py`` (``.venv/bin/python doc/path_nldm_probe.py --shape ramp`` and ``--shape driver``, run after
+``make`` in the tree of commit 9b3de5b on 2026-12-23) measures how far
+the table model itself can go. For every path and slew of the two designs it sums the stages run
+alone in ngspice, each at the exact slew the stage before gave and into a linear capacitor of the
+wire and the receivers' pin capacitance, which is what STA reads from tables with no interpolation
+error, and holds the sum to the whole path's run. With the spice library's own capacitances this
+exact sum lands within 0.2 points of STA's reading. The pin capacitance takes four definitions,
+each the median over a sweep of slews and loads of the pin in the path's state: the library's
+(the charge over the input ramp), the charge to the input's 50 % point over half the swing (q50),
+to its 80 % point (q80), and over the whole edge (full). The input is either the straight ramp of
+the characterisation or a driver waveform, the median shape of the nets along ``loaded``'s
+six-stage path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Capacitance
+     - Corner
+     - Two-stage paths
+     - Many-stage paths
+     - Worst
+   * - ramp
+     - library
+     - tt
+     - +5.8 to +14.7 %
+     - -5.2 to +3.3 %
+     - +14.7 %
+   * - ramp
+     - library
+     - ss
+     - +1.9 to +7.2 %
+     - -11.5 to -4.4 %
+     - -11.5 %
+   * - ramp
+     - library
+     - ff
+     - +5.5 to +14.7 %
+     - -4.0 to +4.2 %
+     - +14.7 %
+   * - ramp
+     - q50
+     - tt
+     - -1.3 to +2.1 %
+     - -18.4 to -10.5 %
+     - -18.4 %
+   * - ramp
+     - q50
+     - ss
+     - -2.2 to +1.9 %
+     - -20.1 to -10.8 %
+     - -20.1 %
+   * - ramp
+     - q50
+     - ff
+     - -0.9 to +2.6 %
+     - -16.2 to -10.4 %
+     - -16.2 %
+   * - ramp
+     - q80
+     - tt
+     - +2.8 to +7.7 %
+     - -10.7 to -4.0 %
+     - -10.7 %
+   * - ramp
+     - q80
+     - ss
+     - -0.1 to +4.1 %
+     - -15.9 to -7.7 %
+     - -15.9 %
+   * - ramp
+     - q80
+     - ff
+     - +5.9 to +12.5 %
+     - -5.7 to +1.1 %
+     - +12.5 %
+   * - ramp
+     - full
+     - tt
+     - +7.6 to +17.7 %
+     - -3.0 to +4.9 %
+     - +17.7 %
+   * - ramp
+     - full
+     - ss
+     - +8.0 to +18.3 %
+     - -3.3 to +4.3 %
+     - +18.3 %
+   * - ramp
+     - full
+     - ff
+     - +7.0 to +17.2 %
+     - -2.7 to +4.5 %
+     - +17.2 %
+   * - driver waveform
+     - library
+     - tt
+     - +7.7 to +17.1 %
+     - +2.8 to +11.6 %
+     - +17.1 %
+   * - driver waveform
+     - library
+     - ss
+     - +5.5 to +10.7 %
+     - -3.3 to +4.2 %
+     - +10.7 %
+   * - driver waveform
+     - library
+     - ff
+     - +7.0 to +17.7 %
+     - +3.3 to +12.4 %
+     - +17.7 %
+   * - driver waveform
+     - q50
+     - tt
+     - +0.6 to +6.9 %
+     - -10.5 to -5.5 %
+     - -10.5 %
+   * - driver waveform
+     - q50
+     - ss
+     - +0.5 to +6.9 %
+     - -10.5 to -4.4 %
+     - -10.5 %
+   * - driver waveform
+     - q50
+     - ff
+     - +0.1 to +6.0 %
+     - -10.2 to -6.3 %
+     - -10.2 %
+   * - driver waveform
+     - q80
+     - tt
+     - +6.6 to +12.7 %
+     - -1.4 to +5.2 %
+     - +12.7 %
+   * - driver waveform
+     - q80
+     - ss
+     - +4.4 to +9.6 %
+     - -5.3 to +1.0 %
+     - +9.6 %
+   * - driver waveform
+     - q80
+     - ff
+     - +8.0 to +16.6 %
+     - +2.6 to +10.6 %
+     - +16.6 %
+   * - driver waveform
+     - full
+     - tt
+     - +9.6 to +21.0 %
+     - +5.3 to +13.3 %
+     - +21.0 %
+   * - driver waveform
+     - full
+     - ss
+     - +9.9 to +20.6 %
+     - +6.0 to +14.7 %
+     - +20.6 %
+   * - driver waveform
+     - full
+     - ff
+     - +8.6 to +21.1 %
+     - +4.6 to +12.8 %
+     - +21.1 %
+
+With the straight ramp the highest two-stage error lies 18 to 22 points above the lowest
+many-stage error for every definition at every corner, so no one of them holds both kinds of path
+within 10 %: q50 brings the two-stage paths within 2.6 % and takes the many-stage ones to -20.1 %,
+full does the reverse, and the library's own definition has the least worst error, +14.7 %. The
+driver waveform narrows that gap to 14 to 17 points; with q50 it comes nearest, -10.5 % at worst,
+and with q80 it holds 10 % at ss alone. None of the eight holds the class within 10 % at tt, ss
+and ff, because one capacitance per pin and edge and one slew per net cannot describe an edge whose
+first half follows the charge to 50 % and whose second half the charge after it. The class of
+gate-loaded paths therefore takes one wider bound, 15 % (``bounds.GATE_LOADED_PATH_ERROR_PCT``),
+which covers the library's own definition with the ramp (STA reads +14.6 % at worst, the exact sum
++14.7 %). Not built: tables made with the driver waveform and a pin capacitance to the delay threshold in the
+spice library, which the probe puts at -10.5 % and which would still need its own bound.
