@@ -612,8 +612,8 @@ exact sum lands within 0.2 points of STA's reading. The pin capacitance takes fo
 each the median over a sweep of slews and loads of the pin in the path's state: the library's
 (the charge over the input ramp), the charge to the input's 50 % point over half the swing (q50),
 to its 80 % point (q80), and over the whole edge (full). The input is either the straight ramp of
-the characterisation or a driver waveform, the median shape of the nets along ``loaded``'s
-six-stage path:
+the characterisation or a driver waveform, a fixed shape rounded from the recorded edges of the
+nets along ``loaded``'s six-stage path at tt, ss and ff:
 
 .. list-table::
    :header-rows: 1
@@ -775,8 +775,8 @@ within 10 %: q50 brings the two-stage paths within 2.6 % and takes the many-stag
 full does the reverse, and the library's own definition has the least worst error, +14.7 %. The
 driver waveform narrows that gap to 14 to 17 points; with q50 it comes nearest, -10.5 % at worst,
 and with q80 it holds 10 % at ss alone. None of the eight holds the class within 10 % at tt, ss
-and ff, because one capacitance per pin and edge and one slew per net cannot describe an edge whose
-first half follows the charge to 50 % and whose second half the charge after it. The class of
+and ff: one capacitance per pin and edge and one slew per net have to describe an edge whose first
+half follows the charge to 50 % and whose second half the charge after it. The class of
 gate-loaded paths therefore takes one wider bound, 15 % (``bounds.GATE_LOADED_PATH_ERROR_PCT``),
 which covers the library's own definition with the ramp (STA reads +14.6 % at worst, the exact sum
 +14.7 %). Not built: tables made with the driver waveform and a pin capacitance to the delay threshold in the

@@ -20,13 +20,15 @@ Pin capacitance definitions, each the median over the slews 0.03, 0.1, 0.3 and 1
   full     the charge over the whole edge and the settling after it, over VDD.
 
 The driver waveform (--shape driver) is a fixed shape in units of its own 20 to 80 % time, with 50 %
-at 0: the median of the nets between the stages of the loaded design's y5 path at tt, ss and ff.
+at 0, rounded from the recorded edges of the nets between the stages of the loaded design's y5 path
+at tt, ss and ff.
 It prints the range of errors of the two-stage paths (y1, y2, y3, y4, y7) and of the many-stage
 paths (y5, y6 and fanout's y) per corner and definition. Nothing here is judged.
 """
 import argparse
 import re
 import sys
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -39,7 +41,7 @@ from plumbdelay import paths, spice  # noqa: E402
 from plumbdelay.kit import Kit  # noqa: E402
 
 BUILD = ROOT / "build"
-SCRATCH = Path("/tmp/path_nldm_probe")  # a folder per shape below
+SCRATCH = Path(tempfile.gettempdir()) / "path_nldm_probe"  # a folder per shape below
 WIRE = 0.003  # pF, as sta/paths.toml
 LEAD = 100e-12
 RAMP = [(-5 / 6, 0.0), (5 / 6, 1.0)]

@@ -282,9 +282,10 @@ edited.
 ## Results
 
 The spice library and power figures below come from the `.ci/run` of commit fcd8478 on
-2026-12-22. The formula library, its timed paths, the solver and the class figures come from `make doc` at
-commit 7143c5f on 2026-12-22, and the formula library's medians against the kit's tables from `make
-signoff` on that build.
+2026-12-22. The formula library, the solver and the class figures come from `make doc` at commit
+7143c5f on 2026-12-22, and the formula library's medians against the kit's tables from `make
+signoff` on that build. The timed paths of both libraries come from the paths stage at commit
+871ad77 on 2026-12-23.
 `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
