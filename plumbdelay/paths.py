@@ -47,10 +47,12 @@ CELL_ABSENT = re.compile(r"ERROR: Module `\\(\w+)' referenced in module `\\\w+' 
 # each arc on the path and one for the report
 SDF_STEP_NS = 1e-6
 
-# Leave the output this long after each input edge: a floor and ten times STA's slowest arrival.
-# The rail check after each edge fails a window that was too short.
+# Leave the output this long after each input edge: a floor and three times STA's slowest arrival.
+# The rail check after each edge fails a window that was too short. Against ten times, every path
+# delay of both libraries at tt, ss and ff read the same to the 1e-5 ns that the stage prints, in half
+# the ngspice time.
 SETTLE_FLOOR = 1e-9
-SETTLE_ARRIVALS = 10
+SETTLE_ARRIVALS = 3
 
 
 class PathError(RuntimeError):
