@@ -112,17 +112,24 @@ def templates_of(cells):
     return dict(sorted(found.items()))
 
 
+def templates_in_text(text, source, found=None):
+    """Templates named by the tables in a Liberty text, each with the index of its first table."""
+    found = {} if found is None else found
+    for name, index_1, index_2 in TEMPLATE_USE.findall(text):
+        try:
+            found.setdefault(name, (tuple(float(v) for v in index_1.split(",")),
+                                    tuple(float(v) for v in index_2.split(","))))
+        except ValueError:
+            raise LibertyError(f"{source}: garbled index of a {name} table") from None
+    return dict(sorted(found.items()))
+
+
 def templates_in(paths):
     """Templates named by the tables of written cell files."""
     found = {}
     for path in paths:
-        for name, index_1, index_2 in TEMPLATE_USE.findall(Path(path).read_text()):
-            try:
-                found.setdefault(name, (tuple(float(v) for v in index_1.split(",")),
-                                        tuple(float(v) for v in index_2.split(","))))
-            except ValueError:
-                raise LibertyError(f"{path}: garbled index of a {name} table") from None
-    return dict(sorted(found.items()))
+        found = templates_in_text(Path(path).read_text(), path, found)
+    return found
 
 
 # Cell group
@@ -314,12 +321,9 @@ def cell_library_name(variant, corner, cell):
 
 def cell_library_text(cell, variant, corner, kit_header):
     """One cell as a Liberty library of its own: the corner's header with the cell's templates, then the cell."""
-    body = cell_text(cell, variant, corner).splitlines()
-    templates = {}
-    for name, index_1, index_2 in TEMPLATE_USE.findall("\n".join(body)):
-        templates.setdefault(name, (tuple(float(v) for v in index_1.split(",")),
-                                    tuple(float(v) for v in index_2.split(","))))
-    header = header_text(kit_header, corner, variant, dict(sorted(templates.items())),
+    text = cell_text(cell, variant, corner)
+    body = text.splitlines()
+    header = header_text(kit_header, corner, variant, templates_in_text(text, cell["name"]),
                          cell_library_name(variant, corner.name, cell["name"])).splitlines()
     return "\n".join([body[0]] + header[1:] + body[1:] + ["}"]) + "\n"
 
