@@ -241,7 +241,9 @@ Every path is timed at input slews of 0.1 and 1 ns, for both input edges. The lo
 | `loaded` | none, except y5 10 fF and y6 300 fF | 3 fF of wire | a fan-out gate is an sg13g2_inv_2 that drives one more sg13g2_inv_2, so that no gate switches unloaded |
 | `fanout` | none | 3 fF of wire | y drives four fan-out gates, every other net three beside the next stage |
 
-The 3 fF of wire is the kit's smallest wire-load model, "0_1k", at a fan-out of four. STA gets the
+The 3 fF of wire is the kit's smallest wire-load model after "Zero", "0_1k" (6.43 um at a fan-out
+of one, 38.56 um at five, 0.1 fF a um in `sg13g2_stdcell_typ_1p20V_25C.lib`), at a fan-out of four:
+30.5 um and 3.05 fF. STA gets the
 wire with `set_load` on every net and the port loads with `set_load` on the ports. The ngspice run
 simulates the start input's fan-out cone and the cells that drive its side inputs, with the same
 wire as a capacitor on each of its nets and the same port loads. It drives the start input with the
