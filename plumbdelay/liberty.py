@@ -453,6 +453,20 @@ STA_PROBLEM = re.compile(r"warning|error", re.I)
 READ_DONE = "LIBERTY READ DONE"
 
 
+def opensta(script):
+    """Run one Tcl script in OpenSTA from the script's folder; its exit code and its output, which is
+    also written beside the script as .out."""
+    script = Path(script)
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=script.parent,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise LibertyError(f"OpenSTA could not be run: {error}") from None
+    output = done.stdout + done.stderr
+    script.with_suffix(".out").write_text(output)
+    return done.returncode, output
+
+
 def sta_read(path, folder):
     """Read one Liberty file in OpenSTA on its own; a crash, an error, a warning or a stop before the end fails."""
     path, folder = Path(path).resolve(), Path(folder)
@@ -463,17 +477,11 @@ def sta_read(path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"read_{path.stem}.tcl"
     script.write_text(f"read_liberty {path}\nputs \"{READ_DONE}\"\n")
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                              capture_output=True, text=True)
-    except OSError as error:
-        raise LibertyError(f"OpenSTA could not be run: {error}") from None
-    output = done.stdout + done.stderr
-    (folder / f"read_{path.stem}.out").write_text(output)
-    if done.returncode < 0:
-        raise LibertyError(f"OpenSTA ended by signal {-done.returncode} reading {path}")
-    if done.returncode != 0:
-        raise LibertyError(f"OpenSTA exit {done.returncode} reading {path}")
+    returncode, output = opensta(script)
+    if returncode < 0:
+        raise LibertyError(f"OpenSTA ended by signal {-returncode} reading {path}")
+    if returncode != 0:
+        raise LibertyError(f"OpenSTA exit {returncode} reading {path}")
     problems = [line.strip() for line in output.splitlines() if STA_PROBLEM.search(line)]
     if problems:
         raise LibertyError(f'OpenSTA reading {path}: "{problems[0]}"')

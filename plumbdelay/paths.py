@@ -394,17 +394,14 @@ def run_sta(lib_path, netlist, design, cases, folder):
         levels = " ".join(f"{_tcl(port)} {level}" for port, level in sorted(timed.levels.items()))
         lines.append(f"  {{{_tcl(label)} {slew!r} {_tcl(timed.start)} {_tcl(timed.end)} {{{levels}}}}}")
     lines += ["}", f"source {_tcl(STA_SCRIPT)}"]
-    script = folder / "run.tcl"
+    script = folder / "sta.tcl"
     script.write_text("\n".join(lines) + "\n")
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                              capture_output=True, text=True)
-    except OSError as error:
-        raise PathError(f"OpenSTA could not be run: {error}") from None
-    output = done.stdout + done.stderr
-    (folder / "sta.out").write_text(output)
-    if done.returncode != 0:
-        raise PathError(f"OpenSTA exit {done.returncode} on {script}, see {folder / 'sta.out'}")
+        returncode, output = liberty.opensta(script)
+    except liberty.LibertyError as error:
+        raise PathError(str(error)) from None
+    if returncode != 0:
+        raise PathError(f"OpenSTA exit {returncode} on {script}, see {script.with_suffix('.out')}")
     for label, _, _ in cases:
         if not (folder / f"{label}.sdf").exists():
             raise PathError(f"OpenSTA wrote no SDF {folder / (label + '.sdf')}")
