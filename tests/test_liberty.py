@@ -245,6 +245,18 @@ def test_opensta_read_fails_on_crash_warning_and_missing_file(kit, tmp_path):
         liberty.sta_read(tmp_path / "missing.lib", tmp_path / "read")
 
 
+def test_opensta_read_needs_a_clean_exit_and_the_end_marker(kit, tmp_path, monkeypatch):
+    corner = kit.corner("tt")
+    good = liberty.write_cell(tmp_path / "good.lib", sample_cell(), "formula", corner, kit.header(corner))
+    for returned, match in (((0, "read\n"), "stopped before the end"), ((1, liberty.READ_DONE + "\n"), "exit 1"),
+                            ((-6, ""), "signal 6")):
+        monkeypatch.setattr(liberty, "opensta", lambda script, returned=returned: returned)
+        with pytest.raises(LibertyError, match=match):
+            liberty.sta_read(good, tmp_path / "read")
+    monkeypatch.setattr(liberty, "opensta", lambda script: (0, liberty.READ_DONE + "\n"))
+    assert liberty.sta_read(good, tmp_path / "read") == good.resolve()
+
+
 def test_command_line_read_needs_the_merged_library(kit, tmp_path, capsys):
     folder = liberty.library_dir(tmp_path, "formula", "tt")
     liberty.write_cell(folder / "sg13g2_nor2_2.lib", sample_cell(), "formula", kit.corner("tt"),
