@@ -385,7 +385,7 @@ the 15 % bound of the gate-loaded class (loaded, fanout):
 | formula, fanout, input slew 0.1 ns | -1.9 to -0.9 % | -11.5 to -10.6 % | +0.6 to +1.2 % |
 | formula, fanout, input slew 1 ns | +2.4 to +2.9 % | -5.0 to -4.8 % | +3.1 to +3.8 % |
 
-In the ungated designs the worst delay in every library is the path from a to y at 1 ns, three
+In slice and chain the worst delay in every library is the path from a to y at 1 ns, three
 sg13g2_inv_2 and a sg13g2_buf_8 in the spice libraries and five sg13g2_inv_2 in the formula
 libraries, because the load of its first stages is the next inverter's gate where the table was
 made with a linear capacitor. In `loaded`, the two-stage paths read slow at tt and ff (i1 to y1,
