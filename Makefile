@@ -61,15 +61,21 @@ CLASS_CORNERS ?= tt
 caps: $(STAMP)
 	for corner in $(sort $(CORNERS) $(CLASS_CORNERS)); do $(PY) -m plumbdelay caps --corner $$corner --library --plain-current || exit 1; done
 
-# every cell of the spice library on its committed grids
+# every cell on its committed grids, under the straight ramp that the formula variant is held to and
+# under the driver waveform that the spice library is made with
 characterise: $(STAMP)
-	for corner in $(CORNERS); do $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; done
+	for corner in $(CORNERS); do \
+	  $(PY) -m plumbdelay characterise --corner $$corner $(CELL_ARGS) || exit 1; \
+	  $(PY) -m plumbdelay characterise --corner $$corner --shape driver $(CELL_ARGS) || exit 1; \
+	done
 
-# leakage of every input state, and pin capacitance over every state of the other inputs
+# leakage of every input state, and pin capacitance over every state of the other inputs under
+# each input shape
 statics: characterise
 	for corner in $(CORNERS); do \
 	  $(PY) -m plumbdelay leakage --corner $$corner $(CELL_ARGS) || exit 1; \
 	  $(PY) -m plumbdelay pins --corner $$corner $(CELL_ARGS) || exit 1; \
+	  $(PY) -m plumbdelay pins --corner $$corner --shape driver $(CELL_ARGS) || exit 1; \
 	done
 
 calibrate: fit stacks caps characterise

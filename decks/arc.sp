@@ -23,7 +23,7 @@ compose windows_fall values {windows_fall}
 compose steps_rise values {steps_rise}
 compose steps_fall values {steps_fall}
 compose tails_rise values {tails_rise}
-compose tails_fall values {tails_fall}
+compose tails_fall values {tails_fall}{shape_vectors}
 
 let k = 0
 while k < {count}
@@ -42,17 +42,13 @@ while k < {count}
   * 0.07 ps steps short of its end with 0.04 ps to go.
 
   * rising input
-  let t1 = t0 + ramps_rise[k]
-  let t2 = t1 + windows_rise[k]
-  let step = steps_rise[k]
-  let stop = t2 + tails_rise[k]
-  alter @vin[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} ]
+{rise_input}
   tran $&step $&stop 0 $&step
   meas tran delay_1 trig v(in) val={in_rise} rise=1 targ v(out) val={out_1} {edge_1}=1
   meas tran slew_1 trig v(out) val={slew_1_from} {edge_1}=1 targ v(out) val={slew_1_to} {edge_1}=1
   meas tran level_0 find v(out) at=$&t0
   meas tran level_1 find v(out) at=$&t2
-  meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
+  meas tran charge_1 integ i(vin) from=$&t0 to={rise_charge_to}
   meas tran supply_1 integ i(vdd) from=$&t0 to=$&t2
   let idle_1 = i(vdd)[0]
   let points_1 = length(time)
@@ -66,17 +62,13 @@ while k < {count}
   destroy $curplot
 
   * falling input
-  let t1 = t0 + ramps_fall[k]
-  let t2 = t1 + windows_fall[k]
-  let step = steps_fall[k]
-  let stop = t2 + tails_fall[k]
-  alter @vin[pwl] = [ 0 {vdd} $&t0 {vdd} $&t1 0 ]
+{fall_input}
   tran $&step $&stop 0 $&step
   meas tran delay_2 trig v(in) val={in_fall} fall=1 targ v(out) val={out_2} {edge_2}=1
   meas tran slew_2 trig v(out) val={slew_2_from} {edge_2}=1 targ v(out) val={slew_2_to} {edge_2}=1
   meas tran level_2 find v(out) at=$&t0
   meas tran level_3 find v(out) at=$&t2
-  meas tran charge_2 integ i(vin) from=$&t0 to=$&t1
+  meas tran charge_2 integ i(vin) from=$&t0 to={fall_charge_to}
   meas tran supply_2 integ i(vdd) from=$&t0 to=$&t2
   let idle_2 = i(vdd)[0]
   let points = $points_rise + length(time)

@@ -22,7 +22,7 @@ compose steps_rise values {steps_rise}
 compose steps_fall values {steps_fall}
 compose tails_rise values {tails_rise}
 compose tails_fall values {tails_fall}
-{levels}
+{levels}{shape_vectors}
 
 let k = 0
 while k < {count}
@@ -33,12 +33,9 @@ while k < {count}
   * end it just after the ramp, because only the charge over the ramp is kept.
 
   * rising input
-  let t1 = t0 + ramps_rise[k]
-  let step = steps_rise[k]
-  let stop = t1 + tails_rise[k]
-  alter @vin[pwl] = [ 0 0 $&t0 0 $&t1 {vdd} ]
+{rise_input}
   tran $&step $&stop 0 $&step
-  meas tran charge_1 integ i(vin) from=$&t0 to=$&t1
+  meas tran charge_1 integ i(vin) from=$&t0 to={rise_charge_to}
   meas tran level_1 find v(out) at=$&t0
   meas tran low_1 min v(out) from=$&t0 to=$&stop
   meas tran high_1 max v(out) from=$&t0 to=$&stop
@@ -49,12 +46,9 @@ while k < {count}
   destroy $curplot
 
   * falling input
-  let t1 = t0 + ramps_fall[k]
-  let step = steps_fall[k]
-  let stop = t1 + tails_fall[k]
-  alter @vin[pwl] = [ 0 {vdd} $&t0 {vdd} $&t1 0 ]
+{fall_input}
   tran $&step $&stop 0 $&step
-  meas tran charge_2 integ i(vin) from=$&t0 to=$&t1
+  meas tran charge_2 integ i(vin) from=$&t0 to={fall_charge_to}
   meas tran level_2 find v(out) at=$&t0
   meas tran low_2 min v(out) from=$&t0 to=$&stop
   meas tran high_2 max v(out) from=$&t0 to=$&stop

@@ -37,7 +37,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from plumbdelay import paths, spice  # noqa: E402
+from plumbdelay import characterise, paths, spice  # noqa: E402
 from plumbdelay.kit import Kit  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -45,8 +45,9 @@ SCRATCH = Path(tempfile.gettempdir()) / "path_nldm_probe"  # a folder per shape 
 WIRE = 0.003  # pF, as sta/paths.toml
 LEAD = 100e-12
 RAMP = [(-5 / 6, 0.0), (5 / 6, 1.0)]
-DRIVER = [(-1.0, 0.0), (-0.80, 0.02), (-0.72, 0.05), (-0.61, 0.1), (-0.43, 0.2), (-0.28, 0.3), (-0.14, 0.4),
-          (0.0, 0.5), (0.15, 0.6), (0.34, 0.7), (0.57, 0.8), (0.87, 0.9), (1.12, 0.95), (1.45, 0.98), (2.0, 1.0)]
+# the spice library's driver waveform, its times from the 50 % point (these same points, written out
+# here, made the figures of doc/method.rst at 9b3de5b)
+DRIVER = [(round(t - 1.0, 6), v) for t, v in characterise.DRIVER.points]
 SHAPES = {"ramp": RAMP, "driver": DRIVER}
 INV = ("sg13g2_inv_2", "A")
 FO3 = [INV] * 3

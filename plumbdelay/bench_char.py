@@ -89,14 +89,14 @@ def selected(kit, cells=None, named=NAMED):
     return chosen
 
 
-def compare(kit, corner, arc, points, cache, workers=None, runs=None):
-    """The step rule against the fine step at the points: worst difference, and per step the time
-    points and ngspice seconds a point."""
+def compare(kit, corner, arc, points, cache, workers=None, runs=None, shape=characterise.RAMP):
+    """The step rule against the fine step at the points under one input shape: worst difference, and
+    per step the time points and ngspice seconds a point."""
     found = {}
     for name, step in (("rule", characterise.max_step), ("fine", characterise.fine_step)):
         counts = {}
         values = characterise.simulate(kit, corner, arc, points, workers, log=lambda text: None, counts=counts,
-                                       step=step, cache=cache, runs=runs)
+                                       step=step, cache=cache, runs=runs, shape=shape)
         if counts["run"] != len(points):
             raise BenchError(f"{arc.cell} {arc.label} {corner}: {counts['cached']} points came from the "
                              f"scratch cache, so their cost is not measured")
@@ -105,7 +105,7 @@ def compare(kit, corner, arc, points, cache, workers=None, runs=None):
     return worst, {name: counts for name, (_, counts) in found.items()}
 
 
-def full_characterisation(kit, corners, cells, cache, workers=None, log=print, runs=None):
+def full_characterisation(kit, corners, cells, cache, workers=None, log=print, runs=None, shape=characterise.RAMP):
     """ngspice seconds and time points of every arc-state of the cells on the committed grids."""
     totals = {}
     for corner, cell in itertools.product(corners, cells):
@@ -113,7 +113,7 @@ def full_characterisation(kit, corners, cells, cache, workers=None, log=print, r
             grid = indexes.grid_for(kit, cell, corner, arc.pin)
             counts = {}
             characterise.simulate(kit, corner, arc, list(itertools.product(grid.slews, grid.loads)), workers,
-                                  log=lambda text: None, counts=counts, cache=cache, runs=runs)
+                                  log=lambda text: None, counts=counts, cache=cache, runs=runs, shape=shape)
             entry = totals.setdefault(cell, {"points": 0, "time_points": 0, "seconds": 0.0, "tables": 0})
             entry["points"] += counts["run"]
             entry["time_points"] += counts["time_points"]
@@ -129,7 +129,10 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", help="cell; may repeat (default the specification's library)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
     parser.add_argument("--no-full", action="store_true", help="leave out the whole characterisation's cost")
+    parser.add_argument("--shape", choices=sorted(characterise.SHAPES), default=characterise.RAMP.name,
+                        help="input edge of every run (default ramp)")
     args = parser.parse_args(argv)
+    shape = characterise.SHAPES[args.shape]
     corners = args.corner or ["tt", "ss", "ff"]
     failed = False
     try:
@@ -141,12 +144,12 @@ def main(argv=None):
             # the step rule against the fine step
             print(f"bench-char: step rule against min(ramp/{characterise.FINE_FRACTION}, "
                   f"{characterise.FINE_CAP * 1e12:g} ps) at {len(SLEWS) * len(LOADS)} points an arc-state, "
-                  f"bound {STEP_BOUND}", flush=True)
+                  f"bound {STEP_BOUND}, input shape {shape.name}", flush=True)
             worst_all = None
             for corner in corners:
                 for arc in selected(kit, cells):
                     worst, counts = compare(kit, corner, arc, spread(arc.cell), cache, args.jobs,
-                                            Path(scratch) / "run")
+                                            Path(scratch) / "run", shape)
                     rule, fine = counts["rule"], counts["fine"]
                     verdict = "ok" if worst.share <= 1 else "MISS"
                     print(f"bench-char: {corner} {arc.cell} {arc.label}: worst {worst.table} {worst.pct:+.3f} % "
@@ -167,7 +170,7 @@ def main(argv=None):
             if not args.no_full:
                 started = time.monotonic()
                 totals = full_characterisation(kit, corners, cells, Path(scratch) / "full", args.jobs,
-                                               runs=Path(scratch) / "run")
+                                               runs=Path(scratch) / "run", shape=shape)
                 seconds = sum(entry["seconds"] for entry in totals.values())
                 points = sum(entry["points"] for entry in totals.values())
                 for cell, entry in totals.items():

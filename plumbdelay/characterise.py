@@ -9,6 +9,7 @@ import os
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 from plumbdelay import chains, indexes, spice, stacks, states
@@ -72,6 +73,105 @@ STEP_SKEW = 0.927051
 
 class CharError(RuntimeError):
     pass
+
+
+# Input edges
+@dataclass(frozen=True)
+class Shape:
+    """An input edge: times from its start, in units of its 20 to 80 % time, and the share of the
+    swing reached at each, from 0 to 1. A falling input is the mirror image, and a deck stretches the
+    times so that the edge takes the table's slew between the library's slew thresholds."""
+    name: str
+    points: tuple
+
+    def __post_init__(self):
+        times, shares = zip(*self.points)
+        if times[0] != 0 or shares[0] != 0 or shares[-1] != 1:
+            raise CharError(f"shape {self.name}: must start at time 0 and share 0 and end at share 1")
+        if any(b <= a for a, b in zip(times, times[1:])) or any(b <= a for a, b in zip(shares, shares[1:])):
+            raise CharError(f"shape {self.name}: times and shares must both rise")
+
+    @property
+    def straight(self):
+        return len(self.points) == 2
+
+    def at(self, share):
+        """Time at which the rising edge reaches a share of the swing."""
+        for (t0, s0), (t1, s1) in zip(self.points, self.points[1:]):
+            if s0 <= share <= s1:
+                return t0 + (share - s0) / (s1 - s0) * (t1 - t0)
+        raise CharError(f"shape {self.name}: share {share:g} is outside 0 to 1")
+
+    def passes(self, share, edge):
+        """Time at which the input of an edge passes a share of the swing."""
+        return self.at(share if edge == "rise" else 1 - share)
+
+    def scale(self, slew, header, edge):
+        """Seconds per unit of the shape's times, for an input of a table slew."""
+        low, high = header.slew_levels(edge)
+        between = abs(self.passes(high, edge) - self.passes(low, edge))
+        return slew * header.time_unit * header.derate / between
+
+    def length(self, slew, header, edge):
+        """Seconds from the edge's start to its end; a straight ramp's is ramp() itself."""
+        if self.straight:
+            return ramp(slew, header, edge)
+        return self.points[-1][0] * self.scale(slew, header, edge)
+
+    def settled(self, slew, header, edge):
+        """Seconds from the edge's start until the input lies within SETTLED of its rail, where a deck's
+        settle window begins; a straight ramp's window begins at its end. A window from the driver
+        waveform's end ran 15 % more time points in a scratch run of inv_2 at tt, and the internal
+        energy moved by 0.5 % at most."""
+        if self.straight:
+            return ramp(slew, header, edge)
+        return self.at(1 - SETTLED) * self.scale(slew, header, edge)
+
+    def crossing(self, slew, header, edge):
+        """Seconds from the edge's start to the input's delay threshold."""
+        threshold = header.delay_threshold["in_" + edge]
+        if self.straight:
+            return ramp(slew, header, edge) * threshold
+        return self.passes(threshold, edge) * self.scale(slew, header, edge)
+
+    def pwl(self, start, slew, header, edge, vdd):
+        """PWL pairs of the edge starting at start seconds, after a first pair at time 0."""
+        length, last = self.length(slew, header, edge), self.points[-1][0]
+        pairs = [(0.0, 0.0 if edge == "rise" else vdd)]
+        for time_, share in self.points:
+            pairs.append((start + time_ / last * length, (share if edge == "rise" else 1 - share) * vdd))
+        return pairs
+
+    def signoff(self):
+        """The shape as signoff's [models] waveform: time in units of the 20 to 80 % time, share."""
+        return [[round(t, 6), s] for t, s in self.points]
+
+
+# The straight ramp, which the formula variant, the fits and the calibration take, and the driver
+# waveform that the spice library is characterised and timed with: a fixed shape rounded from the
+# recorded edges of the nets along sta/paths.toml's six-stage path through gate-loaded nets at tt,
+# ss and ff (doc/method.rst, Timed paths through gate-loaded nets). Its first half follows a driver
+# that the load's Miller charge has not yet reached, and its tail after 80 % is longer than a
+# ramp's, as a gate-loaded net's edge is.
+RAMP = Shape("ramp", ((0.0, 0.0), (1 / 0.6, 1.0)))
+DRIVER = Shape("driver", ((0.0, 0.0), (0.20, 0.02), (0.28, 0.05), (0.39, 0.1), (0.57, 0.2), (0.72, 0.3),
+                          (0.86, 0.4), (1.0, 0.5), (1.15, 0.6), (1.34, 0.7), (1.57, 0.8), (1.87, 0.9),
+                          (2.12, 0.95), (2.45, 0.98), (3.0, 1.0)))
+SHAPES = {shape.name: shape for shape in (RAMP, DRIVER)}
+
+
+def shape_named(name):
+    if name not in SHAPES:
+        raise CharError(f"input shape {name!r} is not one of {', '.join(SHAPES)}")
+    return SHAPES[name]
+
+
+def char_folder(build, shape):
+    """Folder of the characterisation of one input shape (a Shape or its name): the ramp's is
+    build/char, another's build/char-NAME; build None is CHAR's folder."""
+    shape = shape_named(shape.name if isinstance(shape, Shape) else shape)
+    base = CHAR.parent if build is None else Path(build)
+    return base / ("char" if shape is RAMP else f"char-{shape.name}")
 
 
 # Deck
@@ -177,25 +277,70 @@ def nets(subckt, arc):
     return " ".join(named)
 
 
-def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_step):
+def _ramp_input(edge, vdd, window=True):
+    """The control lines of one edge of a straight ramp; with window, the run goes on a settle window
+    after the ramp."""
+    low, high = ("0", _number(vdd)) if edge == "rise" else (_number(vdd), "0")
+    end = f"  let t2 = t1 + windows_{edge}[k]\n  let step = steps_{edge}[k]\n  let stop = t2 + tails_{edge}[k]\n" \
+        if window else f"  let step = steps_{edge}[k]\n  let stop = t1 + tails_{edge}[k]\n"
+    return f"  let t1 = t0 + ramps_{edge}[k]\n{end}  alter @vin[pwl] = [ 0 {low} $&t0 {low} $&t1 {high} ]"
+
+
+def _shaped_input(edge, vdd, count, window=True):
+    """The control lines of one edge of a shaped input: the shape stretched to the point's slew, t1
+    where the input has settled, and th where it passes its delay threshold."""
+    share = "shape_v[i]" if edge == "rise" else "(1 - shape_v[i])"
+    end = f"  let t2 = t1 + windows_{edge}[k]\n  let step = steps_{edge}[k]\n  let stop = t2 + tails_{edge}[k]\n" \
+        if window else f"  let step = steps_{edge}[k]\n  let stop = t1 + tails_{edge}[k]\n"
+    return (f"  * the input shape stretched to this point's slew; t1 where it has settled, th where it passes\n"
+            f"  * the delay threshold\n"
+            f"  let t1 = t0 + ends_{edge}[k]\n  let th = t0 + crossings_{edge}[k]\n{end}"
+            f"  let scale = scales_{edge}[k]\n  let pts[1] = {_number(0 if edge == 'rise' else vdd)}\n"
+            f"  let i = 0\n  while i < {count}\n    let pts[2 * i + 2] = t0 + shape_t[i] * scale\n"
+            f"    let pts[2 * i + 3] = {share} * {_number(vdd)}\n    let i = i + 1\n  end\n"
+            f"  alter @vin[pwl] = pts")
+
+
+def input_lines(shape, header, slews, vdd, window=True):
+    """Placeholders of a deck's input edges for a list of table slews: shape_vectors (after the last
+    compose line), rise_input, fall_input, and rise_charge_to and fall_charge_to, where the input
+    charge ends. A straight ramp leaves the decks as they were before shapes."""
+    if shape.straight:
+        return {"shape_vectors": "", "rise_input": _ramp_input("rise", vdd, window),
+                "fall_input": _ramp_input("fall", vdd, window), "rise_charge_to": "$&t1", "fall_charge_to": "$&t1"}
+    times, shares = zip(*shape.points)
+    vectors = [("shape_t", times), ("shape_v", shares)]
+    for edge in ("rise", "fall"):
+        vectors += [(f"scales_{edge}", [shape.scale(s, header, edge) for s in slews]),
+                    (f"ends_{edge}", [shape.settled(s, header, edge) for s in slews]),
+                    (f"crossings_{edge}", [shape.crossing(s, header, edge) for s in slews])]
+    return {"shape_vectors": "".join(f"\ncompose {name} values {_vector(values)}" for name, values in vectors)
+            + f"\nlet pts = vector({2 * len(times) + 2})",
+            "rise_input": _shaped_input("rise", vdd, len(times), window),
+            "fall_input": _shaped_input("fall", vdd, len(times), window),
+            "rise_charge_to": "$&th", "fall_charge_to": "$&th"}
+
+
+def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_step, shape=RAMP):
     """The arc deck filled for a list of (slew, load) points in table units.
 
     The cell is the kit's subcircuit unless models (lines read before the circuit) and dut (the
     lines that tie the nets in, out and vdd) give another. step(ramp, load, scale) gives each
-    point's largest time step.
+    point's largest time step from the straight ramp of its slew, whatever the shape. A straight ramp's input charge is
+    taken over the ramp, any other shape's to the input's delay threshold.
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     if not points:
         raise CharError(f"{arc.cell} {arc.label}: no points to simulate")
     vdd = corner.vdd
-    rises = [ramp(s, header, "rise") for s, _ in points]
-    falls = [ramp(s, header, "fall") for s, _ in points]
+    rises = [shape.length(s, header, "rise") for s, _ in points]
+    falls = [shape.length(s, header, "fall") for s, _ in points]
     loads = [c * header.cap_unit for _, c in points]
     windows, steps = {}, {}
-    for edge, ramps in (("rise", rises), ("fall", falls)):
+    for edge in ("rise", "fall"):
         scale = edge_scale(kit, arc, edge)
         windows[edge] = [settle_window(c, scale) for c in loads]
-        steps[edge] = [step(r, c, scale) for r, c in zip(ramps, loads)]
+        steps[edge] = [step(ramp(s, header, edge), c, scale) for (s, _), c in zip(points, loads)]
     first, second = arc.edges
     start = {"rise": 0, "fall": 1}
     pwl = _vector([0, 0, LEAD, 0, LEAD + rises[0], vdd])
@@ -203,6 +348,7 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_
     first_levels = header.slew_levels(first)
     second_levels = header.slew_levels(second)
     title = f"{arc.cell} {arc.label} at {corner.section}, {corner.temp:g} C, {vdd:g} V"
+    inputs = input_lines(shape, header, [s for s, _ in points], vdd)
     return spice.fill(
         spice.template(DECK), title=title, temp=_number(corner.temp),
         vdd=_number(vdd),
@@ -213,7 +359,7 @@ def deck_text(kit, corner, header, arc, points, models=None, dut=None, step=max_
         windows_rise=_vector(windows["rise"]), windows_fall=_vector(windows["fall"]),
         steps_rise=_vector(steps["rise"]), steps_fall=_vector(steps["fall"]),
         tails_rise=_vector(map(tail, steps["rise"])), tails_fall=_vector(map(tail, steps["fall"])),
-        count=len(points),
+        count=len(points), **inputs,
         in_rise=_number(threshold["in_rise"] * vdd), in_fall=_number(threshold["in_fall"] * vdd),
         edge_1=first, edge_2=second,
         out_1=_number(threshold[first] * vdd), out_2=_number(threshold[second] * vdd),
@@ -264,16 +410,27 @@ def pin_readings(deck, rows, points):
     return found
 
 
-def pin_capacitance(source, arc, vdd, point, pin):
-    """Input capacitance in farads per input edge, as the charge over the ramp over its swing; a
-    charge of the wrong sign (the source taking charge on a rising input or giving it on a falling
-    one) is refused.
+def charge_swing(vdd, header, shape):
+    """Voltage per input edge over which the input charge is taken: the whole swing under a straight
+    ramp, from the rail to the delay threshold under any other shape."""
+    if shape.straight:
+        return {"rise": vdd, "fall": vdd}
+    threshold = header.delay_threshold
+    return {"rise": threshold["in_rise"] * vdd, "fall": (1 - threshold["in_fall"]) * vdd}
 
-    The charge is taken over the ramp alone, not the settle window after it. At a fast input the
-    driven stage switches after the ramp, and the Miller charge that follows reaches a driver in a
-    path only after its own output has crossed, so charge to the settled state overstated the load.
+
+def pin_capacitance(source, arc, vdd, point, pin, header=None, shape=RAMP):
+    """Input capacitance in farads per input edge; a charge of the wrong sign (the source taking
+    charge on a rising input or giving it on a falling one) is refused.
+
+    Under a straight ramp it is the charge over the ramp over the swing, not over the settle window
+    after it: at a fast input the driven stage switches after the ramp, and the Miller charge that
+    follows reaches a driver only after its own output has crossed. Under any other shape it is the
+    charge until the input passes its delay threshold over the voltage it has moved by then, the
+    load that a driver sees up to its own delay threshold.
     """
-    found = {"rise": -pin["charge"]["rise"] / vdd, "fall": pin["charge"]["fall"] / vdd}
+    swing = charge_swing(vdd, header, shape)
+    found = {"rise": -pin["charge"]["rise"] / swing["rise"], "fall": pin["charge"]["fall"] / swing["fall"]}
     for edge, value in found.items():
         if not value > 0:
             raise CharError(f"{source}: {arc.label} at slew {point[0]:g}, load {point[1]:g}: input charge over "
@@ -297,7 +454,7 @@ def supply_readings(deck, rows, points):
     return found
 
 
-def internal_energy(source, kit, arc, vdd, header, point, measured, supply):
+def internal_energy(source, kit, arc, vdd, header, point, measured, supply, shape=RAMP):
     """Internal energy in joules per input edge: the supply's energy over the edge's window, less the
     leakage of the state before the edge until the output crosses and of the state after it from
     then, less the load's C V^2 where the supply charges the load.
@@ -314,10 +471,8 @@ def internal_energy(source, kit, arc, vdd, header, point, measured, supply):
     other = {"rise": "fall", "fall": "rise"}
     found = {}
     for input_edge, output_edge in zip(("rise", "fall"), arc.edges):
-        ramp_time = ramp(slew, header, input_edge)
-        window = ramp_time + settle_window(capacitance, edge_scale(kit, arc, input_edge))
-        threshold = header.delay_threshold["in_" + input_edge]
-        before = min(max(ramp_time * threshold + measured[input_edge][0], 0.0), window)
+        window = shape.settled(slew, header, input_edge) + settle_window(capacitance, edge_scale(kit, arc, input_edge))
+        before = min(max(shape.crossing(slew, header, input_edge) + measured[input_edge][0], 0.0), window)
         leakage = idle[input_edge] * before + idle[other[input_edge]] * (window - before)
         energy = vdd * (-supply[input_edge][0] - leakage)
         if output_edge == "rise":
@@ -384,7 +539,7 @@ def _pair(values):
     return pair
 
 
-def cached(key, arc, vdd, point, folder=None):
+def cached(key, arc, vdd, point, folder=None, header=None, shape=RAMP):
     """Delay and slew in seconds per input edge of a cached point, its input capacitance in farads per
     input edge and its supply reading, or None if there is no entry."""
     path = _cache_path(key, folder)
@@ -418,7 +573,7 @@ def cached(key, arc, vdd, point, folder=None):
                         f"delete it to simulate the point again")
 
     source = f"{deck} (cache entry {path})"
-    return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin), supply
+    return check(source, arc, vdd, point, reading), pin_capacitance(source, arc, vdd, point, pin, header, shape), supply
 
 
 def write_entry(key, entry, folder=None):
@@ -444,13 +599,14 @@ def chunks(points, count):
 
 
 def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pins=None, step=max_step,
-             cache=None, runs=None):
+             cache=None, runs=None, shape=RAMP):
     """Table values in Liberty units per (slew, load) point, from the cache or from new ngspice runs.
 
     counts, where given, receives the points run and taken from the cache, the time points and the
     ngspice CPU seconds of the points run; pins, where given, receives each point's input
     capacitance in pF per input edge. step gives each point's largest time step, cache the cache
-    folder (default build/cache) and runs the folder of the run folders (default build/run/char).
+    folder (default build/cache), runs the folder of the run folders (default build/run/char, and
+    build/run/char-SHAPE for another input shape) and shape the input edge.
     """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
@@ -461,13 +617,13 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pin
     keys, values, capacitances, missing = {}, {}, {}, []
     deck_keys = spice.CacheKeys(kit, spice.DECKS)
     for point in points:
-        keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, arc, [point], step=step))
-        hit = cached(keys[point], arc, corner.vdd, point, cache)
+        keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, arc, [point], step=step, shape=shape))
+        hit = cached(keys[point], arc, corner.vdd, point, cache, header, shape)
         if hit is None:
             missing.append(point)
         else:
             source = f"cache entry {_cache_path(keys[point], cache)}"
-            energy = internal_energy(source, kit, arc, corner.vdd, header, point, hit[0], hit[2])
+            energy = internal_energy(source, kit, arc, corner.vdd, header, point, hit[0], hit[2], shape)
             values[point] = table_values(arc, header, hit[0], energy)
             capacitances[point] = hit[1]
 
@@ -476,11 +632,11 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pin
     if missing:
         workers = workers or int(os.environ.get("PLUMBDELAY_JOBS", os.cpu_count() or 1))
         groups = chunks(missing, workers)
-        folder = Path(runs or RUNS) / corner.name / arc.cell / arc.folder
+        folder = Path(runs or RUNS.parent / char_folder(BUILD, shape).name) / corner.name / arc.cell / arc.folder
         with spice.pool(len(groups)) as executor:
             futures = {}
             for number, group in enumerate(groups):
-                text = deck_text(kit, corner, header, arc, group, step=step)
+                text = deck_text(kit, corner, header, arc, group, step=step, shape=shape)
                 future = executor.submit(_session, kit, text, folder / f"chunk-{number}", len(group))
                 futures[future] = group
             done, pending = wait(futures, return_when=FIRST_EXCEPTION)
@@ -498,9 +654,10 @@ def simulate(kit, corner, arc, points, workers=None, log=print, counts=None, pin
                     extra = pin_readings(deck, rows, group)
                     supplies = supply_readings(deck, rows, group)
                     measured = {point: check(deck, arc, corner.vdd, point, reading) for point, reading in found.items()}
-                    inputs = {point: pin_capacitance(deck, arc, corner.vdd, point, extra[point]) for point in group}
+                    inputs = {point: pin_capacitance(deck, arc, corner.vdd, point, extra[point], header, shape)
+                              for point in group}
                     energies = {point: internal_energy(deck, kit, arc, corner.vdd, header, point, measured[point],
-                                                       supplies[point]) for point in group}
+                                                       supplies[point], shape) for point in group}
                 except CharError as error:
                     failure = failure or error
                     continue
@@ -560,8 +717,9 @@ def rows(arc, values, pins):
     return lines
 
 
-def characterise(kit, corner, cell, selected=None, workers=None, log=print):
-    """Simulate every arc of a cell on its grid and write build/char/CORNER/CELL.csv."""
+def characterise(kit, corner, cell, selected=None, workers=None, log=print, shape=RAMP, build=None):
+    """Simulate every arc of a cell on its grid under one input shape and write CORNER/CELL.csv in the
+    shape's folder (char_folder)."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     lines = []
     totals = {"run": 0, "cached": 0, "time_points": 0, "seconds": 0.0}
@@ -569,15 +727,15 @@ def characterise(kit, corner, cell, selected=None, workers=None, log=print):
         grid = indexes.grid_for(kit, cell, corner.name, arc.pin)
         points = list(itertools.product(grid.slews, grid.loads))
         counts, pins = {}, {}
-        values = simulate(kit, corner, arc, points, workers, log, counts=counts, pins=pins)
+        values = simulate(kit, corner, arc, points, workers, log, counts=counts, pins=pins, shape=shape)
         lines += rows(arc, values, pins)
         for name in totals:
             totals[name] += counts[name]
-    log(f"characterise {cell} {corner.name}: {totals['run']} points run, {totals['cached']} cached, "
+    log(f"characterise {cell} {corner.name}{'' if shape is RAMP else ' ' + shape.name}: {totals['run']} points run, {totals['cached']} cached, "
         f"ngspice {totals['seconds'] / 60:.2f} core-minutes and {totals['time_points']} time points"
         + (f", {totals['seconds'] / totals['run']:.3f} s and {totals['time_points'] / totals['run']:.0f} "
            f"time points a point" if totals["run"] else ""))
-    path = CHAR / corner.name / f"{cell}.csv"
+    path = char_folder(build, shape) / corner.name / f"{cell}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
@@ -616,11 +774,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cell", action="append", help="cell to run; may repeat (default sg13g2_inv_2)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    parser.add_argument("--shape", choices=sorted(SHAPES), default=RAMP.name,
+                        help="input edge: the straight ramp (default, written to build/char) or the driver "
+                             "waveform of the spice library (build/char-driver)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         for cell in args.cell or ["sg13g2_inv_2"]:
-            path = characterise(kit, args.corner, cell, workers=args.jobs)
+            path = characterise(kit, args.corner, cell, workers=args.jobs, shape=SHAPES[args.shape])
             print(f"wrote {path}")
     except (CharError, KitError, NetlistError, spice.SpiceError, indexes.GridError) as error:
         print(f"error: {error}", file=sys.stderr)

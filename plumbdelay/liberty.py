@@ -319,18 +319,19 @@ def cell_library_name(variant, corner, cell):
     return f"plumbdelay_{variant}_{corner}_{cell}"
 
 
-def cell_library_text(cell, variant, corner, kit_header):
-    """One cell as a Liberty library of its own: the corner's header with the cell's templates, then the cell."""
+def cell_library_text(cell, variant, corner, kit_header, shape=None):
+    """One cell as a Liberty library of its own: the corner's header with the cell's templates and the
+    input shape's driver waveform, then the cell."""
     text = cell_text(cell, variant, corner)
     body = text.splitlines()
     header = header_text(kit_header, corner, variant, templates_in_text(text, cell["name"]),
-                         cell_library_name(variant, corner.name, cell["name"])).splitlines()
+                         cell_library_name(variant, corner.name, cell["name"]), shape).splitlines()
     return "\n".join([body[0]] + header[1:] + body[1:] + ["}"]) + "\n"
 
 
-def write_cell(path, cell, variant, corner, kit_header):
+def write_cell(path, cell, variant, corner, kit_header, shape=None):
     """The per-cell file: a whole library that holds the one cell."""
-    text = cell_library_text(cell, variant, corner, kit_header)
+    text = cell_library_text(cell, variant, corner, kit_header, shape)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -349,7 +350,35 @@ def _header_attribute(key, value):
     return f"  {key} : {_number(value, 10)};"
 
 
-def header_text(kit_header, corner, variant, templates, library=None):
+DRIVER_TEMPLATE = "driver_waveform"
+
+
+def driver_waveform_lines(kit_header, shape, templates):
+    """The library's normalized_driver_waveform: the time in library units at which an input of each
+    slew reaches each share of the swing, from the shape that the tables were made with. The times
+    are linear in the slew, so the least and greatest slew of the library's templates carry it whole."""
+    if not templates:
+        raise LibertyError("a driver waveform needs the slews of at least one table template")
+    slews = sorted({float(v) for index_1, _ in templates.values() for v in index_1})
+    slews = [slews[0], slews[-1]] if slews[-1] > slews[0] else [slews[0]]
+    rows = []
+    for slew in slews:
+        scales = {edge: shape.scale(slew, kit_header, edge) for edge in ("rise", "fall")}
+        if not math.isclose(scales["rise"], scales["fall"], rel_tol=1e-12):
+            raise LibertyError(f"shape {shape.name}: the rising and falling inputs of {slew:g} take other "
+                               f"times, and one normalized_driver_waveform cannot give both")
+        rows.append(_index(t * scales["rise"] / kit_header.time_unit for t, _ in shape.points))
+    return [f"  lu_table_template ({DRIVER_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+            "    variable_2 : normalized_voltage;", "  }",
+            f"  normalized_driver_waveform ({DRIVER_TEMPLATE}) {{",
+            f'    index_1 ("{_index(slews)}");',
+            f'    index_2 ("{_index(share for _, share in shape.points)}");',
+            "    values (" + ", \\\n      ".join(f'"{row}"' for row in rows) + ");", "  }"]
+
+
+def header_text(kit_header, corner, variant, templates, library=None, shape=None):
+    """The library header of a variant and corner; a shape other than the straight ramp adds its
+    normalized_driver_waveform."""
     if variant not in VARIANTS:
         raise LibertyError(f"variant {variant!r} not one of {', '.join(VARIANTS)}")
     name = corner.name
@@ -376,11 +405,13 @@ def header_text(kit_header, corner, variant, templates, library=None):
                   f'    index_1 ("{_index(index_1)}");',
                   f'    index_2 ("{_index(index_2)}");',
                   "  }"]
+    if shape is not None and not shape.straight:
+        lines += driver_waveform_lines(kit_header, shape, templates)
     return "\n".join(lines) + "\n"
 
 
-def write_header(path, kit_header, corner, variant, templates):
-    text = header_text(kit_header, corner, variant, templates)
+def write_header(path, kit_header, corner, variant, templates, shape=None):
+    text = header_text(kit_header, corner, variant, templates, shape=shape)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -47,7 +47,8 @@ def main(argv=None):
             return 0
         if args.command == "header":
             templates = templates_in(cells)
-            liberty.write_header(header, kit.header(corner), corner, args.variant, templates)
+            liberty.write_header(header, kit.header(corner), corner, args.variant, templates,
+                                 variants.input_shape(args.variant))
             print(f"liberty header: {len(templates)} templates from {len(cells)} cell files, wrote {header}")
         else:
             liberty.merge(header, cells, merged)

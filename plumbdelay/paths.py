@@ -16,7 +16,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from plumbdelay import bounds, characterise, devices, liberty, spice
+from plumbdelay import bounds, characterise, devices, liberty, spice, variants
 from plumbdelay.cells import NetlistError
 from plumbdelay.kit import ROOT, Kit, KitError
 from plumbdelay.kit import _cell_group as kit_cell_group, _floats as floats
@@ -479,9 +479,9 @@ def cone(kit, module, start):
     return {**module, "cells": {name: module["cells"][name] for name in sorted(kept)}}
 
 
-def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
+def deck_text(kit, corner, header, module, design, timed, slew, edges, settle, shape=characterise.RAMP):
     """The path deck: the start input's fan-out cone of the mapped netlist, a transient for each edge of the
-    start input, other inputs held, every net's wire and each output's load."""
+    start input in the library's input shape, other inputs held, every net's wire and each output's load."""
     vdd = corner.vdd
     inputs = [p for p, e in module["ports"].items() if e["direction"] == "input"]
     outputs = [p for p, e in module["ports"].items() if e["direction"] == "output"]
@@ -499,7 +499,8 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
     rise, fall = characterise.ramp(slew, header, "rise"), characterise.ramp(slew, header, "fall")
     step = characterise.max_step(min(rise, fall))
     t0 = characterise.LEAD
-    end_rise, end_fall = t0 + rise + settle, t0 + fall + settle
+    end_rise = t0 + shape.settled(slew, header, "rise") + settle
+    end_fall = t0 + shape.settled(slew, header, "fall") + settle
     tail = characterise.tail(step)
     threshold = header.delay_threshold
     number = characterise._number
@@ -515,8 +516,8 @@ def deck_text(kit, corner, header, module, design, timed, slew, edges, settle):
                         + [f"Cwire_{net} {net} 0 {number(design.wire * header.cap_unit)}"
                            for net in nets if design.wire > 0]),
         start=timed.start.lower(), end=timed.end.lower(),
-        pwl_rise=" ".join(number(v) for v in (0, 0, t0, 0, t0 + rise, vdd)),
-        pwl_fall=" ".join(number(v) for v in (0, vdd, t0, vdd, t0 + fall, 0)),
+        pwl_rise=" ".join(number(v) for pair in shape.pwl(t0, slew, header, "rise", vdd) for v in pair),
+        pwl_fall=" ".join(number(v) for pair in shape.pwl(t0, slew, header, "fall", vdd) for v in pair),
         step=number(step), t0=number(t0), end_rise=number(end_rise), end_fall=number(end_fall),
         stop_rise=number(end_rise + tail), stop_fall=number(end_fall + tail),
         in_rise=number(threshold["in_rise"] * vdd), in_fall=number(threshold["in_fall"] * vdd),
@@ -610,7 +611,8 @@ def time_library(kit, corner, variant, build=BUILD, workers=None, log=print, def
             rise, fall = timings[("liberty", label, "rise")], timings[("liberty", label, "fall")]
             settle = SETTLE_FLOOR + SETTLE_ARRIVALS * max(rise.arrival, fall.arrival) * header.time_unit
             edges = (rise.output_edge, fall.output_edge)
-            text = deck_text(kit, corner, header, module, design, timed, slew, edges, settle)
+            text = deck_text(kit, corner, header, module, design, timed, slew, edges, settle,
+                             variants.input_shape(variant))
             jobs.append((design, timed, slew, label, timings, edges, text,
                          folder / design.name / "spice" / label))
     if not any(m.mapped for m in mappings):

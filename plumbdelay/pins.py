@@ -112,9 +112,10 @@ def nets(subckt, state):
     return " ".join(named)
 
 
-def deck_text(kit, corner, header, pin, points, load, step=None):
+def deck_text(kit, corner, header, pin, points, load, step=None, shape=characterise.RAMP):
     """The pin deck for a list of (state, slew) points of one pin, slews in table units and the load
-    in farads; step(ramp) gives a point's largest time step."""
+    in farads; step(ramp) gives a point's largest time step from the straight ramp of its slew, and
+    shape is the input edge."""
     step = step or max_step
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     if not points:
@@ -123,9 +124,9 @@ def deck_text(kit, corner, header, pin, points, load, step=None):
     if any(state.pin != pin or state.cell != cell for state, _ in points):
         raise PinError(f"{cell} {pin}: a point of another pin or cell in the session")
     vdd = corner.vdd
-    rises = [characterise.ramp(s, header, "rise") for _, s in points]
-    falls = [characterise.ramp(s, header, "fall") for _, s in points]
-    steps = {"rise": [step(r) for r in rises], "fall": [step(r) for r in falls]}
+    rises = [shape.settled(s, header, "rise") for _, s in points]
+    falls = [shape.settled(s, header, "fall") for _, s in points]
+    steps = {edge: [step(characterise.ramp(s, header, edge)) for _, s in points] for edge in EDGES}
     others = list(points[0][0].side)
     levels, alters = [], []
     for other in others:
@@ -145,13 +146,14 @@ def deck_text(kit, corner, header, pin, points, load, step=None):
         ramps_rise=characterise._vector(rises), ramps_fall=characterise._vector(falls),
         steps_rise=characterise._vector(steps["rise"]), steps_fall=characterise._vector(steps["fall"]),
         tails_rise=characterise._vector(map(characterise.tail, steps["rise"])),
-        tails_fall=characterise._vector(map(characterise.tail, steps["fall"])))
+        tails_fall=characterise._vector(map(characterise.tail, steps["fall"])),
+        **characterise.input_lines(shape, header, [s for _, s in points], vdd, window=False))
 
 
 # Results
-def capacitance(source, point, vdd, row):
-    """Input capacitance in farads per input edge of one point, as the charge over the ramp over the
-    swing, once the output held its level.
+def capacitance(source, point, vdd, row, header=None, shape=characterise.RAMP):
+    """Input capacitance in farads per input edge of one point, as the charge over the voltage it was
+    taken over (characterise.charge_swing), once the output held its level.
 
     A charge of the wrong sign (the source taking charge on a rising input or giving it on a falling
     one) is refused, and so is an output that left its rail, because then the state sensitises it.
@@ -169,7 +171,8 @@ def capacitance(source, point, vdd, row):
         if max(abs(low - rail), abs(high - rail)) > GLITCH * vdd:
             raise PinError(f"{where}: output moves from {low:.4g} to {high:.4g} V over the {edge} input, more "
                            f"than {GLITCH:.0%} of the supply from its {rail:g} V")
-    found = {"rise": -charge_rise / vdd, "fall": charge_fall / vdd}
+    swing = characterise.charge_swing(vdd, header, shape)
+    found = {"rise": -charge_rise / swing["rise"], "fall": charge_fall / swing["fall"]}
     for edge, value in found.items():
         if not value > 0:
             raise PinError(f"{where}: input charge over the {edge} input gives {value:g} F, not a positive "
@@ -191,7 +194,7 @@ def cache_key(deck_keys, text):
     return deck_keys.key(f"{text}\n* checks: settled {SETTLED!r}, glitch {GLITCH!r}\n")
 
 
-def cached(key, point, vdd, folder=None):
+def cached(key, point, vdd, folder=None, header=None, shape=characterise.RAMP):
     path = characterise._cache_path(key, folder)
     if not path.exists():
         return None
@@ -203,7 +206,7 @@ def cached(key, point, vdd, folder=None):
             raise TypeError
     except (ValueError, KeyError, TypeError, AttributeError):
         raise PinError(f"cache entry {path} is garbled; delete it to simulate the point again") from None
-    return capacitance(f"{deck} (cache entry {path})", point, vdd, row)
+    return capacitance(f"{deck} (cache entry {path})", point, vdd, row, header, shape)
 
 
 def store(key, deck, row, folder=None):
@@ -211,9 +214,10 @@ def store(key, deck, row, folder=None):
 
 
 # Runs
-def measure(kit, corner, cell, pin_points, cache, runs, workers=None):
-    """Input capacitance in farads per (state, slew) point and input edge, from the cache or one
-    session per pin; returns the capacitances, the points run and the ngspice CPU seconds."""
+def measure(kit, corner, cell, pin_points, cache, runs, workers=None, shape=characterise.RAMP):
+    """Input capacitance in farads per (state, slew) point and input edge under one input shape, from
+    the cache or one session per pin; returns the capacitances, the points run and the ngspice CPU
+    seconds."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
     found, missing = {}, {}
@@ -221,8 +225,8 @@ def measure(kit, corner, cell, pin_points, cache, runs, workers=None):
     keys = {}
     for pin, (points, load) in pin_points.items():
         for point in points:
-            keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, pin, [point], load))
-            hit = cached(keys[point], point, corner.vdd, cache)
+            keys[point] = cache_key(deck_keys, deck_text(kit, corner, header, pin, [point], load, shape=shape))
+            hit = cached(keys[point], point, corner.vdd, cache, header, shape)
             if hit is None:
                 missing.setdefault(pin, []).append(point)
             else:
@@ -235,7 +239,7 @@ def measure(kit, corner, cell, pin_points, cache, runs, workers=None):
         with spice.pool(min(workers, len(missing))) as executor:
             futures = {}
             for pin, points in missing.items():
-                text = deck_text(kit, corner, header, pin, points, pin_points[pin][1])
+                text = deck_text(kit, corner, header, pin, points, pin_points[pin][1], shape=shape)
                 future = executor.submit(_session, kit, text, Path(runs) / corner.name / cell / pin, len(points))
                 futures[future] = points
             done, pending = wait(futures, return_when=FIRST_EXCEPTION)
@@ -250,7 +254,7 @@ def measure(kit, corner, cell, pin_points, cache, runs, workers=None):
                 points = futures[future]
                 by_name = {row[0]: row[1:] for row in rows}
                 try:
-                    values = {point: capacitance(deck, point, corner.vdd, by_name.get(f"pin{k}"))
+                    values = {point: capacitance(deck, point, corner.vdd, by_name.get(f"pin{k}"), header, shape)
                               for k, point in enumerate(points)}
                 except PinError as error:
                     failure = failure or error
@@ -278,15 +282,17 @@ def sensitising(rows, state):
     return found
 
 
-def characterise_pins(kit, corner, cell, build=BUILD, workers=None, log=print):
-    """Pin capacitance of every state of the other inputs, written to CHAR/CORNER/CELL.pins.csv;
-    returns the path and the ngspice CPU seconds spent."""
+def characterise_pins(kit, corner, cell, build=BUILD, workers=None, log=print, shape=characterise.RAMP):
+    """Pin capacitance of every state of the other inputs under one input shape, written to
+    CORNER/CELL.pins.csv in the shape's characterisation folder; returns the path and the ngspice CPU
+    seconds spent."""
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     header = kit.header(corner)
     started = time.monotonic()
     build = Path(build)
     every = pin_states(kit, cell)
-    rows = characterise.load(corner.name, cell, build / "char")
+    folder = characterise.char_folder(build, shape)
+    rows = characterise.load(corner.name, cell, folder)
 
     # points of the states that do not sensitise the output
     pin_points = {}
@@ -296,8 +302,9 @@ def characterise_pins(kit, corner, cell, build=BUILD, workers=None, log=print):
             grid = indexes.grid_for(kit, cell, corner.name, pin)
             pin_points[pin] = ([(state, slew) for state in idle for slew in slews(grid)],
                                grid.loads[0] * header.cap_unit)
-    measured, run, seconds = measure(kit, corner, cell, pin_points, build / "cache", build / "run" / "pins",
-                                     workers)
+    measured, run, seconds = measure(kit, corner, cell, pin_points, build / "cache",
+                                     build / "run" / ("pins" if shape.straight else f"pins-{shape.name}"), workers,
+                                     shape)
 
     # a line per pin, state and edge
     lines = []
@@ -312,14 +319,14 @@ def characterise_pins(kit, corner, cell, build=BUILD, workers=None, log=print):
             for edge in EDGES:
                 lines.append({"pin": pin, "when": state.when, "sensitising": "yes" if state.sensitising else "no",
                               "edge": edge, "capacitance_pf": f"{values[edge][0]:.6g}", "points": values[edge][1]})
-    path = build / "char" / corner.name / f"{cell}.pins.csv"
+    path = folder / corner.name / f"{cell}.pins.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
         writer.writerows(lines)
     total = sum(len(points) for points, _ in pin_points.values())
-    log(f"pins {cell} {corner.name}: {sum(map(len, every.values()))} states, {run} points run, {total - run} "
+    log(f"pins {cell} {corner.name}{'' if shape.straight else ' ' + shape.name}: {sum(map(len, every.values()))} states, {run} points run, {total - run} "
         f"cached, {time.monotonic() - started:.1f} s" + (f", ngspice {seconds:.2f} s" if run else ""))
     return path, seconds
 
@@ -387,12 +394,15 @@ def main(argv=None):
     parser.add_argument("--cell", action="append", help="cell to run; may repeat (default every library cell)")
     parser.add_argument("--build", type=Path, default=BUILD, help="build folder (default build)")
     parser.add_argument("--jobs", type=int, help="worker processes (default PLUMBDELAY_JOBS or the CPU count)")
+    parser.add_argument("--shape", choices=sorted(characterise.SHAPES), default=characterise.RAMP.name,
+                        help="input edge, as characterise takes it (default ramp)")
     args = parser.parse_args(argv)
     try:
         kit = Kit()
         total = 0.0
         for cell in args.cell or kit.library_cells():
-            path, seconds = characterise_pins(kit, args.corner, cell, args.build, args.jobs)
+            path, seconds = characterise_pins(kit, args.corner, cell, args.build, args.jobs,
+                                              shape=characterise.SHAPES[args.shape])
             total += seconds
             print(f"wrote {path}")
         print(f"pins {args.corner}: ngspice {total:.2f} s")

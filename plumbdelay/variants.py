@@ -16,8 +16,20 @@ LEFT_OUT_COLUMNS = ("variant", "corner", "cell", "arc", "reason", "table", "slew
                     "formula_ns", "spice_ns", "interpolated_ns", "error_pct", "error_ps", "share_of_bound")
 
 
+# The input edge of each variant's tables and pin capacitances: the spice library is characterised
+# and timed with the driver waveform, the formula variant with the straight ramp that the method
+# takes, and held to the direct runs of that ramp
+SHAPES = {"spice": characterise.DRIVER, "formula": characterise.RAMP}
+
+
 class VariantError(RuntimeError):
     pass
+
+
+def input_shape(variant):
+    if variant not in SHAPES:
+        raise VariantError(f"variant {variant!r} is not one of {', '.join(SHAPES)}")
+    return SHAPES[variant]
 
 
 class MissingPoint(VariantError):
@@ -214,23 +226,23 @@ def power_groups(power, output):
 
 
 # cell models
-def statics(kit, corner, cell, build=BUILD):
-    """Pin capacitances over every state of the other inputs, and the leakage of every input state in
-    the library's leakage unit, from the pins and leakage stages."""
-    folder = Path(build) / "char"
-    capacitances = pins.liberty_pins(corner.name, cell, folder)
-    rows = leakage.load(corner.name, cell, folder)
+def statics(kit, corner, cell, build=BUILD, shape=characterise.RAMP):
+    """Pin capacitances over every state of the other inputs under one input shape, and the leakage of
+    every input state in the library's leakage unit, from the pins and leakage stages."""
+    capacitances = pins.liberty_pins(corner.name, cell, characterise.char_folder(build, shape))
+    rows = leakage.load(corner.name, cell, Path(build) / "char")
     unit, _ = leakage.power_unit(kit.header(corner))
     if rows[0]["unit"] != unit:
         raise VariantError(f"{cell} at {corner.name}: leakage in {rows[0]['unit']}, the library's unit is {unit}")
     return capacitances, {"cell": leakage.cell_leakage(rows), "states": [(row["when"], row["leakage"]) for row in rows]}
 
 
-def cell_group(kit, corner, cell, arc_tables, senses, power, build=BUILD):
+def cell_group(kit, corner, cell, arc_tables, senses, power, build=BUILD, shape=characterise.RAMP):
     """The Liberty cell of one variant: area, leakage, pins with their capacitances, functions, timing
-    and internal power. Both variants carry the power, leakage and capacitances of the direct runs."""
+    and internal power. Both variants carry the power, leakage and capacitances of the direct runs
+    under their own input shape."""
     subckt = kit.subckt(cell)
-    capacitances, cell_leakage = statics(kit, corner, cell, build)
+    capacitances, cell_leakage = statics(kit, corner, cell, build, shape)
     missing = [pin for pin in subckt.inputs() if pin not in capacitances]
     if missing:
         raise VariantError(f"{cell} at {corner.name}: no pin capacitance of {', '.join(missing)}")
@@ -257,7 +269,7 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
     accepted, left_out, written = [], [], []
     interpolation = bounds.interpolation_bound()
     for cell in cells:
-        rows = characterise.load(corner.name, cell, Path(build) / "char")
+        rows = characterise.load(corner.name, cell, characterise.char_folder(build, input_shape(variant)))
         arcs = states.arcs(kit, cell)
         senses = {arc: arc.sense for arc in arcs}
 
@@ -351,8 +363,8 @@ def write(kit, corner, cells, variant, build=BUILD, log=print):
                 continue
 
         path = folder / f"{cell}.lib"
-        group = cell_group(kit, corner, cell, chosen, senses, power, build)
-        liberty.write_cell(path, group, variant, corner, kit.header(corner))
+        group = cell_group(kit, corner, cell, chosen, senses, power, build, input_shape(variant))
+        liberty.write_cell(path, group, variant, corner, kit.header(corner), input_shape(variant))
         written.append(cell)
         log(f"liberty {variant} {corner.name}: wrote {path}")
     report = Path(build) / "report"

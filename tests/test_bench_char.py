@@ -97,7 +97,7 @@ def test_compare_runs_both_steps_and_refuses_cached_points(kit, monkeypatch, tmp
     print(f"bench-char: compare with a stand-in simulate, {cached} point from the cache")
     steps = []
 
-    def simulate(kit, corner, arc, points, workers, log, counts, step, cache, runs):
+    def simulate(kit, corner, arc, points, workers, log, counts, step, cache, runs, shape):
         steps.append((step, cache, runs))
         counts.update(run=len(points) - cached, cached=cached, time_points=100 * len(points), seconds=0.1)
         shift = 1.002 if step is bench_char.characterise.max_step else 1.0

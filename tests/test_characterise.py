@@ -474,7 +474,7 @@ def test_characterise_writes_and_loads_the_csv(kit, build, monkeypatch):
     from plumbdelay.kit import Grid
     monkeypatch.setattr(characterise.indexes, "grid_for", lambda *args: Grid((0.1, 0.2), (0.01,), "t"))
 
-    def simulate(kit, corner, arc, points, *rest, counts=None, pins=None):
+    def simulate(kit, corner, arc, points, *rest, counts=None, pins=None, shape=None):
         counts.update(run=len(points), cached=0, time_points=500 * len(points), seconds=0.25 * len(points))
         pins.update({point: {"rise": 0.0067, "fall": 0.0068} for point in points})
         return {point: {"cell_fall": 0.01, "fall_transition": 0.02, "cell_rise": 0.03, "rise_transition": 0.04,

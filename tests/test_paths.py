@@ -335,6 +335,16 @@ def test_deck_needs_every_input_held(kit, designs):
     assert "alter @vin[pwl] = [ 0 1.2 5e-11 1.2 2.16666667e-10 0 ]" in text
     assert text.count("\ntran ") == 2
 
+    # the spice library's paths start with its driver waveform: 0.1 ns from 20 to 80 %, the input at
+    # 50 % 0.1 ns after the waveform's start and at its end 0.3 ns after it, settled at 98 %
+    print("paths: the driver waveform at the start input")
+    text = paths.deck_text(kit, corner, kit.header(corner), module(ports, cells), design,
+                           paths.TimedPath("chain", "a", "y", {"b": 1}), 0.1, ("fall", "rise"), 1e-9,
+                           paths.characterise.DRIVER)
+    assert "Vin a 0 PWL(0 0 5e-11 0 7e-11 0.024 " in text and " 1.5e-10 0.6 " in text and " 3.5e-10 1.2)" in text
+    assert "alter @vin[pwl] = [ 0 1.2 5e-11 1.2 7e-11 1.176 " in text
+    assert "level_1 find v(y) at=1.295e-09" in text
+
 
 @pytest.mark.parametrize("levels, match", [
     ((1.2, 0.024), None), ((1.2, 0.0241), "after the rise input"), ((1.1759, 0.0), "before the rise input"),

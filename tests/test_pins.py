@@ -176,7 +176,7 @@ def characterisation(build, kit, sensitising):
 
 def fake_measure(values):
     """Capacitances per slew in the order of the pin's three slews, the same for every state."""
-    def measure(kit, corner, cell, pin_points, cache, runs, workers=None):
+    def measure(kit, corner, cell, pin_points, cache, runs, workers=None, shape=None):
         found = {}
         for pin, (points, load) in pin_points.items():
             slews = sorted({slew for _, slew in points})

@@ -125,7 +125,7 @@ def test_spice_cell_writes_states_default_and_pin_caps(kit, tmp_path, monkeypatc
                     for pin in ("A1", "A2", "B1")}
     leakage = {"cell": 60.0, "states": [(f"{'' if a else '!'}A1&{'' if b else '!'}A2&{'' if c else '!'}B1", 40.0 + 5 * k)
                                         for k, (a, b, c) in enumerate(itertools.product((0, 1), repeat=3))]}
-    monkeypatch.setattr(variants, "statics", lambda kit, corner, cell, build: (capacitances, leakage))
+    monkeypatch.setattr(variants, "statics", lambda kit, corner, cell, build, shape=None: (capacitances, leakage))
     written, left_out = variants.write(kit, "tt", ["sg13g2_a21oi_1"], "spice", tmp_path, log=print)
     assert written == ["sg13g2_a21oi_1"] and left_out == []
     text = (tmp_path / "lib" / "spice" / "tt" / "sg13g2_a21oi_1.lib").read_text()

@@ -73,7 +73,7 @@ def spice_rows(delay, slews=SLEWS, loads=LOADS, scale=None):
 @pytest.fixture(autouse=True)
 def stub_statics(monkeypatch):
     """Pin capacitances and leakage of the statics stages, made up for every input of the cell."""
-    def statics(kit, corner, cell, build):
+    def statics(kit, corner, cell, build, shape=None):
         inputs = kit.subckt(cell).inputs()
         capacitances = {pin: {"capacitance": 0.003, "rise_capacitance": 0.0031, "fall_capacitance": 0.0029}
                         for pin in inputs}
