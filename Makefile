@@ -105,7 +105,7 @@ config: paths
 report: libs
 	$(PY) -m plumbdelay report $(foreach corner,$(CORNERS),--corner $(corner)) $(CELL_ARGS)
 
-# the published form's cycle energy of inv_2 beside the spice variant's internal energy, reported
+# the published form's cycle energy of inv_2 beside the direct runs' internal energy under the ramp, reported
 energy: fit caps characterise
 	$(PY) -m plumbdelay energy $(foreach corner,$(CORNERS),--corner $(corner))
 

@@ -382,17 +382,20 @@ The form as published needs two constants. :math:`C_{GD} = -C_{OI}` and
 swings rail to rail with the output at its starting rail, then the output swings with the input
 at its final rail.
 
-The input pin capacitance that both variants write to Liberty is the input source's charge over
-the input ramp in the arc runs, over the swing, for the rising and the falling input and their
-mean, each the mean over the pin's states of the median over the grid points.
+The input pin capacitance that the formula variant writes to Liberty is the input source's charge
+over the input ramp in the arc runs, over the swing, for the rising and the falling input and their
+mean, each the mean over the pin's states of the median over the grid points. The spice variant,
+made with the driver waveform, takes the charge until the input passes its delay threshold, over
+the voltage moved by then, in the same way (Timed paths through gate-loaded nets).
 
 Characterisation decks
 ----------------------
 
 The spice variant's tables are direct ngspice runs of ``decks/arc.sp``, which ``characterise``
 fills for each arc, sensitising state and corner. Each grid point runs one transient per input edge
-from its DC state with a straight input ramp, and ``meas`` takes delay and slew at the header's
-thresholds. The tables have converged at the step rule. At the six on-grid slew points of
+from its DC state with the driver waveform as its input (``--shape driver``; the same deck with a
+straight ramp makes the reference that the formula variant is held to), and ``meas`` takes delay and
+slew at the header's thresholds. The tables have converged at the step rule. At the six on-grid slew points of
 sg13g2_inv_2 in the table below, runs at the fine step of ``make bench-char`` (a four-hundredth of
 the ramp, at most 0.5 ps) and at a quarter of it came within 0.05 % of the table.
 
@@ -406,8 +409,8 @@ item beyond the bound with both values. It writes ``build/report/deck_difference
 with 1 when any item is beyond the bound, unless ``signoff/pending`` lists that item under
 ``project:deck-difference:ITEM`` with a reason that starts with ``tool:``. Such an item is printed
 as pending, and a row under which no item is beyond the bound fails the check. A formula report is refused, because its ``table_ps``
-holds the formula's values. In the ``.ci/run`` of commit fcd8478, as on the build of 42d614a, the
-spice report read as follows
+holds the formula's values. In the ``.ci/run`` of commit fcd8478, as on the build of 42d614a, when
+the spice library was made with the straight ramp, the spice report read as follows
 (ours less signoff's, worst as a share of the bound):
 
 .. list-table::
@@ -436,7 +439,11 @@ spice report read as follows
 
 Two slews were beyond the bound. They are sg13g2_mux2_1 S to X
 rise at tt (81.35 ps against 81.99 ps) and sg13g2_a21oi_1 B1 to Y rise with A1 and A2 low at ff
-(586.35 ps against 591.14 ps).
+(586.35 ps against 591.14 ps). With the driver waveform (``make signoff`` on the build of commit
+943aaf2, run by hand on 2026-12-23) the delays lie a median of 0.00 to -0.02 % and at most -0.44 %
+(0.58 of the bound, ff) from signoff's runs, and the slews a median of -0.29 to -0.33 % and at most
+-0.77 % (-0.28 ps, sg13g2_mux2_1 A0 to X fall with A1 high and S low at ff); the largest share of
+the bound is 0.93 (sg13g2_mux2_1 S to X rise at tt, -0.69 %, -0.57 ps), so no item is beyond it. The offset below was measured under the straight ramp.
 
 The slew offset comes from the time points of signoff's runs. Its decks in
 ``build/signoff/plumbdelay-spice/models/`` run the same netlist and device models with
@@ -591,10 +598,11 @@ Timed paths through gate-loaded nets
 ------------------------------------
 
 The designs ``loaded`` and ``fanout`` of ``sta/paths.toml`` put 3 fF of wire on every net and end
-their paths in switching gates rather than in a linear load (README, Timed paths). STA with the
-spice library reads their two-stage paths slow at tt and ff (up to +14.6 %, sg13g2_a21oi_1 B1) and
-their many-stage paths fast at ss (down to -11.5 %). Two effects of a gate load pull the two kinds of
-path in opposite senses:
+their paths in switching gates rather than in a linear load (README, Timed paths). With tables
+made under the straight ramp and the charge over the ramp as pin capacitance, STA read their
+two-stage paths slow at tt and ff (up to +14.6 %, sg13g2_a21oi_1 B1) and their many-stage paths fast
+at ss (down to -11.5 %); the formula library still does (fanout at ss, -11.5 %). Two effects of a
+gate load pull the two kinds of path in opposite senses:
 
 - most of a gate's Miller charge reaches it after its driver's 50 % crossing, so a driver is faster
   into gates than into a linear capacitor of their whole charge, which the two-stage paths show;
@@ -776,8 +784,14 @@ full does the reverse, and the library's own definition has the least worst erro
 driver waveform narrows that gap to 14 to 17 points; with q50 it comes nearest, -10.5 % at worst,
 and with q80 it holds 10 % at ss alone. None of the eight holds the class within 10 % at tt, ss
 and ff: one capacitance per pin and edge and one slew per net have to describe an edge whose first
-half follows the charge to 50 % and whose second half the charge after it. The class of
-gate-loaded paths therefore takes one wider bound, 15 % (``bounds.GATE_LOADED_PATH_ERROR_PCT``),
-which covers the library's own definition with the ramp (STA reads +14.6 % at worst, the exact sum
-+14.7 %). Not built: tables made with the driver waveform and a pin capacitance to the delay threshold in the
-spice library, which the probe puts at -10.5 % and which would still need its own bound.
+half follows the charge to 50 % and whose second half the charge after it.
+
+The spice library is therefore made with the driver waveform and writes q50 as its pin capacitance
+(``characterise.DRIVER``, ``characterise.pin_capacitance``); the formula library keeps the straight
+ramp, which the method takes, and the charge over it. With these libraries STA reads the spice
+library's gate-loaded two-stage paths within -0.2 to +5.3 % and its many-stage paths 4.6 to 10.4 %
+fast, the worst i5 to y5 at 0.1 ns (-10.3 % at tt and ff, -10.4 % at ss), close to the probe's
+-10.5 %.
+The class of gate-loaded paths keeps one wider bound, 15 % (``bounds.GATE_LOADED_PATH_ERROR_PCT``),
+for both libraries: the spice library's many-stage paths reach -10.4 %, and the formula library's
+fanout at ss -11.5 %, for the reason above. slice and chain keep the specification's 10 %.

@@ -23,9 +23,11 @@ PATH_ERROR_PCT = 10
 # The wider bound of one class of paths: those whose nets carry gate loads, as sta/paths.toml marks
 # with gate_loaded (every net with wire and switching gate inputs, the path end with no linear load
 # to dilute them). The measured reason is in doc/method.rst (Timed paths through gate-loaded nets):
-# with tables from a straight ramp into linear loads, which signoff's arcs check holds them to, the
-# two-stage and the many-stage paths of that class move in opposite senses with the pin
-# capacitance, and none of four definitions brings both within 10 % (doc/path_nldm_probe.py)
+# the two-stage and the many-stage paths of that class move in opposite senses with the pin
+# capacitance, and under neither the straight ramp nor the driver waveform does any of four
+# definitions bring both within 10 % (doc/path_nldm_probe.py). The spice library, made with the
+# driver waveform and the charge to the delay threshold, reads them -10.4 to +5.3 %, and the
+# formula library, held to the ramp, down to -11.5 %.
 GATE_LOADED_PATH_ERROR_PCT = 15
 
 

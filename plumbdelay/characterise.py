@@ -150,9 +150,8 @@ class Shape:
 # The straight ramp, which the formula variant, the fits and the calibration take, and the driver
 # waveform that the spice library is characterised and timed with: a fixed shape rounded from the
 # recorded edges of the nets along sta/paths.toml's six-stage path through gate-loaded nets at tt,
-# ss and ff (doc/method.rst, Timed paths through gate-loaded nets). Its first half follows a driver
-# that the load's Miller charge has not yet reached, and its tail after 80 % is longer than a
-# ramp's, as a gate-loaded net's edge is.
+# ss and ff (doc/method.rst, Timed paths through gate-loaded nets). Its middle is steeper than a
+# ramp's and its tail after 80 % longer, as those edges were.
 RAMP = Shape("ramp", ((0.0, 0.0), (1 / 0.6, 1.0)))
 DRIVER = Shape("driver", ((0.0, 0.0), (0.20, 0.02), (0.28, 0.05), (0.39, 0.1), (0.57, 0.2), (0.72, 0.3),
                           (0.86, 0.4), (1.0, 0.5), (1.15, 0.6), (1.34, 0.7), (1.57, 0.8), (1.87, 0.9),
@@ -277,21 +276,26 @@ def nets(subckt, arc):
     return " ".join(named)
 
 
+def _stop_lines(edge, window):
+    """The step and the stop time of one edge: with window, a settle window after t1, else t1 itself."""
+    if window:
+        return f"  let t2 = t1 + windows_{edge}[k]\n  let step = steps_{edge}[k]\n  let stop = t2 + tails_{edge}[k]\n"
+    return f"  let step = steps_{edge}[k]\n  let stop = t1 + tails_{edge}[k]\n"
+
+
 def _ramp_input(edge, vdd, window=True):
     """The control lines of one edge of a straight ramp; with window, the run goes on a settle window
     after the ramp."""
     low, high = ("0", _number(vdd)) if edge == "rise" else (_number(vdd), "0")
-    end = f"  let t2 = t1 + windows_{edge}[k]\n  let step = steps_{edge}[k]\n  let stop = t2 + tails_{edge}[k]\n" \
-        if window else f"  let step = steps_{edge}[k]\n  let stop = t1 + tails_{edge}[k]\n"
-    return f"  let t1 = t0 + ramps_{edge}[k]\n{end}  alter @vin[pwl] = [ 0 {low} $&t0 {low} $&t1 {high} ]"
+    return (f"  let t1 = t0 + ramps_{edge}[k]\n{_stop_lines(edge, window)}"
+            f"  alter @vin[pwl] = [ 0 {low} $&t0 {low} $&t1 {high} ]")
 
 
 def _shaped_input(edge, vdd, count, window=True):
     """The control lines of one edge of a shaped input: the shape stretched to the point's slew, t1
     where the input has settled, and th where it passes its delay threshold."""
     share = "shape_v[i]" if edge == "rise" else "(1 - shape_v[i])"
-    end = f"  let t2 = t1 + windows_{edge}[k]\n  let step = steps_{edge}[k]\n  let stop = t2 + tails_{edge}[k]\n" \
-        if window else f"  let step = steps_{edge}[k]\n  let stop = t1 + tails_{edge}[k]\n"
+    end = _stop_lines(edge, window)
     return (f"  * the input shape stretched to this point's slew; t1 where it has settled, th where it passes\n"
             f"  * the delay threshold\n"
             f"  let t1 = t0 + ends_{edge}[k]\n  let th = t0 + crossings_{edge}[k]\n{end}"

@@ -39,8 +39,9 @@ def difference(method, spice, what):
 
 # spice variant
 def spice_energies(rows, arc, grid, header, source):
-    """Internal energy in J of each input edge per (slew, load) point in table units, read from the power
-    tables that the spice variant writes, on the committed grid."""
+    """Internal energy in J of each input edge per (slew, load) point in table units, read as the power
+    tables are from the characterisation rows (those of the straight ramp, which the method takes), on
+    the committed grid."""
     # refuse a point given twice, which the tables would read as its last copy
     seen = set()
     for row in rows:

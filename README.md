@@ -8,10 +8,12 @@ through the gate-to-drain capacitance and a three-region solution for the time t
 crosses a level. `doc/method.rst` writes the method out.
 
 Each cell is characterised twice. The spice variant holds direct ngspice runs of the kit's
-transistor netlist at every point of the index grid. The formula variant holds the method,
-evaluated from device laws and capacitance planes that the bench fits and measures in ngspice
-itself, with four effective parameters per arc calibrated at nine points off the grid. Both are
-written with the same Liberty writer, and the difference between them is the method's error. No
+transistor netlist at every point of the index grid, driven by a driver waveform (below). The
+formula variant holds the method, evaluated from device laws and capacitance planes that the bench
+fits and measures in ngspice itself, with four effective parameters per arc calibrated at nine
+points off the grid. The method takes a straight input ramp, so the formula variant is held to
+direct runs of the same grid under that ramp, and its difference from them is the method's error.
+Both are written with the same Liberty writer. No
 table value is taken from the kit's shipped Liberty, whose header, thresholds and index grids are
 read and matched.
 
@@ -27,17 +29,16 @@ You need the machine's tools on `PATH` (`ngspice`, `sta`, `yosys` and `signoff`)
 
 `.ci/run` installs the system packages it needs (Debian's `python3-venv` among them when `python3 -m
 venv` cannot run) and calls `make check`. On a clean clone pinned to two CPUs with `taskset -c 0,1`
-and an empty `HOME`, it passed in 50.8 minutes at commit 77879b2 on 2026-12-22, with both variants
-over all six cells at three corners. Its two test shares took 7.1 and 5.7 minutes side by side with
-signoff. In that run the spice characterisation took 30.1 core-minutes of ngspice (5,230 points,
-16,660,530 time points), and the leakage and pin stages under 20 core-seconds together. Earlier the
-same day, fcd8478 passed in 56.4 minutes with its tests and signoff one after the other (tests 10.9
-minutes), and 89e56b2 in 61.9 minutes, past the specification's 60, with 36.2 core-minutes for the
-same time points. Run times vary by up to 2 times from day to
-day on these machines, so compare time points or runs of one day. The `.ci/run` of 3e21541 took
-52.3 minutes on 2026-12-21 for the same time points (27.7 core-minutes), and that of c8723f4, with
-both edges in one transient, 58.7 minutes right after it with 35.3 core-minutes for 19,295,780
-time points, where it had passed in 32.3 minutes on an earlier run. The caps stage's planes of every
+and an empty `HOME`, it passed in 49.5 minutes at commit 943aaf2 on 2026-12-23, with both variants
+over all six cells at three corners; `make bench-char` ran on the other six CPUs for its first 18
+minutes. Its two test shares took 4.6 and 5.0 minutes side by side with signoff. In that run the
+characterisation took 21.1 core-minutes of ngspice under the straight ramp (5,230 points,
+16,660,530 time points) and 27.3 under the driver waveform (the same points, 21,242,110 time
+points). Before the driver waveform, 449613e passed in 32.4 minutes earlier that day with nothing
+else running, and 77879b2 in 50.8 minutes on 2026-12-22 with 30.1 core-minutes for the ramp's time
+points alone. Run times vary by up to 2 times from day to day on these machines (89e56b2 took 61.9
+minutes on 2026-12-22, past the specification's 60, with its characterisation 26 % slower for the
+same time points), so compare time points or runs of one day. The caps stage's planes of every
 stage state at three corners take about 103 s of ngspice CPU time (86b5ead, pinned to two CPUs with
 two workers). The Python packages are pinned in `pyproject.toml` to the versions that `make`
 installed on 2026-12-20 (numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, matplotlib 3.11.2, lmfit 1.3.4,
@@ -66,23 +67,32 @@ Each stage is a module with a command, `python -m plumbdelay STAGE`, and writes 
 | `stacks` | `build/stack/CORNER/laws.csv`, `build/report/stacks_CORNER.csv` | every series stack of the cells in every state an arc needs, reduced to one equivalent device from the fitted laws with body effect, against a fit to the stack's own DC sweep; fails past 16 % at VGS = VDS = VDD |
 | `caps` | `build/cap/CORNER/CELL.csv`, `CELL.KEY.plane.csv`, `CELL.KEY.current.npz` | pin capacitance by charge over swing, and for every stage state (KEY names the stage output, the moving input and the static inputs, for example `Y.A.B_C`) the two-port capacitance plane over V_IN and V_O, checked against charge over swing where the stage has no internal net; with `--plain-current` (as `make` runs it) the DC current plane of every plain inverter stage (one nMOS and one pMOS), which the fit reads, and without it of every stage state; `--compare FOLDER` holds the planes to an earlier build within 0.5 % an entry |
 | `solve` | `build/report/solver_CORNER.csv`, `chain_tt.csv` | the node equation with the fitted laws against ngspice at nine points of sg13g2_inv_2's template, both edges, which enter no fit's residuals (the fits are made to DC sweeps and DC current planes alone, the latter along trajectories at the grid's slews and loads, which include these points, and the pair fit's V_M and gain bounds were set from this gate's result at ss, 2.5 ns and 1 fF), failing past 5 % or 2 ps; the same equation played back in ngspice (laws as B sources, planes as table models), which the solver must meet within 0.25 % or 0.1 ps; with `--chain` also sg13g2_buf_8 as two coupled stages, reported |
-| `characterise` | `build/char/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, with the input's charge over each ramp and the internal energy of each edge, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell |
+| `characterise` | `build/char/CORNER/CELL.csv`, with `--shape driver` `build/char-driver/CORNER/CELL.csv` | direct ngspice runs of every arc and sensitising state over the committed grid, one transient per input edge from its DC state, under the straight ramp or (`--shape driver`) the driver waveform, with the input's charge (over the ramp, or to the input's delay threshold under the driver waveform) and the internal energy of each edge, cached under `build/cache/` with the output's rail levels, so a cache hit meets the same rail and slew checks as a new run; prints the ngspice core-minutes and time points per cell; `make` runs both shapes |
 | `leakage` | `build/char/CORNER/CELL.leakage.csv` | one ngspice session per cell with an operating point for every input state, the power that the supply and the high inputs' sources give, in the kit's `leakage_power_unit` |
-| `pins` | `build/char/CORNER/CELL.pins.csv` | the input charge over the ramp over the swing in every state of the other inputs: a state that switches no output runs at the first, middle and last slew of the pin's grid with its smallest load, and a sensitising state takes the median of the characterisation |
+| `pins` | `build/char/CORNER/CELL.pins.csv`, with `--shape driver` `build/char-driver/CORNER/CELL.pins.csv` | the pin capacitance in every state of the other inputs, by the definition of the shape (below): a state that switches no output runs at the first, middle and last slew of the pin's grid with its smallest load, and a sensitising state takes the median of the characterisation of the same shape |
 | `calibrate` | `build/cal/CORNER/CELL.csv` | four effective parameters per arc, state and input edge, fitted to ngspice at nine training points off the grid, one fit a task in the process pool; prints the core-minutes of the fits and of ngspice |
 | `liberty` | `build/lib/VARIANT/CORNER/` | `CELL.lib`, one Liberty library per cell and corner (library `plumbdelay_VARIANT_CORNER_CELL`: the corner's header with the templates of that cell's tables, then the cell), the header `header.lib.part`, and the merged library `plumbdelay_VARIANT_CORNER.lib`, which holds the same cell groups under one header; `liberty read` then reads every one of these files in OpenSTA on its own and fails on a crash, an error or a warning |
 | `paths` | `build/timing/VARIANT/CORNER/`, `build/report/paths_VARIANT_CORNER.csv`, `mapping_VARIANT_CORNER.csv` | the four designs in `synth/` mapped onto every merged library with Yosys, the paths of `sta/paths.toml` timed in OpenSTA from the tables and again from the SDF it writes, and each path's fan-out cone of the mapped netlist run in ngspice; fails past 10 % on any path delay (15 % on the gate-loaded class), on any OpenSTA warning and on an SDF that reads back differently |
 | `config` | `signoff/formula.toml` | a lib for each corner whose formula library holds an accepted cell and maps a design |
 | `classes` | `build/report/classes_CORNER.csv`, `classes_summary.md` | both forms against ngspice at a three by three sample of every arc, state and edge of the six cells, summarised per cell class |
 | `report` | `build/report/` | fit residuals, transfer curves, the three forms against the direct runs at every grid point of every cell, by cell class in `formula_classes_CORNER.md`, the split of the one-stage cells' worst points into law and form, the calibration; with `--split FILE`, the split of every left-out formula cell's worst point |
-| `energy` | `build/report/energy_inv_2_CORNER.csv` | sg13g2_inv_2 at every grid point: the published form's short-circuit energy P_S of each input edge and its cycle energy (both P_S plus (C_O + 2 C_GD) V² from the planes) beside the spice variant's internal energy, reported and never a pass mark |
+| `energy` | `build/report/energy_inv_2_CORNER.csv` | sg13g2_inv_2 at every grid point: the published form's short-circuit energy P_S of each input edge and its cycle energy (both P_S plus (C_O + 2 C_GD) V² from the planes) beside the internal energy of the direct runs under the straight ramp, reported and never a pass mark |
 | `deckdiff` | `build/report/deck_difference.csv` | signoff's on-grid delay and slew items of the spice library against the tables, failing past 0.15 of the arc bound (0.75 % or 0.3 ps) unless `signoff/pending` lists the item with a `tool:` reason |
 | `report --reference FOLDER` | `build/report/reference_VARIANT_CORNER.csv`, `reference_cells_VARIANT_CORNER.csv` | from signoff's `models/reference.CORNER.csv`, the median error against the kit's tables per cell and corner, and every arc (one table of one timing group) whose median is above 25 % |
 | `formula` | (prints) | delay and slew of one point, for example `--slew 0.6408 --load 0.0648 --form extended` |
 
-Sensitising states come from the netlist's conducting paths. The input is a straight ramp whose
-full swing is the table slew times `slew_derate_from_library` over the span of the slew
-thresholds. Delay and slew are measured at the header's thresholds.
+Sensitising states come from the netlist's conducting paths. Delay and slew are measured at the
+header's thresholds. The input edge takes one of two shapes (`characterise.SHAPES`), each
+stretched so that it passes the slew thresholds in the table slew times `slew_derate_from_library`:
+
+- the straight ramp, which the method takes and the formula variant is held to;
+- the driver waveform, with which the spice library is made and timed. It is a fixed shape, in
+  units of its 20 to 80 % time: 2 % at 0.2, 10 % at 0.39, 50 % at 1.0, 80 % at 1.57, 95 % at 2.12
+  and the rail at 3.0 (`characterise.DRIVER`, 15 points). It was rounded from the recorded edges of
+  the nets along the six-stage path of `loaded` (Timed paths, below) at tt, ss and ff. Its first
+  half is steeper than a ramp's and its tail after 80 % longer, as the edge of a net that drives
+  gates is. The spice library writes it as its `normalized_driver_waveform`, and
+  `signoff/spice.toml` gives it to signoff as `[models] waveform`.
 
 ## The spice library
 
@@ -97,8 +107,11 @@ sg13g2_mux2_1 A0 to X fall (A1 and S low), tt, 2.5074 ns and 1 fF the transition
 (`tests/test_dc_start.py`, against a deck of the test's own). From the DC state the first point
 reads 328.2 ps, where signoff's own run read 328.1 ps and the shared transient 320.3 ps.
 
-Each transient ends a settle window after its ramp: 0.35 ns plus 15 predicted output slews of the
-network that turns on at the output for that edge (the predicted slew is given below). The output
+Each transient ends a settle window after its input has settled, at the ramp's end or where the
+driver waveform is within 2 % of its rail: 0.35 ns plus 15 predicted output slews of the
+network that turns on at the output for that edge (the predicted slew is given below). A window
+from the driver waveform's end ran 15 % more time points in a scratch run of sg13g2_inv_2 at tt and
+moved the internal energy by 0.5 % at most. The output
 must then be within 2 % of its rail, and before the edge too, or the point is refused and nothing
 is cached. The window was sized from a scratch run of every arc-state at tt, ss and ff at the
 corners and centre of its committed grid, which measured when the output last entered the 2 % band.
@@ -106,7 +119,7 @@ The slowest was sg13g2_a21oi_1's rising output at ss, 18.6 ps and 0.3 pF, 8.65 n
 against a window of 12.95 ns, and no point came closer than 1.5 times its need. At the largest
 loads the measured slew lies 1.5 to 5 times above the prediction, which the factor of 15 covers.
 
-The largest time step of a transient is a fiftieth of the ramp, capped at 1 ps, or a fortieth of
+The largest time step of a transient is a fiftieth of the ramp of its slew (under either shape), capped at 1 ps, or a fortieth of
 the predicted output slew where that is larger, times 0.927051 to keep steps off the ramp's
 corners. The predicted slew is 0.7 ns/pF times the load times the path scale, which is the L/W of
 the network that turns on at the output in that arc, state and input edge against sg13g2_inv_2's,
@@ -118,31 +131,47 @@ first arc-state of every cell and the states a21oi_1 B1 (!A1&!A2) and mux2_1 S (
 spread of 20 points from 18.6 ps to 2.5 ns and 1 fF to 0.6 pF (2.4 pF for buf_8), with this step
 and with a four-hundredth of the ramp capped at 0.5 ps. It fails past 0.3 % or 0.1 ps on any delay
 or transition, and `tests/test_step.py` holds a21oi_1 B1, mux2_1 A0 and mux2_1 S at 18.6 ps with
-129.6 fF and 174 ps with 0.6 pF, at tt and ff, to the same bound.
+129.6 fF and 174 ps with 0.6 pF, at tt and ff, to the same bound. `python -m plumbdelay bench-char
+--no-full --shape driver` at commit 943aaf2 (2026-12-23) held the same step under the driver
+waveform within 0.43 of that bound on all 24 arc-states at tt, ss and ff (mux2_1 S, tt, 96.6 ps
+and 1 fF, +0.223 %), at 3,102 to 3,823 time points a point against 29,596 to 84,391 at the fine
+step; `tests/test_step.py` runs the ramp alone.
 
 Each pin pair with one sensitising state gets one timing group without `when`, as the kit writes
 it. A pin pair with several gets a group per state with `when` and `sdf_cond`, and a default group
 whose four tables are each the pointwise maximum over the states, so the default has no step where
 two states swap rank. Its `timing_sense` is the states' own, or `non_unate` where they differ
-(mux2_1 S). Pin `capacitance` is the charge that the source gives over the input ramp, over the
-swing, with `rise_capacitance` and `fall_capacitance` beside it. For each edge it is the mean over
-every state of the other inputs. A sensitising state gives the median over the points of the
-committed grid in the arc runs, and a state that switches no output (sg13g2_nand3_1 A with B low)
-the median of the `pins` stage's runs at three slews. A pin of a multi-input cell reads 2 to 22 %
-less than the mean over its sensitising states alone, because the output does not move and the
-Miller charge is absent. The charge is taken over the ramp alone, because at a fast input the driven cell switches after the ramp, and the
-Miller charge that follows reaches the driver only after its own output has crossed. At a slow ramp
-the charge matches the caps stage's charge to the settled state within 0.03 % for sg13g2_inv_2
-(`tests/test_characterise.py`), and at 18.6 ps with 0.3 pF it is about 28 % lower.
+(mux2_1 S). Pin `capacitance` is written with `rise_capacitance` and `fall_capacitance` beside
+it. For each edge it is the mean over every state of the other inputs. A sensitising state gives
+the median over the points of the committed grid in the arc runs, and a state that switches no
+output (sg13g2_nand3_1 A with B low) the median of the `pins` stage's runs at three slews. A pin of
+a multi-input cell reads 2 to 22 % less than the mean over its sensitising states alone, because
+the output does not move and the Miller charge is absent.
 
-Each transient integrates the current of the one supply source from the start of the ramp to the
+In the spice library the capacitance of an edge is the charge that the source gives until the
+input passes its delay threshold (50 %), over the voltage it has moved by then: the load that a
+driver sees up to its own delay threshold, since most of a switching gate's Miller charge arrives
+after it. sg13g2_inv_2 A at tt reads 5.09 fF rising and 4.87 fF falling, against 6.66 and 6.48 fF
+as the charge over the whole ramp. `tests/test_shapes.py` holds this figure to a second
+simulation: sg13g2_inv_2 driving the A pins of four sg13g2_inv_2 at 96.6 ps, against a copy
+driving a linear capacitor of four times the pin capacitance at that point, agree within 0.6 %
+in delay (5 % allowed); a capacitor of the charge over the whole swing read the delay 16 % long.
+signoff compares pin capacitance with the charge over the whole swing, so `signoff/spice.toml`
+names the definition in `[models] differs` and signoff does not compare it.
+
+The formula library, which is made with the straight ramp, writes the charge over the ramp, over
+the swing. It is taken over the ramp alone, because at a fast input the driven cell switches after
+the ramp. At a slow ramp it matches the caps stage's charge to the settled state within 0.03 % for
+sg13g2_inv_2 (`tests/test_characterise.py`), and at 18.6 ps with 0.3 pF it is about 28 % lower.
+
+Each transient integrates the current of the one supply source from the start of the input edge to the
 end of the settle window. The arc deck ties the cell's VDD and every side input held high to that
 source, as the leakage does. On an arc whose stack has internal nodes, the charge that those nodes
 exchange with the gates of the high side inputs is therefore booked to the edges: the falling
 output's energy takes it and the rising output's gives it back, so only the sum of the two edges is
-the cell's own (sg13g2_nand3_1 C to Y with A&B at tt, 18.6 ps and 1 fF: 4.598 fJ falling and
-5.294 fJ rising, 9.892 fJ for both, in `build/char/tt/sg13g2_nand3_1.csv` of `make` at a3034ed on
-2026-12-23), and `rise_power` or `fall_power` of a stacked arc alone is not the energy that the
+the cell's own (sg13g2_nand3_1 C to Y with A&B at tt, 18.6 ps and 1 fF under the driver waveform:
+4.608 fJ falling and 5.307 fJ rising, 9.915 fJ for both, in `build/char-driver/tt/sg13g2_nand3_1.csv`
+of the characterise stage run by hand at commit 943aaf2 on 2026-12-23), and `rise_power` or `fall_power` of a stacked arc alone is not the energy that the
 cell's own supply gives in that edge. The internal energy of an edge is that energy, less the
 leakage of the state before
 the edge until the output crosses and of the state after it from then, less C V² of the load when
@@ -155,7 +184,7 @@ falling output is often negative at fast inputs (sg13g2_inv_2 at 18.6 ps and 1 f
 because the input's edge pushes the pMOS gate's charge back into the supply. The leakage current
 is read at the transient's operating point, because the current just before the ramp rings by some
 hundred pA in the first time steps. `tests/test_power.py` holds sg13g2_inv_2 at tt, 18.6 ps and
-1 fF against one transient of both edges of its own deck (7.302 against 7.302 fJ rising, -2.872
+1 fF under the ramp against one transient of both edges of its own deck (7.302 against 7.302 fJ rising, -2.872
 against -2.872 fJ falling) and recomputes one entry from the supply charge in its cache entry.
 
 Leakage is the power that every source gives at the operating point of each input state, the
@@ -176,11 +205,11 @@ is one equivalent device reduced from the fitted devices (`stacks`). The calibra
 state and input edge applies to every stage of its chain: the drive and threshold of the device
 that each stage's edge turns on, its output conductance, and each stage's capacitance plane. The
 formula cells take the same timing groups, `when`, `sdf_cond` and default group as the spice
-cells, and the same pin capacitance, leakage and internal power, because the method under test is a
-delay method.
+cells, and the same leakage; their pin capacitance and internal power are the direct runs' under
+the straight ramp, because the method under test is a delay method and takes a ramp.
 
 A formula cell is written only when every entry of its tables lies within 2.75 % or 1.1 ps of the
-direct run at the same grid point. These figures are 0.55 of the specification's arc bound (5 % or
+direct run under the straight ramp at the same grid point. These figures are 0.55 of the specification's arc bound (5 % or
 2 ps). Interpolation between grid points gets 0.3 of it (1.5 % or 0.6 ps), and the difference
 between these decks and signoff's own runs the remaining 0.15. The acceptance is taken on the
 committed grid first. A cell that passes is then refined on the formula's own curvature, one index
@@ -247,7 +276,8 @@ of one, 38.56 um at five, 0.1 fF a um in `sg13g2_stdcell_typ_1p20V_25C.lib`), at
 wire with `set_load` on every net and the port loads with `set_load` on the ports. The ngspice run
 simulates the start input's fan-out cone and the cells that drive its side inputs, with the same
 wire as a capacitor on each of its nets and the same port loads. It drives the start input with the
-same straight ramp as the characterisation and measures the 50 % delay at the output, which must
+input shape of the library under test (the driver waveform for the spice library, the straight
+ramp for the formula library) and measures the 50 % delay at the output, which must
 sit within 2 % of its rails before and after each edge. A spice library that maps no design stops
 the stage. A formula library that maps none is left out of `signoff/formula.toml` at that corner.
 `loaded` is written in all six cells, so only the spice library maps it.
@@ -283,38 +313,42 @@ edited.
 
 ## Results
 
-The spice library and power figures below come from the `.ci/run` of commit fcd8478 on
-2026-12-22. The formula library, the solver and the class figures come from `make doc` at commit
-7143c5f on 2026-12-22, and the formula library's medians against the kit's tables from `make
-signoff` on that build. The timed paths of both libraries come from the paths stage at commit
-871ad77 on 2026-12-23.
+The spice library, its power figures and its comparison with the kit's tables come from the
+stages of `make` and `make signoff` run by hand at commit 943aaf2 on 2026-12-23. The formula
+library, the solver and the class figures come from `make doc` at commit 7143c5f on 2026-12-22, and
+the formula library's medians against the kit's tables from `make signoff` on that build; the
+formula library's tables, calibration and acceptance were not changed since. The timed paths of
+both libraries come from the paths stage at commit 943aaf2 on 2026-12-23.
 `build/report/` holds the full tables of your own run.
 
 The spice library holds all six cells at tt, ss and ff, 18 arc-states each, on committed grids of
-63 to 272 points a table (5,230 points over the three corners). signoff's arcs check re-simulated
-all 646 of its items and signed the library off: every delay and slew within 5 % or 2 ps, and every
-pin capacitance, leakage state and pin energy within its factor of 1.35. Every leakage state it ran
-matched the library to four figures, and the rise plus fall energy of one pin a cell at 18.6 ps
-and 1 fF came within 0.3 % of its runs for sg13g2_inv_2, sg13g2_nor2_2 and sg13g2_buf_8, within 1.9 %
-for sg13g2_a21oi_1 and sg13g2_mux2_1, and within 4.5 % for sg13g2_nand3_1 (pin C at tt). Its reference check put the median
-error against the kit's tables at 3.5 % (tt), 2.9 % (ss) and 3.7 % (ff), and no arc of any cell
-has a median above 25 % (`report --reference`):
+63 to 272 points a table (5,230 points over the three corners), made with the driver waveform.
+signoff's arcs check re-simulated all 607 of its items with that waveform and signed the library
+off: every delay and slew within 5 % or 2 ps, and every leakage state and pin energy within its
+factor of 1.35. It did not compare pin capacitance, whose definition `[models] differs` names
+(the spice library above). Every leakage state it ran matched the library to four figures, and the
+rise plus fall energy of one pin a cell at 18.6 ps and 1 fF came within 0.4 % of its runs for
+sg13g2_inv_2, sg13g2_nor2_2 and sg13g2_buf_8, within 2.1 % for sg13g2_a21oi_1 and sg13g2_mux2_1,
+and within 4.4 % for sg13g2_nand3_1 (pin C at tt). Its reference check put the median error
+against the kit's tables at 1.6 % (tt), 1.4 % (ss) and 1.8 % (ff), where the tables made with the
+straight ramp read 3.5, 2.9 and 3.7 % (`.ci/run` of fcd8478), and no arc of any cell has a median
+above 25 % (`report --reference`):
 
 | Cell | tt | ss | ff |
 |---|---|---|---|
-| sg13g2_inv_2 | 7.6 % | 6.3 % | 7.4 % |
-| sg13g2_nand3_1 | 3.5 % | 3.1 % | 4.0 % |
-| sg13g2_nor2_2 | 4.7 % | 5.0 % | 4.5 % |
-| sg13g2_a21oi_1 | 4.6 % | 3.3 % | 4.8 % |
-| sg13g2_mux2_1 | 1.7 % | 1.5 % | 2.1 % |
-| sg13g2_buf_8 | 6.2 % | 6.0 % | 5.6 % |
+| sg13g2_inv_2 | 2.9 % | 2.6 % | 2.6 % |
+| sg13g2_nand3_1 | 1.3 % | 2.0 % | 1.0 % |
+| sg13g2_nor2_2 | 1.9 % | 1.4 % | 2.1 % |
+| sg13g2_a21oi_1 | 1.4 % | 1.2 % | 1.5 % |
+| sg13g2_mux2_1 | 1.5 % | 1.1 % | 1.8 % |
+| sg13g2_buf_8 | 6.4 % | 5.7 % | 6.3 % |
 
-Every cell's signed median lies below the kit's tables, sg13g2_buf_8's at every point. The worst
-arc is sg13g2_inv_2's fall transition at tt, 9.8 %. At the grid points that signoff simulates, the
-tables' delays lie a median of 0.00 % and at most 0.49 % from signoff's own runs, and their slews a
-median of 0.36 to 0.44 % and at most 0.81 % (4.8 ps) below them (`deckdiff`). Two slews are past
-the deck difference's 0.75 % or 0.3 ps and stand in `signoff/pending`, because signoff's own step
-control reads them high (`doc/method.rst`, Characterisation decks).
+sg13g2_buf_8's signed median lies below the kit's tables at every corner (-6.4, -5.7 and -6.3 %),
+sg13g2_nor2_2's and sg13g2_mux2_1's a little below, the other cells' a little above. The worst arc
+is sg13g2_mux2_1 A0 to X (A1 high, S low), fall transition at ff, 8.6 %. At the grid points that
+signoff simulates, the tables' delays lie a median of 0.00 to -0.02 % and at most 0.44 % from
+signoff's own runs, and their slews a median of 0.29 to 0.33 % and at most 0.77 % (0.28 ps) below them, at most 0.93 of the deck
+difference's 0.75 % or 0.3 ps (`deckdiff`).
 
 The formula library holds sg13g2_inv_2 at tt, ss and ff, with medians of 7.8, 6.2 and 7.2 %
 against the kit's tables. Its worst point against ngspice takes 0.31 (tt), 0.35 (ss) and 0.53 (ff)
@@ -366,39 +400,36 @@ and 2.5074 ns and 1 and 1.5 fF and runs the arcs check on it. At 1.263 ns and 1.
 group's fall transition of 199.1 ps stood against ngspice's 155.8 to 200 ps, and every item passed.
 
 All four designs map onto every spice library, and the chain and fanout onto the formula
-libraries. The path delays of STA against ngspice (`python -m plumbdelay paths` at commit 871ad77 on
-2026-12-23, on the libraries that `make` built in that tree), against the 10 % bound (slice, chain) and
-the 15 % bound of the gate-loaded class (loaded, fanout):
+libraries. The path delays of STA against ngspice (`python -m plumbdelay paths` at commit 943aaf2
+on 2026-12-23, on libraries built in that tree by the stages of `make` run by hand), against the
+10 % bound (slice, chain) and the 15 % bound of the gate-loaded class (loaded, fanout):
 
 | Library and design | tt | ss | ff |
 |---|---|---|---|
-| spice, slice, input slew 0.1 ns | -4.2 to +5.9 % | -6.7 to +1.0 % | -3.4 to +7.8 % |
-| spice, slice, input slew 1 ns | -2.2 to +7.1 % | -2.2 to +2.8 % | -2.3 to +6.6 % |
-| spice, chain, input slew 0.1 ns | -1.4 to +5.2 % | -4.2 to +0.4 % | -1.5 to +6.2 % |
-| spice, chain, input slew 1 ns | -1.0 to +9.1 % | -0.7 to +3.7 % | -0.6 to +9.3 % |
-| spice, loaded, input slew 0.1 ns | -5.4 to +14.6 % | -11.5 to +7.1 % | -4.3 to +14.6 % |
-| spice, loaded, input slew 1 ns | -4.4 to +11.1 % | -9.3 to +6.1 % | -3.8 to +11.6 % |
-| spice, fanout, input slew 0.1 ns | -1.9 to -1.0 % | -11.5 to -10.6 % | +0.3 to +1.0 % |
-| spice, fanout, input slew 1 ns | +2.3 to +2.9 % | -5.1 to -4.7 % | +2.8 to +3.7 % |
+| spice, slice, input slew 0.1 ns | -4.1 to +3.8 % | -4.3 to +3.1 % | -3.8 to +4.0 % |
+| spice, slice, input slew 1 ns | -5.0 to +3.9 % | -3.1 to +5.5 % | -6.1 to +2.6 % |
+| spice, chain, input slew 0.1 ns | -2.1 to +0.9 % | -2.6 to +0.2 % | -1.5 to +1.1 % |
+| spice, chain, input slew 1 ns | -0.6 to +1.9 % | +0.3 to +2.5 % | -0.4 to +0.6 % |
+| spice, loaded, input slew 0.1 ns | -10.3 to +4.8 % | -10.4 to +4.3 % | -10.3 to +4.4 % |
+| spice, loaded, input slew 1 ns | -9.1 to +5.3 % | -9.1 to +4.9 % | -9.2 to +5.1 % |
+| spice, fanout, input slew 0.1 ns | -8.3 to -7.4 % | -8.9 to -8.2 % | -7.7 to -7.1 % |
+| spice, fanout, input slew 1 ns | -7.0 to -5.8 % | -5.6 to -5.0 % | -8.0 to -7.1 % |
 | formula, chain, input slew 0.1 ns | +0.6 to +4.7 % | -4.3 to -1.3 % | +2.2 to +6.0 % |
 | formula, chain, input slew 1 ns | +4.6 to +8.3 % | -0.2 to +2.4 % | +4.3 to +8.8 % |
 | formula, fanout, input slew 0.1 ns | -1.9 to -0.9 % | -11.5 to -10.6 % | +0.6 to +1.2 % |
 | formula, fanout, input slew 1 ns | +2.4 to +2.9 % | -5.0 to -4.8 % | +3.1 to +3.8 % |
 
-In slice and chain the worst delay in every library is the path from a to y at 1 ns, three
-sg13g2_inv_2 and a sg13g2_buf_8 in the spice libraries and five sg13g2_inv_2 in the formula
-libraries, because the load of its first stages is the next inverter's gate where the table was
-made with a linear capacitor. In `loaded`, the two-stage paths read slow at tt and ff (i1 to y1,
-through sg13g2_a21oi_1 B1, +14.6 % at tt and ff) and the many-stage paths fast at ss (i5 to y5,
--11.5 %), as does `fanout` at ss (-11.5 % in both libraries). Both libraries write the charge over
-the input ramp as the pin capacitance (6.57 fF for inv_2 at tt as the median over the grid, 5.41 fF
-at ss, 7.10 fF at ff). Gate-loaded nets break the table model in two ways: most of a gate's Miller
-charge arrives after its driver's 50 % crossing, so the driver is faster than into a linear
-capacitor of that charge, and it arrives late in the edge, so the net's 20 to 80 % time is longer
-than the table's and its tail longer than a ramp's, and the next stage is slower than the table
-says. The first effect rules the two-stage paths and the second the many-stage ones, and none of
-the pin capacitances and input shapes tried corrects both at every corner (`doc/method.rst`, Timed
-paths through gate-loaded nets).
+In the spice library the worst path of slice and chain is a0 to sum0 through sg13g2_nor2_2 at 1 ns
+(-6.1 % at ff). Its gate-loaded two-stage paths lie within -0.2 to +5.3 % and its many-stage paths
+(i5 to y5, i6 to y6 and fanout) read fast, -4.6 to -10.4 %, the worst i5 to y5 at 0.1 ns with a
+falling input at every corner (-10.3, -10.4 and -10.3 %). The driver waveform and the pin
+capacitance to the delay threshold give each stage's delay into gates, but the edge of a net that
+drives gates takes the Miller charge after its 50 % point, so its 20 to 80 % time is longer than
+the table's slew into that capacitance, and each next stage reads a little fast; one capacitance
+per pin and edge cannot give both (`doc/method.rst`, Timed paths through gate-loaded nets). The
+formula library keeps the straight ramp and the charge over it (6.66 and 6.48 fF for inv_2 A at tt),
+so in chain at 1 ns the first stages, loaded by the next inverter's gate, read slow (+8.8 % at ff),
+and fanout at ss reads fast (-11.5 %) because the net's edge is longer than the table's slew.
 
 The solver gate (`python -m plumbdelay solve`, the fitted laws in the node equation at nine points
 of sg13g2_inv_2's template, both edges; `make doc` at commit 7143c5f on 2026-12-22, summarised
